@@ -1,0 +1,155 @@
+# Parameter sets of the library and the device sizes they give.
+
+namespace eval cells {
+    variable library [dict create]
+
+    # FUNCTIONS
+    # stack lists the evaluate inputs from the dynamic node towards the foot.
+    variable functions {
+        and2 {
+            template dom_and2
+            inputs   {A B}
+            stack    {A B}
+            function {CLK & A & B}
+            layout   domino
+        }
+    }
+
+    # FIELDS
+    variable required {function drive keeper_ratio}
+    variable optional {w_eval w_pre w_nout}
+    variable drives {x1 1 x2 2 x4 4}
+
+    # DEFAULT SIZES
+    variable sizes {
+        w_eval 0.84
+        w_pre  0.42
+        w_nout 0.42
+        w_pout 1.0
+        l_gate 0.15
+    }
+
+    # Largest sizes that the slice template has room for
+    variable room {
+        w_eval 0.84
+        w_pre  0.60
+        w_nout 0.65
+        l_keep 4.0
+    }
+}
+
+# One line of library.tcl
+proc cell {name args} {
+    if {[llength $args] % 2} {
+        error "$name: fields must come in name and value pairs"
+    }
+    if {[dict exists $cells::library $name]} {
+        error "$name: cell is listed twice"
+    }
+    dict set cells::library $name $args
+}
+
+proc cells::load {path} {
+    variable library
+    set library [dict create]
+    source $path
+    return $library
+}
+
+proc cells::is_number {value} {
+    return [expr {[string is double -strict $value] && $value > 0}]
+}
+
+# Checks one parameter set and returns the full device plan, or an error
+# naming the cell and the field. Nothing is written before this passes.
+proc cells::plan {name params} {
+    variable functions
+    variable required
+    variable optional
+    variable drives
+    variable sizes
+    variable room
+
+    foreach field [dict keys $params] {
+        if {$field ni $required && $field ni $optional} {
+            error "$name: unknown field '$field'"
+        }
+    }
+    foreach field $required {
+        if {![dict exists $params $field]} {
+            error "$name: missing field '$field'"
+        }
+    }
+    set function [dict get $params function]
+    if {![dict exists $functions $function]} {
+        error "$name: unknown function '$function'"
+    }
+    set drive [dict get $params drive]
+    if {![dict exists $drives $drive]} {
+        error "$name: unknown drive '$drive' (field 'drive' takes x1, x2 or x4)"
+    }
+    foreach field [concat keeper_ratio $optional] {
+        if {[dict exists $params $field] && ![is_number [dict get $params $field]]} {
+            error "$name: field '$field' is not a positive number: '[dict get $params $field]'"
+        }
+    }
+    set definition [dict get $functions $function]
+    set expected "[dict get $definition template]_$drive"
+    if {$name ne $expected} {
+        error "$name: name does not match function and drive (expected $expected)"
+    }
+
+    set plan [dict merge $sizes [dict filter $params key w_*]]
+    dict set plan fingers [dict get $drives $drive]
+    dict set plan stack [dict get $definition stack]
+    dict set plan pins [dict get $definition inputs]
+
+    # Keeper W/L is the ratio times one evaluate device's W/L. A strong keeper
+    # widens at least length, a weak one stretches at least width.
+    set l_gate [dict get $plan l_gate]
+    set aspect [expr {[dict get $params keeper_ratio] * [dict get $plan w_eval] / $l_gate}]
+    set least $template::least_width
+    if {$aspect * $l_gate >= $least} {
+        dict set plan w_keep [template::snap [expr {$aspect * $l_gate}]]
+        dict set plan l_keep $l_gate
+    } else {
+        dict set plan w_keep $least
+        dict set plan l_keep [template::snap [expr {$least / $aspect}]]
+    }
+
+    foreach field {w_eval w_pre w_nout w_pout w_keep} {
+        set value [dict get $plan $field]
+        if {$value < $least - 1e-9} {
+            error "$name: field '$field' gives a device $value um wide, under the least width $least um"
+        }
+    }
+    foreach {field limit} $room {
+        if {[dict get $plan $field] > $limit + 1e-9} {
+            error "$name: field '$field' gives [dict get $plan $field] um, over the $limit um that the template has room for"
+        }
+    }
+    if {[dict get $plan w_nout] > [dict get $plan w_eval] + 1e-9} {
+        error "$name: field 'w_nout' is wider than w_eval, which the layout does not allow"
+    }
+    return $plan
+}
+
+# Instance sizes for the schematic template
+proc cells::devices {plan} {
+    dict with plan {}
+    set devices [dict create]
+    dict set devices MPRE  [list W $w_pre  L $l_gate m 1]
+    dict set devices MFOOT [list W $w_eval L $l_gate m 1]
+    dict set devices MKEEP [list W $w_keep L $l_keep m 1]
+    dict set devices MPOUT [list W $w_pout L $l_gate m $fingers]
+    dict set devices MNOUT [list W $w_nout L $l_gate m $fingers]
+    foreach input $stack {
+        dict set devices M$input [list W $w_eval L $l_gate m 1]
+    }
+    return $devices
+}
+
+proc cells::template {name params} {
+    variable functions
+    return [dict get $functions [dict get $params function] template]
+}

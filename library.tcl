@@ -1,0 +1,7 @@
+# LIBRARY
+# One line per cell. Domino fields: function, drive, keeper_ratio, and the
+# optional widths w_eval, w_pre and w_nout in um.
+
+cell dom_and2_x1 function and2 drive x1 keeper_ratio 0.3
+cell dom_and2_x2 function and2 drive x2 keeper_ratio 0.3
+cell dom_and2_x4 function and2 drive x4 keeper_ratio 0.3

@@ -1,0 +1,48 @@
+# diode-domino
+
+diode-domino is a SKY130 library of footed domino gates with keepers, and of the diode-based footer switches of the ground-bounce paper. The cells are pitch-matched into bit slices, and the slices are tiled into a power-gated 4-bit ripple adder macro. It is meant for designers who tape out power-gated datapaths on multi-project shuttles and measure their wake-up ground bounce and standby leakage.
+
+Every cell comes from one Tcl generator. A line of `library.tcl` (function, drive, keeper ratio) becomes an xschem schematic, a Magic layout, a LEF abstract and, in later releases, Liberty, Verilog and a datasheet.
+
+## Status
+
+The first cells are dom_and2_x1, dom_and2_x2 and dom_and2_x4 (Y = CLK & A & B), and an abutment array of the three drives in two rows that share a rail. They pass DRC, LVS, extraction and the LEF check of sign-off. Everything that the specification asks for and that is not built yet is listed, with its reason, in `signoff/pending`.
+
+| cell | size (um) | area (um2) | kit cell of equal drive (um2) |
+|---|---|---|---|
+| dom_and2_x1 | 3.22 x 4.08 | 13.14 | sky130_fd_sc_hd__and2_1, 6.26 |
+| dom_and2_x2 | 3.68 x 4.08 | 15.01 | sky130_fd_sc_hd__and2_2, 7.51 |
+| dom_and2_x4 | 4.60 x 4.08 | 18.77 | sky130_fd_sc_hd__and2_4, 8.76 |
+
+Sizes are the LEF abstracts in `lef/`. The 12-track bit pitch and the cell's own well and substrate taps make a domino cell about twice the area of the kit's static gate.
+
+## Build and test
+
+```
+make                      # every cell and view into build/
+make cell CELL=dom_and2_x2
+make lef                  # copy rebuilt LEF abstracts into lef/
+make test                 # make, the own tests, signoff run, then signoff/pending
+```
+
+`make test` is the test command, and `.ci/run` calls it. The own tests are tcltest files under `tests/`, run by `tclsh tests/all.tcl`.
+
+## Sign-off
+
+The project needs the `signoff` command, which is on the development machines but is not part of this repository. `make test` runs `signoff run signoff/domino.toml` on what it has just built. Only the verdict SIGNOFF PASS, the last line of that run, means signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, and no release is cut while that list holds a row.
+
+The specification is locked in `signoff/domino.limits.toml` and is never edited here.
+
+## Tools
+
+| tool | version found | used for |
+|---|---|---|
+| Magic | 8.3.629 | layout, GDS and LEF |
+| xschem | 3.4.7 (3.4 was named) | schematic templates and netlists |
+| Netgen | 1.5.321 | LVS, through signoff |
+| ngspice | 45 | simulation |
+| KLayout | 0.30.8 | DRC, through signoff |
+| OpenSTA | 3.1.0 | Liberty reading, from the characterisation release |
+| Tcl | 8.6.16 with tcllib | generator, tiler and tests |
+
+The process is sky130A under `$PDK_ROOT`. The machine provides the EDA tools and the kit. `.ci/run` installs the Debian packages that the build uses (make, tcl and tcllib) and fails if a tool is missing.
