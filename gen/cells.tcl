@@ -32,8 +32,9 @@ namespace eval cells {
     # Largest sizes that the slice template has room for
     variable room {
         w_eval 0.84
-        w_pre  0.60
+        w_pre  0.55
         w_nout 0.65
+        w_keep 0.55
         l_keep 4.0
     }
 }

@@ -10,10 +10,9 @@ namespace eval layout {
     variable row1_cut     {1.38 1.55}  ;# poly contacts of nfet-only gates
     variable row2_cut     {1.92 2.09}  ;# dynamic-node poly contact
     variable pmos_bottom  2.38
-    variable keeper_cut   {3.09 3.26}
+    variable keeper_floor 3.09         ;# lowest keeper gate contact
     variable ntap         {3.65 3.90}
     variable x_track      {1.86 2.15}  ;# met1, dynamic node
-    variable y_route      {3.03 3.32}  ;# met1, output to keeper gate
 
     # RULES USED IN PLACEMENT
     variable cut          0.17
@@ -81,7 +80,7 @@ proc layout::via_stack {x y1 y2 {upper 0}} {
 proc layout::domino {plan} {
     variable shapes {}
     variable labels {}
-    foreach name {nmos_top row1_cut row2_cut pmos_bottom keeper_cut ntap x_track y_route
+    foreach name {nmos_top row1_cut row2_cut pmos_bottom keeper_floor ntap x_track
                   cut diff_over_cut diff_end cut_to_gate poly_end li_end tap_space} {
         variable $name
     }
@@ -117,10 +116,14 @@ proc layout::domino {plan} {
         incr index -1
     }
     set n_dynamic [template::column_edge [expr {$fingers + 3 + $inputs}]]
-    set p_dynamic [expr {$foot + $gate_half + $cut_to_gate + $half_cut}]
-    set keeper_left [expr {$p_dynamic + $half_cut + $cut_to_gate}]
+    # Where precharge and keeper differ in width, the drain contact's taller
+    # diffusion must clear the narrower gate's end cap by poly-to-diff spacing.
+    set pre_gap [expr {$w_keep > $w_pre + 1e-9 ? 0.06 : 0.0}]
+    set keep_gap [expr {$w_pre > $w_keep + 1e-9 ? 0.06 : 0.0}]
+    set p_dynamic [expr {$foot + $gate_half + $cut_to_gate + $half_cut + $pre_gap}]
+    set keeper_left [expr {$p_dynamic + $half_cut + $cut_to_gate + $keep_gap}]
     set keeper_right [expr {$keeper_left + $l_keep}]
-    set keeper_centre [expr {($keeper_left + $keeper_right) / 2.0}]
+    set keeper_centre [template::snap [expr {($keeper_left + $keeper_right) / 2.0}]]
     set p_supply [expr {$keeper_right + $cut_to_gate + $half_cut}]
 
     set n_end [expr {$n_dynamic + $contact_half}]
@@ -145,11 +148,10 @@ proc layout::domino {plan} {
     set p_mid_top [expr {max($p_pre_top, $p_keep_top)}]
     rect pdiff [expr {$first - $contact_half}] $pmos_bottom \
         [expr {$ground_column + $contact_half}] $p_out_top
-    rect pdiff [expr {$ground_column - $contact_half}] $pmos_bottom \
-        [expr {$foot + $gate_half}] $p_pre_top
-    rect pdiff [expr {$foot + $gate_half}] $pmos_bottom \
-        [expr {$keeper_left}] $p_mid_top
-    rect pdiff $keeper_left $pmos_bottom $p_end $p_keep_top
+    rect pdiff [expr {$ground_column - $contact_half}] $pmos_bottom $p_dynamic $p_pre_top
+    rect pdiff [expr {$p_dynamic - $contact_half}] $pmos_bottom \
+        [expr {$p_dynamic + $contact_half}] $p_mid_top
+    rect pdiff $p_dynamic $pmos_bottom $p_end $p_keep_top
 
     # OUTPUT INVERTER GATES
     foreach x $x_gates {
@@ -182,6 +184,12 @@ proc layout::domino {plan} {
     }
 
     # KEEPER
+    # The gate contact sits above the keeper's diffusion and rises with it to
+    # keep li spacing from the drain contact below.
+    set lowest [expr {$p_mid_top - $diff_end + 2 * $li_end + 0.17}]
+    set keeper_bottom [expr {max($keeper_floor, $lowest)}]
+    set keeper_cut [list $keeper_bottom [expr {$keeper_bottom + $cut}]]
+    set y_route [list [expr {[lindex $keeper_cut 0] - 0.06}] [expr {[lindex $keeper_cut 1] + 0.06}]]
     set keeper_pad_bottom [expr {[lindex $keeper_cut 0] - 0.08}]
     rect poly $keeper_left [expr {$pmos_bottom - $poly_end}] $keeper_right $keeper_pad_bottom
     rect pmos $keeper_left $pmos_bottom $keeper_right $p_keep_top
