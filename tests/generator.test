@@ -79,9 +79,9 @@ test keeper-1.1 {a weak keeper keeps 0.42 um and stretches its length} -body {
 } -result {0.42 0.75}
 
 test keeper-1.2 {a strong keeper keeps 0.15 um and widens} -body {
-    set plan [cells::plan dom_and2_x1 {function and2 drive x1 keeper_ratio 1.0}]
+    set plan [cells::plan dom_and2_x1 {function and2 drive x1 keeper_ratio 0.6}]
     list [dict get $plan w_keep] [dict get $plan l_keep]
-} -result {0.84 0.15}
+} -result {0.505 0.15}
 
 test keeper-1.3 {the schematic gets the keeper and finger count} -body {
     set plan [cells::plan dom_and2_x4 {function and2 drive x4 keeper_ratio 0.1}]

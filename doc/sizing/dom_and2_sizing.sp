@@ -6,23 +6,25 @@ dom_and2 sizing sweep, schematic level, one process section per run
 .param vdd = 1.8
 .param vgnd_high = 0.6
 .param wpre = 0.42 weval = 0.84 wnout = 0.52 ratio = 0.3
-.param keeper_wl = {ratio*weval/0.15}
-.param lkeep = {keeper_wl > 2.8 ? 0.15 : floor(0.42/keeper_wl/0.01 + 0.5)*0.01}
-.param wkeep = {keeper_wl > 2.8 ? floor(keeper_wl*0.15/0.01 + 0.5)*0.01 : 0.42}
 
 * CELL
 * Junction areas follow the schematic defaults (one finger, 0.29 um drain) so that the
 * dynamic node carries diffusion capacitance before any layout exists.
-.subckt dom_and2 A B CLK Y VPWR VGND VNB fingers=1 cdyn=1.5f
+* With stack=2 every evaluate device and the foot get a second finger, and the keeper
+* ratio is taken over the two-finger device.
+.subckt dom_and2 A B CLK Y VPWR VGND VNB fingers=1 cdyn=1.5f stack=1
+.param keeper_wl = {ratio*stack*weval/0.15}
+.param lkeep = {keeper_wl > 2.8 ? 0.15 : floor(0.42/keeper_wl/0.01 + 0.5)*0.01}
+.param wkeep = {keeper_wl > 2.8 ? floor(keeper_wl*0.15/0.01 + 0.5)*0.01 : 0.42}
 XMPRE dyn CLK VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.15 W={wpre}
 + ad={wpre*0.29} as={wpre*0.29} pd={2*(wpre+0.29)} ps={2*(wpre+0.29)}
 XMKEEP dyn Y VPWR VPWR sky130_fd_pr__pfet_01v8 L={lkeep} W={wkeep}
 + ad={wkeep*0.29} as={wkeep*0.29} pd={2*(wkeep+0.29)} ps={2*(wkeep+0.29)}
-XMA dyn A stack VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W={weval}
+XMA dyn A stack VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W={weval} m={stack}
 + ad={weval*0.29} as={weval*0.29} pd={2*(weval+0.29)} ps={2*(weval+0.29)}
-XMB stack B foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W={weval}
+XMB stack B foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W={weval} m={stack}
 + ad={weval*0.29} as={weval*0.29} pd={2*(weval+0.29)} ps={2*(weval+0.29)}
-XMFOOT foot CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W={weval}
+XMFOOT foot CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W={weval} m={stack}
 + ad={weval*0.29} as={weval*0.29} pd={2*(weval+0.29)} ps={2*(weval+0.29)}
 XMPOUT Y dyn VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 m={fingers}
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -88,6 +90,18 @@ Xlg4a yg4a vpwr 0 vnb load cload=8f
 Xlc4 yc4 vpwr vghi vnb load cload=8f
 Xld4 yd4 vpwr 0 vnb load cload=8f
 
+* X4 WITH TWO EVALUATE FINGERS
+Xg4wab glitch glitch clk yg4wab vpwr 0 vnb dom_and2 fingers=4 cdyn=3f stack=2
+Xg4wb high glitch clk yg4wb vpwr 0 vnb dom_and2 fingers=4 cdyn=3f stack=2
+Xg4wa glitch high clk yg4wa vpwr 0 vnb dom_and2 fingers=4 cdyn=3f stack=2
+Xc4w high high clk yc4w vpwr vghi vnb dom_and2 fingers=4 cdyn=3f stack=2
+Xd4w high high clk yd4w vpwr 0 vnb dom_and2 fingers=4 cdyn=3f stack=2
+Xlg4wab yg4wab vpwr 0 vnb load cload=8f
+Xlg4wb yg4wb vpwr 0 vnb load cload=8f
+Xlg4wa yg4wa vpwr 0 vnb load cload=8f
+Xlc4w yc4w vpwr vghi vnb load cload=8f
+Xld4w yd4w vpwr 0 vnb load cload=8f
+
 .control
 set num_threads=1
 set corner = CORNER
@@ -113,7 +127,7 @@ alterparam vdd = $vdd
 foreach wnout 0.42 0.52 0.65
   foreach wpre 0.42 0.5
     foreach weval 0.65 0.84
-      foreach ratio 0.1 0.2 0.3 0.4 0.5 0.7
+      foreach ratio 0.1 0.2 0.25 0.3 0.35 0.4 0.5 0.7
         alterparam wnout = $wnout
         alterparam wpre = $wpre
         alterparam weval = $weval
@@ -122,7 +136,7 @@ foreach wnout 0.42 0.52 0.65
         option temp = $temperature
         tran 1p 3.5n 0 2p
 
-        foreach drive 1 2 4
+        foreach drive 1 2 4 4w
           let contention = -1
           let delay = -1
           meas tran low_ab min v(xg{$drive}ab.dyn) from=0.5n to=3.5n
@@ -135,7 +149,9 @@ foreach wnout 0.42 0.52 0.65
           let droop_a = 100*($vdd - low_a)/$vdd
           let contention_ns = contention > 0 ? contention*1e9 : -1
           let delay_ps = delay > 0 ? delay*1e12 : -1
-          echo "point $corner x$drive ratio $ratio weval $weval wpre $wpre wnout $wnout droop_ab $&droop_ab droop_b $&droop_b droop_a $&droop_a contention_ns $&contention_ns delay_ps $&delay_ps"
+          let wkeep = @m.xc{$drive}.xmkeep.msky130_fd_pr__pfet_01v8[w]*1e6
+          let lkeep = @m.xc{$drive}.xmkeep.msky130_fd_pr__pfet_01v8[l]*1e6
+          echo "point $corner x$drive ratio $ratio weval $weval wpre $wpre wnout $wnout wkeep $&wkeep lkeep $&lkeep droop_ab $&droop_ab droop_b $&droop_b droop_a $&droop_a contention_ns $&contention_ns delay_ps $&delay_ps"
         end
 
         destroy all
