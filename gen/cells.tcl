@@ -19,6 +19,7 @@ namespace eval cells {
     variable required {function drive keeper_ratio}
     variable optional {w_eval w_pre w_nout}
     variable drives {x1 1 x2 2 x4 4}
+    variable eval_fingers {x1 1 x2 1 x4 2}   ;# x4's dynamic node carries four output fingers
 
     # DEFAULT SIZES
     variable sizes {
@@ -102,13 +103,16 @@ proc cells::plan {name params} {
 
     set plan [dict merge $sizes [dict filter $params key w_*]]
     dict set plan fingers [dict get $drives $drive]
+    dict set plan eval_fingers [dict get $cells::eval_fingers $drive]
     dict set plan stack [dict get $definition stack]
     dict set plan pins [dict get $definition inputs]
 
-    # Keeper W/L is the ratio times one evaluate device's W/L. A strong keeper
-    # widens at least length, a weak one stretches at least width.
+    # Keeper W/L is the ratio times the W/L of one evaluate device, all its
+    # fingers together. A strong keeper widens at least length, a weak one
+    # stretches at least width.
     set l_gate [dict get $plan l_gate]
-    set aspect [expr {[dict get $params keeper_ratio] * [dict get $plan w_eval] / $l_gate}]
+    set aspect [expr {[dict get $params keeper_ratio] * [dict get $plan eval_fingers] \
+        * [dict get $plan w_eval] / $l_gate}]
     set least $template::least_width
     if {$aspect * $l_gate >= $least} {
         dict set plan w_keep [template::snap [expr {$aspect * $l_gate}]]
@@ -140,12 +144,12 @@ proc cells::devices {plan} {
     dict with plan {}
     set devices [dict create]
     dict set devices MPRE  [list W $w_pre  L $l_gate m 1]
-    dict set devices MFOOT [list W $w_eval L $l_gate m 1]
+    dict set devices MFOOT [list W $w_eval L $l_gate m $eval_fingers]
     dict set devices MKEEP [list W $w_keep L $l_keep m 1]
     dict set devices MPOUT [list W $w_pout L $l_gate m $fingers]
     dict set devices MNOUT [list W $w_nout L $l_gate m $fingers]
     foreach input $stack {
-        dict set devices M$input [list W $w_eval L $l_gate m 1]
+        dict set devices M$input [list W $w_eval L $l_gate m $eval_fingers]
     }
     return $devices
 }

@@ -83,11 +83,19 @@ test keeper-1.2 {a strong keeper keeps 0.15 um and widens} -body {
     list [dict get $plan w_keep] [dict get $plan l_keep]
 } -result {0.505 0.15}
 
-test keeper-1.3 {the schematic gets the keeper and finger count} -body {
+test keeper-1.3 {the schematic gets the keeper and finger counts} -body {
     set plan [cells::plan dom_and2_x4 {function and2 drive x4 keeper_ratio 0.1}]
     set devices [cells::devices $plan]
-    list [dict get $devices MKEEP] [dict get $devices MPOUT m] [dict get $devices MNOUT m]
-} -result {{W 0.42 L 0.75 m 1} 4 4}
+    list [dict get $devices MKEEP] [dict get $devices MPOUT m] [dict get $devices MNOUT m] \
+        [dict get $devices MA m] [dict get $devices MFOOT m]
+} -result {{W 0.42 L 0.375 m 1} 4 4 2 2}
+
+# x4's two evaluate fingers count together, so its keeper is twice as strong
+test keeper-1.4 {the ratio is over all evaluate fingers} -body {
+    set x2 [cells::plan dom_and2_x2 {function and2 drive x2 keeper_ratio 0.3}]
+    set x4 [cells::plan dom_and2_x4 {function and2 drive x4 keeper_ratio 0.3}]
+    list [dict get $x2 w_keep] [dict get $x2 l_keep] [dict get $x4 w_keep] [dict get $x4 l_keep]
+} -result {0.42 0.25 0.505 0.15}
 
 # LIBRARY FILE
 test library-1.1 {a line with an odd field list is refused} -body {

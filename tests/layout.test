@@ -15,6 +15,8 @@ set variants {
     shortest     {drive x1 keeper_ratio 0.5}
     nearly_short {drive x1 keeper_ratio 0.45}
     wide_keeper  {drive x2 keeper_ratio 0.65 w_pre 0.55}
+    four_long    {drive x4 keeper_ratio 0.01}
+    four_narrow  {drive x4 keeper_ratio 0.3 w_eval 0.42 w_nout 0.42 w_pre 0.42}
 }
 
 # One Magic session paints every variant and runs its full DRC

@@ -43,7 +43,7 @@ test template-1.4 {a width off the column grid is refused} -body {
 } -returnCodes error -result {width 3.3 um is not a whole number of 0.46 um columns}
 
 # DRAWN CELLS
-foreach {drive columns} {x1 7 x2 8 x4 10} {
+foreach {drive columns} {x1 7 x2 8 x4 13} {
     test template-2.$drive "dom_and2_$drive is one pitch tall and $columns columns wide" -body {
         set geometry [geometry $drive]
         list [dict get $geometry height] [template::columns [dict get $geometry width]] [strays $geometry]

@@ -5,7 +5,7 @@ dom_and2 sizing sweep, schematic level, one process section per run
 * SIZES
 .param vdd = 1.8
 .param vgnd_high = 0.6
-.param wpre = 0.42 weval = 0.84 wnout = 0.52 ratio = 0.3
+.param wpre = 0.42 weval = 0.84 wnout = 0.42 ratio = 0.3
 
 * CELL
 * Junction areas follow the schematic defaults (one finger, 0.29 um drain) so that the
@@ -123,7 +123,7 @@ alterparam vdd = $vdd
 
 * SWEEP
 * The temperature is set again after every reset, because reset restores the deck's options.
-* A delay that never reaches its level keeps the value -1 and reads as a failure.
+* A delay that never reaches its level within the window is printed as -1 and counts as a failure.
 foreach wnout 0.42 0.52 0.65
   foreach wpre 0.42 0.5
     foreach weval 0.65 0.84
@@ -137,8 +137,8 @@ foreach wnout 0.42 0.52 0.65
         tran 1p 3.5n 0 2p
 
         foreach drive 1 2 4 4w
-          let contention = -1
-          let delay = -1
+          let contention = -1e-9
+          let delay = -1e-12
           meas tran low_ab min v(xg{$drive}ab.dyn) from=0.5n to=3.5n
           meas tran low_b min v(xg{$drive}b.dyn) from=0.5n to=3.5n
           meas tran low_a min v(xg{$drive}a.dyn) from=0.5n to=3.5n
@@ -147,8 +147,8 @@ foreach wnout 0.42 0.52 0.65
           let droop_ab = 100*($vdd - low_ab)/$vdd
           let droop_b = 100*($vdd - low_b)/$vdd
           let droop_a = 100*($vdd - low_a)/$vdd
-          let contention_ns = contention > 0 ? contention*1e9 : -1
-          let delay_ps = delay > 0 ? delay*1e12 : -1
+          let contention_ns = contention*1e9
+          let delay_ps = delay*1e12
           let wkeep = @m.xc{$drive}.xmkeep.msky130_fd_pr__pfet_01v8[w]*1e6
           let lkeep = @m.xc{$drive}.xmkeep.msky130_fd_pr__pfet_01v8[l]*1e6
           echo "point $corner x$drive ratio $ratio weval $weval wpre $wpre wnout $wnout wkeep $&wkeep lkeep $&lkeep droop_ab $&droop_ab droop_b $&droop_b droop_a $&droop_a contention_ns $&contention_ns delay_ps $&delay_ps"

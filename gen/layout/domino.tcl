@@ -12,7 +12,9 @@ namespace eval layout {
     variable pmos_bottom  2.38
     variable keeper_floor 3.09         ;# lowest keeper gate contact
     variable ntap         {3.65 3.90}
-    variable x_track      {1.86 2.15}  ;# met1, dynamic node
+    variable x_track      {2.45 2.74}  ;# met1, dynamic node
+    variable node_tracks  {{1.06 1.32} {1.44 1.70}}  ;# met2, internal nodes of two fingers
+    variable clock_link   {1.905 2.165} ;# met2, second foot to CLK
 
     # RULES USED IN PLACEMENT
     variable cut          0.17
@@ -73,6 +75,7 @@ proc layout::via_stack {x y1 y2 {upper 0}} {
 #   fingers      output inverter fingers (1, 2 or 4)
 #   w_nout w_pout output nfet and pfet width per finger
 #   w_eval       evaluate and foot nfet width
+#   eval_fingers one evaluate stack, or two mirrored about the drain contact
 #   w_pre        precharge pfet width
 #   w_keep l_keep keeper pfet
 #   stack        inputs from the dynamic node towards the foot
@@ -81,6 +84,7 @@ proc layout::domino {plan} {
     variable shapes {}
     variable labels {}
     foreach name {nmos_top row1_cut row2_cut pmos_bottom keeper_floor ntap x_track
+                  node_tracks clock_link
                   cut diff_over_cut diff_end cut_to_gate poly_end li_end tap_space} {
         variable $name
     }
@@ -116,6 +120,33 @@ proc layout::domino {plan} {
         incr index -1
     }
     set n_dynamic [template::column_edge [expr {$fingers + 3 + $inputs}]]
+
+    # Internal nodes sit between neighbouring gates, on column edges
+    set nodes {}
+    for {set i 0} {$i < $inputs} {incr i} {
+        lappend nodes [template::column_edge [expr {$fingers + 3 + $i}]]
+    }
+
+    # A second stack mirrors the first about the drain contact. Its internal
+    # nodes are joined to the first stack's on met2, so each evaluate device
+    # is two fingers on the same nets.
+    if {$eval_fingers == 2} {
+        if {$inputs != 2} {
+            error "two evaluate fingers are drawn for a stack of two inputs only"
+        }
+        set mirror [expr {2 * $n_dynamic}]
+        set foot_two [expr {$mirror - $foot}]
+        set input_two {}
+        foreach {input x} $input_x {
+            lappend input_two $input [expr {$mirror - $x}]
+        }
+        set ground_two [expr {$foot_two + $template::column / 2.0}]
+        set n_end [expr {$ground_two + $contact_half}]
+    } elseif {$eval_fingers == 1} {
+        set n_end [expr {$n_dynamic + $contact_half}]
+    } else {
+        error "eval_fingers must be 1 or 2"
+    }
     # Where precharge and keeper differ in width, the drain contact's taller
     # diffusion must clear the narrower gate's end cap by poly-to-diff spacing.
     set pre_gap [expr {$w_keep > $w_pre + 1e-9 ? 0.06 : 0.0}]
@@ -126,7 +157,6 @@ proc layout::domino {plan} {
     set keeper_centre [template::snap [expr {($keeper_left + $keeper_right) / 2.0}]]
     set p_supply [expr {$keeper_right + $cut_to_gate + $half_cut}]
 
-    set n_end [expr {$n_dynamic + $contact_half}]
     set p_end [expr {$p_supply + $contact_half}]
     set riser_end [expr {$p_supply + max(0.0, 0.2 - $l_keep / 2.0 + 0.005) + $half_cut}]
     set right [expr {max($n_end, $p_end, $riser_end - 0.04)}]
@@ -172,15 +202,85 @@ proc layout::domino {plan} {
     poly_contact [expr {$foot - 0.02}] $row1_cut
 
     # EVALUATE STACK
-    # Neighbouring pads are jogged apart to keep poly spacing at 0.46 um pitch.
-    set position 0
-    foreach {input x} $input_x {
-        rect poly [expr {$x - $gate_half}] [expr {$n_eval_bottom - $poly_end}] \
-            [expr {$x + $gate_half}] [lindex $row1_cut 0]
-        rect nmoslvt [expr {$x - $gate_half}] $n_eval_bottom [expr {$x + $gate_half}] $nmos_top
-        set jog [expr {$position == 0 && $inputs > 1 ? 0.02 : 0.0}]
-        poly_contact [expr {$x + $jog}] $row1_cut
-        incr position
+    set row1_pad [list [expr {[lindex $row1_cut 0] - 0.08}] [expr {[lindex $row1_cut 1] + 0.08}]]
+    set row2_pad [list [expr {[lindex $row2_cut 0] - 0.08}] [expr {[lindex $row2_cut 1] + 0.08}]]
+    set pin_x {}
+    if {$eval_fingers == 1} {
+        # Neighbouring pads are jogged apart to keep poly spacing at 0.46 um pitch
+        set position 0
+        foreach {input x} $input_x {
+            rect poly [expr {$x - $gate_half}] [expr {$n_eval_bottom - $poly_end}] \
+                [expr {$x + $gate_half}] [lindex $row1_cut 0]
+            rect nmoslvt [expr {$x - $gate_half}] $n_eval_bottom [expr {$x + $gate_half}] $nmos_top
+            set jog [expr {$position == 0 && $inputs > 1 ? 0.02 : 0.0}]
+            poly_contact [expr {$x + $jog}] $row1_cut
+            lappend pin_x $input $x
+            incr position
+        }
+    } else {
+        # The inner input joins its mirror on a row-1 poly bar. The outer one
+        # joins on a thin bar above row 1, low enough to clear the keeper's end
+        # cap, and takes its contact on row 1 at the mirrored gate.
+        set outer_bar [list [lindex $row2_pad 0] [expr {[lindex $row2_pad 0] + 0.15}]]
+        set position 0
+        foreach {input x} $input_x {
+            set x_two [dict get $input_two $input]
+            set bar [expr {$position == 0 ? $row1_pad : $outer_bar}]
+            foreach gate [list $x $x_two] {
+                rect poly [expr {$gate - $gate_half}] [expr {$n_eval_bottom - $poly_end}] \
+                    [expr {$gate + $gate_half}] [lindex $bar 0]
+                rect nmoslvt [expr {$gate - $gate_half}] $n_eval_bottom [expr {$gate + $gate_half}] $nmos_top
+            }
+            rect poly [expr {min($x, $x_two) - $gate_half}] [lindex $bar 0] \
+                [expr {max($x, $x_two) + $gate_half}] [lindex $bar 1]
+            set pad [expr {$position == 0 ? $x : $x_two}]
+            poly_contact $pad $row1_cut
+            lappend pin_x $input $pad
+            incr position
+        }
+
+        # Second foot, its pad jogged clear of the outer input's, linked to CLK on met2
+        rect poly [expr {$foot_two - $gate_half}] [expr {$n_eval_bottom - $poly_end}] \
+            [expr {$foot_two + $gate_half}] [lindex $row1_cut 0]
+        rect nmoslvt [expr {$foot_two - $gate_half}] $n_eval_bottom \
+            [expr {$foot_two + $gate_half}] $nmos_top
+        poly_contact [expr {$foot_two + 0.02}] $row1_cut
+        lassign $clock_link link_bottom link_top
+        foreach x [list $foot $foot_two] {
+            rect li [expr {$x - 0.105}] [lindex $row1_pad 0] [expr {$x + 0.105}] [lindex $row2_pad 1]
+            rect mcon [expr {$x - $half_cut}] [expr {$link_bottom + 0.045}] \
+                [expr {$x + $half_cut}] [expr {$link_top - 0.045}]
+            rect met1 [expr {$x - 0.13}] [expr {$link_bottom - 0.03}] \
+                [expr {$x + 0.13}] [expr {$link_top + 0.03}]
+            rect via1 [expr {$x - 0.13}] $link_bottom [expr {$x + 0.13}] $link_top
+        }
+        rect met2 [expr {$foot - 0.16}] $link_bottom [expr {$foot_two + 0.16}] $link_top
+
+        # Internal nodes of the two stacks, innermost on the lower track
+        set n_cut [list [expr {$n_eval_bottom + $diff_end}] [expr {$nmos_top - $diff_end}]]
+        set track_index 0
+        foreach x [lreverse $nodes] {
+            set x_two [expr {$mirror - $x}]
+            lassign [lindex $node_tracks $track_index] track_bottom track_top
+            foreach node [list $x $x_two] {
+                diff_contact ndc $node {*}$n_cut
+                rect mcon [expr {$node - $half_cut}] [expr {[lindex $n_cut 1] - $cut}] \
+                    [expr {$node + $half_cut}] [lindex $n_cut 1]
+                rect met1 [expr {$node - 0.13}] [expr {[lindex $n_cut 1] - $cut - 0.06}] \
+                    [expr {$node + 0.13}] [expr {$track_top + 0.03}]
+                rect via1 [expr {$node - 0.13}] $track_bottom [expr {$node + 0.13}] $track_top
+                rect met2 [expr {$node - 0.16}] $track_bottom [expr {$node + 0.16}] $track_top
+            }
+            # The outer line thins where it passes over the inner vias
+            set line_bottom [expr {$track_index == 0 ? $track_bottom : $track_top - 0.20}]
+            rect met2 $x $line_bottom $x_two $track_top
+            incr track_index
+        }
+        diff_contact ndc $ground_two {*}$n_cut
+        rect li [expr {$ground_two - $half_cut}] [expr {-$half_cut}] \
+            [expr {$ground_two + $half_cut}] [expr {[lindex $n_cut 1] + $li_end}]
+        rect mcon [expr {$ground_two - $half_cut}] [expr {-$half_cut}] \
+            [expr {$ground_two + $half_cut}] $half_cut
     }
 
     # KEEPER
@@ -225,7 +325,6 @@ proc layout::domino {plan} {
             [expr {$x + $half_cut}] [expr {[lindex $p_out_cut 1] + $li_end}]
         via_stack $x {*}$keeper_cut
     }
-    set row1_pad [list [expr {[lindex $row1_cut 0] - 0.08}] [expr {[lindex $row1_cut 1] + 0.08}]]
     if {[llength $y_columns] > 1} {
         rect li [expr {[lindex $y_columns 0] - $half_cut}] [lindex $row1_pad 0] \
             [expr {[lindex $y_columns end] + $half_cut}] [lindex $row1_pad 1]
@@ -242,10 +341,10 @@ proc layout::domino {plan} {
     via_stack $p_dynamic [expr {$p_centre - $half_cut}] [expr {$p_centre + $half_cut}]
     rect met1 [expr {$ground_column - $half_cut - 0.06}] [lindex $x_track 0] \
         [expr {$n_dynamic + $half_cut + 0.03}] [lindex $x_track 1]
+    rect met1 [expr {$ground_column - $half_cut - 0.03}] [expr {[lindex $row2_cut 0] - 0.06}] \
+        [expr {$ground_column + $half_cut + 0.03}] [lindex $x_track 1]
     rect met1 [expr {$n_dynamic - $half_cut - 0.03}] [expr {[lindex $n_top_cut 0] - 0.06}] \
         [expr {$n_dynamic + $half_cut + 0.03}] [lindex $x_track 1]
-    rect met1 [expr {$p_dynamic - $half_cut - 0.03}] [lindex $x_track 0] \
-        [expr {$p_dynamic + $half_cut + 0.03}] [expr {$p_centre + $half_cut + 0.06}]
 
     # SUPPLY CONTACTS
     set g_columns {}
@@ -303,10 +402,10 @@ proc layout::domino {plan} {
 
     # PINS AND LABELS
     lassign $row1_pad pad_bottom pad_top
-    set pin_top [lindex $x_track 1]
+    set pin_top [lindex $row2_pad 1]
     set index 1
     foreach input $pins {
-        set x [dict get $input_x $input]
+        set x [dict get $pin_x $input]
         rect li [expr {$x - 0.105}] $pad_bottom [expr {$x + 0.105}] $pin_top
         label $input li [expr {$x - 0.085}] $pad_bottom [expr {$x + 0.085}] $pad_top \
             [list $index input signal]

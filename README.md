@@ -12,9 +12,9 @@ The first cells are dom_and2_x1, dom_and2_x2 and dom_and2_x4 (Y = CLK & A & B), 
 |---|---|---|---|
 | dom_and2_x1 | 3.22 x 4.08 | 13.14 | sky130_fd_sc_hd__and2_1, 6.26 |
 | dom_and2_x2 | 3.68 x 4.08 | 15.01 | sky130_fd_sc_hd__and2_2, 7.51 |
-| dom_and2_x4 | 4.60 x 4.08 | 18.77 | sky130_fd_sc_hd__and2_4, 8.76 |
+| dom_and2_x4 | 5.98 x 4.08 | 24.40 | sky130_fd_sc_hd__and2_4, 8.76 |
 
-Sizes are the LEF abstracts in `lef/`. The 12-track bit pitch and the cell's own well and substrate taps make a domino cell about twice the area of the kit's static gate.
+Sizes are the LEF abstracts in `lef/`. The 12-track bit pitch and the cell's own well and substrate taps make a domino cell about twice the area of the kit's static gate. dom_and2_x4 carries two fingers of every evaluate device, mirrored about the dynamic node's drain contact, because one finger cannot pull its four-finger output stage's gate load down against the keeper within the contention limit at ss.
 
 ## Build and test
 
