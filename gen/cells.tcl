@@ -1,5 +1,3 @@
-# Parameter sets of the library and the device sizes they give.
-
 namespace eval cells {
     variable library [dict create]
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# usage: tclsh gen/generate.tcl [-library library.tcl] [-build build] CELL ...
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root gen template.tcl]

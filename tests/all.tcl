@@ -1,7 +1,3 @@
-# Runs every tests/*.test in its own tclsh and adds up the counts.
-# A failure listed in tests/misses is reported as a known miss and does not
-# fail the run; every other failure, a crash or a file with no count does.
-
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
@@ -24,6 +20,8 @@ proc read_misses {path} {
     return $misses
 }
 
+# A failure listed in tests/misses is a known miss and does not fail the run.
+# Any other failure, a skip, or a file with no tcltest summary does.
 set misses [read_misses [file join $here misses]]
 set totals {passed 0 failed 0 skipped 0 missed 0}
 set broken {}

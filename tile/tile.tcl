@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tile/tile.tcl PLACEMENT [-library library.tcl] [-build build]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root gen template.tcl]

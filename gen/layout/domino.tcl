@@ -1,6 +1,3 @@
-# Footed domino cell with a series evaluate stack, as a list of Magic shapes.
-# Coordinates are microns with the cell's lower left corner at the origin.
-
 namespace eval layout {
     variable shapes {}
     variable labels {}
@@ -64,14 +61,15 @@ proc layout::poly_contact {x cut_span} {
     rect li [expr {$x - $half}] [expr {$y1 - $pad_end}] [expr {$x + $half}] [expr {$y2 + $pad_end}]
 }
 
-proc layout::via_stack {x y1 y2 {upper 0}} {
+proc layout::via_stack {x y1 y2} {
     variable cut
     set half [expr {$cut / 2.0}]
     rect mcon [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
     rect met1 [expr {$x - $half - 0.03}] [expr {$y1 - 0.06}] [expr {$x + $half + 0.03}] [expr {$y2 + 0.06}]
 }
 
-# The plan: fingers, sizes and the stack order from the dynamic node down
+# Shapes of a footed domino cell with a series evaluate stack, in microns
+# from the cell's lower left corner. The plan holds
 #   fingers      output inverter fingers (1, 2 or 4)
 #   w_nout w_pout output nfet and pfet width per finger
 #   w_eval       evaluate and foot nfet width

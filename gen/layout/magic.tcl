@@ -1,5 +1,3 @@
-# Paints a shape list into a Magic cell and writes its views.
-
 proc magic_paint {cell geometry} {
     load $cell -silent
     select top cell
