@@ -1,9 +1,3 @@
-```sh
-# sed "s|PDK_ROOT|$PDK_ROOT|; s|CORNER|tt|" doc/sizing/dom_and2_sizing.sp > /tmp/dom_and2_tt.sp && ngspice -b /tmp/dom_and2_tt.sp
-# sed "s|PDK_ROOT|$PDK_ROOT|; s|CORNER|ss|" doc/sizing/dom_and2_sizing.sp > /tmp/dom_and2_ss.sp && ngspice -b /tmp/dom_and2_ss.sp
-# sed "s|PDK_ROOT|$PDK_ROOT|; s|CORNER|sf|" doc/sizing/dom_and2_sizing.sp > /tmp/dom_and2_sf.sp && ngspice -b /tmp/dom_and2_sf.sp
-```
-
 # dom_and2 sizing
 
 dom_and2 (Y = CLK & A & B) has a pfet_01v8 precharge device, two nfet_01v8_lvt evaluate devices in series (A above B), an nfet_01v8_lvt foot, a pfet_01v8 keeper gated by Y and an output inverter skewed high. We sized it so that one keeper ratio holds the glitch row at sf and the contention row at ss at every drive.
@@ -23,7 +17,7 @@ The figures below are schematic-level. They come from a stand-in netlist with as
 
 The keeper ratio is taken over the whole evaluate device, so the two-finger x4 stack (1.68/0.15) gets a keeper W/L of 3.33 where x1 and x2 get 1.68.
 
-x4 cannot be built with a single 0.84 um evaluate finger. Its four-finger inverter puts four times the gate load of x1 on the dynamic node, behind the same stack, and the contention delay at ss is 1.18 ns at ratio 0.3 and still 1.04 ns at ratio 0.1. The keeper is not what limits it. A second 0.84 um finger on A, B and the foot brings x4 to 0.84 ns. Every finger stays within the 0.84 um device limit, but the x4 cell gets wider, so its layout has to confirm the fit.
+x4 cannot be built with a single 0.84 um evaluate finger. Its four-finger inverter puts four times the gate load of x1 on the dynamic node, behind the same stack, and the contention delay at ss is 1.18 ns at ratio 0.3 and still 1.04 ns at ratio 0.1. The keeper is not what limits it. A second 0.84 um finger on A, B and the foot brings x4 to 0.84 ns. Every finger stays within the 0.84 um device limit, but the x4 cell gets wider, so its layout has to confirm the fit. The x4 layout now has the two fingers, and the figures from its extracted netlist are in dom_and2_cases.md.
 
 ## Results
 
@@ -90,4 +84,15 @@ We drew these conclusions from the sweep:
 - Contention rows have A and B high at VPWR from the start, VGND at 0.6 V for the cell and its load, and CLK rising from 0 V to VPWR in 50 ps. The delay runs from CLK at 50 % to Y at 90 % of VPWR. A Y that does not get there within 3 ns is printed as -1 and counts as a failure.
 - The keeper L is rounded to 0.01 um at W 0.42, and above a W/L of 2.8 the W is rounded to 0.01 um at L 0.15.
 - Each run prints one `point` line per drive and sweep point. Drive `x4w` is x4 with two evaluate fingers, and `x4` is the single-finger version.
-- The deck carries two placeholders, PDK_ROOT and CORNER (tt, ss or sf), because ngspice expands no environment variables. The three commands at the top can run side by side, one thread each.
+- The deck carries two placeholders, PDK_ROOT and CORNER (tt, ss or sf), because ngspice expands no environment variables.
+
+## Runs
+
+Each process section runs in its own ngspice session from the top of the work tree, and the three commands can run side by side, one thread each.
+
+```sh
+mkdir -p build/sizing
+sed "s|PDK_ROOT|$PDK_ROOT|; s|CORNER|tt|" doc/sizing/dom_and2_sizing.sp > build/sizing/dom_and2_tt.sp && (cd build/sizing && ngspice -b dom_and2_tt.sp)
+sed "s|PDK_ROOT|$PDK_ROOT|; s|CORNER|ss|" doc/sizing/dom_and2_sizing.sp > build/sizing/dom_and2_ss.sp && (cd build/sizing && ngspice -b dom_and2_ss.sp)
+sed "s|PDK_ROOT|$PDK_ROOT|; s|CORNER|sf|" doc/sizing/dom_and2_sizing.sp > build/sizing/dom_and2_sf.sp && (cd build/sizing && ngspice -b dom_and2_sf.sp)
+```
