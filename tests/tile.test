@@ -89,4 +89,8 @@ test tile-2.6 {a LEF off the column grid is refused} -body {
     tile::plan two_rows $rows $build
 } -returnCodes error -match glob -result {*dom_and2_x1.lef: width 3.300 um is not a whole number of 0.46 um columns}
 
+test tile-2.7 {a LEF with no pin is refused} -body {
+    tile::read_lef [file join $cases no_pin.lef]
+} -returnCodes error -match glob -result {*no_pin.lef: no PIN}
+
 cleanupTests
