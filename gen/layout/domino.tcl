@@ -156,7 +156,11 @@ proc layout::domino {plan} {
     set p_supply [expr {$keeper_right + $cut_to_gate + $half_cut}]
 
     set p_end [expr {$p_supply + $contact_half}]
-    set riser_end [expr {$p_supply + max(0.0, 0.2 - $l_keep / 2.0 + 0.005) + $half_cut}]
+
+    # A short keeper brings its pad within li spacing of the supply contact,
+    # so the supply riser steps right before it passes the pad.
+    set riser [expr {$p_supply + max(0.0, 0.2 - $l_keep / 2.0 + 0.005)}]
+    set riser_end [expr {$riser + $half_cut}]
     set right [expr {max($n_end, $p_end, $riser_end - 0.04)}]
     set width [expr {ceil(($right + $tap_space - 0.045) / $template::column - 1e-9) * $template::column}]
     set width [template::snap $width]
@@ -364,10 +368,6 @@ proc layout::domino {plan} {
             [expr {$x + $half_cut}] [expr {$height + $half_cut}]
     }
 
-    # A short keeper brings its pad within li spacing of the supply contact,
-    # so the riser steps right before it passes the pad.
-    set step [expr {max(0.0, 0.2 - $l_keep / 2.0 + 0.005)}]
-    set riser [expr {$p_supply + $step}]
     set jog_top [expr {[lindex $p_keep_cut 1] + $li_end}]
     rect li [expr {$p_supply - $half_cut}] [expr {$jog_top - $cut}] \
         [expr {$riser + $half_cut}] $jog_top
