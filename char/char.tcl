@@ -1,0 +1,192 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root gen generate.tcl]
+foreach part {corners deck results liberty} {
+    source [file join $root char $part.tcl]
+}
+
+namespace eval char {
+    variable limits signoff/domino.limits.toml
+    variable running 0
+    variable failures {}
+}
+
+proc char::models {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $path]} {
+        error "no combined model library at $path"
+    }
+    return $path
+}
+
+# ngspice reads .spiceinit from the folder it starts in; HOME may be empty
+proc char::spiceinit {folder} {
+    set out [open [file join $folder .spiceinit] w]
+    puts $out "set ngbehavior=hsa"
+    puts $out "set ng_nomodcheck"
+    puts $out "set num_threads=1"
+    close $out
+}
+
+# RUNS
+# Decks run in parallel, one ngspice thread each, up to the job count. A
+# deck that ngspice stops on leaves a log that results::parse refuses.
+proc char::run {decks jobs} {
+    variable running
+    variable failures
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set failures {}
+    set queue $decks
+    while {[llength $queue] || $running} {
+        while {[llength $queue] && $running < $jobs} {
+            set queue [lassign $queue deck]
+            start $deck
+        }
+        vwait char::running
+    }
+    if {[llength $failures]} {
+        error "ngspice failed on [join $failures {, }]"
+    }
+}
+
+proc char::start {deck} {
+    variable running
+    set folder [file dirname $deck]
+    set log [file rootname $deck].log
+    set command [list env OMP_NUM_THREADS=1 sh -c "cd [list $folder] && exec ngspice -b [list [file tail $deck]] > [list [file tail $log]] 2>&1"]
+    set channel [open |$command r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list char::finish $channel $deck]
+    incr running
+}
+
+proc char::finish {channel deck} {
+    variable running
+    variable failures
+    read $channel
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        lappend failures "[file tail $deck] ($message)"
+    }
+    incr running -1
+}
+
+proc char::jobs {} {
+    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    return 1
+}
+
+# CELL FIGURES
+proc char::figures {name plan info values area} {
+    set figures [results::tables $info $values]
+    set points [dict get $info points]
+    set tables [dict create]
+    foreach arc [dict keys $figures] {
+        if {$arc eq "leakage"} continue
+        set key [expr {[regexp {^(clock_rise|clock_fall|data_rise:)} $arc] ? "delay" : "energy"}]
+        dict set tables $arc [results::worst $figures $arc $key $points]
+    }
+    set evaluate [results::widths $figures clock_rise $points $deck::slews]
+    set precharge [results::widths $figures clock_fall $points $deck::slews]
+    return [dict create name $name area $area function [dict get $plan function] \
+        inputs [dict get $plan inputs] drive [dict get $plan drive] vdd [dict get $info vdd] \
+        figures $figures tables $tables \
+        evaluate_width $evaluate precharge_width $precharge]
+}
+
+proc char::main {argv} {
+    variable limits
+    set build [file join $::root build]
+    set jobs [jobs]
+    set names {}
+    set only {}
+    while {[llength $argv]} {
+        set argv [lassign $argv word]
+        switch -- $word {
+            -build  { set argv [lassign $argv build]; set build [file normalize $build] }
+            -jobs   { set argv [lassign $argv jobs] }
+            -corner { set argv [lassign $argv corner]; lappend only $corner }
+            default { lappend names $word }
+        }
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "-jobs takes a positive whole number"
+    }
+
+    set library [cells::load [file join $::root library.tcl]]
+    if {![llength $names]} {
+        set names [dict keys $library]
+    }
+    set corners [corners::read [file join $::root $limits]]
+    if {[llength $only]} {
+        set corners [lmap corner $corners {expr {[dict get $corner name] in $only ? $corner : [continue]}}]
+        if {[llength $corners] != [llength $only]} {
+            error "unknown corner in $only"
+        }
+    }
+    set models [models]
+
+    # DECKS
+    set plans [dict create]
+    set decks {}
+    set infos [dict create]
+    foreach name $names {
+        if {![dict exists $library $name]} {
+            error "$name: not in library.tcl"
+        }
+        set params [dict get $library $name]
+        set definition [dict get $cells::functions [dict get $params function]]
+        dict set plans $name [dict create function [dict get $definition function] \
+            inputs [dict get $definition inputs] drive [dict get $params drive]]
+        set netlist [file join $build extracted $name.spice]
+        foreach corner $corners {
+            set folder [file join $build char [dict get $corner name]]
+            file mkdir $folder
+            spiceinit $folder
+            set deck [file join $folder $name.sp]
+            file delete -force [file rootname $deck].log
+            dict set infos $name [dict get $corner name] [deck::write $name \
+                [dict get $definition inputs] [dict get $definition function] \
+                [dict get $params drive] $corner $netlist $models $deck]
+            lappend decks $deck
+        }
+    }
+
+    run $decks $jobs
+
+    # LIBERTY
+    file mkdir [file join $build lib]
+    foreach corner $corners {
+        set corner_name [dict get $corner name]
+        set cells {}
+        foreach name $names {
+            set info [dict get $infos $name $corner_name]
+            set log [file join $build char $corner_name $name.log]
+            set values [results::parse $log [concat [dict get $info measures] \
+                [concat {*}[lmap state [dict get $info leakage] {list [dict get $state name] [dict get $state output]}]]]]
+            set size [generate::check_size [file join $build lef $name.lef]]
+            set area [expr {[lindex $size 0] * [lindex $size 1]}]
+            lappend cells [figures $name [dict get $plans $name] $info $values $area]
+        }
+        set path [file join $build lib ${liberty::library}__$corner_name.lib]
+        liberty::write $path $corner $cells $deck::slews $deck::loads \
+            "char/char.tcl from build/extracted and library.tcl"
+        puts "wrote $path"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {char::main $argv} message]} {
+        puts stderr "char: $message"
+        exit 1
+    }
+}
