@@ -1,0 +1,443 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root gen template.tcl]
+source [file join $root gen cells.tcl]
+source [file join $root gen libread.tcl]
+
+namespace eval datasheet {
+    variable corners {tt_025C_1v80 ss_100C_1v60}
+    variable typical tt_025C_1v80
+    variable slew 0.122474     ;# ns
+    variable load 0.0034085    ;# pF
+    variable clock CLK
+    variable output Y
+
+    # Kit cell of equal function, the pin that stands for Y and its inputs
+    variable kit_cells {
+        and2 {stem sky130_fd_sc_hd__and2 output X inputs {A A B B}}
+    }
+    variable kit_folder {libs.ref sky130_fd_sc_hd lib}
+
+    variable supply_names {
+        primary_power  "primary power"
+        primary_ground "primary ground"
+        pwell          "p-well bias"
+        nwell          "n-well bias"
+    }
+}
+
+# NUMBERS
+# Four significant digits in fixed notation
+proc datasheet::figure {value} {
+    if {$value == 0} {
+        return 0
+    }
+    set places [expr {3 - int(floor(log10(abs($value))))}]
+    if {$places < 0} {
+        set places 0
+    }
+    return [format %.${places}f $value]
+}
+
+proc datasheet::trim {number} {
+    if {[string first . $number] >= 0} {
+        set number [string trimright [string trimright $number 0] .]
+    }
+    return $number
+}
+
+# SOURCES
+proc datasheet::our_liberty {lib corner} {
+    return [file join $lib diode_domino__$corner.lib]
+}
+
+proc datasheet::kit_liberty {corner} {
+    variable kit_folder
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) sky130A {*}$kit_folder sky130_fd_sc_hd__$corner.lib]
+}
+
+# A Liberty read in other units than ns, pF, nW and V would be scaled wrongly
+proc datasheet::check_units {path corner} {
+    set units [libread::units $path]
+    set load [dict get $units capacitive_load_unit]
+    if {[string tolower [dict get $units time_unit]] ne "1ns"
+            || [string tolower [dict get $units leakage_power_unit]] ne "1nw"
+            || [string tolower [dict get $units voltage_unit]] ne "1v"
+            || ![libread::is_number [lindex $load 0]] || [lindex $load 0] != 1
+            || [string tolower [lindex $load 1]] ne "pf"} {
+        error "$path: units are not 1ns, 1pf, 1nW and 1V"
+    }
+    set conditions [libread::operating_conditions $path]
+    if {[dict get $conditions name] ne $corner} {
+        error "$path: operating conditions are [dict get $conditions name], not $corner"
+    }
+    return $conditions
+}
+
+proc datasheet::lef_size {path name} {
+    if {![file isfile $path]} {
+        error "no LEF abstract $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    if {![regexp "MACRO\\s+$name\\s" $text]} {
+        error "$path: no MACRO $name"
+    }
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
+        error "$path: no SIZE line"
+    }
+    return [list $width $height]
+}
+
+# FIGURES
+# Rows of the comparison table as {arc figure ours kit}, where ours and kit
+# say where the value comes from and are empty for an arc the cell lacks.
+proc datasheet::rows {inputs kit_inputs} {
+    variable clock
+    set rows {}
+    foreach quantities {{delay transition} energy} {
+        foreach edge {rise fall} {
+            foreach input [concat $clock $inputs] {
+                set arc "$input $edge, output $edge"
+                if {$input eq $clock} {
+                    append arc [expr {$edge eq "rise" ? " (evaluate)" : " (precharge)"}]
+                }
+                foreach quantity $quantities {
+                    switch -- $quantity {
+                        delay      { set table cell_$edge;         set kind timing; set label "delay (ps)" }
+                        transition { set table ${edge}_transition; set kind timing; set label "transition (ps)" }
+                        energy     { set table ${edge}_power;      set kind power;  set label "energy (fJ)" }
+                    }
+                    set ours {}
+                    if {$input eq $clock || $edge eq "rise"} {
+                        set ours [list $kind $input $table]
+                    }
+                    set kit {}
+                    if {$input ne $clock} {
+                        set kit [list $kind [dict get $kit_inputs $input] $table]
+                    }
+                    lappend rows [list $arc $label $ours $kit]
+                }
+            }
+        }
+    }
+    lappend rows [list cell leakage {leakage} {leakage}]
+    foreach input [concat $inputs $clock] {
+        set kit {}
+        if {$input ne $clock} {
+            set kit [list capacitance [dict get $kit_inputs $input]]
+        }
+        lappend rows [list "pin $input" "capacitance (fF)" [list capacitance $input] $kit]
+    }
+    return $rows
+}
+
+# One value as {value grid}, in Liberty units
+proc datasheet::value {path cell output source} {
+    variable slew
+    variable load
+    lassign $source kind pin table
+    switch -- $kind {
+        timing {
+            set point [libread::point [libread::timing_table $path $cell $output $pin $table] $slew $load]
+            return [list [dict get $point value] [dict get $point grid]]
+        }
+        power {
+            set point [libread::point [libread::power_table $path $cell $output $pin $table] $slew $load]
+            return [list [dict get $point value] [dict get $point grid]]
+        }
+        leakage {
+            return [list [libread::cell_leakage $path $cell] 1]
+        }
+        capacitance {
+            return [list [libread::capacitance $path $cell $pin] 1]
+        }
+    }
+    error "unknown figure source $source"
+}
+
+# Picture of the top cell of the GDS, through KLayout
+proc datasheet::picture {gds png} {
+    if {![file isfile $gds]} {
+        error "no GDS $gds"
+    }
+    if {[auto_execok klayout] eq ""} {
+        error "klayout is not on PATH"
+    }
+    set script [file join $::root gen render.py]
+    if {[catch {exec klayout -zz -r $script -rd gds=$gds -rd png=$png 2>@1} message]} {
+        error "render of $gds failed: $message"
+    }
+    if {![file isfile $png]} {
+        error "render of $gds wrote no $png"
+    }
+}
+
+# PAGE
+proc datasheet::page {name params build lib} {
+    variable corners
+    variable typical
+    variable slew
+    variable load
+    variable clock
+    variable output
+    variable kit_cells
+    variable kit_folder
+    variable supply_names
+
+    set plan [cells::plan $name $params]
+    set function [dict get $params function]
+    set definition [dict get $cells::functions $function]
+    set inputs [dict get $definition inputs]
+    if {![dict exists $kit_cells $function]} {
+        error "no kit cell to compare with for function $function"
+    }
+    set kit [dict get $kit_cells $function]
+    set kit_cell [dict get $kit stem]_[dict get $cells::drives [dict get $params drive]]
+    set kit_output [dict get $kit output]
+
+    # SOURCES AND CONDITIONS
+    foreach corner $corners {
+        set ours($corner) [our_liberty $lib $corner]
+        set theirs($corner) [kit_liberty $corner]
+        set conditions($corner) [check_units $ours($corner) $corner]
+        check_units $theirs($corner) $corner
+    }
+    set typical_lib $ours($typical)
+
+    # PINS
+    set pins [libread::pins $typical_lib $name]
+    set expected [lsort [concat $inputs $clock $output]]
+    if {[lsort $pins] ne $expected} {
+        error "$typical_lib: pins [lsort $pins] are not [join $expected { }]"
+    }
+    set liberty_function [libread::pin_attribute $typical_lib $name $output function]
+    set pin_rows {}
+    foreach pin [concat $inputs $clock $output] {
+        set direction [libread::direction $typical_lib $name $pin]
+        if {$pin eq $clock} {
+            set description "clock, precharge while low and evaluate while high"
+        } elseif {$pin eq $output} {
+            set description "output, rises in evaluate and falls in precharge"
+        } else {
+            set description "data input of the evaluate stack"
+        }
+        if {$direction eq "output"} {
+            set capacitance n/a
+        } else {
+            set capacitance [figure [expr {1000 * [libread::capacitance $typical_lib $name $pin]}]]
+        }
+        lappend pin_rows "| $pin | $direction | $description | $capacitance |"
+    }
+    set supplies {}
+    foreach {supply type} [libread::supply_pins $typical_lib $name] {
+        if {![dict exists $supply_names $type]} {
+            error "$typical_lib: supply $supply has an unknown pg_type $type"
+        }
+        lappend supplies "$supply ([dict get $supply_names $type])"
+    }
+    if {![llength $supplies]} {
+        error "$typical_lib: cell $name has no supply pins"
+    }
+
+    # SIZE
+    lassign [lef_size [file join $build lef $name.lef] $name] width height
+    set area [expr {$width * $height}]
+    set kit_area [libread::area $theirs($typical) $kit_cell]
+
+    # COMPARISON TABLE
+    set table_rows {}
+    foreach corner $corners {
+        set interpolated(ours,$corner) 0
+        set interpolated(kit,$corner) 0
+    }
+    foreach row [rows $inputs [dict get $kit inputs]] {
+        lassign $row arc label our_source kit_source
+        set cells {}
+        foreach corner $corners {
+            foreach side {ours kit} source [list $our_source $kit_source] \
+                    path [list $ours($corner) $theirs($corner)] \
+                    cell [list $name $kit_cell] pin [list $output $kit_output] {
+                if {![llength $source]} {
+                    lappend cells [expr {$label eq "capacitance (fF)" ? "no pin" : "no arc"}]
+                    continue
+                }
+                lassign [value $path $cell $pin $source] number grid
+                if {!$grid} {
+                    set interpolated($side,$corner) 1
+                }
+                lappend cells $number
+            }
+        }
+        lappend table_rows [list $arc $label $cells]
+    }
+
+    # Leakage is shown in pW unless a figure of the row reaches 1 nW
+    set lines {}
+    foreach row $table_rows {
+        lassign $row arc label cells
+        set scale 1000
+        if {$label eq "leakage"} {
+            set largest 0
+            foreach number $cells {
+                if {[string is double -strict $number] && abs($number) > $largest} {
+                    set largest [expr {abs($number)}]
+                }
+            }
+            set label [expr {$largest >= 1 ? "leakage (nW)" : "leakage (pW)"}]
+            set scale [expr {$largest >= 1 ? 1 : 1000}]
+        }
+        set shown {}
+        foreach number $cells {
+            if {[string is double -strict $number]} {
+                lappend shown [figure [expr {$scale * $number}]]
+            } else {
+                lappend shown $number
+            }
+        }
+        lappend lines "| $arc | $label | [join $shown { | }] |"
+    }
+
+    set headings {}
+    foreach corner $corners {
+        set short [lindex [split $corner _] 0]
+        foreach side {ours kit} cell [list $name $kit_cell] {
+            set heading "$cell $short"
+            if {$interpolated($side,$corner)} {
+                append heading " (interpolated)"
+            }
+            lappend headings $heading
+        }
+    }
+
+    # CLOCK
+    set widths {}
+    foreach {label constraint} {"precharge (CLK low)" fall_constraint "evaluate (CLK high)" rise_constraint} {
+        set numbers {}
+        foreach corner $corners {
+            set table [libread::timing_table $ours($corner) $name $clock $clock $constraint min_pulse_width]
+            lappend numbers [figure [expr {1000 * [libread::lookup $table $slew $load]}]]
+        }
+        lappend widths "| $label | [join $numbers { | }] |"
+    }
+
+    # TEXT
+    set corner_text {}
+    set our_files {}
+    set kit_files {}
+    foreach corner $corners {
+        set conditions_now $conditions($corner)
+        lappend corner_text "$corner ([lindex [split $corner _] 0],\
+            [trim [dict get $conditions_now temperature]] C, [format %.2f [dict get $conditions_now voltage]] V)"
+        lappend our_files [our_liberty lib $corner]
+        lappend kit_files [file tail $theirs($corner)]
+    }
+    set interpolation {}
+    foreach corner $corners {
+        if {$interpolated(ours,$corner) || $interpolated(kit,$corner)} {
+            set interpolation "A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points."
+        }
+    }
+    set keeper "[trim [dict get $plan w_keep]]/[trim [dict get $plan l_keep]] um"
+    set inputs_text [join $inputs " and "]
+    set clock_headings [lmap corner $corners {lindex [split $corner _] 0}]
+
+    set page {}
+    lappend page "*Generated by gen/datasheet.tcl from library.tcl, the Liberty files and the LEF abstract. Do not edit.*" ""
+    lappend page "# $name" ""
+    lappend page "$name is a footed domino gate with a keeper, at drive [dict get $params drive].\
+        Its Liberty function is Y = $liberty_function.\
+        While $clock is low the dynamic node precharges and $output is low.\
+        While $clock is high the gate evaluates, and $output rises once the function is true and stays high until $clock falls.\
+        $inputs_text must not fall while $clock is high, because an input that falls during evaluate corrupts the dynamic node.\
+        The keeper is $keeper (W/L) for a keeper ratio of [dict get $params keeper_ratio]." ""
+    lappend page "## Pins" ""
+    lappend page "| pin | direction | description | capacitance at tt (fF) |" "|---|---|---|---|"
+    lappend page {*}$pin_rows ""
+    lappend page "The supply pins are [join [lrange $supplies 0 end-1] {, }] and [lindex $supplies end].\
+        Capacitance is given for the inputs only." ""
+    lappend page "## Layout" ""
+    lappend page "!\[$name layout\]($name.png)" ""
+    lappend page "The cell is [trim $width] um wide and [trim $height] um tall ([figure $area] um2), as its LEF abstract gives.\
+        $kit_cell, the kit cell of equal drive, takes [figure $kit_area] um2." ""
+    lappend page "## Timing and power" ""
+    lappend page "Figures are taken at an input slew of $slew ns and a load of $load pF ([trim [expr {1000 * $load}]] fF),\
+        at [join $corner_text { and }]."
+    lappend page ""
+    lappend page "| arc | figure | [join $headings { | }] |" "|---|---|[string repeat ---| [llength $headings]]"
+    lappend page {*}$lines ""
+    lappend page "The $name columns are read from [join $our_files { and }], the committed copies of the Liberty files that char/ (the characteriser) writes.\
+        The $kit_cell columns are read from the kit's [join $kit_files { and }] under [join $kit_folder /].\
+        An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock.\
+        Energies are the internal_power entries of each Liberty.[expr {$interpolation eq "" ? "" : " $interpolation"}]"
+    lappend page ""
+    lappend page "## Clock" ""
+    lappend page "| least pulse width of $clock (ps) | [join $clock_headings { | }] |" "|---|[string repeat ---| [llength $corners]]"
+    lappend page {*}$widths ""
+    lappend page "The widths are read at the same input slew as the timing table ($slew ns),\
+        and as in the kit a width is never less than the full swing time of the $clock ramp (slew / 0.6)."
+    return "[join $page \n]\n"
+}
+
+proc datasheet::main {argv} {
+    set library [file join $::root library.tcl]
+    set build [file join $::root build]
+    set lib [file join $::root lib]
+    set out [file join $::root doc datasheets]
+    set pictures 1
+    set names {}
+    while {[llength $argv]} {
+        set argv [lassign $argv word]
+        switch -- $word {
+            -library   { set argv [lassign $argv library] }
+            -build     { set argv [lassign $argv build] }
+            -lib       { set argv [lassign $argv lib] }
+            -out       { set argv [lassign $argv out] }
+            -nopicture { set pictures 0 }
+            default  {
+                if {[string index $word 0] eq "-"} {
+                    error "unknown option $word (-build DIR, -lib DIR, -out DIR, -library FILE, -nopicture)"
+                }
+                lappend names $word
+            }
+        }
+    }
+    set cells [cells::load $library]
+    if {![llength $names]} {
+        set names [dict keys $cells]
+    }
+
+    # Every page is made before anything is written
+    set pages {}
+    foreach name $names {
+        if {![dict exists $cells $name]} {
+            error "$name: not in $library"
+        }
+        if {[catch {page $name [dict get $cells $name] $build $lib} text]} {
+            error "$name: $text"
+        }
+        lappend pages $name $text
+    }
+    file mkdir $out
+    foreach {name text} $pages {
+        if {$pictures && [catch {picture [file join $build gds $name.gds] [file join $out $name.png]} message]} {
+            error "$name: $message"
+        }
+        set file [open [file join $out $name.md] w]
+        puts -nonewline $file $text
+        close $file
+        puts "wrote [file join $out $name.md]"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {datasheet::main $argv} message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
+}
