@@ -93,4 +93,33 @@ test tile-2.7 {a LEF with no pin is refused} -body {
     tile::read_lef [file join $cases no_pin.lef]
 } -returnCodes error -match glob -result {*no_pin.lef: no PIN}
 
+# VERILOG MODEL
+proc model_text {plan} {
+    set path [file join [build_folder {}] model.v]
+    tile::write_verilog $plan $::library test $path
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+test tile-3.1 {each instance's function is written on the array's own pins} -body {
+    set rows [tile::read_placement [file join $cases two_rows.place] $library]
+    regexp -all -inline -line {^ +assign .*$} [model_text [tile::plan two_rows $rows [build_folder $all]]]
+} -result {{    assign Y_0_0 = CLK_0_0 & A_0_0 & B_0_0;} {    assign Y_0_1 = CLK_0_1 & A_0_1 & B_0_1;} {    assign Y_1_0 = CLK_1_0 & A_1_0 & B_1_0;}}
+
+test tile-3.2 {an instance whose output is not a pin of the array is refused} -body {
+    set rows [tile::read_placement [file join $cases two_rows.place] $library]
+    set plan [tile::plan two_rows $rows [build_folder $all]]
+    dict set plan pins [dict remove [dict get $plan pins] Y_0_1]
+    model_text $plan
+} -returnCodes error -result {two_rows: dom_and2_x2 has no output pin Y in its LEF}
+
+test tile-3.3 {a function that names a pin the array lacks is refused} -body {
+    set rows [tile::read_placement [file join $cases two_rows.place] $library]
+    set plan [tile::plan two_rows $rows [build_folder $all]]
+    dict set plan pins [dict remove [dict get $plan pins] B_1_0]
+    model_text $plan
+} -returnCodes error -result {two_rows: dom_and2_x4's function names B_1_0, which is no input of the array}
+
 cleanupTests

@@ -103,6 +103,7 @@ proc tile::first_rect {rects layer} {
 # Placement, top-level pins and netlist of one array
 proc tile::plan {name rows build} {
     set instances {}
+    set models {}
     set pins {}
     set supplies {}
     set netlist {}
@@ -135,6 +136,7 @@ proc tile::plan {name rows build} {
                 }
             }
             lappend netlist "X$instance [join $connections] $cell"
+            lappend models [list $cell _${row_index}_$column]
             set x [expr {$x + [dict get $lef width]}]
             incr column
         }
@@ -143,7 +145,7 @@ proc tile::plan {name rows build} {
     }
     set height [expr {$row_index * $template::pitch}]
     return [dict create name $name instances $instances pins $pins supplies $supplies \
-        netlist $netlist width $cell_width height $height]
+        netlist $netlist models $models width $cell_width height $height]
 }
 
 proc tile::write_netlist {plan path} {
@@ -155,6 +157,48 @@ proc tile::write_netlist {plan path} {
         puts $out $line
     }
     puts $out ".ends"
+    close $out
+}
+
+# Flat Verilog model: each instance's function with its pins renamed as the
+# array's pins. Power pins are left out, as in the leaf models' plain form.
+proc tile::write_verilog {plan library origin path} {
+    set inputs {}
+    set outputs {}
+    dict for {net shape} [dict get $plan pins] {
+        if {[lindex $shape 0] eq "output"} {
+            lappend outputs $net
+        } else {
+            lappend inputs $net
+        }
+    }
+    set assignments {}
+    foreach model [dict get $plan models] {
+        lassign $model cell suffix
+        set definition [dict get $cells::functions [dict get $library $cell function]]
+        set function [regsub -all {[A-Za-z_][A-Za-z0-9_]*} [dict get $definition function] "&$suffix"]
+        set output Y$suffix
+        if {$output ni $outputs} {
+            error "[dict get $plan name]: $cell has no output pin Y in its LEF"
+        }
+        foreach input [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function] {
+            if {$input ni $inputs} {
+                error "[dict get $plan name]: $cell's function names $input, which is no input of the array"
+            }
+        }
+        lappend assignments "    assign $output = $function;"
+    }
+    set out [open $path w]
+    puts $out "// [dict get $plan name], written by $origin."
+    puts $out ""
+    puts $out "`timescale 1ns / 1ps"
+    puts $out ""
+    puts $out "module [dict get $plan name] ([join [concat $inputs $outputs] {, }]);"
+    puts $out "    input [join $inputs {, }];"
+    puts $out "    output [join $outputs {, }];"
+    puts $out ""
+    puts $out [join $assignments \n]
+    puts $out "endmodule"
     close $out
 }
 
@@ -222,13 +266,16 @@ proc tile::main {argv} {
         error "usage: tclsh tile/tile.tcl PLACEMENT \[-library FILE\] \[-build DIR\]"
     }
     set name [file rootname [file tail $placement]]
-    set rows [read_placement $placement [cells::load $library]]
+    set cells [cells::load $library]
+    set rows [read_placement $placement $cells]
     set plan [plan $name $rows $build]
 
-    foreach folder {schematic magic mag gds lef} {
+    foreach folder {schematic magic mag gds lef verilog} {
         file mkdir [file join $build $folder]
     }
     write_netlist $plan [file join $build schematic $name.spice]
+    write_verilog $plan $cells "tile/tile.tcl from [file tail $placement]" \
+        [file join $build verilog $name.v]
     set job [file join $build magic $name.tcl]
     write_magic $plan $job
     set out [open $job a]
