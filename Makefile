@@ -3,13 +3,16 @@
 SHELL := /bin/bash
 BUILD := build
 PLACEMENTS := $(wildcard tile/*.place)
+LEAF_CELLS := $(shell awk '$$1 == "cell" {print $$2}' library.tcl)
 
 # Each recipe line of a timed step reports its wall time
 timed = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells arrays cell lef test owntests signoff pending clean
+.PHONY: all layouts cells arrays characterisation cell views test owntests clean
 
-all: cells arrays
+all: layouts characterisation
+
+layouts: cells arrays
 
 cells:
 	tclsh gen/generate.tcl -build $(BUILD)
@@ -28,12 +31,23 @@ cell:
 		tclsh gen/generate.tcl -build $(BUILD) $(CELL); \
 	fi
 
-# Copies the rebuilt abstracts into the committed views
-lef: all
+# Liberty at every corner of the locked specification and the Verilog
+# models, from the layouts already in build/
+characterisation:
+	signoff extract signoff/domino.toml $(LEAF_CELLS)
+	tclsh char/char.tcl -build $(BUILD)
+	tclsh gen/verilog.tcl -lib $(BUILD)/lib -out $(BUILD)/verilog
+
+# Copies the rebuilt views into the committed ones and writes the datasheets
+views: all
 	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/verilog/*.v verilog/
+	tclsh gen/datasheet.tcl -build $(BUILD)
 
 test:
-	@$(call timed,build,$(MAKE) --no-print-directory all)
+	@$(call timed,build,$(MAKE) --no-print-directory layouts)
+	@$(call timed,characterisation,$(MAKE) --no-print-directory characterisation)
 	@$(call timed,own tests,tclsh tests/all.tcl)
 	@$(call timed,signoff,signoff run signoff/domino.toml)
 	@echo "signoff/pending:"

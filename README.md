@@ -2,11 +2,11 @@
 
 diode-domino is a SKY130 library of footed domino gates with keepers, and of the diode-based footer switches of the ground-bounce paper. The cells are pitch-matched into bit slices, and the slices are tiled into a power-gated 4-bit ripple adder macro. It is meant for designers who tape out power-gated datapaths on multi-project shuttles and measure their wake-up ground bounce and standby leakage.
 
-Every cell comes from one Tcl generator. A line of `library.tcl` (function, drive, keeper ratio) becomes an xschem schematic, a Magic layout, a LEF abstract and, in later releases, Liberty, Verilog and a datasheet.
+Every cell comes from one Tcl generator. A line of `library.tcl` (function, drive, keeper ratio) becomes an xschem schematic, a Magic layout and a LEF abstract. The characteriser in `char/` turns the extracted layout into Liberty at three corners, and the generator then writes a Verilog model and a one-page datasheet.
 
 ## Status
 
-The first cells are dom_and2_x1, dom_and2_x2 and dom_and2_x4 (Y = CLK & A & B), and an abutment array of the three drives in two rows that share a rail. They pass DRC, LVS, extraction and the LEF check of sign-off. Everything that the specification asks for and that is not built yet is listed, with its reason, in `signoff/pending`.
+The first cells are dom_and2_x1, dom_and2_x2 and dom_and2_x4 (Y = CLK & A & B), and an abutment array of the three drives in two rows that share a rail. They pass DRC, LVS, extraction and the LEF check of sign-off, and the three cells pass the logic, Liberty and arcs checks at tt_025C_1v80, ss_100C_1v60 and sf_125C_1v95. The array passes the logic check on its flat Verilog model. Everything that the specification asks for and that is not built yet is listed, with its reason, in `signoff/pending`.
 
 | cell | size (um) | area (um2) | kit cell of equal drive (um2) |
 |---|---|---|---|
@@ -16,12 +16,23 @@ The first cells are dom_and2_x1, dom_and2_x2 and dom_and2_x4 (Y = CLK & A & B), 
 
 Sizes are the LEF abstracts in `lef/`. The 12-track bit pitch and the cell's own well and substrate taps make a domino cell about twice the area of the kit's static gate. dom_and2_x4 carries two fingers of every evaluate device, mirrored about the dynamic node's drain contact, because one finger cannot pull its four-finger output stage's gate load down against the keeper within the contention limit at ss.
 
+## Views
+
+| view | folder | written by |
+|---|---|---|
+| LEF abstract | `lef/` | Magic, through `gen/generate.tcl` and `tile/tile.tcl` |
+| Liberty, one file per corner | `lib/` | `char/char.tcl` on `build/extracted/CELL.spice` |
+| Verilog model with specify | `verilog/` | `gen/verilog.tcl` from the typical Liberty; the array's model from `tile/tile.tcl` |
+| datasheet and layout picture | `doc/datasheets/` | `gen/datasheet.tcl` and `gen/render.py` (KLayout) |
+
+The committed views are copies of the ones in `build/`, and sign-off's rebuilt check holds LEF, Liberty and Verilog equal to a fresh build. How the cells are characterised is in `doc/characterisation.md`.
+
 ## Build and test
 
 ```
 make                      # every cell and view into build/
 make cell CELL=dom_and2_x2
-make lef                  # copy rebuilt LEF abstracts into lef/
+make views                # copy the rebuilt views into lef/, lib/ and verilog/, and write the datasheets
 make test                 # make, the own tests, signoff run, then signoff/pending
 ```
 
@@ -40,9 +51,10 @@ The specification is locked in `signoff/domino.limits.toml` and is never edited 
 | Magic | 8.3.629 | layout, GDS and LEF |
 | xschem | 3.4.7 (3.4 was named) | schematic templates and netlists |
 | Netgen | 1.5.321 | LVS, through signoff |
-| ngspice | 45 | simulation |
-| KLayout | 0.30.8 | DRC, through signoff |
-| OpenSTA | 3.1.0 | Liberty reading, from the characterisation release |
+| ngspice | 45 | characterisation and simulation |
+| Icarus Verilog | 13.0 | compiling the Verilog models in the own tests |
+| KLayout | 0.30.8 | DRC, through signoff, and the datasheet pictures |
+| OpenSTA | 3.1.0 | Liberty reading, through signoff |
 | Tcl | 8.6.16 with tcllib | generator, tiler and tests |
 
 The process is sky130A under `$PDK_ROOT`. The machine provides the EDA tools and the kit. `.ci/run` installs the Debian packages that the build uses (make, tcl and tcllib) and fails if a tool is missing.

@@ -1,0 +1,35 @@
+# Characterisation
+
+Each cell is characterised on the netlist that `signoff extract` writes (`build/extracted/CELL.spice`), with the kit's combined model library and the process section of the corner. The corners are read from the locked specification, so a new corner there is characterised without a change here. One ngspice session covers one cell at one corner, because loading the models takes about 7 s. The sessions run in parallel up to the core count, one thread each, and `char/char.tcl` writes one Liberty file per corner from their logs.
+
+## The session
+
+The deck holds one copy of the cell for each load of its table and a sixth copy for leakage. The table has the kit's five slews (0.01 to 0.65 ns, 20 to 80 %) and five loads per drive, and every drive's loads include 3.4085 fF so that the datasheets quote table entries. Each slew is its own transient, with the sources altered in between. This took fewer time points than one transient over all 25 points and cut the session time by about half.
+
+Every transient plays the same sequence, derived from the function in `gen/cells.tcl`:
+
+| block | precharge phase | evaluate phase | measured |
+|---|---|---|---|
+| clock | inputs at a minimal true vector | CLK rises, Y rises | CLK to Y rise, then CLK to Y fall at the next precharge |
+| data, for each input | the input low, its side state set | the input rises 2.5 ns after CLK | input to Y rise |
+| idle | every input low | CLK rises, Y stays low | CLK pin energy and capacitance |
+| closing | each input rises and falls alone | | input pin energy and capacitance |
+
+The inputs start at the first block's state, so the first evaluation starts from a settled precharge as sign-off's own runs do. Where a function has several side states for one arc, the Liberty entry is the slowest of them at each point. Inputs change only while CLK is low, or rise during evaluate, as the precharge rule of the cells requires.
+
+## What the Liberty holds
+
+- Delays at 50 % and transitions from 20 % to 80 %, with straight-ramp inputs.
+- Internal energy from VPWR over each event's window, less leakage over the window, and less the load's C V² where Y rises.
+- Input capacitance as the input source's charge over the swing, at the middle slew, in the closing phase.
+- Leakage for every state of CLK and the inputs, each from its own operating point at a gmin of 1e-15 S. Every operating point starts precharged, so a state that only the keeper holds is found held. The run fails if Y in a state differs from the function.
+- The least CLK high and low widths per CLK slew, as a min_pulse_width timing group. The high width runs from CLK at 50 % to the dynamic node at 10 % of VDD, and the low width from CLK at 50 % to the dynamic node back at 90 %. Each is the greatest over the loads and never less than the full CLK ramp (slew / 0.6), as in the kit.
+
+A data input has a rising arc to Y only, because a domino output falls only in precharge. The Verilog models carry it as an edge-sensitive path.
+
+Sign-off simulates delays, transitions, capacitance, leakage and energy again. It does not simulate the pulse widths, so the own test `tests/widths.test` compares the dom_and2_x1 widths at tt and the fastest slew with a hand calculation: the dynamic node's capacitance summed from the extracted netlist, over the precharge pfet's current or the evaluate stack's current less the keeper's, taken at three node voltages. Both widths must lie within 0.75 to 1.35 of the hand figure.
+
+## Not characterised yet
+
+- A hold constraint of the data inputs against the falling CLK edge. In a probe, OpenSTA did not flag an input launched by the rising CLK edge against a hold_falling check, so its form is still open (`signoff/pending`, review:input_hold_to_clk_fall).
+- Input pin energies depend on what the internal nodes held before the edge. The closing phase takes them with every other input low, and sign-off's own runs from settled states gave up to 0.6 fJ more for B and up to 3 fJ more for A on dom_and2_x1. Both are small beside the 35 fJ of a clock cycle with Y switching.
