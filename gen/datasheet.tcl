@@ -8,8 +8,6 @@ source [file join $root gen libread.tcl]
 namespace eval datasheet {
     variable corners {tt_025C_1v80 ss_100C_1v60}
     variable typical tt_025C_1v80
-    variable slew 0.122474     ;# ns
-    variable load 0.0034085    ;# pF
     variable clock CLK
     variable output Y
 
@@ -139,8 +137,8 @@ proc datasheet::rows {inputs kit_inputs} {
 
 # One value as {value grid}, in Liberty units
 proc datasheet::value {path cell output source} {
-    variable slew
-    variable load
+    set slew $libread::quote_slew
+    set load $libread::quote_load
     lassign $source kind pin table
     switch -- $kind {
         timing {
@@ -182,8 +180,8 @@ proc datasheet::picture {gds png} {
 proc datasheet::page {name params build lib} {
     variable corners
     variable typical
-    variable slew
-    variable load
+    set slew $libread::quote_slew
+    set load $libread::quote_load
     variable clock
     variable output
     variable kit_cells

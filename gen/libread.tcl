@@ -6,6 +6,11 @@ namespace eval libread {
     # power tables (0.1224740 against 0.1224745 ns), which this absorbs.
     variable grid_tolerance 1e-5
 
+    # The table entry that the Verilog models and the datasheets quote, a
+    # point of every slew axis and of every drive's load axis
+    variable quote_slew 0.122474     ;# ns
+    variable quote_load 0.0034085    ;# pF
+
     variable slew_axes {input_net_transition input_transition_time related_pin_transition}
     variable load_axes {total_output_net_capacitance}
 

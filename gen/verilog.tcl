@@ -7,8 +7,6 @@ source [file join $root gen libread.tcl]
 
 namespace eval verilog {
     variable corner tt_025C_1v80
-    variable slew 0.122474     ;# ns, a point of every slew axis
-    variable load 0.0034085    ;# pF, a point of every drive's load axis
     variable clock CLK
     variable output Y
 }
@@ -28,8 +26,8 @@ proc verilog::delay {value} {
 # Table entry at the reference point, an error if the point is not on the grid
 proc verilog::entry {path cell related name} {
     variable output
-    variable slew
-    variable load
+    set slew $libread::quote_slew
+    set load $libread::quote_load
     set table [libread::timing_table $path $cell $output $related $name]
     set point [libread::point $table $slew $load]
     if {![dict get $point grid]} {
@@ -80,8 +78,8 @@ proc verilog::same_function {first second inputs where} {
 proc verilog::model {name params path} {
     variable clock
     variable output
-    variable slew
-    variable load
+    set slew $libread::quote_slew
+    set load $libread::quote_load
 
     cells::plan $name $params
     set definition [dict get $cells::functions [dict get $params function]]
