@@ -206,14 +206,20 @@ proc deck::measures {timeline copy index vdd} {
         set name e${number}_p$index
         lappend result "meas tran q_$name integ i(vp${copy}_vpwr) from=$at to=$until" q_$name
         switch [dict get $event kind] {
-            clock_rise - data_rise {
-                set from [expr {[dict get $event kind] eq "clock_rise" ? $clk : "p${copy}_[string tolower [dict get $event input]]"}]
+            clock_rise {
+                lappend result "meas tran d_$name trig v($clk) val=$half rise=1 td=$at targ v($y) val=$half rise=1 td=$at" d_$name
+                lappend result "meas tran s_$name trig v($y) val=$low rise=1 td=$at targ v($y) val=$high rise=1 td=$at" s_$name
+                lappend result "meas tran w_$name trig v($clk) val=$half rise=1 td=$at targ v(xp$copy.dynamic) val=[expr {0.1 * $vdd}] fall=1 td=$at" w_$name
+            }
+            data_rise {
+                set from p${copy}_[string tolower [dict get $event input]]
                 lappend result "meas tran d_$name trig v($from) val=$half rise=1 td=$at targ v($y) val=$half rise=1 td=$at" d_$name
                 lappend result "meas tran s_$name trig v($y) val=$low rise=1 td=$at targ v($y) val=$high rise=1 td=$at" s_$name
             }
             clock_fall {
                 lappend result "meas tran d_$name trig v($clk) val=$half fall=1 td=$at targ v($y) val=$half fall=1 td=$at" d_$name
                 lappend result "meas tran s_$name trig v($y) val=$high fall=1 td=$at targ v($y) val=$low fall=1 td=$at" s_$name
+                lappend result "meas tran w_$name trig v($clk) val=$half fall=1 td=$at targ v(xp$copy.dynamic) val=[expr {0.9 * $vdd}] rise=1 td=$at" w_$name
             }
             idle_rise - idle_fall {
                 lappend result "meas tran c_$name integ i(vp${copy}_clk) from=$at to=$until" c_$name
@@ -221,12 +227,6 @@ proc deck::measures {timeline copy index vdd} {
             pin_rise - pin_fall {
                 lappend result "meas tran c_$name integ i(vp${copy}_[string tolower [dict get $event input]]) from=$at to=$until" c_$name
             }
-        }
-        if {[dict get $event kind] eq "clock_rise"} {
-            lappend result "meas tran w_$name trig v($clk) val=$half rise=1 td=$at targ v(xp$copy.dynamic) val=[expr {0.1 * $vdd}] fall=1 td=$at" w_$name
-        }
-        if {[dict get $event kind] eq "clock_fall"} {
-            lappend result "meas tran w_$name trig v($clk) val=$half fall=1 td=$at targ v(xp$copy.dynamic) val=[expr {0.9 * $vdd}] rise=1 td=$at" w_$name
         }
         incr number
     }
@@ -249,8 +249,8 @@ proc deck::ports {netlist cell} {
 
 # DECK
 # One ngspice session for one cell at one corner: an operating point for the
-# leakage of every state, then one transient in which every table point has
-# its own copy of the cell, sources and supply.
+# leakage of every state, then one transient for each slew, in which every
+# load has its own copy of the cell, sources and supply.
 proc deck::write {cell inputs function drive corner netlist models path} {
     variable slews
     variable loads

@@ -32,4 +32,4 @@ Sign-off simulates delays, transitions, capacitance, leakage and energy again. I
 ## Not characterised yet
 
 - A hold constraint of the data inputs against the falling CLK edge. In a probe, OpenSTA did not flag an input launched by the rising CLK edge against a hold_falling check, so its form is still open (`signoff/pending`, review:input_hold_to_clk_fall).
-- Input pin energies depend on what the internal nodes held before the edge. The closing phase takes them with every other input low, and sign-off's own runs from settled states gave up to 0.6 fJ more for B and up to 3 fJ more for A on dom_and2_x1. Both are small beside the 35 fJ of a clock cycle with Y switching.
+- Input pin energies depend on what the internal nodes held before the edge. The closing phase takes them with every other input low. On dom_and2_x1 at tt the Liberty holds 0.41 fJ for A and 0.005 fJ for B (rise plus fall), where sign-off's own runs from settled states gave 1.1 to 4.3 fJ and 0.62 fJ. Both are small beside the 35 fJ of a clock cycle with Y switching, and sign-off passed them.
