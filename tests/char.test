@@ -222,6 +222,18 @@ test tables-1.3 {a state whose output is not the function's fails} -body {
     results::tables $plan $values
 } -returnCodes error -result {state CLK 1 A 1 B 1 holds Y at 0.2 V, not 1.8 V}
 
+test tables-1.5 {an output just inside 10 % of VDD from its level passes} -body {
+    set values [results::parse [case char_good.out] $::names]
+    dict set values leak_y_1 1.63
+    dict get [results::tables $plan $values] leakage
+} -result {{CLK 0 A 0 B 0} 0.5 {CLK 1 A 1 B 1} 0.03}
+
+test tables-1.6 {an output just past 10 % of VDD from its level fails} -body {
+    set values [results::parse [case char_good.out] $::names]
+    dict set values leak_y_1 1.61
+    results::tables $plan $values
+} -returnCodes error -result {state CLK 1 A 1 B 1 holds Y at 1.61 V, not 1.8 V}
+
 test tables-1.4 {negative leakage fails} -body {
     set values [results::parse [case char_good.out] $::names]
     dict set values leak_0 -1e-12
