@@ -15,37 +15,18 @@ namespace eval deck {
     variable max_step 0.1
 }
 
-# Value of a function such as "CLK & A & B" for a dict of pin values
-proc deck::evaluate {function values} {
-    set expression [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $function {[dict get $values &]}]
-    return [expr [subst -nobackslashes -novariables $expression] ? 1 : 0]
-}
-
-# Every assignment of 0 and 1 to a list of pins
-proc deck::states {pins} {
-    set states [list [dict create]]
-    foreach pin $pins {
-        set next {}
-        foreach state $states {
-            lappend next [dict merge $state [list $pin 0]] [dict merge $state [list $pin 1]]
-        }
-        set states $next
-    }
-    return $states
-}
-
 # ARCS
 # A clock arc for each minimal vector that makes the output true, and a data
 # arc for each input and each side state in which that input alone decides
 # the output. The Liberty delay of an arc is the slowest of its side states.
 proc deck::blocks {function inputs} {
     set blocks {}
-    foreach state [states $inputs] {
+    foreach state [cells::states $inputs] {
         set values [dict merge $state {CLK 1}]
-        if {![evaluate $function $values]} continue
+        if {![cells::evaluate $function $values]} continue
         set minimal 1
         dict for {pin value} $state {
-            if {$value && [evaluate $function [dict merge $values [list $pin 0]]]} {
+            if {$value && [cells::evaluate $function [dict merge $values [list $pin 0]]]} {
                 set minimal 0
             }
         }
@@ -55,10 +36,10 @@ proc deck::blocks {function inputs} {
     }
     foreach input $inputs {
         set others [lsearch -all -inline -exact -not $inputs $input]
-        foreach side [states $others] {
+        foreach side [cells::states $others] {
             set low [dict merge $side [list $input 0 CLK 1]]
             set high [dict merge $side [list $input 1 CLK 1]]
-            if {![evaluate $function $low] && [evaluate $function $high]} {
+            if {![cells::evaluate $function $low] && [cells::evaluate $function $high]} {
                 lappend blocks [list kind data input $input state [dict merge $side [list $input 0]]]
             }
         }
@@ -70,7 +51,7 @@ proc deck::blocks {function inputs} {
     foreach input $inputs {
         dict set idle $input 0
     }
-    if {[evaluate $function [dict merge $idle {CLK 1}]]} {
+    if {[cells::evaluate $function [dict merge $idle {CLK 1}]]} {
         error "function '$function' is true with every input low"
     }
     lappend blocks [list kind idle state $idle]
@@ -292,7 +273,7 @@ proc deck::write {cell inputs function drive corner netlist models path} {
     lappend lines ".nodeset v(xleak.dynamic)=$vdd v(leak_y)=0"
     set leakage {}
     set number 0
-    foreach state [states [concat CLK $inputs]] {
+    foreach state [cells::states [concat CLK $inputs]] {
         set power "$vdd * i(vleak_vpwr)"
         set settings {}
         dict for {pin value} $state {
@@ -302,7 +283,7 @@ proc deck::write {cell inputs function drive corner netlist models path} {
             }
         }
         lappend leakage [list name leak_$number output leak_y_$number state $state \
-            high [evaluate $function $state] settings $settings power "-($power)"]
+            high [cells::evaluate $function $state] settings $settings power "-($power)"]
         incr number
     }
     lappend lines ""

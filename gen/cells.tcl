@@ -152,6 +152,35 @@ proc cells::devices {plan} {
     return $devices
 }
 
+# Value, 0 or 1, of a function such as "CLK & (A | B)" for a dict of pin
+# values. Liberty's "+" and "*" are read as "|" and "&".
+proc cells::evaluate {function values} {
+    set expression [string map {+ | * &} $function]
+    if {![regexp {^[A-Za-z0-9_&|!()\s]+$} $expression]} {
+        error "cannot read function '$function'"
+    }
+    foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expression] {
+        if {![dict exists $values $name]} {
+            error "function '$function' names $name, which has no value"
+        }
+    }
+    set expression [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $expression {[dict get $values &]}]
+    return [expr [subst -nobackslashes -novariables $expression] ? 1 : 0]
+}
+
+# Every assignment of 0 and 1 to a list of pins
+proc cells::states {pins} {
+    set states [list [dict create]]
+    foreach pin $pins {
+        set next {}
+        foreach state $states {
+            lappend next [dict merge $state [list $pin 0]] [dict merge $state [list $pin 1]]
+        }
+        set states $next
+    }
+    return $states
+}
+
 proc cells::template {name params} {
     variable functions
     return [dict get $functions [dict get $params function] template]

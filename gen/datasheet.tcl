@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root gen template.tcl]
-source [file join $root gen cells.tcl]
+source [file join $root gen generate.tcl]
 source [file join $root gen libread.tcl]
 
 namespace eval datasheet {
@@ -86,10 +85,7 @@ proc datasheet::lef_size {path name} {
     if {![regexp "MACRO\\s+$name\\s" $text]} {
         error "$path: no MACRO $name"
     }
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
-        error "$path: no SIZE line"
-    }
-    return [list $width $height]
+    return [generate::check_size $path]
 }
 
 # FIGURES

@@ -36,36 +36,11 @@ proc verilog::entry {path cell related name} {
     return [dict get $point value]
 }
 
-# Liberty function text as a Tcl expression over the pin variables
-proc verilog::truth_expression {function where} {
-    set expression $function
-    foreach {from to} {+ | * & ' ""} {
-        set expression [string map [list $from $to] $expression]
-    }
-    if {[string first "'" $function] >= 0 || ![regexp {^[A-Za-z0-9_&|!^()\s]+$} $expression]} {
-        error "$where: cannot read function '$function'"
-    }
-    regsub -all {&} $expression {\&\&} expression
-    regsub -all {\|} $expression {||} expression
-    regsub -all {[A-Za-z_][A-Za-z0-9_]*} $expression {$&} expression
-    return $expression
-}
-
 # Both functions agree on every input vector
 proc verilog::same_function {first second inputs where} {
-    set left [truth_expression $first $where]
-    set right [truth_expression $second $where]
-    set count [llength $inputs]
-    for {set vector 0} {$vector < (1 << $count)} {incr vector} {
-        foreach input $inputs bit [lrange [split [format %0${count}b $vector] ""] 0 end] {
-            set values($input) $bit
-        }
-        set check [list apply [list {left right names} {
-            foreach {name value} $names { set $name $value }
-            expr "($left) == ($right)"
-        }] $left $right [array get values]]
-        if {[catch $check agrees]} {
-            error "$where: function '$first' or '$second' names a pin that is not an input"
+    foreach state [cells::states $inputs] {
+        if {[catch {expr {[cells::evaluate $first $state] == [cells::evaluate $second $state]}} agrees]} {
+            error "$where: $agrees"
         }
         if {!$agrees} {
             return 0

@@ -136,4 +136,20 @@ test kit-1.1 {a kit other than sky130A is refused} -body {
     list $code $message
 } -result {1 {kit nokit is not supported, the cells are drawn for sky130A}}
 
+# FUNCTIONS
+test function-1.1 {a function is true only where its product holds} -body {
+    lmap state [cells::states {CLK A B}] {cells::evaluate {CLK & A & B} $state}
+} -result {0 0 0 0 0 0 0 1}
+
+test function-1.2 {Liberty's + and * read as or and and} -body {
+    lmap state [cells::states {A B}] {cells::evaluate {(A+B)*!A} $state}
+} -result {0 1 0 0}
+
+test function-1.3 {a function naming a pin with no value fails} -body {
+    cells::evaluate {CLK & A & C} {CLK 1 A 1 B 1}
+} -returnCodes error -result {function 'CLK & A & C' names C, which has no value}
+
+test function-1.4 {a garbled function fails} -body {
+    cells::evaluate {CLK & A'} {CLK 1 A 1}
+} -returnCodes error -result {cannot read function 'CLK & A''}
 cleanupTests
