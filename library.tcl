@@ -5,3 +5,9 @@
 cell dom_and2_x1 function and2 drive x1 keeper_ratio 0.3
 cell dom_and2_x2 function and2 drive x2 keeper_ratio 0.3
 cell dom_and2_x4 function and2 drive x4 keeper_ratio 0.3
+cell dom_ao21_x1 function ao21 drive x1 keeper_ratio 0.3
+cell dom_ao21_x2 function ao21 drive x2 keeper_ratio 0.3
+cell dom_ao21_x4 function ao21 drive x4 keeper_ratio 0.3
+cell dom_maj3_x1 function maj3 drive x1 keeper_ratio 0.3
+cell dom_maj3_x2 function maj3 drive x2 keeper_ratio 0.3
+cell dom_maj3_x4 function maj3 drive x4 keeper_ratio 0.3

@@ -144,7 +144,7 @@ proc char::main {argv} {
             error "$name: not in library.tcl"
         }
         set params [dict get $library $name]
-        set definition [dict get $cells::functions [dict get $params function]]
+        set definition [cells::definition [dict get $params function]]
         dict set plans $name [dict create function [dict get $definition function] \
             inputs [dict get $definition inputs] drive [dict get $params drive]]
         set netlist [file join $build extracted $name.spice]

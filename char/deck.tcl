@@ -19,20 +19,33 @@ namespace eval deck {
 # A clock arc for each minimal vector that makes the output true, and a data
 # arc for each input and each side state in which that input alone decides
 # the output. The Liberty delay of an arc is the slowest of its side states.
+# Evaluation is slowest through one path, but precharge is slowest with every
+# input high, when every internal node hangs on the dynamic node, so that
+# state gets a clock arc as well.
 proc deck::blocks {function inputs} {
     set blocks {}
+    set every [dict create]
     foreach state [cells::states $inputs] {
         set values [dict merge $state {CLK 1}]
         if {![cells::evaluate $function $values]} continue
         set minimal 1
+        set all 1
         dict for {pin value} $state {
             if {$value && [cells::evaluate $function [dict merge $values [list $pin 0]]]} {
                 set minimal 0
             }
+            if {!$value} {
+                set all 0
+            }
         }
         if {$minimal} {
             lappend blocks [list kind clock state $state]
+        } elseif {$all} {
+            set every $state
         }
+    }
+    if {[dict size $every]} {
+        lappend blocks [list kind clock state $every]
     }
     foreach input $inputs {
         set others [lsearch -all -inline -exact -not $inputs $input]

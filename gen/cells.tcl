@@ -1,21 +1,37 @@
+source [file join [file dirname [file normalize [info script]]] network.tcl]
+
 namespace eval cells {
     variable library [dict create]
 
     # FUNCTIONS
-    # stack lists the evaluate inputs from the dynamic node towards the foot.
+    # Each evaluate network is a series-parallel expression ("&" in series,
+    # the left operand nearer the dynamic node) or a device graph, read by
+    # gen/network.tcl. The Liberty and Verilog functions are derived from
+    # the network and must equal the function written here.
     variable functions {
         and2 {
             template dom_and2
             inputs   {A B}
-            stack    {A B}
+            network  {A & B}
             function {CLK & A & B}
-            layout   domino
+        }
+        ao21 {
+            template dom_ao21
+            inputs   {A1 A2 B1}
+            network  {(A1 & A2) | B1}
+            function {CLK & ((A1 & A2) | B1)}
+        }
+        maj3 {
+            template dom_maj3
+            inputs   {A B C}
+            network  {(A & B) | (C & (A | B))}
+            function {CLK & ((A & B) | (B & C) | (A & C))}
         }
     }
 
     # FIELDS
     variable required {function drive keeper_ratio}
-    variable optional {w_eval w_pre w_nout}
+    variable optional {w_eval w_pre w_nout l_eval}
     variable drives {x1 1 x2 2 x4 4}
     variable eval_fingers {x1 1 x2 1 x4 2}   ;# x4's dynamic node carries four output fingers
 
@@ -26,6 +42,7 @@ namespace eval cells {
         w_nout 0.42
         w_pout 1.0
         l_gate 0.15
+        l_eval 0.15
     }
 
     # Largest sizes that the slice template has room for
@@ -35,6 +52,7 @@ namespace eval cells {
         w_nout 0.65
         w_keep 0.55
         l_keep 4.0
+        l_eval 0.18
     }
 }
 
@@ -99,18 +117,21 @@ proc cells::plan {name params} {
         error "$name: name does not match function and drive (expected $expected)"
     }
 
-    set plan [dict merge $sizes [dict filter $params key w_*]]
+    set plan [dict merge $sizes [dict filter $params key w_*] [dict filter $params key l_*]]
     dict set plan fingers [dict get $drives $drive]
     dict set plan eval_fingers [dict get $cells::eval_fingers $drive]
-    dict set plan stack [dict get $definition stack]
     dict set plan pins [dict get $definition inputs]
+    dict set plan network [network $function]
+    if {[dict get $plan l_eval] < [dict get $plan l_gate] - 1e-9} {
+        error "$name: field 'l_eval' is under the least length [dict get $plan l_gate] um"
+    }
 
     # Keeper W/L is the ratio times the W/L of one evaluate device, all its
     # fingers together. A strong keeper widens at least length, a weak one
     # stretches at least width.
     set l_gate [dict get $plan l_gate]
     set aspect [expr {[dict get $params keeper_ratio] * [dict get $plan eval_fingers] \
-        * [dict get $plan w_eval] / $l_gate}]
+        * [dict get $plan w_eval] / [dict get $plan l_eval]}]
     set least $template::least_width
     if {$aspect * $l_gate >= $least} {
         dict set plan w_keep [template::snap [expr {$aspect * $l_gate}]]
@@ -146,8 +167,8 @@ proc cells::devices {plan} {
     dict set devices MKEEP [list W $w_keep L $l_keep m 1]
     dict set devices MPOUT [list W $w_pout L $l_gate m $fingers]
     dict set devices MNOUT [list W $w_nout L $l_gate m $fingers]
-    foreach input $stack {
-        dict set devices M$input [list W $w_eval L $l_gate m $eval_fingers]
+    foreach name [network::names $network] {
+        dict set devices $name [list W $w_eval L $l_eval m $eval_fingers]
     }
     return $devices
 }
@@ -179,6 +200,33 @@ proc cells::states {pins} {
         set states $next
     }
     return $states
+}
+
+# Network graph of a function, checked against its written function
+proc cells::network {function} {
+    variable functions
+    set definition [dict get $functions $function]
+    set inputs [dict get $definition inputs]
+    set graph [network::read $function [dict get $definition network] $inputs]
+    foreach {output dynamic} [dict get $graph outputs] {
+        set derived [network::function $graph $output $inputs]
+        foreach state [states [concat CLK $inputs]] {
+            if {[evaluate $derived $state] != [evaluate [dict get $definition function] $state]} {
+                error "function $function: network gives $derived, which differs from\
+                    [dict get $definition function] at [join [lmap {pin value} $state {list $pin=$value}]]"
+            }
+        }
+    }
+    return $graph
+}
+
+# The function table entry with the functions derived from the network
+proc cells::definition {function} {
+    variable functions
+    set definition [dict get $functions $function]
+    set graph [network $function]
+    dict set definition function [network::function $graph Y [dict get $definition inputs]]
+    return $definition
 }
 
 proc cells::template {name params} {

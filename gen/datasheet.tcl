@@ -13,6 +13,8 @@ namespace eval datasheet {
     # Kit cell of equal function, the pin that stands for Y and its inputs
     variable kit_cells {
         and2 {stem sky130_fd_sc_hd__and2 output X inputs {A A B B}}
+        ao21 {stem sky130_fd_sc_hd__a21o output X inputs {A1 A1 A2 A2 B1 B1}}
+        maj3 {stem sky130_fd_sc_hd__maj3 output X inputs {A A B B C C}}
     }
     variable kit_folder {libs.ref sky130_fd_sc_hd lib}
 
@@ -186,7 +188,7 @@ proc datasheet::page {name params build lib} {
 
     set plan [cells::plan $name $params]
     set function [dict get $params function]
-    set definition [dict get $cells::functions $function]
+    set definition [cells::definition $function]
     set inputs [dict get $definition inputs]
     if {![dict exists $kit_cells $function]} {
         error "no kit cell to compare with for function $function"

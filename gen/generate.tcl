@@ -5,9 +5,7 @@ source [file join $root gen template.tcl]
 source [file join $root gen cells.tcl]
 source [file join $root gen schematic.tcl]
 
-namespace eval generate {
-    variable layouts {domino gen/layout/domino.tcl}
-}
+namespace eval generate {}
 
 # The layouts are drawn for sky130A alone
 proc generate::magicrc {} {
@@ -54,9 +52,7 @@ proc generate::run_magic {script log} {
 
 # Schematic, layout, GDS and LEF of one cell
 proc generate::cell {name params build} {
-    variable layouts
     set plan [cells::plan $name $params]
-    set kind [dict get $cells::functions [dict get $params function] layout]
 
     foreach folder {schematic magic mag gds lef} {
         file mkdir [file join $build $folder]
@@ -70,9 +66,10 @@ proc generate::cell {name params build} {
     set lef [file join $build lef $name.lef]
     set out [open $job w]
     puts $out "source [list [file join $::root gen template.tcl]]"
-    puts $out "source [list [file join $::root [dict get $layouts $kind]]]"
+    puts $out "source [list [file join $::root gen network.tcl]]"
+    puts $out "source [list [file join $::root gen layout domino.tcl]]"
     puts $out "source [list [file join $::root gen layout magic.tcl]]"
-    puts $out "magic_paint $name \[layout::$kind [list $plan]\]"
+    puts $out "magic_paint $name \[layout::domino [list $plan]\]"
     puts $out "magic_write $name [list $mag] [list $gds] [list $lef]"
     puts $out "quit -noprompt"
     close $out

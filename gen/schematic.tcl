@@ -155,7 +155,9 @@ if {[catch {
     if {![regexp -line {^SCHEMATIC-DONE$} $output]} {
         error "schematic $cell: xschem did not finish its script (log $log)"
     }
-    regexp -line {^SCHEMATIC-DEVICES (.*)$} $output -> template_devices
+    if {![regexp -line {^SCHEMATIC-DEVICES (.*)$} $output -> template_devices]} {
+        error "schematic $cell: xschem listed no devices (log $log)"
+    }
     set xschem_path [file join $outdir $xschem_netlist]
     if {![file isfile $xschem_path] || [file size $xschem_path] == 0} {
         error "schematic $cell: xschem wrote no netlist ($xschem_path, log $log)"
@@ -188,11 +190,12 @@ if {[catch {
     }
 
     # Port order against the symbol
-    if {[file isfile $sym]} {
-        set pins [schematic::symbol_pins $sym]
-        if {$pins ne $ports} {
-            error "schematic $cell: subckt ports \"$ports\" differ from symbol pins \"$pins\""
-        }
+    if {![file isfile $sym]} {
+        error "schematic $cell: symbol $template.sym not found ($sym)"
+    }
+    set pins [schematic::symbol_pins $sym]
+    if {$pins ne $ports} {
+        error "schematic $cell: subckt ports \"$ports\" differ from symbol pins \"$pins\""
     }
 
     # Device count and sizes

@@ -57,7 +57,7 @@ proc verilog::model {name params path} {
     set load $libread::quote_load
 
     cells::plan $name $params
-    set definition [dict get $cells::functions [dict get $params function]]
+    set definition [cells::definition [dict get $params function]]
     set function [dict get $definition function]
     set inputs [dict get $definition inputs]
 

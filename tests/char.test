@@ -70,11 +70,17 @@ test arcs-1.2 {a function that is true with its inputs low fails} -body {
     deck::blocks {CLK | A} {A}
 } -returnCodes error -result {function 'CLK | A' is true with every input low}
 
-test arcs-1.3 {a clock arc is taken for each minimal true vector only} -body {
+test arcs-1.3 {a clock arc is taken for each minimal true vector and for every input high} -body {
     lmap block [deck::blocks {CLK & (A | B)} {A B}] {
         expr {[dict get $block kind] eq "clock" ? [dict get $block state] : [continue]}
     }
-} -result {{A 0 B 1} {A 1 B 0}}
+} -result {{A 0 B 1} {A 1 B 0} {A 1 B 1}}
+
+test arcs-1.4 {maj3 has three minimal clock arcs and the all-high one} -body {
+    lmap block [deck::blocks {CLK & ((A & B) | (B & C) | (A & C))} {A B C}] {
+        expr {[dict get $block kind] eq "clock" ? [dict get $block state] : [continue]}
+    }
+} -result {{A 0 B 1 C 1} {A 1 B 0 C 1} {A 1 B 1 C 0} {A 1 B 1 C 1}}
 
 # TIMELINE
 test timeline-1.1 {every input rises and falls once in the closing precharge phase} -body {

@@ -125,7 +125,7 @@ test library-1.5 {the project library plans cleanly} -body {
         lappend names $name
     }
     set names
-} -result {dom_and2_x1 dom_and2_x2 dom_and2_x4}
+} -result {dom_and2_x1 dom_and2_x2 dom_and2_x4 dom_ao21_x1 dom_ao21_x2 dom_ao21_x4 dom_maj3_x1 dom_maj3_x2 dom_maj3_x4}
 
 # KIT
 test kit-1.1 {a kit other than sky130A is refused} -body {

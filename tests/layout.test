@@ -17,6 +17,15 @@ set variants {
     wide_keeper  {drive x2 keeper_ratio 0.65 w_pre 0.55}
     four_long    {drive x4 keeper_ratio 0.01}
     four_narrow  {drive x4 keeper_ratio 0.3 w_eval 0.42 w_nout 0.42 w_pre 0.42}
+    ao21_one     {function ao21 drive x1 keeper_ratio 0.3}
+    maj3_long    {function maj3 drive x1 keeper_ratio 0.3 l_eval 0.18}
+    maj3_four    {function maj3 drive x4 keeper_ratio 0.3}
+}
+
+proc plan_of {params} {
+    set params [dict merge {function and2} $params]
+    set name [cells::template {} $params]_[dict get $params drive]
+    return [cells::plan $name $params]
 }
 
 # One Magic session paints every variant and runs its full DRC
@@ -29,8 +38,7 @@ proc drc_counts {variants} {
     puts $out "source [list [file join $::root gen layout magic.tcl]]"
     puts $out "drc style drc(full)"
     dict for {name params} $variants {
-        set drive [dict get $params drive]
-        set plan [cells::plan dom_and2_$drive [dict merge {function and2} $params]]
+        set plan [plan_of $params]
         puts $out "magic_paint $name [list [layout::domino $plan]]"
         puts $out "select top cell; drc check; drc catchup"
         puts $out "puts \"DRC $name \[drc list count total\]\""
@@ -67,7 +75,7 @@ proc extracted {folder name} {
 
 # The devices that the plan asks for, one entry per finger
 proc expected {params} {
-    set plan [cells::plan dom_and2_[dict get $params drive] [dict merge {function and2} $params]]
+    set plan [plan_of $params]
     set devices {}
     dict for {instance size} [cells::devices $plan] {
         set model nfet_01v8_lvt
@@ -102,6 +110,14 @@ test layout-2.1 {a keeper just past the room is refused} -body {
 test layout-2.2 {a precharge pfet just past the room is refused} -body {
     cells::plan dom_and2_x1 {function and2 drive x1 keeper_ratio 0.3 w_pre 0.555}
 } -returnCodes error -result {dom_and2_x1: field 'w_pre' gives 0.555 um, over the 0.55 um that the template has room for}
+
+test layout-2.4 {an evaluate length just past the room is refused} -body {
+    cells::plan dom_maj3_x1 {function maj3 drive x1 keeper_ratio 0.3 l_eval 0.185}
+} -returnCodes error -result {dom_maj3_x1: field 'l_eval' gives 0.185 um, over the 0.18 um that the template has room for}
+
+test layout-2.5 {an evaluate length under the least length is refused} -body {
+    cells::plan dom_maj3_x1 {function maj3 drive x1 keeper_ratio 0.3 l_eval 0.145}
+} -returnCodes error -result {dom_maj3_x1: field 'l_eval' is under the least length 0.15 um}
 
 test layout-2.3 {an output nfet just past the room is refused} -body {
     cells::plan dom_and2_x1 {function and2 drive x1 keeper_ratio 0.3 w_nout 0.655}

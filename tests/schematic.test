@@ -159,6 +159,21 @@ test schematic-4.3 {a device that drops out of the netlist is refused} -setup {
     file delete -force $templates
 } -result {1 1 0}
 
+test schematic-4.4 {a template without its symbol is refused} -setup {
+    set templates [tmpdir nosymbol]
+    foreach name {dom_and2.sch xschemrc} {
+        file copy [file join $root xschem $name] $templates
+    }
+    set saved $schematic::xschem_dir
+    set schematic::xschem_dir $templates
+} -body {
+    list [catch {schematic::netlist dom_and2 dom_and2_x1 $defaults $out} message] \
+        [string match "*dom_and2_x1: symbol dom_and2.sym not found*" $message]
+} -cleanup {
+    set schematic::xschem_dir $saved
+    file delete -force $templates
+} -result {1 1}
+
 test schematic-5.1 {works with HOME an empty folder and leaves only .xschem there} -setup {
     set savedhome $::env(HOME)
     set home [tmpdir home]

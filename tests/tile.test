@@ -75,7 +75,7 @@ test tile-2.4 {a pin of the mirrored row lands mirrored} -body {
     set plan [tile::plan two_rows $rows [build_folder $all]]
     lassign [lindex [dict get [dict get $plan pins] A_1_0] 1] layer x1 y1 x2 y2
     list $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3f $value}]
-} -result {li1 3.805 5.990 4.015 6.860}
+} -result {li1 3.825 5.990 3.995 6.880}
 
 test tile-2.5 {the netlist instantiates each cell with its ports} -body {
     set rows [tile::read_placement [file join $cases two_rows.place] $library]

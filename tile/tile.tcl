@@ -175,7 +175,7 @@ proc tile::write_verilog {plan library origin path} {
     set assignments {}
     foreach model [dict get $plan models] {
         lassign $model cell suffix
-        set definition [dict get $cells::functions [dict get $library $cell function]]
+        set definition [cells::definition [dict get $library $cell function]]
         set function [regsub -all {[A-Za-z_][A-Za-z0-9_]*} [dict get $definition function] "&$suffix"]
         set output Y$suffix
         if {$output ni $outputs} {

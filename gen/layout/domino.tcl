@@ -1,17 +1,36 @@
 namespace eval layout {
     variable shapes {}
     variable labels {}
+    variable contact_li {}
 
     # VERTICAL PLAN
     variable nmos_top     1.09         ;# evaluate and output nfets hang from here
-    variable row1_cut     {1.38 1.55}  ;# poly contacts of nfet-only gates
-    variable row2_cut     {1.92 2.09}  ;# dynamic-node poly contact
+    variable rows         {{1.36 1.53} {1.79 1.96}}  ;# poly contacts of even and odd chain gates
+    variable row2_cut     {1.92 2.09}  ;# output inverter's poly contact
     variable pmos_bottom  2.38
     variable keeper_floor 3.09         ;# lowest keeper gate contact
     variable ntap         {3.65 3.90}
     variable x_track      {2.45 2.74}  ;# met1, dynamic node
-    variable node_tracks  {{1.06 1.32} {1.44 1.70}}  ;# met2, internal nodes of two fingers
-    variable clock_link   {1.905 2.165} ;# met2, second foot to CLK
+    variable pin_top      2.17
+
+    # ROUTING TRACKS
+    # Node tracks take an mcon on the diffusion contact (met1 inside the
+    # evaluate diffusion) or a met1 riser and via1 (met2). Input tracks take
+    # an mcon on the gate's li, and a via1 as well on met2.
+    variable tracks {
+        T0 {layer met1 centre 0.495 reach node}
+        N1 {layer met2 centre 1.19  reach both}
+        T1 {layer met1 centre 0.865 reach node}
+        P1 {layer met1 centre 1.60  reach input}
+        P2 {layer met1 centre 1.97  reach input}
+        N2 {layer met2 centre 1.59  reach both}
+        N3 {layer met2 centre 1.99  reach both}
+        P3 {layer met1 centre 2.34  reach input}
+        P4 {layer met1 centre 2.71  reach input}
+        P5 {layer met1 centre 3.08  reach input}
+        P6 {layer met1 centre 3.43  reach input}
+    }
+    variable spacing {li 0.17 met1 0.14 met2 0.14}
 
     # RULES USED IN PLACEMENT
     variable cut          0.17
@@ -25,11 +44,12 @@ namespace eval layout {
     variable tap_space    0.27
 }
 
-proc layout::rect {layer x1 y1 x2 y2} {
+# Shapes carry the net they belong to, or "" where no spacing is checked
+proc layout::rect {layer x1 y1 x2 y2 {net ""}} {
     variable shapes
     lappend shapes [list $layer \
         [template::snap $x1] [template::snap $y1] \
-        [template::snap $x2] [template::snap $y2]]
+        [template::snap $x2] [template::snap $y2] $net]
 }
 
 proc layout::label {text layer x1 y1 x2 y2 {port {}}} {
@@ -40,16 +60,16 @@ proc layout::label {text layer x1 y1 x2 y2 {port {}}} {
 }
 
 # Contact of one cut width centred on x, spanning y1 to y2, with its li
-proc layout::diff_contact {type x y1 y2} {
+proc layout::diff_contact {type x y1 y2 net} {
     variable cut
     variable li_end
     set half [expr {$cut / 2.0}]
     rect $type [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    rect li [expr {$x - $half}] [expr {$y1 - $li_end}] [expr {$x + $half}] [expr {$y2 + $li_end}]
+    rect li [expr {$x - $half}] [expr {$y1 - $li_end}] [expr {$x + $half}] [expr {$y2 + $li_end}] $net
 }
 
 # Poly pad with its contact and li, cut centred on x
-proc layout::poly_contact {x cut_span} {
+proc layout::poly_contact {x cut_span net} {
     variable cut
     variable pad_side
     variable pad_end
@@ -58,45 +78,242 @@ proc layout::poly_contact {x cut_span} {
     rect poly [expr {$x - $half - $pad_side}] [expr {$y1 - $pad_end}] \
         [expr {$x + $half + $pad_side}] [expr {$y2 + $pad_end}]
     rect pc [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    rect li [expr {$x - $half}] [expr {$y1 - $pad_end}] [expr {$x + $half}] [expr {$y2 + $pad_end}]
+    rect li [expr {$x - $half}] [expr {$y1 - $pad_end}] [expr {$x + $half}] [expr {$y2 + $pad_end}] $net
 }
 
-proc layout::via_stack {x y1 y2} {
+proc layout::via_stack {x y1 y2 net} {
     variable cut
     set half [expr {$cut / 2.0}]
     rect mcon [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    rect met1 [expr {$x - $half - 0.03}] [expr {$y1 - 0.06}] [expr {$x + $half + 0.03}] [expr {$y2 + 0.06}]
+    rect met1 [expr {$x - $half - 0.03}] [expr {$y1 - 0.06}] [expr {$x + $half + 0.03}] [expr {$y2 + 0.06}] $net
 }
 
-# Shapes of a footed domino cell with a series evaluate stack, in microns
-# from the cell's lower left corner. The plan holds
-#   fingers      output inverter fingers (1, 2 or 4)
-#   w_nout w_pout output nfet and pfet width per finger
-#   w_eval       evaluate and foot nfet width
-#   eval_fingers one evaluate stack, or two mirrored about the drain contact
-#   w_pre        precharge pfet width
-#   w_keep l_keep keeper pfet
-#   stack        inputs from the dynamic node towards the foot
-#   pins         input pins in port order
+# SPACING
+# Distance between two rectangles, zero where they touch or overlap
+proc layout::distance {first second} {
+    lassign $first a1 b1 a2 b2
+    lassign $second c1 d1 c2 d2
+    set dx [expr {max(0.0, max($c1 - $a2, $a1 - $c2))}]
+    set dy [expr {max(0.0, max($d1 - $b2, $b1 - $d2))}]
+    return [expr {sqrt($dx * $dx + $dy * $dy)}]
+}
+
+# Pairs of shapes of different nets on li, met1 or met2 that are closer
+# than the layer's spacing. Only the new shapes are checked against the rest.
+proc layout::conflicts {fixed new} {
+    variable spacing
+    set found {}
+    foreach shape $new {
+        lassign $shape layer x1 y1 x2 y2 net
+        if {$net eq "" || ![dict exists $spacing $layer]} continue
+        set rule [expr {[dict get $spacing $layer] - 1e-6}]
+        foreach other [concat $fixed $new] {
+            lassign $other other_layer u1 v1 u2 v2 other_net
+            if {$other_layer ne $layer || $other_net eq "" || $other_net eq $net} continue
+            if {$u1 - $x2 >= $rule || $x1 - $u2 >= $rule || $v1 - $y2 >= $rule || $y1 - $v2 >= $rule} continue
+            if {[distance [list $x1 $y1 $x2 $y2] [list $u1 $v1 $u2 $v2]] < $rule} {
+                lappend found [list $shape $other]
+            }
+        }
+    }
+    return $found
+}
+
+# CHAIN PLACEMENT
+# Gates sit on column centres and diffusion contacts on column edges. A
+# diffusion break skips three columns' worth of pitch, so the two diffusion
+# ends clear each other by the diffusion spacing.
+proc layout::place_chain {chain first_slot ground_x} {
+    set contacts {}
+    set gates {}
+    set slot $first_slot
+    set segment_index 0
+    foreach segment $chain {
+        if {$segment_index == 0} {
+            lappend contacts [list [lindex $segment 0] $ground_x 0]
+        } else {
+            incr slot 2
+            lappend contacts [list [lindex $segment 0] [template::column_edge [expr {$slot + 1}]] $segment_index]
+        }
+        foreach {gate node} [lrange $segment 1 end] {
+            lassign $gate input index
+            lappend gates [list $input [template::column_centre [expr {$slot + 1}]] $index [expr {($slot - $first_slot) % 2}]]
+            lappend contacts [list $node [template::column_edge [expr {$slot + 2}]] $segment_index]
+            incr slot
+        }
+        incr segment_index
+    }
+    return [list $contacts $gates]
+}
+
+# Shapes of one routed net on one track
+proc layout::net_shapes {net kind track terminals exit} {
+    variable tracks
+    variable cut
+    variable x_track
+    variable rows
+    variable pin_top
+    set half [expr {$cut / 2.0}]
+    set layer [dict get $tracks $track layer]
+    set centre [dict get $tracks $track centre]
+    set shapes {}
+    set xs [concat [lmap terminal $terminals {lindex $terminal 0}] [expr {$exit eq "" ? {} : $exit}]]
+    set left [tcl::mathfunc::min {*}$xs]
+    set right [tcl::mathfunc::max {*}$xs]
+    set n_top_cut [list [expr {$layout::nmos_top - $layout::diff_end - $cut}] [expr {$layout::nmos_top - $layout::diff_end}]]
+
+    # A node track inside the diffusion needs the contacts' li under its mcons
+    if {$kind eq "node" && $layer eq "met1"} {
+        lassign $layout::contact_li li_bottom li_top
+        if {$centre - $half < $li_bottom - 1e-9 || $centre + $half > $li_top + 1e-9} {
+            return {}
+        }
+    }
+
+    if {$layer eq "met1"} {
+        lappend shapes [list met1 [expr {$left - $half - 0.06}] [expr {$centre - $half - 0.03}] \
+            [expr {$right + $half + 0.06}] [expr {$centre + $half + 0.03}] $net]
+    } else {
+        lappend shapes [list met2 [expr {$left - 0.16}] [expr {$centre - 0.13}] \
+            [expr {$right + 0.16}] [expr {$centre + 0.13}] $net]
+    }
+    foreach terminal $terminals {
+        lassign $terminal x pad_bottom pad_top
+        if {$kind eq "input"} {
+            set low [expr {min($pad_bottom, $centre - $half)}]
+            set high [expr {max($pad_top, $centre + $half)}]
+            lappend shapes [list li [expr {$x - $half}] $low [expr {$x + $half}] $high $net]
+        }
+        if {$layer eq "met1"} {
+            lappend shapes [list mcon [expr {$x - $half}] [expr {$centre - $half}] \
+                [expr {$x + $half}] [expr {$centre + $half}] ""]
+        } elseif {$kind eq "node"} {
+            lassign $n_top_cut cut_bottom cut_top
+            lappend shapes [list mcon [expr {$x - $half}] $cut_bottom [expr {$x + $half}] $cut_top ""]
+            lappend shapes [list met1 [expr {$x - 0.16}] [expr {$cut_bottom - 0.06}] \
+                [expr {$x + 0.16}] [expr {$centre + 0.13}] $net]
+            lappend shapes [list via1 [expr {$x - 0.13}] [expr {$centre - 0.13}] \
+                [expr {$x + 0.13}] [expr {$centre + 0.13}] ""]
+        } else {
+            lappend shapes [list mcon [expr {$x - $half}] [expr {$centre - $half}] \
+                [expr {$x + $half}] [expr {$centre + $half}] ""]
+            lappend shapes [list met1 [expr {$x - 0.16}] [expr {$centre - 0.13}] \
+                [expr {$x + 0.16}] [expr {$centre + 0.13}] $net]
+            lappend shapes [list via1 [expr {$x - 0.13}] [expr {$centre - 0.13}] \
+                [expr {$x + 0.13}] [expr {$centre + 0.13}] ""]
+        }
+    }
+
+    # The dynamic node leaves the chain on the output inverter's gate column
+    # and rises there to join the gate contact
+    if {$exit ne ""} {
+        set rise_top [expr {[lindex $layout::row2_cut 0] - 0.06}]
+        if {$layer eq "met2"} {
+            lappend shapes [list via1 [expr {$exit - 0.13}] [expr {$centre - 0.13}] \
+                [expr {$exit + 0.13}] [expr {$centre + 0.13}] ""]
+            lappend shapes [list met1 [expr {$exit - 0.16}] [expr {$centre - 0.13}] \
+                [expr {$exit + 0.16}] $rise_top $net]
+        } else {
+            lappend shapes [list met1 [expr {$exit - $half - 0.03}] [expr {$centre - $half - 0.03}] \
+                [expr {$exit + $half + 0.03}] $rise_top $net]
+        }
+    }
+    return $shapes
+}
+
+# Tracks for every net that joins more than one terminal, by depth-first
+# search in a fixed order. Returns {net track ...} or an error.
+proc layout::route {fixed nets} {
+    variable tracks
+    set order [lsort -command layout::by_span -decreasing $nets]
+    set result [assign $fixed $order {}]
+    if {$result eq "none"} {
+        error "no track assignment for nets [lmap net $order {lindex $net 0}]"
+    }
+    return $result
+}
+
+proc layout::by_span {first second} {
+    set a [span $first]
+    set b [span $second]
+    return [expr {$a < $b ? -1 : ($a > $b ? 1 : [string compare [lindex $second 0] [lindex $first 0]])}]
+}
+
+proc layout::span {net} {
+    lassign $net name kind terminals exit
+    set xs [concat [lmap terminal $terminals {lindex $terminal 0}] [expr {$exit eq "" ? {} : $exit}]]
+    return [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+}
+
+proc layout::assign {fixed nets chosen} {
+    variable tracks
+    if {![llength $nets]} {
+        return $chosen
+    }
+    set nets [lassign $nets net]
+    lassign $net name kind terminals exit
+    dict for {track info} $tracks {
+        set reach [dict get $info reach]
+        if {$reach ne "both" && $reach ne $kind} continue
+        set shapes [net_shapes $name $kind $track $terminals $exit]
+        if {![llength $shapes] || [llength [conflicts $fixed $shapes]]} continue
+        set result [assign [concat $fixed $shapes] $nets [concat $chosen [list $name $track $shapes]]]
+        if {$result ne "none"} {
+            return $result
+        }
+    }
+    return none
+}
+
+# Shapes of a footed domino cell, in microns from the cell's lower left
+# corner. The plan holds the device sizes, the output fingers, the evaluate
+# fingers and the network graph.
 proc layout::domino {plan} {
+    set graph [dict get $plan network]
+    set fingers [dict get $plan eval_fingers]
+    set errors {}
+    foreach chain [network::chains $graph $fingers] {
+        if {![catch {draw $plan $chain} geometry]} {
+            return $geometry
+        }
+        lappend errors $geometry
+    }
+
+    # Two fingers of a dense network can need more tracks than the cell
+    # has. Folding the foot's two fingers into a diffusion of their own, at
+    # the cost of one break, takes CLK's track off the length of the chain.
+    if {$fingers == 2} {
+        set folded [list VGND {CLK -1} foot {CLK -1} VGND]
+        foreach chain [network::chains $graph $fingers 64 foot] {
+            if {![catch {draw $plan [concat [list $folded] $chain]} geometry]} {
+                return $geometry
+            }
+            lappend errors $geometry
+        }
+    }
+    error "no diffusion order of the network can be routed: [lindex $errors 0]"
+}
+
+proc layout::draw {plan chain} {
     variable shapes {}
     variable labels {}
-    foreach name {nmos_top row1_cut row2_cut pmos_bottom keeper_floor ntap x_track
-                  node_tracks clock_link
-                  cut diff_over_cut diff_end cut_to_gate poly_end li_end tap_space} {
+    foreach name {nmos_top rows row2_cut pmos_bottom keeper_floor ntap x_track pin_top
+                  cut diff_over_cut diff_end cut_to_gate poly_end pad_end li_end tap_space} {
         variable $name
     }
     dict with plan {}
 
     set half_cut [expr {$cut / 2.0}]
     set contact_half [expr {$half_cut + $diff_over_cut}]
-    set gate_half 0.075
+    set gate_half [expr {$l_eval / 2.0}]
+    set out_half 0.075
     set height $template::pitch
-    set inputs [llength $stack]
+    if {$l_eval > 0.46 - $cut - 2 * $cut_to_gate + 1e-9} {
+        error "an evaluate length of $l_eval um does not fit a gate and a contact in one column"
+    }
 
-    # COLUMNS
-    # Output contacts sit on column centres and their gates on column edges.
-    # The foot and the inputs sit on column centres, so their pins need no jog.
+    # OUTPUT INVERTER COLUMNS
+    # Output contacts sit on column centres and their gates on column edges
     set contacts {}
     for {set i 1} {$i <= $fingers + 1} {incr i} {
         lappend contacts [expr {($fingers + 1 - $i) % 2 ? "Y" : "G"}] [template::column_centre $i]
@@ -110,68 +327,65 @@ proc layout::domino {plan} {
     # The shared ground contact sits right of its column so that the taller
     # evaluate diffusion clears the last output gate's end cap.
     set ground_contact [expr {$ground_column + 0.045}]
-    set foot [template::column_centre [expr {$fingers + 2}]]
-    set input_x {}
-    set index [expr {$fingers + 2 + $inputs}]
-    foreach input $stack {
-        lappend input_x $input [template::column_centre $index]
-        incr index -1
-    }
-    set n_dynamic [template::column_edge [expr {$fingers + 3 + $inputs}]]
 
-    # Internal nodes sit between neighbouring gates, on column edges
-    set nodes {}
-    for {set i 0} {$i < $inputs} {incr i} {
-        lappend nodes [template::column_edge [expr {$fingers + 3 + $i}]]
-    }
+    # EVALUATE CHAIN
+    lassign [place_chain $chain [expr {$fingers + 1}] $ground_contact] chain_contacts chain_gates
+    set foot [lindex $chain_gates 0 1]
+    set last_contact [lindex $chain_contacts end]
+    set n_right [expr {[lindex $last_contact 1] + $contact_half}]
 
-    # A second stack mirrors the first about the drain contact. Its internal
-    # nodes are joined to the first stack's on met2, so each evaluate device
-    # is two fingers on the same nets.
-    if {$eval_fingers == 2} {
-        if {$inputs != 2} {
-            error "two evaluate fingers are drawn for a stack of two inputs only"
-        }
-        set mirror [expr {2 * $n_dynamic}]
-        set foot_two [expr {$mirror - $foot}]
-        set input_two {}
-        foreach {input x} $input_x {
-            lappend input_two $input [expr {$mirror - $x}]
-        }
-        set ground_two [expr {$foot_two + $template::column / 2.0}]
-        set n_end [expr {$ground_two + $contact_half}]
-    } elseif {$eval_fingers == 1} {
-        set n_end [expr {$n_dynamic + $contact_half}]
+    # A dynamic node with one contact at the end of the chain rises there.
+    # Otherwise its contacts are joined on a track that leaves the chain on
+    # the output inverter's gate column, which keeps the met1 above the
+    # chain free for input tracks.
+    set dynamic_contacts [lsearch -all -inline -index 0 -exact $chain_contacts dynamic]
+    if {[llength $dynamic_contacts] == 1 && [lindex $last_contact 0] eq "dynamic"} {
+        set exit [lindex $last_contact 1]
+        set rise_at_end 1
     } else {
-        error "eval_fingers must be 1 or 2"
+        set exit $ground_column
+        set rise_at_end 0
     }
+
+    # P SIDE
     # Where precharge and keeper differ in width, the drain contact's taller
     # diffusion must clear the narrower gate's end cap by poly-to-diff spacing.
     set pre_gap [expr {$w_keep > $w_pre + 1e-9 ? 0.06 : 0.0}]
     set keep_gap [expr {$w_pre > $w_keep + 1e-9 ? 0.06 : 0.0}]
-    set p_dynamic [expr {$foot + $gate_half + $cut_to_gate + $half_cut + $pre_gap}]
+    set p_dynamic [expr {$foot + $out_half + $cut_to_gate + $half_cut + $pre_gap}]
     set keeper_left [expr {$p_dynamic + $half_cut + $cut_to_gate + $keep_gap}]
     set keeper_right [expr {$keeper_left + $l_keep}]
     set keeper_centre [template::snap [expr {($keeper_left + $keeper_right) / 2.0}]]
     set p_supply [expr {$keeper_right + $cut_to_gate + $half_cut}]
-
     set p_end [expr {$p_supply + $contact_half}]
 
     # A short keeper brings its pad within li spacing of the supply contact,
     # so the supply riser steps right before it passes the pad.
     set riser [expr {$p_supply + max(0.0, 0.2 - $l_keep / 2.0 + 0.005)}]
     set riser_end [expr {$riser + $half_cut}]
-    set right [expr {max($n_end, $p_end, $riser_end - 0.04)}]
+    set right [expr {max($n_right, $p_end, $riser_end - 0.04)}]
     set width [expr {ceil(($right + $tap_space - 0.045) / $template::column - 1e-9) * $template::column}]
     set width [template::snap $width]
 
-    # NMOS STRIP
+    # NMOS STRIPS
     set n_out_bottom [expr {$nmos_top - $w_nout}]
     set n_eval_bottom [expr {$nmos_top - $w_eval}]
     set first [lindex $contacts 1]
     rect ndiff [expr {$first - $contact_half}] $n_out_bottom \
         [expr {$ground_contact + $contact_half}] $nmos_top
-    rect ndiff [expr {$ground_contact - $contact_half}] $n_eval_bottom $n_end $nmos_top
+    set segment_left [dict create]
+    set segment_right [dict create]
+    foreach contact $chain_contacts {
+        lassign $contact node x segment
+        if {![dict exists $segment_left $segment]} {
+            dict set segment_left $segment $x
+        }
+        dict set segment_right $segment $x
+    }
+    dict for {segment x} $segment_left {
+        rect ndiff [expr {$x - $contact_half}] $n_eval_bottom \
+            [expr {[dict get $segment_right $segment] + $contact_half}] $nmos_top
+    }
 
     # PMOS STRIP
     set p_out_top [expr {$pmos_bottom + $w_pout}]
@@ -187,103 +401,70 @@ proc layout::domino {plan} {
 
     # OUTPUT INVERTER GATES
     foreach x $x_gates {
-        rect poly [expr {$x - $gate_half}] [expr {$n_out_bottom - $poly_end}] \
-            [expr {$x + $gate_half}] [expr {$p_out_top + $poly_end}]
-        rect nmos [expr {$x - $gate_half}] $n_out_bottom [expr {$x + $gate_half}] $nmos_top
-        rect pmos [expr {$x - $gate_half}] $pmos_bottom [expr {$x + $gate_half}] $p_out_top
+        rect poly [expr {$x - $out_half}] [expr {$n_out_bottom - $poly_end}] \
+            [expr {$x + $out_half}] [expr {$p_out_top + $poly_end}]
+        rect nmos [expr {$x - $out_half}] $n_out_bottom [expr {$x + $out_half}] $nmos_top
+        rect pmos [expr {$x - $out_half}] $pmos_bottom [expr {$x + $out_half}] $p_out_top
     }
-    rect poly [expr {[lindex $x_gates 0] - $gate_half}] [expr {[lindex $row2_cut 0] - 0.08}] \
+    rect poly [expr {[lindex $x_gates 0] - $out_half}] [expr {[lindex $row2_cut 0] - 0.08}] \
         $ground_column [expr {[lindex $row2_cut 1] + 0.08}]
-    poly_contact $ground_column $row2_cut
+    poly_contact $ground_column $row2_cut dynamic
 
-    # FOOT AND PRECHARGE
-    rect poly [expr {$foot - $gate_half}] [expr {$n_eval_bottom - $poly_end}] \
-        [expr {$foot + $gate_half}] [expr {$p_pre_top + $poly_end}]
-    rect nmoslvt [expr {$foot - $gate_half}] $n_eval_bottom [expr {$foot + $gate_half}] $nmos_top
-    rect pmos [expr {$foot - $gate_half}] $pmos_bottom [expr {$foot + $gate_half}] $p_pre_top
-    poly_contact [expr {$foot - 0.02}] $row1_cut
-
-    # EVALUATE STACK
-    set row1_pad [list [expr {[lindex $row1_cut 0] - 0.08}] [expr {[lindex $row1_cut 1] + 0.08}]]
-    set row2_pad [list [expr {[lindex $row2_cut 0] - 0.08}] [expr {[lindex $row2_cut 1] + 0.08}]]
-    set pin_x {}
-    if {$eval_fingers == 1} {
-        # Neighbouring pads are jogged apart to keep poly spacing at 0.46 um pitch
-        set position 0
-        foreach {input x} $input_x {
-            rect poly [expr {$x - $gate_half}] [expr {$n_eval_bottom - $poly_end}] \
-                [expr {$x + $gate_half}] [lindex $row1_cut 0]
-            rect nmoslvt [expr {$x - $gate_half}] $n_eval_bottom [expr {$x + $gate_half}] $nmos_top
-            set jog [expr {$position == 0 && $inputs > 1 ? 0.02 : 0.0}]
-            poly_contact [expr {$x + $jog}] $row1_cut
-            lappend pin_x $input $x
-            incr position
-        }
-    } else {
-        # The inner input joins its mirror on a row-1 poly bar. The outer one
-        # joins on a thin bar above row 1, low enough to clear the keeper's end
-        # cap, and takes its contact on row 1 at the mirrored gate.
-        set outer_bar [list [lindex $row2_pad 0] [expr {[lindex $row2_pad 0] + 0.15}]]
-        set position 0
-        foreach {input x} $input_x {
-            set x_two [dict get $input_two $input]
-            set bar [expr {$position == 0 ? $row1_pad : $outer_bar}]
-            foreach gate [list $x $x_two] {
-                rect poly [expr {$gate - $gate_half}] [expr {$n_eval_bottom - $poly_end}] \
-                    [expr {$gate + $gate_half}] [lindex $bar 0]
-                rect nmoslvt [expr {$gate - $gate_half}] $n_eval_bottom [expr {$gate + $gate_half}] $nmos_top
-            }
-            rect poly [expr {min($x, $x_two) - $gate_half}] [lindex $bar 0] \
-                [expr {max($x, $x_two) + $gate_half}] [lindex $bar 1]
-            set pad [expr {$position == 0 ? $x : $x_two}]
-            poly_contact $pad $row1_cut
-            lappend pin_x $input $pad
-            incr position
-        }
-
-        # Second foot, its pad jogged clear of the outer input's, linked to CLK on met2
-        rect poly [expr {$foot_two - $gate_half}] [expr {$n_eval_bottom - $poly_end}] \
-            [expr {$foot_two + $gate_half}] [lindex $row1_cut 0]
-        rect nmoslvt [expr {$foot_two - $gate_half}] $n_eval_bottom \
-            [expr {$foot_two + $gate_half}] $nmos_top
-        poly_contact [expr {$foot_two + 0.02}] $row1_cut
-        lassign $clock_link link_bottom link_top
-        foreach x [list $foot $foot_two] {
-            rect li [expr {$x - 0.105}] [lindex $row1_pad 0] [expr {$x + 0.105}] [lindex $row2_pad 1]
-            rect mcon [expr {$x - $half_cut}] [expr {$link_bottom + 0.045}] \
-                [expr {$x + $half_cut}] [expr {$link_top - 0.045}]
-            rect met1 [expr {$x - 0.13}] [expr {$link_bottom - 0.03}] \
-                [expr {$x + 0.13}] [expr {$link_top + 0.03}]
-            rect via1 [expr {$x - 0.13}] $link_bottom [expr {$x + 0.13}] $link_top
-        }
-        rect met2 [expr {$foot - 0.16}] $link_bottom [expr {$foot_two + 0.16}] $link_top
-
-        # Internal nodes of the two stacks, innermost on the lower track
-        set n_cut [list [expr {$n_eval_bottom + $diff_end}] [expr {$nmos_top - $diff_end}]]
-        set track_index 0
-        foreach x [lreverse $nodes] {
-            set x_two [expr {$mirror - $x}]
-            lassign [lindex $node_tracks $track_index] track_bottom track_top
-            foreach node [list $x $x_two] {
-                diff_contact ndc $node {*}$n_cut
-                rect mcon [expr {$node - $half_cut}] [expr {[lindex $n_cut 1] - $cut}] \
-                    [expr {$node + $half_cut}] [lindex $n_cut 1]
-                rect met1 [expr {$node - 0.13}] [expr {[lindex $n_cut 1] - $cut - 0.06}] \
-                    [expr {$node + 0.13}] [expr {$track_top + 0.03}]
-                rect via1 [expr {$node - 0.13}] $track_bottom [expr {$node + 0.13}] $track_top
-                rect met2 [expr {$node - 0.16}] $track_bottom [expr {$node + 0.16}] $track_top
-            }
-            # The outer line thins where it passes over the inner vias
-            set line_bottom [expr {$track_index == 0 ? $track_bottom : $track_top - 0.20}]
-            rect met2 $x $line_bottom $x_two $track_top
-            incr track_index
-        }
-        diff_contact ndc $ground_two {*}$n_cut
-        rect li [expr {$ground_two - $half_cut}] [expr {-$half_cut}] \
-            [expr {$ground_two + $half_cut}] [expr {[lindex $n_cut 1] + $li_end}]
-        rect mcon [expr {$ground_two - $half_cut}] [expr {-$half_cut}] \
-            [expr {$ground_two + $half_cut}] $half_cut
+    # EVALUATE GATES
+    # Gates alternate between two pad rows, so neighbouring pads keep poly
+    # spacing at the 0.46 um pitch. The first gate is the foot, whose poly
+    # runs on up to the precharge pfet.
+    set pads {}
+    set gate_index 0
+    foreach gate $chain_gates {
+        lassign $gate input x index parity
+        set cut_span [lindex $rows $parity]
+        set top [expr {$gate_index == 0 ? $p_pre_top + $poly_end : [lindex $cut_span 0]}]
+        set half [expr {$index < 0 ? $out_half : $gate_half}]
+        rect poly [expr {$x - $half}] [expr {$n_eval_bottom - $poly_end}] [expr {$x + $half}] $top
+        rect nmoslvt [expr {$x - $half}] $n_eval_bottom [expr {$x + $half}] $nmos_top
+        poly_contact $x $cut_span $input
+        lappend pads [list $input $x [expr {[lindex $cut_span 0] - $pad_end}] [expr {[lindex $cut_span 1] + $pad_end}]]
+        incr gate_index
     }
+    rect pmos [expr {$foot - $out_half}] $pmos_bottom [expr {$foot + $out_half}] $p_pre_top
+
+    # Pins on the first gate of each input, up to a common height
+    set pin_x {}
+    foreach pad $pads {
+        lassign $pad input x bottom top
+        if {![dict exists $pin_x $input]} {
+            dict set pin_x $input [list $x $bottom $top]
+            rect li [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $pin_top $input
+        }
+    }
+
+    # DIFFUSION CONTACTS
+    set n_out_cut [list [expr {$n_out_bottom + $diff_end}] [expr {$nmos_top - $diff_end}]]
+    set n_eval_cut [list [expr {$n_eval_bottom + $diff_end}] [expr {$nmos_top - $diff_end}]]
+    set p_out_cut [list [expr {$pmos_bottom + $diff_end}] [expr {$p_out_top - $diff_end}]]
+    set p_mid_cut [list [expr {$pmos_bottom + $diff_end}] [expr {$p_mid_top - $diff_end}]]
+    set p_keep_cut [list [expr {$pmos_bottom + $diff_end}] [expr {$p_keep_top - $diff_end}]]
+    foreach {net x} $contacts {
+        set name [expr {$net eq "G" ? "VGND" : "Y"}]
+        if {$x == $ground_column} {
+            diff_contact ndc $ground_contact {*}$n_eval_cut VGND
+        } else {
+            diff_contact ndc $x {*}$n_out_cut $name
+        }
+        diff_contact pdc $x {*}$p_out_cut [expr {$net eq "G" ? "VPWR" : "Y"}]
+    }
+    foreach contact [lrange $chain_contacts 1 end] {
+        lassign $contact node x
+        diff_contact ndc $x {*}$n_eval_cut $node
+        if {$node eq "VGND"} {
+            rect li [expr {$x - $half_cut}] [expr {-$half_cut}] \
+                [expr {$x + $half_cut}] [expr {[lindex $n_eval_cut 1] + $li_end}] VGND
+            rect mcon [expr {$x - $half_cut}] [expr {-$half_cut}] [expr {$x + $half_cut}] $half_cut
+        }
+    }
+    diff_contact pdc $p_dynamic {*}$p_mid_cut dynamic
+    diff_contact pdc $p_supply {*}$p_keep_cut VPWR
 
     # KEEPER
     # The gate contact sits above the keeper's diffusion and rises with it to
@@ -295,28 +476,10 @@ proc layout::domino {plan} {
     set keeper_pad_bottom [expr {[lindex $keeper_cut 0] - 0.08}]
     rect poly $keeper_left [expr {$pmos_bottom - $poly_end}] $keeper_right $keeper_pad_bottom
     rect pmos $keeper_left $pmos_bottom $keeper_right $p_keep_top
-    poly_contact $keeper_centre $keeper_cut
+    poly_contact $keeper_centre $keeper_cut Y
     if {$l_keep > 0.27} {
         rect poly $keeper_left $keeper_pad_bottom $keeper_right [expr {[lindex $keeper_cut 1] + 0.08}]
     }
-
-    # DIFFUSION CONTACTS
-    set n_out_cut [list [expr {$n_out_bottom + $diff_end}] [expr {$nmos_top - $diff_end}]]
-    set n_eval_cut [list [expr {$n_eval_bottom + $diff_end}] [expr {$nmos_top - $diff_end}]]
-    set p_out_cut [list [expr {$pmos_bottom + $diff_end}] [expr {$p_out_top - $diff_end}]]
-    set p_mid_cut [list [expr {$pmos_bottom + $diff_end}] [expr {$p_mid_top - $diff_end}]]
-    set p_keep_cut [list [expr {$pmos_bottom + $diff_end}] [expr {$p_keep_top - $diff_end}]]
-    foreach {net x} $contacts {
-        if {$x == $ground_column} {
-            diff_contact ndc $ground_contact {*}$n_eval_cut
-        } else {
-            diff_contact ndc $x {*}$n_out_cut
-        }
-        diff_contact pdc $x {*}$p_out_cut
-    }
-    diff_contact ndc $n_dynamic {*}$n_eval_cut
-    diff_contact pdc $p_dynamic {*}$p_mid_cut
-    diff_contact pdc $p_supply {*}$p_keep_cut
 
     # OUTPUT NET
     set y_columns {}
@@ -324,29 +487,27 @@ proc layout::domino {plan} {
         if {$net ne "Y"} continue
         lappend y_columns $x
         rect li [expr {$x - $half_cut}] [expr {[lindex $n_out_cut 0] - $li_end}] \
-            [expr {$x + $half_cut}] [expr {[lindex $p_out_cut 1] + $li_end}]
-        via_stack $x {*}$keeper_cut
+            [expr {$x + $half_cut}] [expr {[lindex $p_out_cut 1] + $li_end}] Y
+        via_stack $x {*}$keeper_cut Y
     }
+    set row1_pad [list [expr {[lindex $rows 0 0] - $pad_end}] [expr {[lindex $rows 0 1] + $pad_end}]]
     if {[llength $y_columns] > 1} {
         rect li [expr {[lindex $y_columns 0] - $half_cut}] [lindex $row1_pad 0] \
-            [expr {[lindex $y_columns end] + $half_cut}] [lindex $row1_pad 1]
+            [expr {[lindex $y_columns end] + $half_cut}] [lindex $row1_pad 1] Y
     }
-    via_stack $keeper_centre {*}$keeper_cut
+    via_stack $keeper_centre {*}$keeper_cut Y
     rect met1 [expr {[lindex $y_columns 0] - $half_cut - 0.06}] [lindex $y_route 0] \
-        [expr {$keeper_centre + $half_cut + 0.06}] [lindex $y_route 1]
+        [expr {$keeper_centre + $half_cut + 0.06}] [lindex $y_route 1] Y
 
     # DYNAMIC NET
-    via_stack $ground_column {*}$row2_cut
-    set n_top_cut [list [expr {$nmos_top - $diff_end - $cut}] [expr {$nmos_top - $diff_end}]]
-    via_stack $n_dynamic {*}$n_top_cut
+    via_stack $ground_column {*}$row2_cut dynamic
     set p_centre [expr {($pmos_bottom + $p_mid_top) / 2.0}]
-    via_stack $p_dynamic [expr {$p_centre - $half_cut}] [expr {$p_centre + $half_cut}]
+    via_stack $p_dynamic [expr {$p_centre - $half_cut}] [expr {$p_centre + $half_cut}] dynamic
+    set track_end [expr {$rise_at_end ? max($exit, $p_dynamic) : $p_dynamic}]
     rect met1 [expr {$ground_column - $half_cut - 0.06}] [lindex $x_track 0] \
-        [expr {$n_dynamic + $half_cut + 0.03}] [lindex $x_track 1]
+        [expr {$track_end + $half_cut + 0.03}] [lindex $x_track 1] dynamic
     rect met1 [expr {$ground_column - $half_cut - 0.03}] [expr {[lindex $row2_cut 0] - 0.06}] \
-        [expr {$ground_column + $half_cut + 0.03}] [lindex $x_track 1]
-    rect met1 [expr {$n_dynamic - $half_cut - 0.03}] [expr {[lindex $n_top_cut 0] - 0.06}] \
-        [expr {$n_dynamic + $half_cut + 0.03}] [lindex $x_track 1]
+        [expr {$ground_column + $half_cut + 0.03}] [lindex $x_track 1] dynamic
 
     # SUPPLY CONTACTS
     set g_columns {}
@@ -358,21 +519,21 @@ proc layout::domino {plan} {
             set x $ground_contact
             set top [lindex $n_eval_cut 1]
         }
-        rect li [expr {$x - $half_cut}] [expr {-$half_cut}] [expr {$x + $half_cut}] [expr {$top + $li_end}]
+        rect li [expr {$x - $half_cut}] [expr {-$half_cut}] [expr {$x + $half_cut}] [expr {$top + $li_end}] VGND
         rect mcon [expr {$x - $half_cut}] [expr {-$half_cut}] [expr {$x + $half_cut}] $half_cut
     }
     foreach x $g_columns {
         rect li [expr {$x - $half_cut}] [expr {[lindex $p_out_cut 0] - $li_end}] \
-            [expr {$x + $half_cut}] [expr {$height + $half_cut}]
+            [expr {$x + $half_cut}] [expr {$height + $half_cut}] VPWR
         rect mcon [expr {$x - $half_cut}] [expr {$height - $half_cut}] \
             [expr {$x + $half_cut}] [expr {$height + $half_cut}]
     }
 
     set jog_top [expr {[lindex $p_keep_cut 1] + $li_end}]
     rect li [expr {$p_supply - $half_cut}] [expr {$jog_top - $cut}] \
-        [expr {$riser + $half_cut}] $jog_top
+        [expr {$riser + $half_cut}] $jog_top VPWR
     rect li [expr {$riser - $half_cut}] [expr {$jog_top - $cut}] \
-        [expr {$riser + $half_cut}] [expr {$height + $half_cut}]
+        [expr {$riser + $half_cut}] [expr {$height + $half_cut}] VPWR
     rect mcon [expr {$riser - $half_cut}] [expr {$height - $half_cut}] \
         [expr {$riser + $half_cut}] [expr {$height + $half_cut}]
 
@@ -381,40 +542,89 @@ proc layout::domino {plan} {
     lassign $ntap tap_bottom tap_top
     rect nsd 0.18 $tap_bottom [expr {$width - 0.18}] $tap_top
     rect nsc 0.30 [expr {$tap_bottom + 0.04}] [expr {$width - 0.30}] [expr {$tap_top - 0.04}]
-    rect li 0.22 [expr {$tap_bottom + 0.04}] [expr {$width - 0.22}] [expr {$tap_top - 0.04}]
+    rect li 0.22 [expr {$tap_bottom + 0.04}] [expr {$width - 0.22}] [expr {$tap_top - 0.04}] VPWR
 
     set vnb $template::vnb_centre
     rect psd 0.045 [expr {$vnb - 0.21}] 0.295 [expr {$vnb + 0.21}]
     rect psc 0.085 [expr {$vnb - 0.085}] 0.255 [expr {$vnb + 0.085}]
-    rect li 0.085 [expr {$vnb - 0.165}] 0.255 [expr {$vnb + 0.165}]
+    rect li 0.085 [expr {$vnb - 0.165}] 0.255 [expr {$vnb + 0.165}] VNB
     rect mcon 0.085 [expr {$vnb - 0.085}] 0.255 [expr {$vnb + 0.085}]
-    rect met1 0.04 [expr {$vnb - 0.16}] 0.30 [expr {$vnb + 0.16}]
+    rect met1 0.04 [expr {$vnb - 0.16}] 0.30 [expr {$vnb + 0.16}] VNB
     rect via1 0.04 [expr {$vnb - 0.13}] 0.30 [expr {$vnb + 0.13}]
 
     # RAILS AND STRAP
     set rail [expr {$template::rail_width / 2.0}]
-    rect met1 0 [expr {-$rail}] $width $rail
-    rect met1 0 [expr {$height - $rail}] $width [expr {$height + $rail}]
+    rect met1 0 [expr {-$rail}] $width $rail VGND
+    rect met1 0 [expr {$height - $rail}] $width [expr {$height + $rail}] VPWR
     set strap [expr {$template::vnb_width / 2.0}]
-    rect met2 0 [expr {$vnb - $strap}] $width [expr {$vnb + $strap}]
+    rect met2 0 [expr {$vnb - $strap}] $width [expr {$vnb + $strap}] VNB
+
+    # ROUTING
+    # Nodes with more than one contact, inputs with more than one gate, and
+    # the dynamic node where it does not end the chain
+    set nets {}
+    set nodes [dict create]
+    foreach contact [lrange $chain_contacts 1 end] {
+        lassign $contact node x
+        if {$node ne "VGND"} {
+            dict lappend nodes $node [list $x 0 0]
+        }
+    }
+    dict for {node terminals} $nodes {
+        set node_exit ""
+        if {$node eq "dynamic"} {
+            if {$rise_at_end} {
+                set n_top_cut [list [expr {$nmos_top - $diff_end - $cut}] [expr {$nmos_top - $diff_end}]]
+                via_stack $exit {*}$n_top_cut dynamic
+                rect met1 [expr {$exit - $half_cut - 0.03}] [expr {[lindex $n_top_cut 0] - 0.06}] \
+                    [expr {$exit + $half_cut + 0.03}] [lindex $x_track 1] dynamic
+                continue
+            }
+            set node_exit $exit
+        } elseif {[llength $terminals] < 2} {
+            continue
+        }
+        lappend nets [list $node node $terminals $node_exit]
+    }
+    set inputs [dict create]
+    foreach pad $pads {
+        lassign $pad input x bottom top
+        dict lappend inputs $input [list $x $bottom $top]
+    }
+    dict for {input terminals} $inputs {
+        if {[llength $terminals] > 1} {
+            lappend nets [list $input input $terminals ""]
+        }
+    }
+
+    variable contact_li [list [expr {[lindex $n_eval_cut 0] - $li_end}] [expr {[lindex $n_eval_cut 1] + $li_end}]]
+    set routed {}
+    if {[llength $nets]} {
+        set routed [route $shapes $nets]
+        foreach {net track net_shapes} $routed {
+            foreach shape $net_shapes {
+                rect {*}$shape
+            }
+        }
+    }
+    set violations [conflicts {} $shapes]
+    if {[llength $violations]} {
+        error "shapes of different nets too close: [lindex $violations 0]"
+    }
 
     # PINS AND LABELS
-    lassign $row1_pad pad_bottom pad_top
-    set pin_top [lindex $row2_pad 1]
     set index 1
     foreach input $pins {
-        set x [dict get $pin_x $input]
-        rect li [expr {$x - 0.105}] $pad_bottom [expr {$x + 0.105}] $pin_top
-        label $input li [expr {$x - 0.085}] $pad_bottom [expr {$x + 0.085}] $pad_top \
+        lassign [dict get $pin_x $input] x bottom top
+        label $input li [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top \
             [list $index input signal]
         incr index
     }
-    rect li [expr {$foot - 0.105}] $pad_bottom [expr {$foot + 0.105}] $pin_top
-    label CLK li [expr {$foot - 0.085}] $pad_bottom [expr {$foot + 0.085}] $pad_top \
-        [list $index input clock]
+    lassign [dict get $pin_x CLK] x bottom top
+    label CLK li [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top [list $index input clock]
     incr index
     set x [lindex $y_columns 0]
-    label Y li [expr {$x - $half_cut}] $pad_bottom [expr {$x + $half_cut}] $pad_top \
+    label Y li [expr {$x - $half_cut}] [lindex $row1_pad 0] [expr {$x + $half_cut}] [lindex $row1_pad 1] \
         [list $index output signal]
     incr index
     label VPWR met1 0 [expr {$height - $rail}] $width [expr {$height + $rail}] \
@@ -427,5 +637,6 @@ proc layout::domino {plan} {
     label dynamic li [expr {$p_dynamic - $half_cut}] [lindex $p_mid_cut 0] \
         [expr {$p_dynamic + $half_cut}] [lindex $p_mid_cut 1]
 
-    return [dict create width $width height $height shapes $shapes labels $labels]
+    return [dict create width $width height $height shapes $shapes labels $labels \
+        chain $chain tracks [concat {*}[lmap {net track net_shapes} $routed {list $net $track}]]]
 }

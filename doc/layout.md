@@ -1,0 +1,54 @@
+# Domino cell layout
+
+Every domino cell is drawn by one procedure, `layout::domino` in `gen/layout/domino.tcl`, from the cell's plan. The plan carries the device sizes and the evaluate network as a graph of devices (input, upper node, lower node), which `gen/network.tcl` reads from the function table in `gen/cells.tcl`. No cell has a case of its own.
+
+## Floor plan
+
+The cell is one bit pitch (4.08 um, 12 tracks) tall and a whole number of 0.46 um columns wide.
+
+| band | holds |
+|---|---|
+| 0 to 0.24 um | VGND rail (met1) |
+| 0.25 to 1.09 um | nfet diffusion: output nfets on the left, then the evaluate chain |
+| 0.44 to 0.92 um | VNB strap (met2) and the substrate tap at the left edge |
+| 1.28 to 2.04 um | poly contacts of the chain gates, in two rows that alternate from gate to gate, and the input pins (li1) |
+| 2.38 um up | pfets: output pfets, then precharge, keeper and the keeper's own VPWR contact |
+| 3.65 to 3.90 um | n-well tap, then the VPWR rail |
+
+The output inverter sits at the left, its contacts on column centres. The last output nfet shares its VGND contact with the clocked foot, which is the first gate of the evaluate chain. The precharge pfet is the upper half of the foot's poly, so CLK is one gate. The keeper's drain shares its contact with the precharge pfet, and its source has a contact of its own with its own riser to VPWR.
+
+## Diffusion order
+
+The foot and the evaluate devices are edges of one graph between VGND, the foot node, the internal nodes and the dynamic node. `network::chains` walks that graph from VGND along shared diffusion, one gate on each column centre and one diffusion contact on each column edge between them. Where the graph has more than two nodes of odd degree, the walk breaks the diffusion at each extra pair, and a break costs two columns. At x4 the network has two evaluate fingers, so every edge is taken twice and the walk returns to VGND at the far end.
+
+For dom_ao21 and dom_maj3 at one finger, VGND and one other node are the only odd nodes, so one unbroken diffusion exists and is used. The search tries every order up to 64 of them and keeps the first that routes.
+
+## Routing
+
+A node with more than one contact, an input with more than one gate, and the dynamic node where it does not end the chain are joined on horizontal tracks. A depth-first search puts the longest nets first and checks li1, met1 and met2 spacing against every shape already drawn.
+
+| track | layer | centre (um) | takes |
+|---|---|---|---|
+| T0, T1 | met1 | 0.495, 0.865 | nodes, through an mcon on the diffusion contact |
+| N1, N2, N3 | met2 | 1.19, 1.59, 1.99 | nodes through a met1 riser and via1, or inputs through a via1 on the gate's li1 |
+| P1 to P6 | met1 | 1.60 to 3.43 | inputs, through an mcon on the gate's li1 |
+
+The dynamic node leaves the chain on the output inverter's gate column and joins the gate contact there, so the met1 above the chain stays free for the upper input tracks.
+
+At x4, dom_maj3's unbroken order needs more tracks than the cell has (the best of the 162 orders placed five of its eight nets). The procedure then folds the foot's two fingers into a diffusion of their own beside the VGND contact and walks the evaluate devices from the foot node. That costs one break but takes CLK off the length of the chain.
+
+## Cells as built
+
+Widths from the LEF abstracts of this build. The chain sets the width of every cell. The kit's areas are those of sky130_fd_sc_hd.
+
+| cell | width (um) | columns | gates in diffusion order | area (um2) | kit cell, area (um2) |
+|---|---|---|---|---|---|
+| dom_and2_x1 | 3.22 | 7 | CLK B A | 13.14 | and2_1, 6.26 |
+| dom_and2_x2 | 3.68 | 8 | CLK B A | 15.01 | and2_2, 7.51 |
+| dom_and2_x4 | 5.98 | 13 | CLK B A A B CLK | 24.40 | and2_4, 8.76 |
+| dom_ao21_x1 | 3.68 | 8 | CLK A2 A1 B1 | 15.01 | a21o_1, 7.51 |
+| dom_ao21_x2 | 4.14 | 9 | CLK A2 A1 B1 | 16.89 | a21o_2, 8.76 |
+| dom_ao21_x4 | 6.90 | 15 | CLK A2 A1 A1 A2 B1 B1 CLK | 28.15 | a21o_4, 15.01 |
+| dom_maj3_x1 | 4.60 | 10 | CLK B A C A B | 18.77 | maj3_1, 10.01 |
+| dom_maj3_x2 | 5.06 | 11 | CLK B A C A B | 20.64 | maj3_2, 11.26 |
+| dom_maj3_x4 | 9.66 | 21 | CLK CLK, break, B A C A B C A B A B | 39.41 | maj3_4, 13.76 |
