@@ -1,13 +1,13 @@
 # LIBRARY
 # One line per cell. Domino fields: function, drive, keeper_ratio, and the
-# optional widths w_eval, w_pre and w_nout in um.
+# optional widths w_eval, w_pre and w_nout and evaluate length l_eval in um.
 
 cell dom_and2_x1 function and2 drive x1 keeper_ratio 0.3
 cell dom_and2_x2 function and2 drive x2 keeper_ratio 0.3
 cell dom_and2_x4 function and2 drive x4 keeper_ratio 0.3
-cell dom_ao21_x1 function ao21 drive x1 keeper_ratio 0.3
-cell dom_ao21_x2 function ao21 drive x2 keeper_ratio 0.3
-cell dom_ao21_x4 function ao21 drive x4 keeper_ratio 0.3
-cell dom_maj3_x1 function maj3 drive x1 keeper_ratio 0.3
-cell dom_maj3_x2 function maj3 drive x2 keeper_ratio 0.3
-cell dom_maj3_x4 function maj3 drive x4 keeper_ratio 0.3
+cell dom_ao21_x1 function ao21 drive x1 keeper_ratio 0.47 l_eval 0.18
+cell dom_ao21_x2 function ao21 drive x2 keeper_ratio 0.42 l_eval 0.18
+cell dom_ao21_x4 function ao21 drive x4 keeper_ratio 0.43 l_eval 0.18
+cell dom_maj3_x1 function maj3 drive x1 keeper_ratio 0.37 l_eval 0.18
+cell dom_maj3_x2 function maj3 drive x2 keeper_ratio 0.28 l_eval 0.18
+cell dom_maj3_x4 function maj3 drive x4 keeper_ratio 0.4 l_eval 0.18

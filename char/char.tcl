@@ -59,7 +59,9 @@ proc char::start {deck} {
     variable running
     set folder [file dirname $deck]
     set log [file rootname $deck].log
-    set command [list env OMP_NUM_THREADS=1 sh -c "cd [list $folder] && exec ngspice -b [list [file tail $deck]] > [list [file tail $log]] 2>&1"]
+    # The shell keeps the pipe open until ngspice exits, so the end of the
+    # pipe marks the end of the run and close never waits on a live job.
+    set command [list env OMP_NUM_THREADS=1 sh -c "cd [list $folder] && ngspice -b [list [file tail $deck]] > [list [file tail $log]] 2>&1"]
     set channel [open |$command r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list char::finish $channel $deck]

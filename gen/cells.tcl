@@ -22,10 +22,11 @@ namespace eval cells {
             function {CLK & ((A1 & A2) | B1)}
         }
         maj3 {
-            template dom_maj3
-            inputs   {A B C}
-            network  {(A & B) | (C & (A | B))}
-            function {CLK & ((A & B) | (B & C) | (A & C))}
+            template  dom_maj3
+            inputs    {A B C}
+            network   {(A & B) | (C & (A | B))}
+            function  {CLK & ((A & B) | (B & C) | (A & C))}
+            precharge {n2}
         }
     }
 
@@ -50,7 +51,7 @@ namespace eval cells {
         w_eval 0.84
         w_pre  0.55
         w_nout 0.65
-        w_keep 0.55
+        w_keep 0.60
         l_keep 4.0
         l_eval 0.18
     }
@@ -122,6 +123,11 @@ proc cells::plan {name params} {
     dict set plan eval_fingers [dict get $cells::eval_fingers $drive]
     dict set plan pins [dict get $definition inputs]
     dict set plan network [network $function]
+    # The layout has no room yet to route a secondary precharge pfet beside
+    # two evaluate fingers, so only single-finger cells carry one.
+    set nodes [expr {[dict exists $definition precharge] ? [dict get $definition precharge] : {}}]
+    dict set plan template_precharged $nodes
+    dict set plan precharged [expr {[dict get $plan eval_fingers] == 1 ? $nodes : {}}]
     if {[dict get $plan l_eval] < [dict get $plan l_gate] - 1e-9} {
         error "$name: field 'l_eval' is under the least length [dict get $plan l_gate] um"
     }
@@ -169,6 +175,13 @@ proc cells::devices {plan} {
     dict set devices MNOUT [list W $w_nout L $l_gate m $fingers]
     foreach name [network::names $network] {
         dict set devices $name [list W $w_eval L $l_eval m $eval_fingers]
+    }
+    foreach node $template_precharged {
+        if {$node in $precharged} {
+            dict set devices MPRE_$node [list W $w_pre L $l_gate m 1]
+        } else {
+            dict set devices MPRE_$node {omit 1}
+        }
     }
     return $devices
 }

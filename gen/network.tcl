@@ -284,10 +284,11 @@ proc network::chains {graph fingers {limit 64} {start ""}} {
     variable ground
     set edges {}
     set devices [concat [list [list CLK $foot $ground]] [dict get $graph devices]]
+    set first $ground
     if {$start ne ""} {
         # The evaluate devices alone, from a given node
         set devices [lrange $devices 1 end]
-        set ground $start
+        set first $start
     }
     for {set copy 0} {$copy < $fingers} {incr copy} {
         set index [expr {$start eq "" ? -1 : 0}]
@@ -310,14 +311,14 @@ proc network::chains {graph fingers {limit 64} {start ""}} {
         }
     }
     set fewest [expr {max(1, $odd / 2)}]
-    if {[dict get $degree $ground] % 2 == 0 && $odd > 0} {
+    if {[dict get $degree $first] % 2 == 0 && $odd > 0} {
         # VGND must open the first segment, and a walk from an even node
         # ends on an odd one, so one more segment is needed.
         incr fewest
     }
 
     set state [dict create edges $edges fewest $fewest limit $limit found {} steps 0]
-    search state [lrepeat [llength $edges] 0] [list [list $ground]] $ground
+    search state [lrepeat [llength $edges] 0] [list [list $first]] $first
     set found [dict get $state found]
     if {![llength $found]} {
         error "network: no diffusion order with $fewest segments"

@@ -41,12 +41,21 @@ proc schematic::netlist {template cell devices outdir} {
     if {[catch {dict size $devices}]} {
         error "schematic $cell: devices is not a dict"
     }
+    # An instance given as {omit 1} is left out of this cell's netlist
+    set omitted {}
     dict for {instance sizes} $devices {
         if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $instance]} {
             error "schematic $cell: bad instance name \"$instance\""
         }
         if {[catch {dict size $sizes}]} {
             error "schematic $cell: sizes of $instance are not a dict"
+        }
+        if {[dict exists $sizes omit]} {
+            if {$sizes ne {omit 1}} {
+                error "schematic $cell: $instance takes omit 1 alone, not \"$sizes\""
+            }
+            lappend omitted $instance
+            continue
         }
         dict for {key value} $sizes {
             if {![dict exists $keys $key]} {
@@ -86,6 +95,10 @@ proc schematic::netlist {template cell devices outdir} {
     # catches every error and exits 3 instead.
     set setprop_lines {}
     dict for {instance sizes} $devices {
+        if {$instance in $omitted} {
+            append setprop_lines [list xschem setprop instance $instance spice_ignore true fast] \n
+            continue
+        }
         dict for {key value} $sizes {
             append setprop_lines [list xschem setprop instance $instance [dict get $keys $key] $value fast] \n
         }
@@ -203,10 +216,17 @@ if {[catch {
     foreach line $lines {
         if {[regexp {^[A-Za-z]} $line]} {lappend device_lines $line}
     }
-    if {[llength $device_lines] != [llength $template_devices]} {
-        error "schematic $cell: netlist has [llength $device_lines] devices, template $template has [llength $template_devices]"
+    set expected [expr {[llength $template_devices] - [llength $omitted]}]
+    if {[llength $device_lines] != $expected} {
+        error "schematic $cell: netlist has [llength $device_lines] devices, template $template has [llength $template_devices] with [llength $omitted] left out"
     }
     dict for {instance sizes} $devices {
+        if {$instance in $omitted} {
+            if {[lsearch -regexp $device_lines "^X?$instance\\s"] >= 0} {
+                error "schematic $cell: instance $instance is still in the netlist"
+            }
+            continue
+        }
         set match {}
         foreach line $device_lines {
             set name [lindex [regexp -inline {^\S+} $line] 0]

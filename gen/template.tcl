@@ -38,5 +38,5 @@ proc template::columns {width} {
 
 proc template::snap {value} {
     variable grid
-    return [expr {round($value / $grid) * $grid}]
+    return [expr {double([format %.4f [expr {round($value / $grid) * $grid}]])}]
 }

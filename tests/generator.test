@@ -97,6 +97,27 @@ test keeper-1.4 {the ratio is over all evaluate fingers} -body {
     list [dict get $x2 w_keep] [dict get $x2 l_keep] [dict get $x4 w_keep] [dict get $x4 l_keep]
 } -result {0.42 0.25 0.505 0.15}
 
+test keeper-1.5 {the ratio is over the evaluate device at its own length} -body {
+    set short [cells::plan dom_maj3_x1 {function maj3 drive x1 keeper_ratio 0.3}]
+    set long [cells::plan dom_maj3_x1 {function maj3 drive x1 keeper_ratio 0.3 l_eval 0.18}]
+    list [dict get $short l_keep] [dict get $long l_keep] [dict get [cells::devices $long] MA L] \
+        [dict get [cells::devices $long] MFOOT L]
+} -result {0.25 0.3 0.18 0.15}
+
+test precharge-1.1 {dom_maj3 at one finger carries the n2 precharge pfet} -body {
+    set plan [cells::plan dom_maj3_x2 {function maj3 drive x2 keeper_ratio 0.3}]
+    list [dict get $plan precharged] [dict get [cells::devices $plan] MPRE_n2]
+} -result {n2 {W 0.42 L 0.15 m 1}}
+
+test precharge-1.2 {at two fingers the pfet is left out of the schematic} -body {
+    set plan [cells::plan dom_maj3_x4 {function maj3 drive x4 keeper_ratio 0.3}]
+    list [dict get $plan precharged] [dict get [cells::devices $plan] MPRE_n2]
+} -result {{} {omit 1}}
+
+test precharge-1.3 {cells with no precharged node have no such instance} -body {
+    lsearch -all -inline [dict keys [cells::devices [cells::plan dom_ao21_x1 {function ao21 drive x1 keeper_ratio 0.3}]]] MPRE_*
+} -result {}
+
 # LIBRARY FILE
 test library-1.1 {a line with an odd field list is refused} -body {
     cells::load [library_file "cell dom_and2_x1 function and2 drive"]

@@ -14,7 +14,7 @@ set variants {
     longest      {drive x1 keeper_ratio 0.019}
     shortest     {drive x1 keeper_ratio 0.5}
     nearly_short {drive x1 keeper_ratio 0.45}
-    wide_keeper  {drive x2 keeper_ratio 0.65 w_pre 0.55}
+    wide_keeper  {drive x2 keeper_ratio 0.71 w_pre 0.55}
     four_long    {drive x4 keeper_ratio 0.01}
     four_narrow  {drive x4 keeper_ratio 0.3 w_eval 0.42 w_nout 0.42 w_pre 0.42}
     ao21_one     {function ao21 drive x1 keeper_ratio 0.3}
@@ -78,8 +78,9 @@ proc expected {params} {
     set plan [plan_of $params]
     set devices {}
     dict for {instance size} [cells::devices $plan] {
+        if {[dict exists $size omit]} continue
         set model nfet_01v8_lvt
-        if {[dict exists {MPRE 1 MKEEP 1 MPOUT 1} $instance]} {
+        if {[dict exists {MPRE 1 MKEEP 1 MPOUT 1} $instance] || [string match MPRE_* $instance]} {
             set model pfet_01v8
         } elseif {$instance eq "MNOUT"} {
             set model nfet_01v8
@@ -104,8 +105,8 @@ dict for {name params} $variants {
 }
 
 test layout-2.1 {a keeper just past the room is refused} -body {
-    cells::plan dom_and2_x2 {function and2 drive x2 keeper_ratio 0.66}
-} -returnCodes error -result {dom_and2_x2: field 'w_keep' gives 0.555 um, over the 0.55 um that the template has room for}
+    cells::plan dom_and2_x2 {function and2 drive x2 keeper_ratio 0.72}
+} -returnCodes error -result {dom_and2_x2: field 'w_keep' gives 0.605 um, over the 0.60 um that the template has room for}
 
 test layout-2.2 {a precharge pfet just past the room is refused} -body {
     cells::plan dom_and2_x1 {function and2 drive x1 keeper_ratio 0.3 w_pre 0.555}

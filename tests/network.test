@@ -148,4 +148,9 @@ test network-3.6 {a chain of the evaluate devices alone starts on the foot} -bod
     list [llength $chain] [lindex $chain 0 0] [expr {"-1" in [lmap {gate node} [lrange [lindex $chain 0] 1 end] {lindex $gate 1}]}]
 } -result {1 foot 0}
 
+test network-3.7 {a chain from another node leaves later chains starting on VGND} -body {
+    network::chains [cells::network maj3] 2 4 n2
+    lindex [network::chains [cells::network and2] 1] 0 0 0
+} -result VGND
+
 cleanupTests

@@ -63,8 +63,19 @@ test schematic_cells-1.2 {dom_maj3 netlist} -body {
     {XMKEEP dynamic Y VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.25 W=0.42 nf=1 m=1}
     {XMPOUT Y dynamic VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 m=1}
     {XMNOUT Y dynamic VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1}
+    {XMPRE_n2 n2 CLK VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1}
     {.ends}
 } \n]
+
+test schematic_cells-1.3 {the n2 precharge pfet can be left out} -body {
+    set text [body [schematic::netlist dom_maj3 dom_maj3_x4 [dict merge $maj3 {MPRE_n2 {omit 1}}] $out]]
+    list [regexp -line {^XMPRE_n2 } $text] [regexp -line {^XMPRE dynamic CLK } $text] \
+        [llength [regexp -all -inline -line {^X\S+ } $text]]
+} -result {0 1 10}
+
+test schematic_cells-1.4 {an omitted instance takes no sizes} -body {
+    list [catch {schematic::netlist dom_maj3 dom_maj3_x4 [dict merge $maj3 {MPRE_n2 {omit 1 W 0.42}}] $out} message] $message
+} -result {1 {schematic dom_maj3_x4: MPRE_n2 takes omit 1 alone, not "omit 1 W 0.42"}}
 
 # The parallel pair repeats the gates of MA and MB, so each size must land
 # on its own line and leave the first pair alone.

@@ -14,6 +14,7 @@ T {output inverter} 720 -400 0 0 0.2 0.2 {layer=4}
 T {evaluate} 140 -380 0 0 0.2 0.2 {layer=4}
 T {foot} 140 -260 0 0 0.2 0.2 {layer=4}
 T {drawn as (A & B) | (C & (A | B))} 400 -250 0 0 0.2 0.2 {layer=4}
+T {n2 precharge} 860 -420 0 0 0.2 0.2 {layer=4}
 N 320 -600 520 -600 {lab=VPWR}
 N 520 -600 700 -600 {lab=VPWR}
 N 200 -600 320 -600 {lab=VPWR}
@@ -219,3 +220,21 @@ C {devices/lab_wire.sym} 390 -480 0 0 {name=l16 sig_type=std_logic lab=dynamic}
 C {devices/lab_wire.sym} 320 -375 3 0 {name=l17 sig_type=std_logic lab=n1}
 C {devices/lab_wire.sym} 460 -375 3 0 {name=l18 sig_type=std_logic lab=n2}
 C {devices/lab_wire.sym} 390 -270 0 0 {name=l19 sig_type=std_logic lab=foot}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -360 0 0 {name=MPRE_n2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -390 0 1 {name=l20 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 920 -360 0 1 {name=l21 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 920 -330 0 1 {name=l22 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 880 -360 0 0 {name=l23 sig_type=std_logic lab=CLK}

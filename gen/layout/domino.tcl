@@ -22,13 +22,15 @@ namespace eval layout {
         N1 {layer met2 centre 1.19  reach both}
         T1 {layer met1 centre 0.865 reach node}
         P1 {layer met1 centre 1.60  reach input}
-        P2 {layer met1 centre 1.97  reach input}
+        P2 {layer met1 centre 1.975 reach input}
         N2 {layer met2 centre 1.59  reach both}
         N3 {layer met2 centre 1.99  reach both}
-        P3 {layer met1 centre 2.34  reach input}
-        P4 {layer met1 centre 2.71  reach input}
-        P5 {layer met1 centre 3.08  reach input}
-        P6 {layer met1 centre 3.43  reach input}
+        P3 {layer met1 centre 2.40  reach input}
+        P4 {layer met1 centre 2.77  reach input}
+        P5 {layer met1 centre 3.14  reach input}
+        M4 {layer met2 centre 2.59  reach input}
+        M5 {layer met2 centre 2.99  reach input}
+        M6 {layer met2 centre 3.39  reach input}
     }
     variable spacing {li 0.17 met1 0.14 met2 0.14}
 
@@ -284,7 +286,8 @@ proc layout::domino {plan} {
     # the cost of one break, takes CLK's track off the length of the chain.
     if {$fingers == 2} {
         set folded [list VGND {CLK -1} foot {CLK -1} VGND]
-        foreach chain [network::chains $graph $fingers 64 foot] {
+        set start [expr {[llength [dict get $plan precharged]] ? [lindex [dict get $plan precharged] 0] : "foot"}]
+        foreach chain [network::chains $graph $fingers 64 $start] {
             if {![catch {draw $plan [concat [list $folded] $chain]} geometry]} {
                 return $geometry
             }
@@ -332,7 +335,30 @@ proc layout::draw {plan chain} {
     lassign [place_chain $chain [expr {$fingers + 1}] $ground_contact] chain_contacts chain_gates
     set foot [lindex $chain_gates 0 1]
     set last_contact [lindex $chain_contacts end]
-    set n_right [expr {[lindex $last_contact 1] + $contact_half}]
+
+    # SECONDARY PRECHARGE
+    # A precharged internal node must end the chain. Its last contact moves
+    # one column right, clear of the last gate's pin, and a met2 strap there
+    # climbs to the drain of a pfet beyond it, whose gate is a CLK terminal.
+    # The pfet's poly stops at its pad above the nfets.
+    set precharged [dict get $plan precharged]
+    if {[llength $precharged] > 1} {
+        error "one precharged internal node is drawn, not [llength $precharged]"
+    }
+    if {[llength $precharged]} {
+        if {[lindex $last_contact 0] ne [lindex $precharged 0]} {
+            error "the chain does not end on the precharged node [lindex $precharged 0]"
+        }
+        set moved [expr {[lindex $last_contact 1] + $template::column}]
+        set last_contact [lreplace $last_contact 1 1 $moved]
+        set chain_contacts [lreplace $chain_contacts end end $last_contact]
+        set pre2_drain $moved
+        set pre2_gate [expr {$moved + $template::column / 2.0}]
+        set pre2_source [expr {$moved + $template::column}]
+        set n_right [expr {$pre2_source + $contact_half}]
+    } else {
+        set n_right [expr {[lindex $last_contact 1] + $contact_half}]
+    }
 
     # A dynamic node with one contact at the end of the chain rises there.
     # Otherwise its contacts are joined on a track that leaves the chain on
@@ -501,7 +527,7 @@ proc layout::draw {plan chain} {
 
     # DYNAMIC NET
     via_stack $ground_column {*}$row2_cut dynamic
-    set p_centre [expr {($pmos_bottom + $p_mid_top) / 2.0}]
+    set p_centre [template::snap [expr {($pmos_bottom + $p_mid_top) / 2.0}]]
     via_stack $p_dynamic [expr {$p_centre - $half_cut}] [expr {$p_centre + $half_cut}] dynamic
     set track_end [expr {$rise_at_end ? max($exit, $p_dynamic) : $p_dynamic}]
     rect met1 [expr {$ground_column - $half_cut - 0.06}] [lindex $x_track 0] \
@@ -558,6 +584,35 @@ proc layout::draw {plan chain} {
     rect met1 0 [expr {$height - $rail}] $width [expr {$height + $rail}] VPWR
     set strap [expr {$template::vnb_width / 2.0}]
     rect met2 0 [expr {$vnb - $strap}] $width [expr {$vnb + $strap}] VNB
+
+    if {[llength $precharged]} {
+        set node [lindex $precharged 0]
+        set p2_top [expr {$pmos_bottom + $w_pre}]
+        set p2_cut [list [expr {$pmos_bottom + $diff_end}] [expr {$p2_top - $diff_end}]]
+        rect pdiff [expr {$pre2_drain - $contact_half}] $pmos_bottom [expr {$pre2_source + $contact_half}] $p2_top
+        set cut_span [lindex $rows [expr {[llength $chain_gates] % 2}]]
+        rect poly [expr {$pre2_gate - $out_half}] [lindex $cut_span 0] [expr {$pre2_gate + $out_half}] [expr {$p2_top + $poly_end}]
+        rect pmos [expr {$pre2_gate - $out_half}] $pmos_bottom [expr {$pre2_gate + $out_half}] $p2_top
+        poly_contact $pre2_gate $cut_span CLK
+        lappend pads [list CLK $pre2_gate [expr {[lindex $cut_span 0] - $pad_end}] [expr {[lindex $cut_span 1] + $pad_end}]]
+        diff_contact pdc $pre2_drain {*}$p2_cut $node
+        diff_contact pdc $pre2_source {*}$p2_cut VPWR
+        rect li [expr {$pre2_source - $half_cut}] [lindex $p2_cut 0] [expr {$pre2_source + $half_cut}] [expr {$height + $half_cut}] VPWR
+        rect mcon [expr {$pre2_source - $half_cut}] [expr {$height - $half_cut}] [expr {$pre2_source + $half_cut}] [expr {$height + $half_cut}]
+
+        # Strap from the node's diffusion contact up to the pfet's drain
+        set n_top_cut [list [expr {$nmos_top - $diff_end - $cut}] [expr {$nmos_top - $diff_end}]]
+        set low_via [list 1.06 1.32]
+        set p_centre [template::snap [expr {($pmos_bottom + $p2_top) / 2.0}]]
+        set high_via [list [expr {$p_centre - 0.13}] [expr {$p_centre + 0.13}]]
+        rect mcon [expr {$pre2_drain - $half_cut}] [lindex $n_top_cut 0] [expr {$pre2_drain + $half_cut}] [lindex $n_top_cut 1]
+        rect met1 [expr {$pre2_drain - 0.16}] [expr {[lindex $n_top_cut 0] - 0.06}] [expr {$pre2_drain + 0.16}] [lindex $low_via 1] $node
+        rect via1 [expr {$pre2_drain - 0.13}] [lindex $low_via 0] [expr {$pre2_drain + 0.13}] [lindex $low_via 1]
+        rect met2 [expr {$pre2_drain - 0.16}] [lindex $low_via 0] [expr {$pre2_drain + 0.16}] [lindex $high_via 1] $node
+        rect via1 [expr {$pre2_drain - 0.13}] [lindex $high_via 0] [expr {$pre2_drain + 0.13}] [lindex $high_via 1]
+        rect mcon [expr {$pre2_drain - $half_cut}] [expr {$p_centre - $half_cut}] [expr {$pre2_drain + $half_cut}] [expr {$p_centre + $half_cut}]
+        rect met1 [expr {$pre2_drain - 0.16}] [expr {[lindex $high_via 0] - 0.03}] [expr {$pre2_drain + 0.16}] [expr {[lindex $high_via 1] + 0.03}] $node
+    }
 
     # ROUTING
     # Nodes with more than one contact, inputs with more than one gate, and

@@ -6,15 +6,21 @@ Every cell comes from one Tcl generator. A line of `library.tcl` (function, driv
 
 ## Status
 
-The first cells are dom_and2_x1, dom_and2_x2 and dom_and2_x4 (Y = CLK & A & B), and an abutment array of the three drives in two rows that share a rail. They pass DRC, LVS, extraction and the LEF check of sign-off, and the three cells pass the logic, Liberty and arcs checks at tt_025C_1v80, ss_100C_1v60 and sf_125C_1v95. The array passes the logic check on its flat Verilog model. Everything that the specification asks for and that is not built yet is listed, with its reason, in `signoff/pending`.
+The cells built so far are dom_and2 (Y = CLK & A & B), dom_ao21 (Y = CLK & ((A1 & A2) | B1)) and dom_maj3 (Y = CLK & ((A & B) | (B & C) | (A & C))), each at x1, x2 and x4, and an abutment array of the three dom_and2 drives in two rows that share a rail. They pass DRC, LVS, extraction and the LEF check of sign-off, and the nine cells pass the logic, Liberty and arcs checks at tt_025C_1v80, ss_100C_1v60 and sf_125C_1v95. The array passes the logic check on its flat Verilog model. Everything that the specification asks for and that is not built yet is listed, with its reason, in `signoff/pending`.
 
 | cell | size (um) | area (um2) | kit cell of equal drive (um2) |
 |---|---|---|---|
 | dom_and2_x1 | 3.22 x 4.08 | 13.14 | sky130_fd_sc_hd__and2_1, 6.26 |
 | dom_and2_x2 | 3.68 x 4.08 | 15.01 | sky130_fd_sc_hd__and2_2, 7.51 |
 | dom_and2_x4 | 5.98 x 4.08 | 24.40 | sky130_fd_sc_hd__and2_4, 8.76 |
+| dom_ao21_x1 | 3.68 x 4.08 | 15.01 | sky130_fd_sc_hd__a21o_1, 7.51 |
+| dom_ao21_x2 | 4.14 x 4.08 | 16.89 | sky130_fd_sc_hd__a21o_2, 8.76 |
+| dom_ao21_x4 | 6.90 x 4.08 | 28.15 | sky130_fd_sc_hd__a21o_4, 15.01 |
+| dom_maj3_x1 | 5.52 x 4.08 | 22.52 | sky130_fd_sc_hd__maj3_1, 10.01 |
+| dom_maj3_x2 | 5.98 x 4.08 | 24.40 | sky130_fd_sc_hd__maj3_2, 11.26 |
+| dom_maj3_x4 | 9.66 x 4.08 | 39.41 | sky130_fd_sc_hd__maj3_4, 13.76 |
 
-Sizes are the LEF abstracts in `lef/`. The 12-track bit pitch and the cell's own well and substrate taps make a domino cell about twice the area of the kit's static gate. dom_and2_x4 carries two fingers of every evaluate device, mirrored about the dynamic node's drain contact, because one finger cannot pull its four-finger output stage's gate load down against the keeper within the contention limit at ss.
+Sizes are the LEF abstracts in `lef/`. The 12-track bit pitch and the cell's own well and substrate taps make a domino cell about twice the area of the kit's static gate. Every x4 cell carries two fingers of every evaluate device, because one finger cannot pull its four-finger output stage's gate load down against the keeper within the contention limit at ss. One layout procedure draws every cell from its evaluate network, as `doc/layout.md` describes.
 
 ## Views
 
@@ -31,7 +37,7 @@ The committed views are copies of the ones in `build/`, and sign-off's rebuilt c
 
 ```
 make                      # every cell and view into build/
-make cell CELL=dom_and2_x2
+make cell CELL=dom_ao21_x2
 make views                # copy the rebuilt views into lef/, lib/ and verilog/, and write the datasheets
 make test                 # make, the own tests, signoff run, then signoff/pending
 ```

@@ -10,12 +10,12 @@ Every transient plays the same sequence, derived from the function in `gen/cells
 
 | block | precharge phase | evaluate phase | measured |
 |---|---|---|---|
-| clock | inputs at a minimal true vector | CLK rises, Y rises | CLK to Y rise, then CLK to Y fall at the next precharge |
+| clock, for each minimal true vector and for every input high | inputs at that vector | CLK rises, Y rises | CLK to Y rise, then CLK to Y fall at the next precharge |
 | data, for each input | the input low, its side state set | the input rises 2.5 ns after CLK | input to Y rise |
 | idle | every input low | CLK rises, Y stays low | CLK pin energy and capacitance |
 | closing | each input rises and falls alone | | input pin energy and capacitance |
 
-The inputs start at the first block's state, so the first evaluation starts from a settled precharge as sign-off's own runs do. Where a function has several side states for one arc, the Liberty entry is the slowest of them at each point. Inputs change only while CLK is low, or rise during evaluate, as the precharge rule of the cells requires.
+The inputs start at the first block's state, so the first evaluation starts from a settled precharge as sign-off's own runs do. Where a function has several side states for one arc, the Liberty entry is the slowest of them at each point. Evaluation is slowest through a single path, but precharge is slowest with every input high, because every internal node then hangs on the dynamic node. Without that block the CLK to Y fall of dom_ao21 and dom_maj3 came out 5 to 8 % faster than sign-off's own runs. Inputs change only while CLK is low, or rise during evaluate, as the precharge rule of the cells requires.
 
 ## What the Liberty holds
 

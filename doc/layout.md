@@ -31,15 +31,23 @@ A node with more than one contact, an input with more than one gate, and the dyn
 |---|---|---|---|
 | T0, T1 | met1 | 0.495, 0.865 | nodes, through an mcon on the diffusion contact |
 | N1, N2, N3 | met2 | 1.19, 1.59, 1.99 | nodes through a met1 riser and via1, or inputs through a via1 on the gate's li1 |
-| P1 to P6 | met1 | 1.60 to 3.43 | inputs, through an mcon on the gate's li1 |
+| P1, P2 | met1 | 1.60, 1.975 | inputs, through an mcon on the gate's li1 |
+| P3, P4, P5 | met1 | 2.40, 2.77, 3.14 | inputs whose pins can rise clear of the pfets' contacts |
+| M4, M5, M6 | met2 | 2.59, 2.99, 3.39 | the same inputs, through a via1 |
 
 The dynamic node leaves the chain on the output inverter's gate column and joins the gate contact there, so the met1 above the chain stays free for the upper input tracks.
 
 At x4, dom_maj3's unbroken order needs more tracks than the cell has (the best of the 162 orders placed five of its eight nets). The procedure then folds the foot's two fingers into a diffusion of their own beside the VGND contact and walks the evaluate devices from the foot node. That costs one break but takes CLK off the length of the chain.
 
+## Evaluate length and secondary precharge
+
+The evaluate devices take their length from the plan's l_eval. With a contact between every pair of gates on the 0.46 um column pitch, 0.18 um is the longest that fits (0.17 um contact, 0.055 um to each gate). The foot keeps 0.15 um, because its poly is also the precharge pfet.
+
+dom_maj3 precharges its node n2 through a second pfet_01v8 (MPRE_n2, the width of the precharge pfet, gate on CLK). The chain ends on n2, whose last contact moves one column right, and a met2 strap there climbs to the pfet's drain. The pfet's gate is one more CLK terminal for the router. At x4 the eight long nets and that CLK terminal leave no track free, so dom_maj3_x4 has no secondary precharge and its template instance is left out of the netlist.
+
 ## Cells as built
 
-Widths from the LEF abstracts of this build. The chain sets the width of every cell. The kit's areas are those of sky130_fd_sc_hd.
+Widths from the LEF abstracts of this build. The chain, and in dom_maj3_x1 and x2 the secondary precharge pfet after it, sets the width of every cell. The kit's areas are those of sky130_fd_sc_hd.
 
 | cell | width (um) | columns | gates in diffusion order | area (um2) | kit cell, area (um2) |
 |---|---|---|---|---|---|
@@ -49,6 +57,6 @@ Widths from the LEF abstracts of this build. The chain sets the width of every c
 | dom_ao21_x1 | 3.68 | 8 | CLK A2 A1 B1 | 15.01 | a21o_1, 7.51 |
 | dom_ao21_x2 | 4.14 | 9 | CLK A2 A1 B1 | 16.89 | a21o_2, 8.76 |
 | dom_ao21_x4 | 6.90 | 15 | CLK A2 A1 A1 A2 B1 B1 CLK | 28.15 | a21o_4, 15.01 |
-| dom_maj3_x1 | 4.60 | 10 | CLK B A C A B | 18.77 | maj3_1, 10.01 |
-| dom_maj3_x2 | 5.06 | 11 | CLK B A C A B | 20.64 | maj3_2, 11.26 |
+| dom_maj3_x1 | 5.52 | 12 | CLK B A C A B, then the n2 precharge pfet | 22.52 | maj3_1, 10.01 |
+| dom_maj3_x2 | 5.98 | 13 | CLK B A C A B, then the n2 precharge pfet | 24.40 | maj3_2, 11.26 |
 | dom_maj3_x4 | 9.66 | 21 | CLK CLK, break, B A C A B C A B A B | 39.41 | maj3_4, 13.76 |

@@ -2,16 +2,16 @@
 
 # dom_ao21_x4
 
-dom_ao21_x4 is a footed domino gate with a keeper, at drive x4. Its Liberty function is Y = CLK&((A1&A2)|B1). While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A1 and A2 and B1 must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.505/0.15 um (W/L) for a keeper ratio of 0.3.
+dom_ao21_x4 is a footed domino gate with a keeper, at drive x4. Its Liberty function is Y = CLK&((A1&A2)|B1). While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A1 and A2 and B1 must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.6/0.15 um (W/L) for a keeper ratio of 0.43.
 
 ## Pins
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A1 | input | data input of the evaluate stack | 1.790 |
-| A2 | input | data input of the evaluate stack | 2.508 |
-| B1 | input | data input of the evaluate stack | 1.706 |
-| CLK | input | clock, precharge while low and evaluate while high | 4.185 |
+| A1 | input | data input of the evaluate stack | 1.916 |
+| A2 | input | data input of the evaluate stack | 2.693 |
+| B1 | input | data input of the evaluate stack | 1.836 |
+| CLK | input | clock, precharge while low and evaluate while high | 4.180 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -28,35 +28,35 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_ao21_x4 tt | sky130_fd_sc_hd__a21o_4 tt (interpolated) | dom_ao21_x4 ss | sky130_fd_sc_hd__a21o_4 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 104.6 | no arc | 164.1 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 28.25 | no arc | 40.61 | no arc |
-| A1 rise, output rise | delay (ps) | 101.6 | 125.0 | 148.9 | 226.6 |
-| A1 rise, output rise | transition (ps) | 28.84 | 27.33 | 40.68 | 48.72 |
-| A2 rise, output rise | delay (ps) | 101.9 | 126.6 | 154.3 | 235.3 |
-| A2 rise, output rise | transition (ps) | 28.82 | 27.28 | 40.79 | 48.83 |
-| B1 rise, output rise | delay (ps) | 91.64 | 98.66 | 131.4 | 159.9 |
-| B1 rise, output rise | transition (ps) | 27.65 | 25.01 | 37.60 | 40.95 |
-| CLK fall, output fall (precharge) | delay (ps) | 429.7 | no arc | 633.3 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 67.84 | no arc | 93.20 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 112.5 | no arc | 177.9 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 30.36 | no arc | 44.46 | no arc |
+| A1 rise, output rise | delay (ps) | 113.0 | 125.0 | 162.8 | 226.6 |
+| A1 rise, output rise | transition (ps) | 30.71 | 27.33 | 44.48 | 48.72 |
+| A2 rise, output rise | delay (ps) | 112.0 | 126.6 | 168.7 | 235.3 |
+| A2 rise, output rise | transition (ps) | 30.88 | 27.28 | 44.58 | 48.83 |
+| B1 rise, output rise | delay (ps) | 100.2 | 98.66 | 140.4 | 159.9 |
+| B1 rise, output rise | transition (ps) | 29.05 | 25.01 | 40.08 | 40.95 |
+| CLK fall, output fall (precharge) | delay (ps) | 446.9 | no arc | 658.2 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 69.62 | no arc | 95.38 | no arc |
 | A1 fall, output fall | delay (ps) | no arc | 221.2 | no arc | 373.7 |
 | A1 fall, output fall | transition (ps) | no arc | 31.37 | no arc | 54.06 |
 | A2 fall, output fall | delay (ps) | no arc | 235.5 | no arc | 396.9 |
 | A2 fall, output fall | transition (ps) | no arc | 31.65 | no arc | 53.57 |
 | B1 fall, output fall | delay (ps) | no arc | 203.2 | no arc | 344.7 |
 | B1 fall, output fall | transition (ps) | no arc | 31.60 | no arc | 53.35 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 30.75 | no arc | 25.21 | no arc |
-| A1 rise, output rise | energy (fJ) | 33.81 | 37.32 | 26.84 | 31.20 |
-| A2 rise, output rise | energy (fJ) | 33.01 | 38.53 | 26.58 | 32.10 |
-| B1 rise, output rise | energy (fJ) | 33.33 | 28.79 | 26.28 | 24.53 |
-| CLK fall, output fall (precharge) | energy (fJ) | 61.80 | no arc | 47.87 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 32.96 | no arc | 27.21 | no arc |
+| A1 rise, output rise | energy (fJ) | 36.44 | 37.32 | 28.95 | 31.20 |
+| A2 rise, output rise | energy (fJ) | 35.46 | 38.53 | 28.72 | 32.10 |
+| B1 rise, output rise | energy (fJ) | 35.63 | 28.79 | 28.03 | 24.53 |
+| CLK fall, output fall (precharge) | energy (fJ) | 64.53 | no arc | 49.96 | no arc |
 | A1 fall, output fall | energy (fJ) | no arc | 21.87 | no arc | 19.02 |
 | A2 fall, output fall | energy (fJ) | no arc | 28.36 | no arc | 23.69 |
 | B1 fall, output fall | energy (fJ) | no arc | 26.83 | no arc | 20.21 |
-| cell | leakage (nW) | 1.422 | 0.005884 | 8.053 | 8.732 |
-| pin A1 | capacitance (fF) | 1.790 | 4.400 | 1.803 | 4.443 |
-| pin A2 | capacitance (fF) | 2.508 | 4.794 | 2.516 | 4.831 |
-| pin B1 | capacitance (fF) | 1.706 | 4.415 | 1.724 | 4.464 |
-| pin CLK | capacitance (fF) | 4.185 | no pin | 4.100 | no pin |
+| cell | leakage (nW) | 1.446 | 0.005884 | 8.232 | 8.732 |
+| pin A1 | capacitance (fF) | 1.916 | 4.400 | 1.910 | 4.443 |
+| pin A2 | capacitance (fF) | 2.693 | 4.794 | 2.692 | 4.831 |
+| pin B1 | capacitance (fF) | 1.836 | 4.415 | 1.834 | 4.464 |
+| pin CLK | capacitance (fF) | 4.180 | no pin | 4.097 | no pin |
 
 The dom_ao21_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__a21o_4 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -64,7 +64,7 @@ The dom_ao21_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 622.3 | 853.1 |
-| evaluate (CLK high) | 204.1 | 227.4 |
+| precharge (CLK low) | 638.3 | 878.5 |
+| evaluate (CLK high) | 204.1 | 287.3 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).

@@ -2,16 +2,16 @@
 
 # dom_maj3_x2
 
-dom_maj3_x2 is a footed domino gate with a keeper, at drive x2. Its Liberty function is Y = CLK&((A&B)|(A&C)|(B&C)). While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A and B and C must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.42/0.25 um (W/L) for a keeper ratio of 0.3.
+dom_maj3_x2 is a footed domino gate with a keeper, at drive x2. Its Liberty function is Y = CLK&((A&B)|(A&C)|(B&C)). While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A and B and C must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.42/0.32 um (W/L) for a keeper ratio of 0.28.
 
 ## Pins
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input of the evaluate stack | 2.093 |
-| B | input | data input of the evaluate stack | 2.277 |
-| C | input | data input of the evaluate stack | 0.8799 |
-| CLK | input | clock, precharge while low and evaluate while high | 1.979 |
+| A | input | data input of the evaluate stack | 2.083 |
+| B | input | data input of the evaluate stack | 2.337 |
+| C | input | data input of the evaluate stack | 0.9731 |
+| CLK | input | clock, precharge while low and evaluate while high | 3.504 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -20,7 +20,7 @@ The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well 
 
 ![dom_maj3_x2 layout](dom_maj3_x2.png)
 
-The cell is 5.06 um wide and 4.08 um tall (20.64 um2), as its LEF abstract gives. sky130_fd_sc_hd__maj3_2, the kit cell of equal drive, takes 11.26 um2.
+The cell is 5.98 um wide and 4.08 um tall (24.40 um2), as its LEF abstract gives. sky130_fd_sc_hd__maj3_2, the kit cell of equal drive, takes 11.26 um2.
 
 ## Timing and power
 
@@ -28,35 +28,35 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_maj3_x2 tt | sky130_fd_sc_hd__maj3_2 tt (interpolated) | dom_maj3_x2 ss | sky130_fd_sc_hd__maj3_2 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 135.3 | no arc | 208.2 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 37.75 | no arc | 54.75 | no arc |
-| A rise, output rise | delay (ps) | 127.4 | 194.0 | 193.4 | 368.1 |
-| A rise, output rise | transition (ps) | 41.75 | 43.01 | 59.84 | 78.79 |
-| B rise, output rise | delay (ps) | 124.1 | 188.0 | 188.8 | 330.4 |
-| B rise, output rise | transition (ps) | 38.86 | 43.71 | 55.36 | 84.96 |
-| C rise, output rise | delay (ps) | 123.0 | 204.8 | 179.6 | 385.5 |
-| C rise, output rise | transition (ps) | 41.32 | 43.06 | 60.48 | 79.13 |
-| CLK fall, output fall (precharge) | delay (ps) | 331.3 | no arc | 472.2 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 58.14 | no arc | 82.18 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 152.8 | no arc | 235.9 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 39.46 | no arc | 58.41 | no arc |
+| A rise, output rise | delay (ps) | 148.5 | 194.0 | 225.8 | 368.1 |
+| A rise, output rise | transition (ps) | 43.50 | 43.01 | 63.87 | 78.79 |
+| B rise, output rise | delay (ps) | 144.6 | 188.0 | 220.7 | 330.4 |
+| B rise, output rise | transition (ps) | 40.38 | 43.71 | 58.45 | 84.96 |
+| C rise, output rise | delay (ps) | 130.0 | 204.8 | 186.5 | 385.5 |
+| C rise, output rise | transition (ps) | 43.76 | 43.06 | 64.28 | 79.13 |
+| CLK fall, output fall (precharge) | delay (ps) | 240.1 | no arc | 346.8 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 49.64 | no arc | 75.80 | no arc |
 | A fall, output fall | delay (ps) | no arc | 329.7 | no arc | 644.9 |
 | A fall, output fall | transition (ps) | no arc | 51.72 | no arc | 107.4 |
 | B fall, output fall | delay (ps) | no arc | 314.2 | no arc | 622.2 |
 | B fall, output fall | transition (ps) | no arc | 54.22 | no arc | 105.8 |
 | C fall, output fall | delay (ps) | no arc | 325.8 | no arc | 634.2 |
 | C fall, output fall | transition (ps) | no arc | 51.86 | no arc | 95.50 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 16.74 | no arc | 14.03 | no arc |
-| A rise, output rise | energy (fJ) | 18.32 | 23.20 | 15.07 | 19.01 |
-| B rise, output rise | energy (fJ) | 18.34 | 23.22 | 15.10 | 18.08 |
-| C rise, output rise | energy (fJ) | 19.16 | 25.12 | 15.48 | 20.57 |
-| CLK fall, output fall (precharge) | energy (fJ) | 41.28 | no arc | 32.38 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 15.65 | no arc | 13.04 | no arc |
+| A rise, output rise | energy (fJ) | 18.67 | 23.20 | 15.35 | 19.01 |
+| B rise, output rise | energy (fJ) | 18.60 | 23.22 | 15.35 | 18.08 |
+| C rise, output rise | energy (fJ) | 18.55 | 25.12 | 14.87 | 20.57 |
+| CLK fall, output fall (precharge) | energy (fJ) | 50.90 | no arc | 40.77 | no arc |
 | A fall, output fall | energy (fJ) | no arc | 12.42 | no arc | 9.104 |
 | B fall, output fall | energy (fJ) | no arc | 8.020 | no arc | 7.270 |
 | C fall, output fall | energy (fJ) | no arc | 11.15 | no arc | 9.513 |
-| cell | leakage (nW) | 0.7660 | 0.003175 | 4.310 | 4.811 |
-| pin A | capacitance (fF) | 2.093 | 3.246 | 2.100 | 3.196 |
-| pin B | capacitance (fF) | 2.277 | 2.988 | 2.300 | 2.957 |
-| pin C | capacitance (fF) | 0.8799 | 3.718 | 0.8882 | 3.677 |
-| pin CLK | capacitance (fF) | 1.979 | no pin | 1.932 | no pin |
+| cell | leakage (nW) | 0.7738 | 0.003175 | 4.382 | 4.811 |
+| pin A | capacitance (fF) | 2.083 | 3.246 | 2.079 | 3.196 |
+| pin B | capacitance (fF) | 2.337 | 2.988 | 2.338 | 2.957 |
+| pin C | capacitance (fF) | 0.9731 | 3.718 | 0.9585 | 3.677 |
+| pin CLK | capacitance (fF) | 3.504 | no pin | 3.447 | no pin |
 
 The dom_maj3_x2 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__maj3_2 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -64,7 +64,7 @@ The dom_maj3_x2 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 428.9 | 579.9 |
-| evaluate (CLK high) | 204.1 | 271.5 |
+| precharge (CLK low) | 324.9 | 440.9 |
+| evaluate (CLK high) | 204.1 | 311.5 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).

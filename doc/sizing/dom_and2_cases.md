@@ -165,3 +165,15 @@ Every figure passes its limit at every drive and corner. The worst case of each 
 - Glitch is worst at sf with B high and A pulsing. x4 has the least margin (9.22 %, 0.78 points), then x1 (8.65 %) and x2 (8.15 %). At tt and ss no state droops by more than 1.8 %.
 - The hand check agrees with the simulation within about 10 % once A's threshold, A's gate coupling and the negative start of `stack` are counted. The plain formula overstates the droop by 4.4 times.
 - No figure is within 0.5 points (sharing and glitch) or 0.05 ns (contention) of its limit.
+
+## The redrawn cells
+
+dom_and2 is now drawn by the network-driven layout procedure (see the layout note), so its wiring changed. `doc/sizing/cases.tcl -function and2 -chosen library` on the redrawn cells, with the vectors of the second plan review and a third sharing kind that raises the second state 1 ns after CLK, gives:
+
+| drive | glitch at sf (%) | sharing at ss (%) | contention at ss (ns) |
+|---|---|---|---|
+| x1 | 8.66 | 6.71 | 0.739 |
+| x2 | 8.15 | 5.11 | 0.826 |
+| x4 | 9.17 | 7.20 | 0.800 |
+
+Every row passes. The worst glitch state is still B high with A pulsing, and the worst sharing pair is 01 then 10 with A raised late. The figures above this section are those of the earlier drawing and are kept as they were run.
