@@ -10,6 +10,7 @@ namespace eval char {
     variable limits signoff/domino.limits.toml
     variable running 0
     variable failures {}
+    variable times [dict create]   ;# wall seconds of each deck
 }
 
 proc char::models {} {
@@ -57,6 +58,7 @@ proc char::run {decks jobs} {
 
 proc char::start {deck} {
     variable running
+    variable times
     set folder [file dirname $deck]
     set log [file rootname $deck].log
     # The shell keeps the pipe open until ngspice exits, so the end of the
@@ -65,18 +67,21 @@ proc char::start {deck} {
     set channel [open |$command r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list char::finish $channel $deck]
+    dict set times $deck [clock milliseconds]
     incr running
 }
 
 proc char::finish {channel deck} {
     variable running
     variable failures
+    variable times
     read $channel
     if {![eof $channel]} return
     fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
         lappend failures "[file tail $deck] ($message)"
     }
+    dict set times $deck [expr {([clock milliseconds] - [dict get $times $deck]) / 1000.0}]
     incr running -1
 }
 

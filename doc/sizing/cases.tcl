@@ -1,9 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-source [file join $root gen template.tcl]
-source [file join $root gen cells.tcl]
-source [file join $root char corners.tcl]
+source [file join $root char char.tcl]
 
 namespace eval sizing {
     variable phase 2.0          ;# ns, precharge and evaluate
@@ -20,10 +18,6 @@ namespace eval sizing {
     variable lengths {0.15 0.18}      ;# evaluate lengths on the layout grid
     variable most_jobs 3
     variable most_instances 48        ;# per deck, so that a session takes a few minutes
-
-    variable running 0
-    variable failures {}
-    variable times [dict create]
 }
 
 # VECTORS
@@ -515,72 +509,11 @@ proc sizing::deck {title cases includes corners mode limits {models ""}} {
     return [dict create text "[join $lines \n]\n" measures $measures optional $optional]
 }
 
-proc sizing::spiceinit {folder} {
-    set out [open [file join $folder .spiceinit] w]
-    puts $out "set ngbehavior=hsa"
-    puts $out "set ng_nomodcheck"
-    puts $out "set num_threads=1"
-    close $out
-}
-
 proc sizing::write {path text} {
     file mkdir [file dirname $path]
     set out [open $path w]
     puts -nonewline $out $text
     close $out
-}
-
-# RUNS
-# Each deck runs in its own folder, one ngspice thread each, at most three at once
-proc sizing::run {decks jobs} {
-    variable running
-    variable failures
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
-    set failures {}
-    set queue $decks
-    while {[llength $queue] || $running} {
-        while {[llength $queue] && $running < $jobs} {
-            set queue [lassign $queue deck]
-            start $deck
-        }
-        vwait sizing::running
-    }
-    if {[llength $failures]} {
-        error "ngspice failed on [join $failures {, }]"
-    }
-}
-
-# ngspice writes to the pipe and the log is copied from it here. Redirecting
-# inside the shell would close the pipe at once, and the run would look
-# finished while ngspice still runs.
-proc sizing::start {deck} {
-    variable running
-    variable times
-    set folder [file dirname $deck]
-    set log [open [file rootname $deck].log w]
-    set command [list env OMP_NUM_THREADS=1 sh -c "cd [list $folder] && exec ngspice -b [list [file tail $deck]] 2>&1"]
-    set channel [open |$command r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list sizing::finish $channel $log $deck]
-    dict set times $deck [clock milliseconds]
-    incr running
-}
-
-proc sizing::finish {channel log deck} {
-    variable running
-    variable failures
-    variable times
-    puts -nonewline $log [read $channel]
-    if {![eof $channel]} return
-    close $log
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        lappend failures "[file tail $deck] ($message)"
-    }
-    dict set times $deck [expr {([clock milliseconds] - [dict get $times $deck]) / 1000.0}]
-    incr running -1
 }
 
 # LOGS
@@ -850,19 +783,7 @@ proc sizing::options {argv} {
     return $options
 }
 
-proc sizing::models {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $path]} {
-        error "no combined model library at $path"
-    }
-    return $path
-}
-
 proc sizing::main {argv} {
-    variable times
     set options [options $argv]
     dict with options {}
     set out [file normalize $out]
@@ -889,7 +810,7 @@ proc sizing::main {argv} {
 
     set corners [corners::read $limits]
     set limits [sizing::limits $limits]
-    set models [models]
+    set models [char::models]
     set by_process [dict create]
     foreach corner $corners {
         dict set by_process [dict get $corner process] $corner
@@ -990,7 +911,7 @@ proc sizing::main {argv} {
         lassign $entry label cases includes corner
         set folder [file join $out $label]
         file mkdir $folder
-        spiceinit $folder
+        char::spiceinit $folder
         set title "$template [join [lsort -unique [lmap case $cases {dict get $case row}]] {, }] cases at [dict get $corner name]"
         set written [deck $title $cases $includes [list $corner] run $limits $models]
         set path [file join $folder $label.sp]
@@ -1023,7 +944,7 @@ proc sizing::main {argv} {
         set run [dict get $runs $path]
         list [expr {[llength [dict get $run cases]] * ([string match *sharing* [dict get $run label]] ? 2 : 1)}] $path
     }]]
-    run [lmap entry $order {lindex $entry 1}] $jobs
+    char::run [lmap entry $order {lindex $entry 1}] $jobs
 
     # RESULTS
     set figures {}
@@ -1043,7 +964,7 @@ proc sizing::main {argv} {
     set lines [list "### Runs" "" "| deck | instances | wall time (s) |" "|---|---|---|"]
     foreach path $paths {
         set run [dict get $runs $path]
-        lappend lines "| [dict get $run label] | [llength [dict get $run cases]] | [format %.1f [dict get $times $path]] |"
+        lappend lines "| [dict get $run label] | [llength [dict get $run cases]] | [format %.1f [dict get $char::times $path]] |"
     }
     set heading "## $template keeper sizing[expr {$l_eval ne "" ? " at evaluate length $l_eval um" : ""}]"
     set text "$heading\n\n$text\n\n[join $lines \n]\n"

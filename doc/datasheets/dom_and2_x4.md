@@ -9,8 +9,8 @@ dom_and2_x4 is a footed domino gate with a keeper, at drive x4. Its Liberty func
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
 | A | input | data input of the evaluate stack | 1.768 |
-| B | input | data input of the evaluate stack | 2.313 |
-| CLK | input | clock, precharge while low and evaluate while high | 3.877 |
+| B | input | data input of the evaluate stack | 2.315 |
+| CLK | input | clock, precharge while low and evaluate while high | 3.876 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -30,11 +30,11 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | CLK rise, output rise (evaluate) | delay (ps) | 98.09 | no arc | 154.6 | no arc |
 | CLK rise, output rise (evaluate) | transition (ps) | 27.48 | no arc | 39.00 | no arc |
 | A rise, output rise | delay (ps) | 96.43 | 149.1 | 141.6 | 281.3 |
-| A rise, output rise | transition (ps) | 28.04 | 33.45 | 39.13 | 63.93 |
+| A rise, output rise | transition (ps) | 28.04 | 33.45 | 39.10 | 63.93 |
 | B rise, output rise | delay (ps) | 97.32 | 149.1 | 147.2 | 288.7 |
-| B rise, output rise | transition (ps) | 28.07 | 33.43 | 39.18 | 64.04 |
+| B rise, output rise | transition (ps) | 28.07 | 33.43 | 39.19 | 64.04 |
 | CLK fall, output fall (precharge) | delay (ps) | 370.1 | no arc | 538.8 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 60.42 | no arc | 85.05 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 60.41 | no arc | 85.06 | no arc |
 | A fall, output fall | delay (ps) | no arc | 164.6 | no arc | 263.3 |
 | A fall, output fall | transition (ps) | no arc | 26.50 | no arc | 44.47 |
 | B fall, output fall | delay (ps) | no arc | 184.4 | no arc | 298.1 |
@@ -47,8 +47,8 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | B fall, output fall | energy (fJ) | no arc | 19.40 | no arc | 16.10 |
 | cell | leakage (nW) | 1.780 | 0.004547 | 10.00 | 6.840 |
 | pin A | capacitance (fF) | 1.768 | 2.322 | 1.783 | 2.341 |
-| pin B | capacitance (fF) | 2.313 | 2.424 | 2.336 | 2.439 |
-| pin CLK | capacitance (fF) | 3.877 | no pin | 3.793 | no pin |
+| pin B | capacitance (fF) | 2.315 | 2.424 | 2.337 | 2.439 |
+| pin CLK | capacitance (fF) | 3.876 | no pin | 3.792 | no pin |
 
 The dom_and2_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__and2_4 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
