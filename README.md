@@ -18,7 +18,7 @@ The cells built so far are dom_and2 (Y = CLK & A & B), dom_ao21 (Y = CLK & ((A1 
 | dom_ao21_x4 | 6.90 x 4.08 | 28.15 | sky130_fd_sc_hd__a21o_4, 15.01 |
 | dom_maj3_x1 | 5.52 x 4.08 | 22.52 | sky130_fd_sc_hd__maj3_1, 10.01 |
 | dom_maj3_x2 | 5.98 x 4.08 | 24.40 | sky130_fd_sc_hd__maj3_2, 11.26 |
-| dom_maj3_x4 | 9.66 x 4.08 | 39.41 | sky130_fd_sc_hd__maj3_4, 13.76 |
+| dom_maj3_x4 | 8.74 x 4.08 | 35.66 | sky130_fd_sc_hd__maj3_4, 13.76 |
 
 Sizes are the LEF abstracts in `lef/`. The 12-track bit pitch and the cell's own well and substrate taps make a domino cell about twice the area of the kit's static gate. Every x4 cell carries two fingers of every evaluate device, because one finger cannot pull its four-finger output stage's gate load down against the keeper within the contention limit at ss. One layout procedure draws every cell from its evaluate network, as `doc/layout.md` describes.
 

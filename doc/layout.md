@@ -21,7 +21,7 @@ The output inverter sits at the left, its contacts on column centres. The last o
 
 The foot and the evaluate devices are edges of one graph between VGND, the foot node, the internal nodes and the dynamic node. `network::chains` walks that graph from VGND along shared diffusion, one gate on each column centre and one diffusion contact on each column edge between them. Where the graph has more than two nodes of odd degree, the walk breaks the diffusion at each extra pair, and a break costs two columns. At x4 the network has two evaluate fingers, so every edge is taken twice and the walk returns to VGND at the far end.
 
-For dom_ao21 and dom_maj3 at one finger, VGND and one other node are the only odd nodes, so one unbroken diffusion exists and is used. The search tries every order up to 64 of them and keeps the first that routes.
+For dom_ao21 and dom_maj3 at one finger, VGND and one other node are the only odd nodes, so one unbroken diffusion exists and is used. At two fingers every node is even and the walk is a circuit. The search tries the orders in turn, up to 256 of them, and keeps the first that routes.
 
 ## Routing
 
@@ -37,13 +37,15 @@ A node with more than one contact, an input with more than one gate, and the dyn
 
 The dynamic node leaves the chain on the output inverter's gate column and joins the gate contact there, so the met1 above the chain stays free for the upper input tracks.
 
-At x4, dom_maj3's unbroken order needs more tracks than the cell has (the best of the 162 orders placed five of its eight nets). The procedure then folds the foot's two fingers into a diffusion of their own beside the VGND contact and walks the evaluate devices from the foot node. That costs one break but takes CLK off the length of the chain.
+dom_maj3_x4 has eight nets to join along the whole chain. Its first 72 orders find no track assignment, and the 73rd routes, after about a minute of search.
+
+Where no unbroken order routes at two fingers, the procedure folds the foot's two fingers into a diffusion of their own beside the VGND contact and walks the evaluate devices from the foot node. That costs one break but takes CLK off the length of the chain. No cell of the library needs it; the layout tests draw one that does (dom_and2_x4 with 0.42 um evaluate devices, too narrow for the two tracks inside their diffusion).
 
 ## Evaluate length and secondary precharge
 
 The evaluate devices take their length from the plan's l_eval. With a contact between every pair of gates on the 0.46 um column pitch, 0.18 um is the longest that fits (0.17 um contact, 0.055 um to each gate). The foot keeps 0.15 um, because its poly is also the precharge pfet.
 
-dom_maj3 precharges its node n2 through a second pfet_01v8 (MPRE_n2, the width of the precharge pfet, gate on CLK). The chain ends on n2, whose last contact moves one column right, and a met2 strap there climbs to the pfet's drain. The pfet's gate is one more CLK terminal for the router. At x4 the eight long nets and that CLK terminal leave no track free, so dom_maj3_x4 has no secondary precharge and its template instance is left out of the netlist.
+dom_maj3 precharges its node n2 through a second pfet_01v8 (MPRE_n2, the width of the precharge pfet, gate on CLK). The chain ends on n2, whose last contact moves one column right, and a met2 strap there climbs to the pfet's drain. The pfet's gate is one more CLK terminal for the router. At x4 every order ends on VGND, not on `n2`, and no place was found for the pfet beside the two fingers, so dom_maj3_x4 has no secondary precharge and its template instance is left out of the netlist.
 
 ## Cells as built
 
@@ -59,4 +61,4 @@ Widths from the LEF abstracts of this build. The chain, and in dom_maj3_x1 and x
 | dom_ao21_x4 | 6.90 | 15 | CLK A2 A1 A1 A2 B1 B1 CLK | 28.15 | a21o_4, 15.01 |
 | dom_maj3_x1 | 5.52 | 12 | CLK B A C A B, then the n2 precharge pfet | 22.52 | maj3_1, 10.01 |
 | dom_maj3_x2 | 5.98 | 13 | CLK B A C A B, then the n2 precharge pfet | 24.40 | maj3_2, 11.26 |
-| dom_maj3_x4 | 9.66 | 21 | CLK CLK, break, B A C A B C A B A B | 39.41 | maj3_4, 13.76 |
+| dom_maj3_x4 | 8.74 | 19 | CLK A C C B B A A B A B CLK | 35.66 | maj3_4, 13.76 |

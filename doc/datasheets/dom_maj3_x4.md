@@ -8,10 +8,10 @@ dom_maj3_x4 is a footed domino gate with a keeper, at drive x4. Its Liberty func
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input of the evaluate stack | 5.334 |
-| B | input | data input of the evaluate stack | 4.961 |
-| C | input | data input of the evaluate stack | 2.513 |
-| CLK | input | clock, precharge while low and evaluate while high | 3.279 |
+| A | input | data input of the evaluate stack | 4.886 |
+| B | input | data input of the evaluate stack | 4.599 |
+| C | input | data input of the evaluate stack | 1.911 |
+| CLK | input | clock, precharge while low and evaluate while high | 4.640 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -20,7 +20,7 @@ The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well 
 
 ![dom_maj3_x4 layout](dom_maj3_x4.png)
 
-The cell is 9.66 um wide and 4.08 um tall (39.41 um2), as its LEF abstract gives. sky130_fd_sc_hd__maj3_4, the kit cell of equal drive, takes 13.76 um2.
+The cell is 8.74 um wide and 4.08 um tall (35.66 um2), as its LEF abstract gives. sky130_fd_sc_hd__maj3_4, the kit cell of equal drive, takes 13.76 um2.
 
 ## Timing and power
 
@@ -28,35 +28,35 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_maj3_x4 tt | sky130_fd_sc_hd__maj3_4 tt (interpolated) | dom_maj3_x4 ss | sky130_fd_sc_hd__maj3_4 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 130.1 | no arc | 200.0 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 30.09 | no arc | 44.60 | no arc |
-| A rise, output rise | delay (ps) | 121.7 | 185.3 | 182.2 | 366.9 |
-| A rise, output rise | transition (ps) | 34.31 | 37.57 | 49.71 | 72.13 |
-| B rise, output rise | delay (ps) | 119.0 | 179.0 | 179.7 | 329.7 |
-| B rise, output rise | transition (ps) | 31.26 | 38.01 | 45.11 | 78.48 |
-| C rise, output rise | delay (ps) | 118.4 | 192.3 | 168.9 | 378.7 |
-| C rise, output rise | transition (ps) | 34.52 | 37.54 | 51.25 | 72.06 |
-| CLK fall, output fall (precharge) | delay (ps) | 569.2 | no arc | 834.7 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 81.38 | no arc | 105.3 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 129.2 | no arc | 198.8 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 29.97 | no arc | 44.35 | no arc |
+| A rise, output rise | delay (ps) | 121.8 | 185.3 | 182.8 | 366.9 |
+| A rise, output rise | transition (ps) | 34.87 | 37.57 | 50.08 | 72.13 |
+| B rise, output rise | delay (ps) | 117.4 | 179.0 | 176.9 | 329.7 |
+| B rise, output rise | transition (ps) | 31.14 | 38.01 | 44.83 | 78.48 |
+| C rise, output rise | delay (ps) | 117.7 | 192.3 | 168.0 | 378.7 |
+| C rise, output rise | transition (ps) | 34.23 | 37.54 | 51.02 | 72.06 |
+| CLK fall, output fall (precharge) | delay (ps) | 568.2 | no arc | 833.9 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 80.45 | no arc | 104.1 | no arc |
 | A fall, output fall | delay (ps) | no arc | 357.2 | no arc | 643.9 |
 | A fall, output fall | transition (ps) | no arc | 55.31 | no arc | 101.2 |
 | B fall, output fall | delay (ps) | no arc | 336.7 | no arc | 623.2 |
 | B fall, output fall | transition (ps) | no arc | 56.44 | no arc | 100.1 |
 | C fall, output fall | delay (ps) | no arc | 347.6 | no arc | 632.2 |
 | C fall, output fall | transition (ps) | no arc | 55.24 | no arc | 92.98 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 32.72 | no arc | 26.94 | no arc |
-| A rise, output rise | energy (fJ) | 33.91 | 37.29 | 27.32 | 30.63 |
-| B rise, output rise | energy (fJ) | 34.43 | 37.27 | 27.83 | 29.23 |
-| C rise, output rise | energy (fJ) | 35.62 | 39.59 | 28.08 | 32.65 |
-| CLK fall, output fall (precharge) | energy (fJ) | 85.06 | no arc | 64.94 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 31.93 | no arc | 26.30 | no arc |
+| A rise, output rise | energy (fJ) | 34.24 | 37.29 | 27.64 | 30.63 |
+| B rise, output rise | energy (fJ) | 33.79 | 37.27 | 27.35 | 29.23 |
+| C rise, output rise | energy (fJ) | 36.14 | 39.59 | 28.47 | 32.65 |
+| CLK fall, output fall (precharge) | energy (fJ) | 85.12 | no arc | 65.15 | no arc |
 | A fall, output fall | energy (fJ) | no arc | 25.15 | no arc | 18.36 |
 | B fall, output fall | energy (fJ) | no arc | 18.17 | no arc | 15.55 |
 | C fall, output fall | energy (fJ) | no arc | 23.23 | no arc | 19.28 |
-| cell | leakage (nW) | 1.551 | 0.003769 | 8.801 | 6.111 |
-| pin A | capacitance (fF) | 5.334 | 4.377 | 5.319 | 4.416 |
-| pin B | capacitance (fF) | 4.961 | 4.137 | 4.982 | 4.178 |
-| pin C | capacitance (fF) | 2.513 | 4.957 | 2.512 | 4.998 |
-| pin CLK | capacitance (fF) | 3.279 | no pin | 3.194 | no pin |
+| cell | leakage (nW) | 1.551 | 0.003769 | 8.800 | 6.111 |
+| pin A | capacitance (fF) | 4.886 | 4.377 | 4.876 | 4.416 |
+| pin B | capacitance (fF) | 4.599 | 4.137 | 4.606 | 4.178 |
+| pin C | capacitance (fF) | 1.911 | 4.957 | 1.911 | 4.998 |
+| pin CLK | capacitance (fF) | 4.640 | no pin | 4.546 | no pin |
 
 The dom_maj3_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__maj3_4 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -64,7 +64,7 @@ The dom_maj3_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 793.9 | 1090 |
-| evaluate (CLK high) | 204.1 | 320.8 |
+| precharge (CLK low) | 787.7 | 1084 |
+| evaluate (CLK high) | 204.1 | 320.3 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).

@@ -22,9 +22,9 @@ No keeper ratio meets both the glitch row at sf and the contention row at ss, at
 |---|---|---|---|---|---|---|
 | x1 | 10.70 | 010 | 7.41 at ss | 111 then 100, raised late | 1.069 | 101 |
 | x2 | 10.80 | 010 | 6.04 at ss | 111 then 100, raised late | 1.092 | 101 |
-| x4 | 10.57 | 001 | 15.51 at ss | 010 then 001, raised late | 1.069 | 101 |
+| x4 | 10.37 | 010 | 16.32 at ss | 010 then 001, raised late | 1.063 | 101 |
 
-Every drive misses the glitch row by 0.6 to 0.8 points and the contention row by 69 to 92 ps. x4 also misses the sharing row. These are open findings, not passes.
+Every drive misses the glitch row by 0.4 to 0.8 points and the contention row by 63 to 92 ps. x4 also misses the sharing row. These are open findings, not passes.
 
 The worst glitch vectors hold one input high and pulse the other two, which opens two leaking paths at once (with B high, A pulses the A-B path and C pulses C over the second B). The worst contention vector is A and C high, through C and the second A, three deep.
 
@@ -41,11 +41,11 @@ The design review's answer to a shut window (finding R5) is a bypass across the 
 
 With B high in one cycle, B and the second B discharge `n1` and `n2`. If C then rises late in the next cycle, `dynamic` shares its charge with `n2`, which carries three device drains, two contacts and its met2 track. Without the n2 pfet this pair drooped `dynamic` by 20.2 % (x1), 15.9 % (x2) and 15.0 % (x4) at ss, drawn at 0.15 um with ratio 0.3. With it, the worst pair at x1 and x2 becomes the smaller `n1` (7.4 % and 6.0 %). The pfet costs contention, because `n2` must now be discharged too: at x1 and ratio 0.4 the delay went from 0.986 ns (lengths rewritten to 0.18 um in the netlist, no pfet) to 1.093 ns (drawn at 0.18 um, with the pfet).
 
-At x4 a netlist probe with the pfet added gave 13.4 %, with `n1` then the worst node, so x4 would need both nodes precharged. The layout procedure could not route the pfet's CLK terminal beside the two evaluate fingers (see the layout note, section Evaluate length and secondary precharge), so dom_maj3_x4 has none and misses the sharing row.
+At x4 a netlist probe with the pfet added gave 13.4 %, with `n1` then the worst node, so x4 would need both nodes precharged. The layout procedure has no place for the pfet beside the two evaluate fingers (see the layout note, section Evaluate length and secondary precharge), so dom_maj3_x4 has none and misses the sharing row.
 
 ## Keeper sweep
 
-Drawn cells at 0.18 um, ratio 0.3, with the n2 pfet at x1 and x2, swept by changing only the keeper's W and L in a copy of each netlist.
+Drawn cells at 0.18 um, ratio 0.3, with the n2 pfet at x1 and x2, swept by changing only the keeper's W and L in a copy of each netlist. The x4 columns come from an earlier drawing of dom_maj3_x4 with its foot folded into a diffusion of its own; the redrawn x4 at the chosen ratio gives the results above.
 
 | ratio | x1 glitch (%) | x1 contention (ns) | x2 glitch (%) | x2 contention (ns) | x4 glitch (%) | x4 contention (ns) |
 |---|---|---|---|---|---|---|
