@@ -98,27 +98,15 @@ proc network::expand {tree upper lower counterVar} {
         and {
             set devices {}
             set top $upper
-            set last [expr {[llength $body] - 1}]
-            foreach factor $body index [lsequence $last] {
-                if {$index == $last} {
-                    set bottom $lower
-                } else {
-                    set bottom n[incr counter]
-                }
+            foreach factor [lrange $body 0 end-1] {
+                set bottom n[incr counter]
                 lappend devices {*}[expand $factor $top $bottom counter]
                 set top $bottom
             }
+            lappend devices {*}[expand [lindex $body end] $top $lower counter]
             return $devices
         }
     }
-}
-
-proc network::lsequence {count} {
-    set values {}
-    for {set i 0} {$i <= $count} {incr i} {
-        lappend values $i
-    }
-    return $values
 }
 
 # GRAPHS

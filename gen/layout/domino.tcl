@@ -153,8 +153,6 @@ proc layout::net_shapes {net kind track terminals exit} {
     variable tracks
     variable cut
     variable x_track
-    variable rows
-    variable pin_top
     set half [expr {$cut / 2.0}]
     set layer [dict get $tracks $track layer]
     set centre [dict get $tracks $track centre]
@@ -226,7 +224,6 @@ proc layout::net_shapes {net kind track terminals exit} {
 # Tracks for every net that joins more than one terminal, by depth-first
 # search in a fixed order. Returns {net track ...} or an error.
 proc layout::route {fixed nets} {
-    variable tracks
     set order [lsort -command layout::by_span -decreasing $nets]
     set result [assign $fixed $order {}]
     if {$result eq "none"} {
@@ -605,7 +602,9 @@ proc layout::draw {plan chain} {
 
         # Strap from the node's diffusion contact up to the pfet's drain
         set n_top_cut [list [expr {$nmos_top - $diff_end - $cut}] [expr {$nmos_top - $diff_end}]]
-        set low_via [list 1.06 1.32]
+        # The strap meets the node's lowest met2 track height
+        set low_centre [dict get $layout::tracks N1 centre]
+        set low_via [list [expr {$low_centre - 0.13}] [expr {$low_centre + 0.13}]]
         set p_centre [template::snap [expr {($pmos_bottom + $p2_top) / 2.0}]]
         set high_via [list [expr {$p_centre - 0.13}] [expr {$p_centre + 0.13}]]
         rect mcon [expr {$pre2_drain - $half_cut}] [lindex $n_top_cut 0] [expr {$pre2_drain + $half_cut}] [lindex $n_top_cut 1]
