@@ -11,3 +11,6 @@ cell dom_ao21_x4 function ao21 drive x4 keeper_ratio 0.43 l_eval 0.18
 cell dom_maj3_x1 function maj3 drive x1 keeper_ratio 0.37 l_eval 0.18
 cell dom_maj3_x2 function maj3 drive x2 keeper_ratio 0.28 l_eval 0.18
 cell dom_maj3_x4 function maj3 drive x4 keeper_ratio 0.4 l_eval 0.18
+cell dom_xor3_dr_x1 function xor3 drive x1 keeper_ratio 0.35 l_eval 0.18
+cell dom_xor3_dr_x2 function xor3 drive x2 keeper_ratio 0.35 l_eval 0.18
+cell dom_xor3_dr_x4 function xor3 drive x4 keeper_ratio 0.35 l_eval 0.18

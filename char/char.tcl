@@ -99,13 +99,14 @@ proc char::figures {name plan info values area} {
     set tables [dict create]
     foreach arc [dict keys $figures] {
         if {$arc eq "leakage"} continue
-        set key [expr {[regexp {^(clock_rise|clock_fall|data_rise:)} $arc] ? "delay" : "energy"}]
+        set key [expr {[regexp {^(clock_rise|clock_fall|data_rise):} $arc] ? "delay" : "energy"}]
         dict set tables $arc [results::worst $figures $arc $key $points]
     }
-    set evaluate [results::widths $figures clock_rise $points $deck::slews]
-    set precharge [results::widths $figures clock_fall $points $deck::slews]
-    return [dict create name $name area $area function [dict get $plan function] \
-        inputs [dict get $plan inputs] drive [dict get $plan drive] vdd [dict get $info vdd] \
+    set outputs [dict keys [dict get $plan outputs]]
+    set evaluate [results::widths $figures [lmap output $outputs {string cat clock_rise: $output}] $points $deck::slews]
+    set precharge [results::widths $figures [lmap output $outputs {string cat clock_fall: $output}] $points $deck::slews]
+    return [dict create name $name area $area outputs [dict get $plan outputs] \
+        inputs [dict get $plan inputs] arcs [deck::arcs $plan] drive [dict get $plan drive] vdd [dict get $info vdd] \
         figures $figures tables $tables \
         evaluate_width $evaluate precharge_width $precharge]
 }
@@ -152,22 +153,27 @@ proc char::main {argv} {
         }
         set params [dict get $library $name]
         set definition [cells::definition [dict get $params function]]
-        dict set plans $name [dict create function [dict get $definition function] \
-            inputs [dict get $definition inputs] drive [dict get $params drive]]
+        dict set plans $name [dict merge $definition [list drive [dict get $params drive]]]
         set netlist [file join $build extracted $name.spice]
         foreach corner $corners {
             set folder [file join $build char [dict get $corner name]]
             file mkdir $folder
             spiceinit $folder
             set deck [file join $folder $name.sp]
-            file delete -force [file rootname $deck].log
-            dict set infos $name [dict get $corner name] [deck::write $name \
-                [dict get $definition inputs] [dict get $definition function] \
-                [dict get $params drive] $corner $netlist $models $deck]
-            lappend decks $deck
+            foreach old [glob -nocomplain [file rootname $deck].log [file rootname $deck].slew*.log] {
+                file delete -force $old
+            }
+            set info [deck::write $name $definition [dict get $params drive] $corner $netlist $models $deck]
+            dict set infos $name [dict get $corner name] $info
+            foreach part [dict get $info parts] {
+                lappend decks [list [lindex $part 0] [llength [lindex $part 1]]]
+            }
         }
     }
 
+    # The decks with the most measures start first, so that the longest
+    # sessions do not queue behind the short ones
+    set decks [lmap entry [lsort -integer -decreasing -index 1 $decks] {lindex $entry 0}]
     run $decks $jobs
 
     # LIBERTY
@@ -177,9 +183,18 @@ proc char::main {argv} {
         set cells {}
         foreach name $names {
             set info [dict get $infos $name $corner_name]
-            set log [file join $build char $corner_name $name.log]
-            set values [results::parse $log [concat [dict get $info measures] \
-                [concat {*}[lmap state [dict get $info leakage] {list [dict get $state name] [dict get $state output]}]]]]
+            set values [dict create]
+            set first 1
+            foreach part [dict get $info parts] {
+                lassign $part deck expected
+                if {$first} {
+                    foreach state [dict get $info leakage] {
+                        lappend expected [dict get $state name] {*}[dict values [dict get $state outputs]]
+                    }
+                    set first 0
+                }
+                set values [dict merge $values [results::parse [file rootname $deck].log $expected]]
+            }
             set size [generate::check_size [file join $build lef $name.lef]]
             set area [expr {[lindex $size 0] * [lindex $size 1]}]
             lappend cells [figures $name [dict get $plans $name] $info $values $area]

@@ -204,43 +204,46 @@ proc liberty::cell {cell slews loads} {
         lappend lines "        \}"
     }
 
-    # OUTPUT
-    lappend lines "        pin (Y) \{"
-    lappend lines "            direction : output;"
-    lappend lines "            function : \"[string map {" " ""} $function]\";"
-    lappend lines "            related_power_pin : VPWR;"
-    lappend lines "            related_ground_pin : VGND;"
-    lappend lines "            max_capacitance : [number [lindex $points end]];"
-    lappend lines "            internal_power () \{"
-    lappend lines "                related_pin : CLK;"
-    lappend lines [table 16 rise_power $energy [dict get $tables clock_rise] energy $slews $points]
-    lappend lines [table 16 fall_power $energy [dict get $tables clock_fall] energy $slews $points]
-    lappend lines "            \}"
-    foreach pin $inputs {
+    # OUTPUTS
+    foreach {output function} $outputs {
+        set related [dict get $arcs $output]
+        lappend lines "        pin ($output) \{"
+        lappend lines "            direction : output;"
+        lappend lines "            function : \"[string map {" " ""} $function]\";"
+        lappend lines "            related_power_pin : VPWR;"
+        lappend lines "            related_ground_pin : VGND;"
+        lappend lines "            max_capacitance : [number [lindex $points end]];"
         lappend lines "            internal_power () \{"
-        lappend lines "                related_pin : $pin;"
-        lappend lines [table 16 rise_power $energy [dict get $tables data_rise:$pin] energy $slews $points]
+        lappend lines "                related_pin : CLK;"
+        lappend lines [table 16 rise_power $energy [dict get $tables clock_rise:$output] energy $slews $points]
+        lappend lines [table 16 fall_power $energy [dict get $tables clock_fall:$output] energy $slews $points]
         lappend lines "            \}"
-    }
-    lappend lines "            timing () \{"
-    lappend lines "                related_pin : CLK;"
-    lappend lines "                timing_sense : positive_unate;"
-    lappend lines "                timing_type : combinational;"
-    lappend lines [table 16 cell_rise $delay [dict get $tables clock_rise] delay $slews $points]
-    lappend lines [table 16 rise_transition $delay [dict get $tables clock_rise] slew $slews $points]
-    lappend lines [table 16 cell_fall $delay [dict get $tables clock_fall] delay $slews $points]
-    lappend lines [table 16 fall_transition $delay [dict get $tables clock_fall] slew $slews $points]
-    lappend lines "            \}"
-    foreach pin $inputs {
+        foreach pin $related {
+            lappend lines "            internal_power () \{"
+            lappend lines "                related_pin : $pin;"
+            lappend lines [table 16 rise_power $energy [dict get $tables data_rise:$output:$pin] energy $slews $points]
+            lappend lines "            \}"
+        }
         lappend lines "            timing () \{"
-        lappend lines "                related_pin : $pin;"
+        lappend lines "                related_pin : CLK;"
         lappend lines "                timing_sense : positive_unate;"
         lappend lines "                timing_type : combinational;"
-        lappend lines [table 16 cell_rise $delay [dict get $tables data_rise:$pin] delay $slews $points]
-        lappend lines [table 16 rise_transition $delay [dict get $tables data_rise:$pin] slew $slews $points]
+        lappend lines [table 16 cell_rise $delay [dict get $tables clock_rise:$output] delay $slews $points]
+        lappend lines [table 16 rise_transition $delay [dict get $tables clock_rise:$output] slew $slews $points]
+        lappend lines [table 16 cell_fall $delay [dict get $tables clock_fall:$output] delay $slews $points]
+        lappend lines [table 16 fall_transition $delay [dict get $tables clock_fall:$output] slew $slews $points]
         lappend lines "            \}"
+        foreach pin $related {
+            lappend lines "            timing () \{"
+            lappend lines "                related_pin : $pin;"
+            lappend lines "                timing_sense : positive_unate;"
+            lappend lines "                timing_type : combinational;"
+            lappend lines [table 16 cell_rise $delay [dict get $tables data_rise:$output:$pin] delay $slews $points]
+            lappend lines [table 16 rise_transition $delay [dict get $tables data_rise:$output:$pin] slew $slews $points]
+            lappend lines "            \}"
+        }
+        lappend lines "        \}"
     }
-    lappend lines "        \}"
     lappend lines "    \}"
     return [join $lines \n]
 }

@@ -70,10 +70,12 @@ proc results::tables {plan values} {
         if {$power < 0} {
             error "leakage of state [dict get $state state] is negative: $power W"
         }
-        set output [dict get $values [dict get $state output]]
-        set expected [expr {[dict get $state high] ? $vdd : 0.0}]
-        if {abs($output - $expected) > 0.1 * $vdd} {
-            error "state [dict get $state state] holds Y at $output V, not $expected V"
+        dict for {output name} [dict get $state outputs] {
+            set level [dict get $values $name]
+            set expected [expr {[dict get $state high $output] ? $vdd : 0.0}]
+            if {abs($level - $expected) > 0.1 * $vdd} {
+                error "state [dict get $state state] holds $output at $level V, not $expected V"
+            }
         }
         dict set leakage [dict get $state state] [expr {$power * 1e9}]
     }
@@ -131,12 +133,20 @@ proc results::state_key {leakage state} {
     error "no leakage state for $state"
 }
 
+# Arcs are named by kind, output and input, for example clock_rise:Y,
+# data_rise:Y_N:A, idle_fall and pin_rise:B
 proc results::arc_name {event} {
     switch [dict get $event kind] {
-        clock_rise - clock_fall - idle_rise - idle_fall {
+        idle_rise - idle_fall {
             return [dict get $event kind]
         }
-        data_rise - pin_rise - pin_fall {
+        clock_rise - clock_fall {
+            return "[dict get $event kind]:[dict get $event output]"
+        }
+        data_rise {
+            return "data_rise:[dict get $event output]:[dict get $event input]"
+        }
+        pin_rise - pin_fall {
             return "[dict get $event kind]:[dict get $event input]"
         }
     }
@@ -168,23 +178,31 @@ proc results::worst {figures arc key points} {
     return $table
 }
 
-# Least CLK pulse width at each slew: the greatest over the loads and side
-# states, and never less than the full ramp (slew / 0.6), as in the kit
-proc results::widths {figures kind points slews} {
-    if {![dict exists $figures $kind]} {
-        error "no events for $kind"
+# Least CLK pulse width at each slew: the greatest over the given arcs
+# (every output's), loads and side states, and never less than the full
+# ramp (slew / 0.6), as in the kit
+proc results::widths {figures arcs points slews} {
+    if {![llength $arcs]} {
+        error "no arcs to take pulse widths from"
+    }
+    foreach arc $arcs {
+        if {![dict exists $figures $arc]} {
+            error "no events for $arc"
+        }
     }
     set result {}
     foreach slew $slews {
         set widths {}
-        foreach item [dict get $figures $kind] {
-            lassign $item index entry
-            if {[dict get [lindex $points $index] slew] == $slew} {
-                lappend widths [dict get $entry width]
+        foreach arc $arcs {
+            foreach item [dict get $figures $arc] {
+                lassign $item index entry
+                if {[dict get [lindex $points $index] slew] == $slew} {
+                    lappend widths [dict get $entry width]
+                }
             }
         }
         if {![llength $widths]} {
-            error "$kind has no width at slew $slew ns"
+            error "[join $arcs {, }] [expr {[llength $arcs] > 1 ? "have" : "has"}] no width at slew $slew ns"
         }
         lappend result [expr {max([lindex [greatest $widths] 0], $slew / 0.6)}]
     }

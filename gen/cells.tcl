@@ -7,7 +7,11 @@ namespace eval cells {
     # Each evaluate network is a series-parallel expression ("&" in series,
     # the left operand nearer the dynamic node) or a device graph, read by
     # gen/network.tcl. The Liberty and Verilog functions are derived from
-    # the network and must equal the function written here.
+    # the network and must equal the function written here. A single-output
+    # function writes "function"; a function with several outputs writes
+    # "outputs", one function for each output pin. A dual-rail function names
+    # its rail pairs and is only defined on legal inputs, with no pair high
+    # on both rails.
     variable functions {
         and2 {
             template dom_and2
@@ -27,6 +31,25 @@ namespace eval cells {
             network   {(A & B) | (C & (A | B))}
             function  {CLK & ((A & B) | (B & C) | (A & C))}
             precharge {n2}
+        }
+        xor3 {
+            template dom_xor3_dr
+            inputs   {A A_N B B_N C C_N}
+            precharge {odd even}
+            eval_fingers {x1 1 x2 1 x4 1}
+            rails    {{A A_N} {B B_N} {C C_N}}
+            network {
+                outputs {Y dynamic Y_N dynamic_n}
+                devices {
+                    {A n_a foot} {A_N n_an foot}
+                    {B odd n_an} {B even n_a} {B_N odd n_a} {B_N even n_an}
+                    {C_N dynamic odd} {C dynamic even} {C dynamic_n odd} {C_N dynamic_n even}
+                }
+            }
+            outputs {
+                Y   {CLK & ((A & B_N & C_N) | (A_N & B & C_N) | (A_N & B_N & C) | (A & B & C))}
+                Y_N {CLK & ((A_N & B_N & C_N) | (A & B & C_N) | (A & B_N & C) | (A_N & B & C))}
+            }
         }
     }
 
@@ -117,17 +140,30 @@ proc cells::plan {name params} {
     if {$name ne $expected} {
         error "$name: name does not match function and drive (expected $expected)"
     }
+    check_rails $name $definition
 
     set plan [dict merge $sizes [dict filter $params key w_*] [dict filter $params key l_*]]
     dict set plan fingers [dict get $drives $drive]
-    dict set plan eval_fingers [dict get $cells::eval_fingers $drive]
+    # A doubled xor3 tree crosses six nets at its densest place, where the
+    # cell has five node tracks, so its x4 keeps one evaluate finger.
+    set fingers_of [expr {[dict exists $definition eval_fingers] ? [dict get $definition eval_fingers] : $cells::eval_fingers}]
+    dict set plan eval_fingers [dict get $fingers_of $drive]
     dict set plan pins [dict get $definition inputs]
     dict set plan network [network $function]
+    dict set plan outputs [dict keys [written $definition]]
+    # A cell with two dynamic nodes has an output stage at each end of its
+    # evaluate diffusion, and a foot finger beside each stage's ground contact.
+    set stages [llength [dict get $plan outputs]]
+    if {$stages > 2} {
+        error "$name: [llength [dict get $plan outputs]] outputs, and the layout draws one or two"
+    }
+    dict set plan foot_fingers [expr {$stages == 2 ? max(2, [dict get $plan eval_fingers]) : [dict get $plan eval_fingers]}]
     # The layout has no room yet to route a secondary precharge pfet beside
     # two evaluate fingers, so only single-finger cells carry one.
     set nodes [expr {[dict exists $definition precharge] ? [dict get $definition precharge] : {}}]
     dict set plan template_precharged $nodes
-    dict set plan precharged [expr {[dict get $plan eval_fingers] == 1 ? $nodes : {}}]
+    # Nor is there room beside a second output stage.
+    dict set plan precharged [expr {[dict get $plan eval_fingers] == 1 && $stages == 1 ? $nodes : {}}]
     if {[dict get $plan l_eval] < [dict get $plan l_gate] - 1e-9} {
         error "$name: field 'l_eval' is under the least length [dict get $plan l_gate] um"
     }
@@ -168,11 +204,17 @@ proc cells::plan {name params} {
 proc cells::devices {plan} {
     dict with plan {}
     set devices [dict create]
-    dict set devices MPRE  [list W $w_pre  L $l_gate m 1]
-    dict set devices MFOOT [list W $w_eval L $l_gate m $eval_fingers]
-    dict set devices MKEEP [list W $w_keep L $l_keep m 1]
-    dict set devices MPOUT [list W $w_pout L $l_gate m $fingers]
-    dict set devices MNOUT [list W $w_nout L $l_gate m $fingers]
+    # The first output's stage keeps the plain names, the others add _<pin>
+    foreach output $outputs {
+        set suffix [expr {$output eq [lindex $outputs 0] ? "" : "_$output"}]
+        dict set devices MPRE$suffix  [list W $w_pre  L $l_gate m 1]
+        if {$suffix eq ""} {
+            dict set devices MFOOT [list W $w_eval L $l_gate m $foot_fingers]
+        }
+        dict set devices MKEEP$suffix [list W $w_keep L $l_keep m 1]
+        dict set devices MPOUT$suffix [list W $w_pout L $l_gate m $fingers]
+        dict set devices MNOUT$suffix [list W $w_nout L $l_gate m $fingers]
+    }
     foreach name [network::names $network] {
         dict set devices $name [list W $w_eval L $l_eval m $eval_fingers]
     }
@@ -215,30 +257,114 @@ proc cells::states {pins} {
     return $states
 }
 
-# Network graph of a function, checked against its written function
+# DUAL RAIL
+# Each rail of a pair is an input, and each input is in at most one pair
+proc cells::check_rails {name definition} {
+    if {![dict exists $definition rails]} {
+        return
+    }
+    set inputs [dict get $definition inputs]
+    set seen {}
+    foreach pair [dict get $definition rails] {
+        if {[llength $pair] != 2} {
+            error "$name: rail pair '$pair' is not a true rail and its complement"
+        }
+        foreach rail $pair {
+            if {$rail ni $inputs} {
+                error "$name: rail $rail of pair {$pair} is not an input"
+            }
+            if {$rail in $seen} {
+                error "$name: input $rail is in two rail pairs"
+            }
+            lappend seen $rail
+        }
+    }
+    foreach input $inputs {
+        if {$input ni $seen} {
+            error "$name: input $input of a dual-rail function has no complement rail"
+        }
+    }
+}
+
+# "!(A & A_N) & ..." for a dual-rail function, "" where every state is legal
+proc cells::legal_expression {definition} {
+    if {![dict exists $definition rails]} {
+        return ""
+    }
+    return [join [lmap pair [dict get $definition rails] {
+        format {!(%s & %s)} {*}$pair
+    }] " & "]
+}
+
+proc cells::legal {definition state} {
+    if {![dict exists $definition rails]} {
+        return 1
+    }
+    foreach pair [dict get $definition rails] {
+        lassign $pair rail complement
+        if {[dict exists $state $rail] && [dict exists $state $complement]
+            && [dict get $state $rail] && [dict get $state $complement]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Written functions, output pin to function
+proc cells::written {definition} {
+    if {[dict exists $definition outputs]} {
+        return [dict get $definition outputs]
+    }
+    return [list Y [dict get $definition function]]
+}
+
+# Network graph of a function, checked against its written functions on
+# every legal state
 proc cells::network {function} {
     variable functions
     set definition [dict get $functions $function]
     set inputs [dict get $definition inputs]
+    set rails [expr {[dict exists $definition rails] ? [dict get $definition rails] : {}}]
     set graph [network::read $function [dict get $definition network] $inputs]
+    set written [written $definition]
+    if {[lsort [dict keys $written]] ne [lsort [dict keys [dict get $graph outputs]]]} {
+        error "function $function: network outputs [dict keys [dict get $graph outputs]]\
+            differ from the written outputs [dict keys $written]"
+    }
     foreach {output dynamic} [dict get $graph outputs] {
-        set derived [network::function $graph $output $inputs]
+        set derived [network::function $graph $output $inputs $rails]
         foreach state [states [concat CLK $inputs]] {
-            if {[evaluate $derived $state] != [evaluate [dict get $definition function] $state]} {
-                error "function $function: network gives $derived, which differs from\
-                    [dict get $definition function] at [join [lmap {pin value} $state {list $pin=$value}]]"
+            if {![legal $definition $state]} continue
+            if {[evaluate $derived $state] != [evaluate [dict get $written $output] $state]} {
+                error "function $function: network gives $output = $derived, which differs from\
+                    [dict get $written $output] at [join [lmap {pin value} $state {list $pin=$value}]]"
             }
         }
     }
     return $graph
 }
 
-# The function table entry with the functions derived from the network
+# The function table entry with the functions derived from the network:
+# "outputs" (pin to function), "function" (the first output's), "nodes"
+# (pin to dynamic node), "rails", "legal" and the network "graph"
 proc cells::definition {function} {
     variable functions
     set definition [dict get $functions $function]
     set graph [network $function]
-    dict set definition function [network::function $graph Y [dict get $definition inputs]]
+    set inputs [dict get $definition inputs]
+    set rails [expr {[dict exists $definition rails] ? [dict get $definition rails] : {}}]
+    set outputs [dict create]
+    set nodes [dict create]
+    foreach output [dict keys [written $definition]] {
+        dict set outputs $output [network::function $graph $output $inputs $rails]
+        dict set nodes $output [dict get $graph outputs $output]
+    }
+    dict set definition legal [legal_expression $definition]
+    dict set definition rails $rails
+    dict set definition graph $graph
+    dict set definition outputs $outputs
+    dict set definition nodes $nodes
+    dict set definition function [dict get $outputs [lindex [dict keys $outputs] 0]]
     return $definition
 }
 

@@ -3,18 +3,22 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root gen generate.tcl]
 source [file join $root gen libread.tcl]
+source [file join $root char deck.tcl]
 
 namespace eval datasheet {
     variable corners {tt_025C_1v80 ss_100C_1v60}
     variable typical tt_025C_1v80
     variable clock CLK
-    variable output Y
 
-    # Kit cell of equal function, the pin that stands for Y and its inputs
+    # Kit cell of equal function and the kit pin that stands for each of our
+    # outputs and inputs. A pin marked "!" stands for the kit pin's
+    # complement: the rise of Y_N is the fall of X, and the rise of A_N the
+    # fall of A.
     variable kit_cells {
-        and2 {stem sky130_fd_sc_hd__and2 output X inputs {A A B B}}
-        ao21 {stem sky130_fd_sc_hd__a21o output X inputs {A1 A1 A2 A2 B1 B1}}
-        maj3 {stem sky130_fd_sc_hd__maj3 output X inputs {A A B B C C}}
+        and2 {stem sky130_fd_sc_hd__and2 outputs {Y X} inputs {A A B B}}
+        ao21 {stem sky130_fd_sc_hd__a21o outputs {Y X} inputs {A1 A1 A2 A2 B1 B1}}
+        maj3 {stem sky130_fd_sc_hd__maj3 outputs {Y X} inputs {A A B B C C}}
+        xor3 {stem sky130_fd_sc_hd__xor3 outputs {Y X Y_N !X} inputs {A A A_N !A B B B_N !B C C C_N !C}}
     }
     variable kit_folder {libs.ref sky130_fd_sc_hd lib}
 
@@ -93,54 +97,110 @@ proc datasheet::lef_size {path name} {
 # FIGURES
 # Rows of the comparison table as {arc figure ours kit}, where ours and kit
 # say where the value comes from and are empty for an arc the cell lacks.
-proc datasheet::rows {inputs kit_inputs} {
+# A source is {kind pin table output sense}. A dual-rail input never falls
+# in evaluate, and the rise of its other rail stands for the kit's falling
+# input, so such a cell has no rows for falling data inputs.
+proc datasheet::rows {inputs arcs kit dual} {
     variable clock
+    set outputs [dict keys $arcs]
+    set kit_outputs [dict get $kit outputs]
+    set kit_inputs [dict get $kit inputs]
     set rows {}
     foreach quantities {{delay transition} energy} {
         foreach edge {rise fall} {
-            foreach input [concat $clock $inputs] {
-                set arc "$input $edge, output $edge"
-                if {$input eq $clock} {
-                    append arc [expr {$edge eq "rise" ? " (evaluate)" : " (precharge)"}]
-                }
-                foreach quantity $quantities {
-                    switch -- $quantity {
-                        delay      { set table cell_$edge;         set kind timing; set label "delay (ps)" }
-                        transition { set table ${edge}_transition; set kind timing; set label "transition (ps)" }
-                        energy     { set table ${edge}_power;      set kind power;  set label "energy (fJ)" }
+            foreach output $outputs {
+                set shown [expr {[llength $outputs] > 1 ? $output : "output"}]
+                lassign [kit_pin [dict get $kit_outputs $output]] kit_output output_inverted
+                foreach input [concat $clock $inputs] {
+                    if {$dual && $input ne $clock && $edge eq "fall"} continue
+                    set arc "$input $edge, $shown $edge"
+                    if {$input eq $clock} {
+                        append arc [expr {$edge eq "rise" ? " (evaluate)" : " (precharge)"}]
                     }
-                    set ours {}
-                    if {$input eq $clock || $edge eq "rise"} {
-                        set ours [list $kind $input $table]
-                    }
-                    set kit {}
+                    set kit_edge $edge
+                    set sense positive_unate
                     if {$input ne $clock} {
-                        set kit [list $kind [dict get $kit_inputs $input] $table]
+                        lassign [kit_pin [dict get $kit_inputs $input]] kit_input input_inverted
+                        if {$output_inverted} {
+                            set kit_edge [expr {$edge eq "rise" ? "fall" : "rise"}]
+                        }
+                        if {$input_inverted != $output_inverted} {
+                            set sense negative_unate
+                        }
                     }
-                    lappend rows [list $arc $label $ours $kit]
+                    foreach quantity $quantities {
+                        switch -- $quantity {
+                            delay      { set table cell_$edge;         set kit_table cell_$kit_edge;         set kind timing; set label "delay (ps)" }
+                            transition { set table ${edge}_transition; set kit_table ${kit_edge}_transition; set kind timing; set label "transition (ps)" }
+                            energy     { set table ${edge}_power;      set kit_table ${kit_edge}_power;      set kind power;  set label "energy (fJ)" }
+                        }
+                        set ours {}
+                        if {$input eq $clock || ($edge eq "rise" && $input in [dict get $arcs $output])} {
+                            set ours [list $kind $input $table $output]
+                        }
+                        set kit_source {}
+                        if {$input ne $clock} {
+                            set kit_source [list $kind $kit_input $kit_table $kit_output $sense]
+                        }
+                        lappend rows [list $arc $label $ours $kit_source]
+                    }
                 }
             }
         }
     }
     lappend rows [list cell leakage {leakage} {leakage}]
     foreach input [concat $inputs $clock] {
-        set kit {}
+        set kit_source {}
         if {$input ne $clock} {
-            set kit [list capacitance [dict get $kit_inputs $input]]
+            set kit_source [list capacitance [lindex [kit_pin [dict get $kit_inputs $input]] 0]]
         }
-        lappend rows [list "pin $input" "capacitance (fF)" [list capacitance $input] $kit]
+        lappend rows [list "pin $input" "capacitance (fF)" [list capacitance $input] $kit_source]
     }
     return $rows
 }
 
+# A kit pin as {name inverted}
+proc datasheet::kit_pin {text} {
+    if {[string index $text 0] eq "!"} {
+        return [list [string range $text 1 end] 1]
+    }
+    return [list $text 0]
+}
+
+# Timing table of a kit arc, chosen by its sense, because the kit's xor3
+# gives a positive and a negative unate group for each related pin
+proc datasheet::kit_timing {path cell pin related name sense} {
+    set where "cell $cell pin $pin $sense timing from $related"
+    set groups {}
+    foreach group [libread::children [libread::pin $path $cell $pin] timing] {
+        set attributes [dict get $group attributes]
+        if {![dict exists $attributes related_pin] || $related ni [dict get $attributes related_pin]} continue
+        if {[dict exists $attributes timing_sense] && [dict get $attributes timing_sense] ne $sense} continue
+        lappend groups $group
+    }
+    if {[llength $groups] != 1} {
+        error "$path: $where: [llength $groups] timing groups"
+    }
+    set tables [libread::children [lindex $groups 0] $name]
+    if {[llength $tables] != 1} {
+        error "$path: $where has [llength $tables] $name tables"
+    }
+    return [libread::table $path "$where $name" [lindex $tables 0]]
+}
+
 # One value as {value grid}, in Liberty units
-proc datasheet::value {path cell output source} {
+proc datasheet::value {path cell source} {
     set slew $libread::quote_slew
     set load $libread::quote_load
-    lassign $source kind pin table
+    lassign $source kind pin table output sense
     switch -- $kind {
         timing {
-            set point [libread::point [libread::timing_table $path $cell $output $pin $table] $slew $load]
+            if {$sense eq ""} {
+                set found [libread::timing_table $path $cell $output $pin $table]
+            } else {
+                set found [kit_timing $path $cell $output $pin $table $sense]
+            }
+            set point [libread::point $found $slew $load]
             return [list [dict get $point value] [dict get $point grid]]
         }
         power {
@@ -181,7 +241,6 @@ proc datasheet::page {name params build lib} {
     set slew $libread::quote_slew
     set load $libread::quote_load
     variable clock
-    variable output
     variable kit_cells
     variable kit_folder
     variable supply_names
@@ -190,12 +249,13 @@ proc datasheet::page {name params build lib} {
     set function [dict get $params function]
     set definition [cells::definition $function]
     set inputs [dict get $definition inputs]
+    set outputs [dict keys [dict get $definition outputs]]
+    set rails [dict get $definition rails]
     if {![dict exists $kit_cells $function]} {
         error "no kit cell to compare with for function $function"
     }
     set kit [dict get $kit_cells $function]
     set kit_cell [dict get $kit stem]_[dict get $cells::drives [dict get $params drive]]
-    set kit_output [dict get $kit output]
 
     # SOURCES AND CONDITIONS
     foreach corner $corners {
@@ -208,18 +268,25 @@ proc datasheet::page {name params build lib} {
 
     # PINS
     set pins [libread::pins $typical_lib $name]
-    set expected [lsort [concat $inputs $clock $output]]
+    set expected [lsort [concat $inputs $clock $outputs]]
     if {[lsort $pins] ne $expected} {
         error "$typical_lib: pins [lsort $pins] are not [join $expected { }]"
     }
-    set liberty_function [libread::pin_attribute $typical_lib $name $output function]
+    set liberty_functions [lmap output $outputs {
+        string cat "$output = " [libread::pin_attribute $typical_lib $name $output function]
+    }]
     set pin_rows {}
-    foreach pin [concat $inputs $clock $output] {
+    foreach pin [concat $inputs $clock $outputs] {
         set direction [libread::direction $typical_lib $name $pin]
+        set pair [lsearch -inline -index 1 $rails $pin]
         if {$pin eq $clock} {
             set description "clock, precharge while low and evaluate while high"
-        } elseif {$pin eq $output} {
+        } elseif {$pin in $outputs} {
             set description "output, rises in evaluate and falls in precharge"
+        } elseif {[lsearch -index 0 $rails $pin] >= 0} {
+            set description "data input, true rail of $pin"
+        } elseif {$pair ne ""} {
+            set description "data input, complement rail of [lindex $pair 0]"
         } else {
             set description "data input of the evaluate stack"
         }
@@ -252,18 +319,19 @@ proc datasheet::page {name params build lib} {
         set interpolated(ours,$corner) 0
         set interpolated(kit,$corner) 0
     }
-    foreach row [rows $inputs [dict get $kit inputs]] {
+    set arcs [deck::arcs $definition]
+    foreach row [rows $inputs $arcs $kit [expr {[llength $rails] > 0}]] {
         lassign $row arc label our_source kit_source
         set cells {}
         foreach corner $corners {
             foreach side {ours kit} source [list $our_source $kit_source] \
                     path [list $ours($corner) $theirs($corner)] \
-                    cell [list $name $kit_cell] pin [list $output $kit_output] {
+                    cell [list $name $kit_cell] {
                 if {![llength $source]} {
                     lappend cells [expr {$label eq "capacitance (fF)" ? "no pin" : "no arc"}]
                     continue
                 }
-                lassign [value $path $cell $pin $source] number grid
+                lassign [value $path $cell $source] number grid
                 if {!$grid} {
                     set interpolated($side,$corner) 1
                 }
@@ -340,18 +408,51 @@ proc datasheet::page {name params build lib} {
         }
     }
     set keeper "[trim [dict get $plan w_keep]]/[trim [dict get $plan l_keep]] um"
-    set inputs_text [join $inputs " and "]
     set clock_headings [lmap corner $corners {lindex [split $corner _] 0}]
+    if {[llength $outputs] == 1} {
+        set output [lindex $outputs 0]
+        set operation "$name is a footed domino gate with a keeper, at drive [dict get $params drive].\
+            Its Liberty function is [lindex $liberty_functions 0].\
+            While $clock is low the dynamic node precharges and $output is low.\
+            While $clock is high the gate evaluates, and $output rises once the function is true and stays high until $clock falls."
+    } else {
+        set operation "$name is a footed domino gate with [expr {[llength $rails] ? "dual-rail inputs and " : ""}]a dynamic node,\
+            keeper and output stage for each of [join $outputs { and }], at drive [dict get $params drive].\
+            Its Liberty functions are [join $liberty_functions { and }].\
+            While $clock is low the dynamic nodes precharge and [join $outputs { and }] are low.\
+            While $clock is high the gate evaluates, and each output rises once its function is true and stays high until $clock falls."
+    }
+    if {[llength $rails]} {
+        append operation " Both rails of an input are low in precharge and at most one of them rises in evaluate.\
+            An input with both rails high is not legal.\
+            No input may fall while $clock is high, because an input that falls during evaluate corrupts a dynamic node."
+    } else {
+        append operation " [join $inputs " and "] must not fall while $clock is high,\
+            because an input that falls during evaluate corrupts the dynamic node."
+    }
+    if {[llength $outputs] == 1} {
+        append operation " The keeper is $keeper (W/L) for a keeper ratio of [dict get $params keeper_ratio]."
+    } else {
+        append operation " Each keeper is $keeper (W/L) for a keeper ratio of [dict get $params keeper_ratio]."
+    }
+    set mapping {}
+    foreach {pin kit_pin} [concat [dict get $kit outputs] [dict get $kit inputs]] {
+        if {[string index $kit_pin 0] eq "!"} {
+            set verb [expr {[llength $mapping] ? "" : " stands"}]
+            lappend mapping "the fall of [string range $kit_pin 1 end]$verb for the rise of $pin"
+        }
+    }
+    set mapping_text ""
+    if {[llength $mapping] == 1} {
+        set mapping_text " In the $kit_cell columns [lindex $mapping 0]."
+    } elseif {[llength $mapping]} {
+        set mapping_text " In the $kit_cell columns [join [lrange $mapping 0 end-1] {, }] and [lindex $mapping end]."
+    }
 
     set page {}
     lappend page "*Generated by gen/datasheet.tcl from library.tcl, the Liberty files and the LEF abstract. Do not edit.*" ""
     lappend page "# $name" ""
-    lappend page "$name is a footed domino gate with a keeper, at drive [dict get $params drive].\
-        Its Liberty function is Y = $liberty_function.\
-        While $clock is low the dynamic node precharges and $output is low.\
-        While $clock is high the gate evaluates, and $output rises once the function is true and stays high until $clock falls.\
-        $inputs_text must not fall while $clock is high, because an input that falls during evaluate corrupts the dynamic node.\
-        The keeper is $keeper (W/L) for a keeper ratio of [dict get $params keeper_ratio]." ""
+    lappend page $operation ""
     lappend page "## Pins" ""
     lappend page "| pin | direction | description | capacitance at tt (fF) |" "|---|---|---|---|"
     lappend page {*}$pin_rows ""
@@ -370,7 +471,7 @@ proc datasheet::page {name params build lib} {
     lappend page "The $name columns are read from [join $our_files { and }], the committed copies of the Liberty files that char/ (the characteriser) writes.\
         The $kit_cell columns are read from the kit's [join $kit_files { and }] under [join $kit_folder /].\
         An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock.\
-        Energies are the internal_power entries of each Liberty.[expr {$interpolation eq "" ? "" : " $interpolation"}]"
+        Energies are the internal_power entries of each Liberty.$mapping_text[expr {$interpolation eq "" ? "" : " $interpolation"}]"
     lappend page ""
     lappend page "## Clock" ""
     lappend page "| least pulse width of $clock (ps) | [join $clock_headings { | }] |" "|---|[string repeat ---| [llength $corners]]"

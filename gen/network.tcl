@@ -204,8 +204,10 @@ proc network::walk {devices others node visited path foundVar} {
 }
 
 # Sum over conducting paths, each product in input order, as a function of
-# CLK for one output, for example "CLK & ((A1 & A2) | B1)"
-proc network::function {graph output inputs} {
+# CLK for one output, for example "CLK & ((A1 & A2) | B1)". A path that
+# needs both rails of a dual-rail pair never conducts on a legal input, so
+# its product is dropped.
+proc network::function {graph output inputs {rails {}}} {
     set devices [dict get $graph devices]
     set products {}
     foreach path [paths $graph [dict get $graph outputs $output]] {
@@ -213,6 +215,13 @@ proc network::function {graph output inputs} {
         foreach step $path {
             lappend names [lindex $devices $step 0]
         }
+        set contradiction 0
+        foreach pair $rails {
+            if {[lindex $pair 0] in $names && [lindex $pair 1] in $names} {
+                set contradiction 1
+            }
+        }
+        if {$contradiction} continue
         set ordered {}
         foreach input $inputs {
             if {$input in $names} {
@@ -267,23 +276,32 @@ proc network::names {graph} {
 # gate {input index}, index -1 for the foot. The first segment starts on
 # VGND, which the output nfets share. Each extra segment is one diffusion
 # break; chains with the fewest breaks are returned, at most limit of them.
-proc network::chains {graph fingers {limit 64} {start ""}} {
+# The foot may have its own finger count, and a closed chain also ends on
+# VGND, for a second output stage at the far end.
+proc network::chains {graph fingers {limit 64} {start ""} {feet ""} {closed 0}} {
     variable foot
     variable ground
+    if {$feet eq ""} {
+        set feet $fingers
+    }
     set edges {}
-    set devices [concat [list [list CLK $foot $ground]] [dict get $graph devices]]
     set first $ground
     if {$start ne ""} {
         # The evaluate devices alone, from a given node
-        set devices [lrange $devices 1 end]
         set first $start
+        set feet 0
     }
-    for {set copy 0} {$copy < $fingers} {incr copy} {
-        set index [expr {$start eq "" ? -1 : 0}]
-        foreach device $devices {
-            lassign $device input upper lower
-            lappend edges [list $input $index $upper $lower]
-            incr index
+    for {set copy 0} {$copy < max($feet, $fingers)} {incr copy} {
+        if {$copy < $feet} {
+            lappend edges [list CLK -1 $foot $ground]
+        }
+        if {$copy < $fingers} {
+            set index 0
+            foreach device [dict get $graph devices] {
+                lassign $device input upper lower
+                lappend edges [list $input $index $upper $lower]
+                incr index
+            }
         }
     }
 
@@ -299,13 +317,17 @@ proc network::chains {graph fingers {limit 64} {start ""}} {
         }
     }
     set fewest [expr {max(1, $odd / 2)}]
-    if {[dict get $degree $first] % 2 == 0 && $odd > 0} {
+    if {$closed && $odd > 0} {
+        # Both ends on VGND leave every odd node to the inner segment ends
+        set fewest [expr {$odd / 2 + 1}]
+    } elseif {[dict get $degree $first] % 2 == 0 && $odd > 0} {
         # VGND must open the first segment, and a walk from an even node
         # ends on an odd one, so one more segment is needed.
         incr fewest
     }
 
-    set state [dict create edges $edges fewest $fewest limit $limit found {} steps 0]
+    set state [dict create edges $edges fewest $fewest limit $limit found {} steps 0 \
+        closed $closed last $ground]
     search state [lrepeat [llength $edges] 0] [list [list $first]] $first
     set found [dict get $state found]
     if {![llength $found]} {
@@ -353,7 +375,9 @@ proc network::search {stateVar used segments node} {
     }
 
     if {[lsearch -exact $used 0] < 0} {
-        dict lappend state found $segments
+        if {![dict get $state closed] || $node eq [dict get $state last]} {
+            dict lappend state found $segments
+        }
         return
     }
 

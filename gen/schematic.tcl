@@ -216,6 +216,12 @@ if {[catch {
     foreach line $lines {
         if {[regexp {^[A-Za-z]} $line]} {lappend device_lines $line}
     }
+    # A device left unnamed would keep its drawn default size
+    foreach instance $template_devices {
+        if {![dict exists $devices $instance]} {
+            error "schematic $cell: template device $instance is neither sized nor left out"
+        }
+    }
     set expected [expr {[llength $template_devices] - [llength $omitted]}]
     if {[llength $device_lines] != $expected} {
         error "schematic $cell: netlist has [llength $device_lines] devices, template $template has [llength $template_devices] with [llength $omitted] left out"

@@ -16,17 +16,47 @@ proc scratch {} {
     return $folder
 }
 
+proc write_text {path text} {
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+}
+
+# Definitions as cells::definition gives them
+proc single {function inputs} {
+    return [dict create inputs $inputs outputs [list Y $function] nodes {Y dynamic} rails {} legal ""]
+}
+
+set xor3 {
+    inputs  {A A_N B B_N C C_N}
+    outputs {
+        Y   {CLK & ((A & B_N & C_N) | (A_N & B & C_N) | (A_N & B_N & C) | (A & B & C))}
+        Y_N {CLK & ((A_N & B_N & C_N) | (A & B & C_N) | (A & B_N & C) | (A_N & B & C))}
+    }
+    nodes   {Y dynamic Y_N dynamic_n}
+    rails   {{A A_N} {B B_N} {C C_N}}
+    legal   {!(A & A_N) & !(B & B_N) & !(C & C_N)}
+    graph {
+        outputs {Y dynamic Y_N dynamic_n}
+        devices {
+            {A n_a foot} {A_N n_an foot}
+            {B odd n_an} {B even n_a} {B_N odd n_a} {B_N even n_an}
+            {C_N dynamic odd} {C dynamic even} {C dynamic_n odd} {C_N dynamic_n even}
+        }
+    }
+}
+
 # A plan of two table points and two clock events, as deck::write returns it
 set plan {
     vdd 1.8
     points {{index 0 slew 0.01 load 0.001} {index 1 slew 0.01 load 0.002}}
     events {
-        {kind clock_rise at 1.0 until 2.0 state {A 1 B 1}}
-        {kind clock_rise at 3.0 until 4.0 state {A 1 B 1}}
+        {kind clock_rise output Y at 1.0 until 2.0 state {A 1 B 1}}
+        {kind clock_rise output Y at 3.0 until 4.0 state {A 1 B 1}}
     }
     leakage {
-        {name leak_0 output leak_y_0 state {CLK 0 A 0 B 0} high 0}
-        {name leak_1 output leak_y_1 state {CLK 1 A 1 B 1} high 1}
+        {name leak_0 outputs {Y leak_y_0} state {CLK 0 A 0 B 0} high {Y 0}}
+        {name leak_1 outputs {Y leak_y_1} state {CLK 1 A 1 B 1} high {Y 1}}
     }
 }
 set names {leak_0 leak_y_0 leak_1 leak_y_1 q_e0_p0 d_e0_p0 s_e0_p0 q_e0_p1 d_e0_p1 s_e0_p1
@@ -63,38 +93,117 @@ test corners-1.7 {a missing file fails} -body {
 
 # ARCS
 test arcs-1.1 {and2 has one clock arc, a data arc for each input and an idle block} -body {
-    deck::blocks {CLK & A & B} {A B}
-} -result {{kind clock state {A 1 B 1}} {kind data input A state {B 1 A 0}} {kind data input B state {A 1 B 0}} {kind idle state {A 0 B 0}}}
+    deck::blocks [single {CLK & A & B} {A B}]
+} -result {{kind clock output Y state {A 1 B 1}} {kind data output Y input A state {B 1 A 0}} {kind data output Y input B state {A 1 B 0}} {kind idle state {A 0 B 0}}}
 
 test arcs-1.2 {a function that is true with its inputs low fails} -body {
-    deck::blocks {CLK | A} {A}
-} -returnCodes error -result {function 'CLK | A' is true with every input low}
+    deck::blocks [single {CLK | A} {A}]
+} -returnCodes error -result {output Y: function 'CLK | A' is true with every input low}
 
 test arcs-1.3 {a clock arc is taken for each minimal true vector and for every input high} -body {
-    lmap block [deck::blocks {CLK & (A | B)} {A B}] {
+    lmap block [deck::blocks [single {CLK & (A | B)} {A B}]] {
         expr {[dict get $block kind] eq "clock" ? [dict get $block state] : [continue]}
     }
 } -result {{A 0 B 1} {A 1 B 0} {A 1 B 1}}
 
 test arcs-1.4 {maj3 has three minimal clock arcs and the all-high one} -body {
-    lmap block [deck::blocks {CLK & ((A & B) | (B & C) | (A & C))} {A B C}] {
+    lmap block [deck::blocks [single {CLK & ((A & B) | (B & C) | (A & C))} {A B C}]] {
         expr {[dict get $block kind] eq "clock" ? [dict get $block state] : [continue]}
     }
 } -result {{A 0 B 1 C 1} {A 1 B 0 C 1} {A 1 B 1 C 0} {A 1 B 1 C 1}}
 
+test arcs-1.5 {a function that is false in every legal state fails} -body {
+    deck::blocks [dict merge [single {CLK & A & A_N} {A A_N}] {rails {{A A_N}} legal {!(A & A_N)}}]
+} -returnCodes error -result {output Y: function 'CLK & A & A_N' is true in no legal state}
+
+test arcs-1.6 {the inputs with a data arc to each output} -body {
+    list [deck::arcs [single {CLK & ((A1 & A2) | B1)} {A1 A2 B1}]] [deck::arcs $xor3]
+} -result {{Y {A1 A2 B1}} {Y {A A_N B B_N C C_N} Y_N {A A_N B B_N C C_N}}}
+
+# DUAL-RAIL ARCS
+proc count_blocks {blocks kind output} {
+    llength [lsearch -all -inline -regexp $blocks "^kind $kind output $output "]
+}
+
+test arcs-2.1 {xor3 has four clock and twelve data blocks for each output and one idle block} -body {
+    set blocks [deck::blocks $xor3]
+    list [count_blocks $blocks clock Y] [count_blocks $blocks data Y] \
+        [count_blocks $blocks clock Y_N] [count_blocks $blocks data Y_N] \
+        [llength [lsearch -all -inline -regexp $blocks {^kind idle }]] [llength $blocks]
+} -result {4 12 4 12 1 33}
+
+test arcs-2.2 {every xor3 block state is legal, and a data input's rise keeps it legal} -body {
+    set bad {}
+    foreach block [deck::blocks $xor3] {
+        set states [list [dict get $block state]]
+        if {[dict get $block kind] eq "data"} {
+            lappend states [dict replace [dict get $block state] [dict get $block input] 1]
+        }
+        foreach state $states {
+            if {![cells::legal $xor3 $state]} {
+                lappend bad $block
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test arcs-2.3 {each xor3 clock block has one rail of every pair high and makes its output alone true} -body {
+    set bad {}
+    foreach block [deck::blocks $xor3] {
+        if {[dict get $block kind] ne "clock"} continue
+        set values [dict merge [dict get $block state] {CLK 1}]
+        foreach pair [dict get $xor3 rails] {
+            if {[dict get $values [lindex $pair 0]] + [dict get $values [lindex $pair 1]] != 1} {
+                lappend bad "$block: pair $pair"
+            }
+        }
+        dict for {output function} [dict get $xor3 outputs] {
+            if {[cells::evaluate $function $values] != ($output eq [dict get $block output])} {
+                lappend bad "$block: $output"
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test arcs-2.4 {in each xor3 data block the input alone turns its output true} -body {
+    set bad {}
+    set sides {}
+    foreach block [deck::blocks $xor3] {
+        if {[dict get $block kind] ne "data"} continue
+        set output [dict get $block output]
+        set input [dict get $block input]
+        set function [dict get $xor3 outputs $output]
+        set low [dict merge [dict get $block state] {CLK 1}]
+        if {[cells::evaluate $function $low] || ![cells::evaluate $function [dict replace $low $input 1]]} {
+            lappend bad $block
+        }
+        dict incr sides $output:$input
+    }
+    list $bad [lsort -unique [dict values $sides]] [dict size $sides]
+} -result {{} 2 12}
+
+test arcs-2.5 {the library's xor3 definition gives the same blocks} -body {
+    set blocks [deck::blocks [cells::definition xor3]]
+    list [count_blocks $blocks clock Y] [count_blocks $blocks data Y] \
+        [count_blocks $blocks clock Y_N] [count_blocks $blocks data Y_N] [llength $blocks] \
+        [dict get [cells::definition xor3] nodes]
+} -result {4 12 4 12 33 {Y dynamic Y_N dynamic_n}}
+
 # TIMELINE
 test timeline-1.1 {every input rises and falls once in the closing precharge phase} -body {
-    set timeline [deck::timeline {CLK & A & B} {A B}]
+    set timeline [deck::timeline [single {CLK & A & B} {A B}]]
     lmap event [dict get $timeline events] {
         expr {[string match pin_* [dict get $event kind]] ? "[dict get $event kind] [dict get $event input]" : [continue]}
     }
 } -result {{pin_rise A} {pin_fall A} {pin_rise B} {pin_fall B}}
 
-test timeline-1.2 {inputs change only while CLK is low, or rise in evaluate} -body {
-    set timeline [deck::timeline {CLK & A & B} {A B}]
+# Inputs that fall while CLK is high in a timeline
+proc falls_in_evaluate {timeline inputs} {
     set clock [lrange [dict get $timeline edges CLK] 1 end]
     set bad {}
-    foreach input {A B} {
+    foreach input $inputs {
         foreach edge [lrange [dict get $timeline edges $input] 1 end] {
             lassign $edge time value
             set high 0
@@ -108,8 +217,145 @@ test timeline-1.2 {inputs change only while CLK is low, or rise in evaluate} -bo
             }
         }
     }
-    set bad
+    return $bad
+}
+
+test timeline-1.2 {inputs change only while CLK is low, or rise in evaluate} -body {
+    falls_in_evaluate [deck::timeline [single {CLK & A & B} {A B}]] {A B}
 } -result {}
+
+test timeline-1.3 {single-rail inputs keep their own slots in pin order} -body {
+    deck::changes [single {CLK & A & B & C} {A B C}] {A 1 B 0 C 1} {A 0 B 1 C 0}
+} -result {{A 0 0} {B 1 1} {C 2 0}}
+
+test timeline-2.1 {dual-rail falls take the first slots and rises follow} -body {
+    deck::changes $xor3 {A 1 A_N 0 B 0 B_N 1 C 1 C_N 0} {A 0 A_N 1 B 1 B_N 0 C 1 C_N 0}
+} -result {{A 0 0} {B_N 1 0} {A_N 2 1} {B 3 1}}
+
+# Every input edge of a timeline in time order, applied one at a time from
+# the starting levels. Returns the states that are not legal, and edges that
+# start before the ramp of the one before has ended at the slowest slew.
+proc replay {definition timeline} {
+    set ramp [expr {[lindex $deck::slews end] / 0.6}]
+    set levels [dict create]
+    set edges {}
+    foreach input [dict get $definition inputs] {
+        set list [dict get $timeline edges $input]
+        dict set levels $input [lindex $list 0]
+        foreach edge [lrange $list 1 end] {
+            lappend edges [list [lindex $edge 0] $input [lindex $edge 1]]
+        }
+    }
+    set bad {}
+    if {![cells::legal $definition $levels]} {
+        lappend bad "start $levels"
+    }
+    set last -1e9
+    foreach edge [lsort -real -index 0 $edges] {
+        lassign $edge time input value
+        if {$time < $last + $ramp} {
+            lappend bad "$input at $time overlaps the edge at $last"
+        }
+        set last $time
+        dict set levels $input $value
+        if {![cells::legal $definition $levels]} {
+            lappend bad "$input to $value at $time: $levels"
+        }
+    }
+    return $bad
+}
+
+test timeline-2.2 {no xor3 input state has both rails of a pair high at any time} -body {
+    replay $xor3 [deck::timeline $xor3]
+} -result {}
+
+test timeline-2.3 {xor3 inputs change only while CLK is low, or rise in evaluate} -body {
+    falls_in_evaluate [deck::timeline $xor3] [dict get $xor3 inputs]
+} -result {}
+
+test timeline-2.4 {each xor3 clock and data event names its output} -body {
+    set counts {}
+    foreach event [dict get [deck::timeline $xor3] events] {
+        if {[dict exists $event output]} {
+            dict incr counts "[dict get $event kind] [dict get $event output]"
+        }
+    }
+    lsort -stride 2 $counts
+} -result {{clock_fall Y} 4 {clock_fall Y_N} 4 {clock_rise Y} 4 {clock_rise Y_N} 4 {data_rise Y} 12 {data_rise Y_N} 12}
+
+test timeline-2.5 {the true rails close before the complement rails} -body {
+    set order {}
+    foreach event [dict get [deck::timeline $xor3] events] {
+        if {[dict get $event kind] eq "pin_rise"} {
+            lappend order [dict get $event input]
+        }
+    }
+    set order
+} -result {A B C A_N B_N C_N}
+
+test discharge-1.1 {two quiet legal states join all four xor3 tree nodes to the foot} -body {
+    set states [deck::discharges $xor3]
+    set bad 0
+    foreach state $states {
+        set values [dict merge $state {CLK 1}]
+        if {![cells::legal $xor3 $state] || [cells::evaluate [dict get $xor3 outputs Y] $values]
+            || [cells::evaluate [dict get $xor3 outputs Y_N] $values]} {
+            incr bad
+        }
+    }
+    list [llength $states] $bad $states
+} -result {2 0 {{A 0 A_N 1 B 0 B_N 1 C 0 C_N 0} {A 1 A_N 0 B 0 B_N 1 C 0 C_N 0}}}
+
+test discharge-1.2 {a node that only an evaluating state reaches fails} -body {
+    set definition [dict merge [single {CLK & A} {A}] {graph {outputs {Y dynamic} devices {{A dynamic n1} {A n1 foot}}}}]
+    deck::discharges $definition
+} -returnCodes error -result {no quiet legal state discharges n1}
+
+test discharge-1.3 {a quiet evaluate phase precedes each closing phase of xor3} -body {
+    set timeline [deck::timeline $xor3]
+    set clk [dict get $timeline edges CLK]
+    set rises [lmap edge [lrange $clk 1 end] {expr {[lindex $edge 1] ? [lindex $edge 0] : [continue]}}]
+    set closings [lmap event [dict get $timeline events] {
+        expr {[dict get $event kind] eq "pin_rise" && [dict get $event input] in {A A_N} ? [dict get $event at] : [continue]}
+    }]
+    set counts {}
+    set previous 0
+    foreach at $closings {
+        lappend counts [llength [lmap rise $rises {expr {$rise > $previous && $rise < $at ? $rise : [continue]}}]]
+        set previous $at
+    }
+    lrange $counts 1 end
+} -result 2
+
+test timeline-2.6 {no source edge list of xor3 ever has both rails of a pair high} -body {
+    set timeline [deck::timeline $xor3]
+    set edges [dict get $timeline edges]
+    set times {}
+    dict for {pin list} $edges {
+        foreach edge [lrange $list 1 end] {
+            lappend times [lindex $edge 0]
+        }
+    }
+    set bad 0
+    foreach time [lsort -real -unique $times] {
+        set level [dict create]
+        dict for {pin list} $edges {
+            set value [lindex $list 0]
+            foreach edge [lrange $list 1 end] {
+                if {[lindex $edge 0] <= $time} {
+                    set value [lindex $edge 1]
+                }
+            }
+            dict set level $pin $value
+        }
+        foreach {rail complement} {A A_N B B_N C C_N} {
+            if {[dict get $level $rail] && [dict get $level $complement]} {
+                incr bad
+            }
+        }
+    }
+    set bad
+} -result 0
 
 test pwl-1.1 {a ramp runs from the edge for slew over 0.6} -body {
     deck::pwl {0 {1.0 1}} 0.06 1.8
@@ -122,9 +368,87 @@ test pwl-1.2 {an edge that keeps the level fails} -body {
 # DECK
 test deck-1.1 {a netlist that lacks a pin of the function fails} -body {
     set corner {name tt_025C_1v80 process tt vdd 1.8 temp 25}
-    deck::write dom_and2_x1 {A B} {CLK & A & B} x1 $corner [case stand_in.spice] models.lib \
+    deck::write dom_and2_x1 [single {CLK & A & B} {A B}] x1 $corner [case stand_in.spice] models.lib \
         [file join [scratch] deck.sp]
 } -returnCodes error -match glob -result {dom_and2_x1: port B is not on the subcircuit in *stand_in.spice}
+
+# A deck of xor3 around a subcircuit with its ports and no devices
+proc xor3_deck {{ports {A A_N B B_N C C_N CLK Y Y_N VPWR VGND VNB}}} {
+    set folder [scratch]
+    set netlist [file join $folder dom_xor3_dr_x1.spice]
+    write_text $netlist ".subckt dom_xor3_dr_x1 $ports\n.ends\n"
+    set path [file join $folder deck.sp]
+    set corner {name tt_025C_1v80 process tt vdd 1.8 temp 25}
+    set info [deck::write dom_xor3_dr_x1 $::xor3 x1 $corner $netlist models.lib $path]
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return [list $info $text]
+}
+
+test deck-1.3 {a netlist without the second output fails} -body {
+    xor3_deck {A A_N B B_N C C_N CLK Y VPWR VGND VNB}
+} -returnCodes error -match glob -result {dom_xor3_dr_x1: port Y_N is not on the subcircuit in *}
+
+test deck-2.1 {xor3 leakage takes the 54 legal states and records both outputs} -body {
+    lassign [xor3_deck] info text
+    set bad {}
+    foreach state [dict get $info leakage] {
+        if {![cells::legal $::xor3 [dict get $state state]]} {
+            lappend bad [dict get $state state]
+        }
+        set values [dict get $state state]
+        dict for {output function} [dict get $::xor3 outputs] {
+            if {[dict get $state high $output] != [cells::evaluate $function $values]} {
+                lappend bad "$output at $values"
+            }
+        }
+    }
+    set first [lindex [dict get $info leakage] 0]
+    list [llength [dict get $info leakage]] $bad [dict get $first outputs] \
+        [regexp -line {^print leak_0 leak_y_0 leak_y_n_0$} $text]
+} -result {54 {} {Y leak_y_0 Y_N leak_y_n_0} 1}
+
+test deck-2.2 {the node set precharges both dynamic nodes} -body {
+    lassign [xor3_deck] info text
+    lsearch -inline -all [split $text \n] .nodeset*
+} -result {{.nodeset v(xleak.dynamic)=1.8 v(xleak.dynamic_n)=1.8 v(leak_y)=0 v(leak_y_n)=0}}
+
+test deck-2.3 {Y_N events probe Y_N and its own dynamic node} -body {
+    lassign [xor3_deck] info text
+    set events [dict get $info events]
+    set rise [lsearch -index 3 $events Y_N]
+    set lines [split $text \n]
+    list [dict get [lindex $events $rise] kind] \
+        [lsearch -inline -glob $lines "meas tran d_e${rise}_p0 *"] \
+        [lsearch -inline -glob $lines "meas tran w_e${rise}_p0 *"] \
+        [llength [lsearch -all -glob $lines {c* p?_y_n 0 *}]]
+} -match glob -result {clock_rise {meas tran d_e*_p0 trig v(p0_clk) val=0.9 rise=1 td=* targ v(p0_y_n) val=0.9 rise=1 td=*} {meas tran w_e*_p0 trig v(p0_clk) val=0.9 rise=1 td=* targ v(xp0.dynamic_n) val=0.18* fall=1 td=*} 5}
+
+test deck-3.1 {a long timeline runs each slew in a session of its own, the measures split between them} -body {
+    lassign [xor3_deck] info text
+    set parts [dict get $info parts]
+    set union [concat {*}[lmap part $parts {lindex $part 1}]]
+    set ramps {}
+    foreach part $parts {
+        set in [open [lindex $part 0]]
+        set deck [read $in]
+        close $in
+        regexp -line {^vp0_clk p0_clk 0 pwl\(0.0 0.0 (\S+) 0.0 (\S+) } $deck -> at end
+        lappend ramps [format %.4f [expr {[string trimright $end n] - [string trimright $at n]}]]
+    }
+    list [llength $parts] [expr {$union eq [dict get $info measures]}] $ramps \
+        [llength [lsearch -all -glob [split $text \n] op]]
+} -result {5 1 {0.0167 0.0886 0.2041 0.4705 1.0846} 54}
+
+test deck-3.2 {a short timeline keeps every slew in one session} -body {
+    set folder [scratch]
+    set netlist [file join $folder dom_and2_x1.spice]
+    write_text $netlist ".subckt dom_and2_x1 A B CLK Y VPWR VGND VNB\n.ends\n"
+    set corner {name tt_025C_1v80 process tt vdd 1.8 temp 25}
+    set info [deck::write dom_and2_x1 [single {CLK & A & B} {A B}] x1 $corner $netlist models.lib [file join $folder deck.sp]]
+    list [llength [dict get $info parts]] [llength [glob -directory $folder *.sp]]
+} -result {1 1}
 
 test deck-1.2 {a missing netlist fails} -body {
     deck::ports [case no_such.spice] dom_and2_x1
@@ -185,36 +509,62 @@ test greatest-1.3 {no values fail} -body {
 
 test worst-1.1 {each point takes its slower side state, in either order} -body {
     set figures [results::tables $plan [results::parse [case char_good.out] $::names]]
-    lmap entry [results::worst $figures clock_rise delay [dict get $plan points]] {dict get $entry delay}
+    lmap entry [results::worst $figures clock_rise:Y delay [dict get $plan points]] {dict get $entry delay}
 } -result {0.3 0.2}
 
 test worst-1.2 {an arc with no events fails} -body {
-    results::worst {} data_rise:A delay [dict get $plan points]
-} -returnCodes error -result {no events for arc data_rise:A}
+    results::worst {} data_rise:Y:A delay [dict get $plan points]
+} -returnCodes error -result {no events for arc data_rise:Y:A}
+
+# Two side states of the A to Y_N arc, the slower one first at one point and
+# second at the other
+test worst-1.3 {a data arc of the second output takes its slower side state, in either order} -body {
+    set figures {
+        data_rise:Y:A   {{0 {delay 0.9}} {1 {delay 0.9}}}
+        data_rise:Y_N:A {{0 {delay 0.25}} {1 {delay 0.1}} {0 {delay 0.15}} {1 {delay 0.35}}}
+    }
+    lmap entry [results::worst $figures data_rise:Y_N:A delay [dict get $plan points]] {dict get $entry delay}
+} -result {0.25 0.35}
 
 # PULSE WIDTHS
 set width_points {{index 0 slew 0.01 load 0.001} {index 1 slew 0.01 load 0.002} {index 2 slew 0.6 load 0.001}}
 
 test widths-1.1 {the wider of two loads, wider one second} -body {
-    results::widths {clock_fall {{0 {width 0.2}} {1 {width 0.3}} {2 {width 0.4}}}} clock_fall $width_points {0.01 0.6}
+    results::widths {clock_fall:Y {{0 {width 0.2}} {1 {width 0.3}} {2 {width 0.4}}}} clock_fall:Y $width_points {0.01 0.6}
 } -result {0.3 1.0}
 
 test widths-1.2 {the wider of two loads, wider one first} -body {
-    results::widths {clock_fall {{0 {width 0.3}} {1 {width 0.2}} {2 {width 1.2}}}} clock_fall $width_points {0.01 0.6}
+    results::widths {clock_fall:Y {{0 {width 0.3}} {1 {width 0.2}} {2 {width 1.2}}}} clock_fall:Y $width_points {0.01 0.6}
 } -result {0.3 1.2}
 
 test widths-1.3 {a width just under the full ramp takes the ramp} -body {
-    results::widths {clock_rise {{0 {width 0.01}} {1 {width 0.01}} {2 {width 0.999}}}} clock_rise $width_points {0.01 0.6}
+    results::widths {clock_rise:Y {{0 {width 0.01}} {1 {width 0.01}} {2 {width 0.999}}}} clock_rise:Y $width_points {0.01 0.6}
 } -result {0.016666666666666666 1.0}
 
 test widths-1.4 {a slew with no width fails} -body {
-    results::widths {clock_rise {{0 {width 0.2}}}} clock_rise $width_points {0.01 0.6}
-} -returnCodes error -result {clock_rise has no width at slew 0.6 ns}
+    results::widths {clock_rise:Y {{0 {width 0.2}}}} clock_rise:Y $width_points {0.01 0.6}
+} -returnCodes error -result {clock_rise:Y has no width at slew 0.6 ns}
+
+# At the first slew Y is the wider output, at the second Y_N
+set two_outputs {
+    clock_rise:Y   {{0 {width 0.5}} {1 {width 0.2}} {2 {width 1.1}}}
+    clock_rise:Y_N {{0 {width 0.3}} {1 {width 0.4}} {2 {width 1.4}}}
+}
+
+test widths-2.1 {the wider of two outputs, in either order} -body {
+    set arcs {clock_rise:Y clock_rise:Y_N}
+    list [results::widths $two_outputs $arcs $width_points {0.01 0.6}] \
+        [results::widths $two_outputs [lreverse $arcs] $width_points {0.01 0.6}]
+} -result {{0.5 1.4} {0.5 1.4}}
+
+test widths-2.2 {a second output with no events fails} -body {
+    results::widths [dict remove $two_outputs clock_rise:Y_N] {clock_rise:Y clock_rise:Y_N} $width_points {0.01 0.6}
+} -returnCodes error -result {no events for clock_rise:Y_N}
 
 # FIGURES
 test tables-1.1 {rise energy leaves out the load's CV2} -body {
     set figures [results::tables $plan [results::parse [case char_good.out] $::names]]
-    set entry [lindex [dict get $figures clock_rise] 0 1]
+    set entry [lindex [dict get $figures clock_rise:Y] 0 1]
     format %.6f [dict get $entry energy]
 } -result [format %.6f [expr {(1.8 * 1.0e-14 - 0.03e-9 * 1e-9 - 1e-15 * 1.8 * 1.8) * 1e12}]]
 
@@ -240,6 +590,74 @@ test tables-1.6 {an output just past 10 % of VDD from its level fails} -body {
     results::tables $plan $values
 } -returnCodes error -result {state CLK 1 A 1 B 1 holds Y at 1.61 V, not 1.8 V}
 
+# A plan of one table point with a clock event on each output of xor3, and
+# its log
+set two_plan {
+    vdd 1.8
+    points {{index 0 slew 0.01 load 0.001}}
+    events {
+        {kind clock_rise output Y at 1.0 until 2.0 state {A 1 A_N 0 B 0 B_N 1 C 0 C_N 1}}
+        {kind clock_rise output Y_N at 3.0 until 4.0 state {A 0 A_N 1 B 0 B_N 1 C 0 C_N 1}}
+    }
+    leakage {
+        {name leak_0 outputs {Y leak_y_0 Y_N leak_y_n_0} state {CLK 1 A 1 A_N 0 B 0 B_N 1 C 0 C_N 1} high {Y 1 Y_N 0}}
+        {name leak_1 outputs {Y leak_y_1 Y_N leak_y_n_1} state {CLK 1 A 0 A_N 1 B 0 B_N 1 C 0 C_N 1} high {Y 0 Y_N 1}}
+    }
+}
+set two_names {leak_0 leak_y_0 leak_y_n_0 leak_1 leak_y_1 leak_y_n_1
+    q_e0_p0 d_e0_p0 s_e0_p0 w_e0_p0 q_e1_p0 d_e1_p0 s_e1_p0 w_e1_p0}
+set two_log {leak_0 = 2.0e-10
+leak_y_0 = 1.8
+leak_y_n_0 = 1.0e-06
+leak_1 = 3.0e-10
+leak_y_1 = 2.0e-06
+leak_y_n_1 = 1.79
+q_e0_p0             =  -1.0e-14 from=  1.0e-09 to=  2.0e-09
+d_e0_p0             =  1.0e-10 targ=  1.1e-09 trig=  1.0e-09
+s_e0_p0             =  4.0e-11 targ=  1.1e-09 trig=  1.0e-09
+w_e0_p0             =  8.0e-11 targ=  1.1e-09 trig=  1.0e-09
+q_e1_p0             =  -1.2e-14 from=  3.0e-09 to=  4.0e-09
+d_e1_p0             =  1.2e-10 targ=  3.1e-09 trig=  3.0e-09
+s_e1_p0             =  5.0e-11 targ=  3.1e-09 trig=  3.0e-09
+w_e1_p0             =  9.0e-11 targ=  3.1e-09 trig=  3.0e-09
+deck done
+}
+
+proc two_log {{edits {}}} {
+    set text $::two_log
+    foreach {old new} $edits {
+        if {[string first $old $text] < 0} {
+            error "the log has no '$old' to replace"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    set path [file join [scratch] two.log]
+    write_text $path $text
+    return $path
+}
+
+test two-1.1 {both outputs of a whole log give their figures} -body {
+    set figures [results::tables $two_plan [results::parse [two_log] $two_names]]
+    list [lsort [dict keys $figures]] [dict get [lindex [dict get $figures clock_rise:Y_N] 0 1] delay]
+} -result {{clock_rise:Y clock_rise:Y_N leakage} 0.12}
+
+test two-1.2 {a failed measure of the second output is an error} -body {
+    results::parse [two_log {"d_e1_p0             =  1.2e-10" "d_e1_p0             =  failed"}] $two_names
+} -returnCodes error -match glob -result {*d_e1_p0 is not a number: 'failed'}
+
+test two-1.3 {a garbled pulse width of the second output is an error} -body {
+    results::parse [two_log {"w_e1_p0             =  9.0e-11" "w_e1_p0             =  9.0e-11s"}] $two_names
+} -returnCodes error -match glob -result {*w_e1_p0 is not a number: '9.0e-11s'}
+
+test two-1.4 {a missing level of the second output is an error} -body {
+    results::parse [two_log {"leak_y_n_1 = 1.79
+" ""}] $two_names
+} -returnCodes error -match glob -result {*no value for leak_y_n_1*}
+
+test two-1.5 {a second output at the wrong level is an error} -body {
+    results::tables $two_plan [results::parse [two_log {"leak_y_n_1 = 1.79" "leak_y_n_1 = 0.4"}] $two_names]
+} -returnCodes error -result {state CLK 1 A 0 A_N 1 B 0 B_N 1 C 0 C_N 1 holds Y_N at 0.4 V, not 1.8 V}
+
 test tables-1.4 {negative leakage fails} -body {
     set values [results::parse [case char_good.out] $::names]
     dict set values leak_0 -1e-12
@@ -258,5 +676,105 @@ test liberty-1.2 {a value that is not a number fails} -body {
 test liberty-1.3 {a when condition lists every pin of the state} -body {
     liberty::when {CLK 1 A 0 B 1}
 } -result {CLK&!A&B}
+
+# A cell dict as char::figures returns it, with made-up figures that grow
+# with the table point, and leakage for the legal states only
+proc hand_cell {name definition drive} {
+    set inputs [dict get $definition inputs]
+    set outputs [dict keys [dict get $definition outputs]]
+    set count [expr {[llength $deck::slews] * [llength [dict get $deck::loads $drive]]}]
+    set entries {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend entries [dict create delay [expr {0.1 + 0.01 * $index}] slew [expr {0.05 + 0.01 * $index}] \
+            energy [expr {0.002 + 0.0001 * $index}] charge 3.6e-15]
+    }
+    set falling [lmap entry $entries {dict replace $entry charge -3.6e-15}]
+    set tables [dict create idle_rise $falling idle_fall $entries]
+    foreach input $inputs {
+        dict set tables pin_rise:$input $falling
+        dict set tables pin_fall:$input $entries
+    }
+    set arcs [deck::arcs $definition]
+    foreach output $outputs {
+        dict set tables clock_rise:$output $entries
+        dict set tables clock_fall:$output $entries
+        foreach input [dict get $arcs $output] {
+            dict set tables data_rise:$output:$input $entries
+        }
+    }
+    set leakage {}
+    set number 0
+    foreach state [cells::states [concat CLK $inputs]] {
+        if {[cells::legal $definition $state]} {
+            lappend leakage $state [expr {0.1 + 0.001 * [incr number]}]
+        }
+    }
+    set widths [lmap slew $deck::slews {expr {max(0.2, $slew / 0.6)}}]
+    return [dict create name $name area 41.616 outputs [dict get $definition outputs] inputs $inputs \
+        arcs $arcs drive $drive vdd 1.8 figures [dict create leakage $leakage] tables $tables \
+        evaluate_width $widths precharge_width $widths]
+}
+
+proc hand_liberty {} {
+    set path [file join [scratch] diode_domino__tt_025C_1v80.lib]
+    set corner {name tt_025C_1v80 process tt vdd 1.8 temp 25}
+    liberty::write $path $corner [list [hand_cell dom_xor3_dr_x1 $::xor3 x1] \
+        [hand_cell dom_and2_x1 [single {CLK & A & B} {A B}] x1]] $deck::slews $deck::loads "tests/char.test"
+    return $path
+}
+
+# Related pins of the timing groups of one output pin
+proc timing_from {path cell pin} {
+    lmap group [libread::children [libread::pin $path $cell $pin] timing] {
+        dict get $group attributes related_pin
+    }
+}
+
+test liberty-2.1 {a two-output cell has a pin group for each output with its function} -body {
+    source [file join $root gen libread.tcl]
+    set path [hand_liberty]
+    list [libread::pins $path dom_xor3_dr_x1] \
+        [libread::direction $path dom_xor3_dr_x1 Y_N] \
+        [libread::pin_attribute $path dom_xor3_dr_x1 Y function] \
+        [libread::pin_attribute $path dom_xor3_dr_x1 Y_N function]
+} -result {{A A_N B B_N C C_N CLK Y Y_N} output CLK&((A&B_N&C_N)|(A_N&B&C_N)|(A_N&B_N&C)|(A&B&C)) CLK&((A_N&B_N&C_N)|(A&B&C_N)|(A&B_N&C)|(A_N&B&C))}
+
+test liberty-2.2 {each output has timing from CLK and from every input with an arc to it} -body {
+    set path [hand_liberty]
+    list [timing_from $path dom_xor3_dr_x1 Y] [timing_from $path dom_xor3_dr_x1 Y_N] \
+        [lindex [dict get [libread::timing_table $path dom_xor3_dr_x1 Y_N A_N cell_rise] values] 2 2]
+} -result {{CLK A A_N B B_N C C_N} {CLK A A_N B B_N C C_N} 0.22}
+
+test liberty-2.3 {leakage is given for the 54 legal states, and none has both rails high} -body {
+    set path [hand_liberty]
+    set states [libread::leakage_states $path dom_xor3_dr_x1]
+    set bad [lsearch -all -inline -regexp [dict keys $states] {(^|&)A&A_N|(^|&)B&B_N|(^|&)C&C_N}]
+    list [dict size $states] $bad [lindex [dict keys $states] 0]
+} -result {54 {} !CLK&!A&!A_N&!B&!B_N&!C&!C_N}
+
+test liberty-2.4 {OpenSTA reads a two-output cell with no warning} -body {
+    if {[auto_execok sta] eq ""} {
+        error "sta is not on PATH"
+    }
+    set path [hand_liberty]
+    set script [file join [file dirname $path] read.tcl]
+    write_text $script "read_liberty $path\nputs \"read done\"\n"
+    set output [exec sta -no_init -no_splash -exit $script 2>@1]
+    list [regexp -nocase {warning|error} $output] [string trim $output]
+} -result {0 {read done}}
+
+test liberty-2.5 {Yosys reads a two-output cell} -body {
+    if {[auto_execok yosys] eq ""} {
+        error "yosys is not on PATH"
+    }
+    set path [hand_liberty]
+    set blackboxes [file join [file dirname $path] blackboxes.v]
+    set output [exec yosys -p "read_liberty -lib $path; write_verilog -blackboxes $blackboxes" 2>@1]
+    set in [open $blackboxes]
+    set text [read $in]
+    close $in
+    list [regexp -nocase {warning|error} $output] [regexp {Imported 2 cell types} $output] \
+        [regexp {module dom_xor3_dr_x1\(} $text] [regexp -line {^\s*output Y_N;} $text]
+} -result {0 1 1 1}
 
 cleanupTests

@@ -153,12 +153,31 @@ set expected {
     {pin CLK}                           {capacitance (fF)} {capacitance CLK}            {}
 }
 
+# Timing table of a kit arc of the given sense, found without the writer's code
+proc kit_sense_table {path cell output pin table sense} {
+    set found {}
+    foreach group [libread::children [libread::pin $path $cell $output] timing] {
+        if {[dict get $group attributes related_pin] eq $pin && [dict get $group attributes timing_sense] eq $sense} {
+            lappend found {*}[libread::children $group $table]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$cell $output from $pin $sense: [llength $found] $table tables"
+    }
+    return [libread::table $path "$cell $output $pin $table" [lindex $found 0]]
+}
+
 # Liberty value of one source as {value grid}
-proc source_value {path cell output source} {
+proc source_value {path cell output source {sense ""}} {
     lassign $source kind pin table
     switch -- $kind {
         timing {
-            set point [libread::point [libread::timing_table $path $cell $output $pin $table] $::slew $::load]
+            if {$sense eq ""} {
+                set table [libread::timing_table $path $cell $output $pin $table]
+            } else {
+                set table [kit_sense_table $path $cell $output $pin $table $sense]
+            }
+            set point [libread::point $table $::slew $::load]
         }
         power {
             set point [libread::point [libread::power_table $path $cell $output $pin $table] $::slew $::load]
@@ -358,6 +377,188 @@ test datasheet-2.10 {a CLK timing group of another type is not read as pulse wid
 test datasheet-2.11 {a missing CLK high width table fails} -body {
     write_page [lib_folder {{rise_constraint (width)} {rise_gone (width)}}]
 } -returnCodes error -match glob -result {dom_and2_x1: *diode_domino__tt_025C_1v80.lib: cell dom_and2_x1 pin CLK min_pulse_width timing from CLK has no rise_constraint table}
+
+# DUAL RAIL
+# Liberty files of dom_xor3_dr_x1 at both corners, written by the
+# characteriser's Liberty writer from made-up figures that differ from arc
+# to arc and from corner to corner
+source [file join $root char liberty.tcl]
+
+proc xor3_cell {scale {drive x1}} {
+    set definition [cells::definition xor3]
+    set inputs [dict get $definition inputs]
+    set count [expr {[llength $deck::slews] * [llength [dict get $deck::loads $drive]]}]
+    set arcs [deck::arcs $definition]
+    set names {idle_rise idle_fall}
+    foreach input $inputs {
+        lappend names pin_rise:$input pin_fall:$input
+    }
+    foreach output [dict keys $arcs] {
+        lappend names clock_rise:$output clock_fall:$output
+        foreach input [dict get $arcs $output] {
+            lappend names data_rise:$output:$input
+        }
+    }
+    set tables [dict create]
+    set number 0
+    foreach name $names {
+        incr number
+        set charge [expr {[string match *_rise* $name] ? -3.6e-15 * $number : 3.6e-15 * $number}]
+        set entries {}
+        for {set index 0} {$index < $count} {incr index} {
+            lappend entries [dict create delay [expr {$scale * (0.1 + 0.01 * $index + 0.001 * $number)}] \
+                slew [expr {$scale * (0.05 + 0.01 * $index + 0.0005 * $number)}] \
+                energy [expr {0.002 + 0.0001 * $number}] charge $charge]
+        }
+        dict set tables $name $entries
+    }
+    set leakage {}
+    foreach state [cells::states [concat CLK $inputs]] {
+        if {[cells::legal $definition $state]} {
+            lappend leakage $state [expr {0.05 * $scale}]
+        }
+    }
+    set widths [lmap slew $deck::slews {expr {max(0.2 * $scale, $slew / 0.6)}}]
+    return [dict create name dom_xor3_dr_$drive area 41.616 outputs [dict get $definition outputs] \
+        inputs $inputs arcs $arcs drive $drive vdd 1.8 figures [dict create leakage $leakage] tables $tables \
+        evaluate_width $widths precharge_width $widths]
+}
+
+proc xor3_libs {{drive x1}} {
+    set folder [file join [scratch] lib]
+    file mkdir $folder
+    foreach corner {{name tt_025C_1v80 process tt vdd 1.8 temp 25} {name ss_100C_1v60 process ss vdd 1.6 temp 100}} \
+            scale {1.0 1.7} {
+        liberty::write [file join $folder diode_domino__[dict get $corner name].lib] $corner \
+            [list [xor3_cell $scale $drive]] $deck::slews $deck::loads tests/datasheet.test
+    }
+    return $folder
+}
+
+proc xor3_page {lib {drive x1}} {
+    set name dom_xor3_dr_$drive
+    set build [build_folder]
+    write_text [file join $build lef $name.lef] \
+        "VERSION 5.7 ;\nMACRO $name\n  CLASS BLOCK ;\n  SIZE 10.120 BY 4.080 ;\nEND $name\nEND LIBRARY\n"
+    set library [file join [scratch] library.tcl]
+    write_text $library "cell $name function xor3 drive $drive keeper_ratio 0.4 l_eval 0.18\n"
+    set out [file join [scratch] pages]
+    datasheet::main [list -library $library -build $build -lib $lib -out $out -nopicture $name]
+    return [file join $out $name.md]
+}
+
+# The kit arc that stands for each data arc: kit pin, sense and edge of X
+set kit_arcs {
+    A,Y {A positive_unate rise}     A,Y_N {A negative_unate fall}
+    A_N,Y {A negative_unate rise}   A_N,Y_N {A positive_unate fall}
+    B,Y {B positive_unate rise}     B,Y_N {B negative_unate fall}
+    B_N,Y {B negative_unate rise}   B_N,Y_N {B positive_unate fall}
+    C,Y {C positive_unate rise}     C,Y_N {C negative_unate fall}
+    C_N,Y {C negative_unate rise}   C_N,Y_N {C positive_unate fall}
+}
+
+# Labels of the rows in order: delay and transition of every rise, then of
+# CLK's fall, then the energies, for Y and then Y_N
+proc xor3_labels {} {
+    set labels {}
+    foreach quantities {{{delay (ps)} {transition (ps)}} {{energy (fJ)}}} {
+        foreach output {Y Y_N} {
+            lappend labels {*}[lmap quantity $quantities {list "CLK rise, $output rise (evaluate)" $quantity}]
+            foreach input {A A_N B B_N C C_N} {
+                lappend labels {*}[lmap quantity $quantities {list "$input rise, $output rise" $quantity}]
+            }
+        }
+        foreach output {Y Y_N} {
+            lappend labels {*}[lmap quantity $quantities {list "CLK fall, $output fall (precharge)" $quantity}]
+        }
+    }
+    lappend labels {cell leakage}
+    foreach pin {A A_N B B_N C C_N CLK} {
+        lappend labels [list "pin $pin" "capacitance (fF)"]
+    }
+    return $labels
+}
+
+test datasheet-4.1 {xor3 rows for data and CLK to each output, energy, leakage and pins} -body {
+    set rows [table_rows [read_text [xor3_page [xor3_libs]]] "arc | figure"]
+    set shown [lmap row $rows {list [lindex $row 0] [regsub { \((pW|nW)\)$} [lindex $row 1] ""]}]
+    set expected [xor3_labels]
+    list [llength $rows] [expr {$shown eq $expected}]
+} -result {56 1}
+
+test datasheet-4.2 {each xor3 figure equals its own arc and the kit arc that stands for it} -body {
+    set lib [xor3_libs]
+    set rows [table_rows [read_text [xor3_page $lib]] "arc | figure"]
+    set misses {}
+    foreach row $rows {
+        lassign $row arc figure
+        set printed [lrange $row 2 end]
+        set scale [expr {$figure eq "leakage (nW)" ? 1 : 1000}]
+        set ours {}
+        set kit {}
+        if {[regexp {^(\w+) (rise|fall), (\w+) (rise|fall)} $arc -> input edge output]} {
+            set quantity [lindex $figure 0]
+            switch -- $quantity {
+                delay      { set kind timing; set name cell_$edge }
+                transition { set kind timing; set name ${edge}_transition }
+                energy     { set kind power;  set name ${edge}_power }
+            }
+            set ours [list $kind $input $name $output]
+            if {$input ne "CLK"} {
+                lassign [dict get $::kit_arcs $input,$output] kit_pin sense kit_edge
+                set kit_name [string map [list $edge $kit_edge] $name]
+                set kit [list $kind $kit_pin $kit_name X $sense]
+            }
+        } elseif {$arc eq "cell"} {
+            set ours {leakage {} {} Y}
+            set kit {leakage {} {} X}
+        } elseif {[regexp {^pin (\w+)$} $arc -> pin]} {
+            set ours [list capacitance $pin {} Y]
+            if {$pin ne "CLK"} {
+                set kit [list capacitance [string index $pin 0] {} X]
+            }
+        }
+        set columns {}
+        foreach corner {tt_025C_1v80 ss_100C_1v60} {
+            lappend columns [list [file join $lib diode_domino__$corner.lib] dom_xor3_dr_x1 $ours]
+            lappend columns [list [kit_liberty $corner] sky130_fd_sc_hd__xor3_1 $kit]
+        }
+        foreach text $printed column $columns {
+            lassign $column path cell source
+            if {![llength $source]} {
+                set absent [expr {$figure eq "capacitance (fF)" ? "no pin" : "no arc"}]
+                if {$text ne $absent} {
+                    lappend misses "$arc $figure: '$text' where '$absent' was expected"
+                }
+                continue
+            }
+            lassign $source kind pin table output sense
+            if {$kind eq "power" && $sense ne ""} {
+                set sense ""
+            }
+            set value [lindex [source_value $path $cell $output [list $kind $pin $table] $sense] 0]
+            if {![agrees $text [expr {$scale * $value}]]} {
+                lappend misses "$arc $figure $cell: '$text' against [expr {$scale * $value}]"
+            }
+        }
+    }
+    list [llength $rows] $misses
+} -result {56 {}}
+
+test datasheet-4.3 {xor3 text gives both functions, the rail rule and the kit's stand-ins} -body {
+    set text [read_text [xor3_page [xor3_libs]]]
+    list [regexp {Its Liberty functions are Y = CLK&\(\(A&B&C\)\|[^ ]* and Y_N = CLK&\(\([^ ]*\.} $text] \
+        [regexp {Both rails of an input are low in precharge and at most one of them rises in evaluate\.} $text] \
+        [regexp {In the sky130_fd_sc_hd__xor3_1 columns the fall of X stands for the rise of Y_N, the fall of A for the rise of A_N, the fall of B for the rise of B_N and the fall of C for the rise of C_N\.} $text] \
+        [lmap row [table_rows $text "pin | direction"] {lrange $row 0 2}]
+} -result {1 1 1 {{A input {data input, true rail of A}} {A_N input {data input, complement rail of A}} {B input {data input, true rail of B}} {B_N input {data input, complement rail of B}} {C input {data input, true rail of C}} {C_N input {data input, complement rail of C}} {CLK input {clock, precharge while low and evaluate while high}} {Y output {output, rises in evaluate and falls in precharge}} {Y_N output {output, rises in evaluate and falls in precharge}}}}
+
+test datasheet-4.4 {dom_xor3_dr at x2 and x4 is compared with xor3_2 and xor3_4} -body {
+    lmap drive {x2 x4} {
+        set page [xor3_page [xor3_libs $drive] $drive]
+        lrange [table_heading [read_text $page] "arc | figure"] 2 end
+    }
+} -result {{{dom_xor3_dr_x2 tt} {sky130_fd_sc_hd__xor3_2 tt (interpolated)} {dom_xor3_dr_x2 ss} {sky130_fd_sc_hd__xor3_2 ss (interpolated)}} {{dom_xor3_dr_x4 tt} {sky130_fd_sc_hd__xor3_4 tt (interpolated)} {dom_xor3_dr_x4 ss} {sky130_fd_sc_hd__xor3_4 ss (interpolated)}}}
 
 test datasheet-2.12 {a missing CLK low width table fails} -body {
     write_page [lib_folder {} {{fall_constraint (width)} {fall_gone (width)}}]

@@ -118,6 +118,112 @@ test precharge-1.3 {cells with no precharged node have no such instance} -body {
     lsearch -all -inline [dict keys [cells::devices [cells::plan dom_ao21_x1 {function ao21 drive x1 keeper_ratio 0.3}]]] MPRE_*
 } -result {}
 
+# DUAL RAIL
+proc with_rails {rails inputs body} {
+    set saved $cells::functions
+    dict set cells::functions xor3 rails $rails
+    dict set cells::functions xor3 inputs $inputs
+    set code [catch {uplevel 1 $body} result]
+    set cells::functions $saved
+    return -code $code $result
+}
+set xor3_inputs {A A_N B B_N C C_N}
+set xor3_good {function xor3 drive x1 keeper_ratio 0.3}
+
+test rails-1.1 {a dual-rail function missing A_N is refused, naming the cell} -body {
+    with_rails {{A A_N} {B B_N} {C C_N}} {A B B_N C C_N} {
+        cells::plan dom_xor3_dr_x1 $xor3_good
+    }
+} -returnCodes error -result {dom_xor3_dr_x1: rail A_N of pair {A A_N} is not an input}
+
+test rails-1.2 {a rail that is not an input is refused} -body {
+    with_rails {{A A_N} {B B_N} {C D_N}} $xor3_inputs {
+        cells::plan dom_xor3_dr_x2 {function xor3 drive x2 keeper_ratio 0.3}
+    }
+} -returnCodes error -result {dom_xor3_dr_x2: rail D_N of pair {C D_N} is not an input}
+
+test rails-1.3 {an input left out of every pair is refused} -body {
+    with_rails {{A A_N} {B B_N}} $xor3_inputs {
+        cells::plan dom_xor3_dr_x1 $xor3_good
+    }
+} -returnCodes error -result {dom_xor3_dr_x1: input C of a dual-rail function has no complement rail}
+
+test rails-1.4 {an input in two pairs is refused} -body {
+    with_rails {{A A_N} {B B_N} {C C_N} {A C}} $xor3_inputs {
+        cells::plan dom_xor3_dr_x1 $xor3_good
+    }
+} -returnCodes error -result {dom_xor3_dr_x1: input A is in two rail pairs}
+
+test rails-1.5 {the pairs of the library's xor3 plan cleanly} -body {
+    set plan [cells::plan dom_xor3_dr_x4 {function xor3 drive x4 keeper_ratio 0.3}]
+    list [dict get $plan outputs] [dict get $plan eval_fingers] [dict get $plan foot_fingers] \
+        [dict get $plan precharged]
+} -result {{Y Y_N} 1 2 {}}
+
+test rails-1.6 {each output stage gets its own devices and the secondary precharge pfets are left out} -body {
+    set devices [cells::devices [cells::plan dom_xor3_dr_x2 {function xor3 drive x2 keeper_ratio 0.3}]]
+    list [dict get $devices MFOOT] [dict get $devices MKEEP_Y_N] [dict get $devices MPOUT_Y_N] \
+        [dict get $devices MPRE_odd] [dict get $devices MPRE_even]
+} -result {{W 0.84 L 0.15 m 2} {W 0.42 L 0.25 m 1} {W 1.0 L 0.15 m 2} {omit 1} {omit 1}}
+
+# LEGAL INPUTS
+# The legal expression of each dual-rail cell in signoff's configuration
+proc configured_legal {} {
+    set in [open [file join $::root signoff domino.toml]]
+    set text [read $in]
+    close $in
+    set found [dict create]
+    foreach block [lrange [regexp -all -inline -indices {\[\[cell\]\]} $text] 0 end] {
+        set start [lindex $block 1]
+        set rest [string range $text $start end]
+        set next [string first {[[} $rest 2]
+        if {$next > 0} {
+            set rest [string range $rest 0 $next]
+        }
+        if {[regexp -line {^name = "([^"]+)"} $rest -> name] && [regexp -line {^legal = "([^"]+)"} $rest -> legal]} {
+            dict set found $name $legal
+        }
+    }
+    return $found
+}
+
+proc legal_count {expression pins} {
+    set count 0
+    foreach state [cells::states $pins] {
+        incr count [cells::evaluate $expression $state]
+    }
+    return $count
+}
+
+test legal-1.1 {each configured xor3 legal expression allows 27 of the 64 input states} -body {
+    set legal [configured_legal]
+    lmap cell {dom_xor3_dr_x1 dom_xor3_dr_x2 dom_xor3_dr_x4} {
+        legal_count [dict get $legal $cell] $xor3_inputs
+    }
+} -result {27 27 27}
+
+test legal-1.2 {the configured expression is the generator's, and forbids exactly the states with a pair high} -body {
+    set legal [configured_legal]
+    set definition [cells::definition xor3]
+    set wrong 0
+    foreach state [cells::states $xor3_inputs] {
+        set both [expr {([dict get $state A] && [dict get $state A_N]) || ([dict get $state B] && [dict get $state B_N])
+            || ([dict get $state C] && [dict get $state C_N])}]
+        if {[cells::evaluate [dict get $legal dom_xor3_dr_x1] $state] == $both} {
+            incr wrong
+        }
+    }
+    list [expr {[dict get $legal dom_xor3_dr_x1] eq [dict get $definition legal]}] $wrong
+} -result {1 0}
+
+test legal-1.3 {an expression that forgets one pair allows 36 states} -body {
+    legal_count {!(A & A_N) & !(B & B_N)} $xor3_inputs
+} -result 36
+
+test legal-1.4 {a garbled legal expression fails} -body {
+    legal_count {!(A & A_N) & !(B &} $xor3_inputs
+} -returnCodes error -match glob -result *
+
 # LIBRARY FILE
 test library-1.1 {a line with an odd field list is refused} -body {
     cells::load [library_file "cell dom_and2_x1 function and2 drive"]
@@ -146,7 +252,7 @@ test library-1.5 {the project library plans cleanly} -body {
         lappend names $name
     }
     set names
-} -result {dom_and2_x1 dom_and2_x2 dom_and2_x4 dom_ao21_x1 dom_ao21_x2 dom_ao21_x4 dom_maj3_x1 dom_maj3_x2 dom_maj3_x4}
+} -result {dom_and2_x1 dom_and2_x2 dom_and2_x4 dom_ao21_x1 dom_ao21_x2 dom_ao21_x4 dom_maj3_x1 dom_maj3_x2 dom_maj3_x4 dom_xor3_dr_x1 dom_xor3_dr_x2 dom_xor3_dr_x4}
 
 # KIT
 test kit-1.1 {a kit other than sky130A is refused} -body {

@@ -20,6 +20,8 @@ set variants {
     ao21_one     {function ao21 drive x1 keeper_ratio 0.3}
     maj3_long    {function maj3 drive x1 keeper_ratio 0.3 l_eval 0.18}
     maj3_four    {function maj3 drive x4 keeper_ratio 0.3}
+    xor3_one     {function xor3 drive x1 keeper_ratio 0.35 l_eval 0.18}
+    xor3_four    {function xor3 drive x4 keeper_ratio 0.2}
 }
 
 proc plan_of {params} {
@@ -80,9 +82,9 @@ proc expected {params} {
     dict for {instance size} [cells::devices $plan] {
         if {[dict exists $size omit]} continue
         set model nfet_01v8_lvt
-        if {[dict exists {MPRE 1 MKEEP 1 MPOUT 1} $instance] || [string match MPRE_* $instance]} {
+        if {[regexp {^(MPRE|MKEEP|MPOUT)(_|$)} $instance]} {
             set model pfet_01v8
-        } elseif {$instance eq "MNOUT"} {
+        } elseif {[regexp {^MNOUT(_|$)} $instance]} {
             set model nfet_01v8
         }
         for {set i 0} {$i < [dict get $size m]} {incr i} {
@@ -103,6 +105,36 @@ dict for {name params} $variants {
         expr {[extracted $folder $name] eq [expected $params] ? "match" : [list [extracted $folder $name] [expected $params]]}
     } -result match
 }
+
+test layout-4.1 {the second output stage is the first one's mirror image} -body {
+    set geometry [layout::domino [plan_of {function xor3 drive x2 keeper_ratio 0.35}]]
+    set width [dict get $geometry width]
+    foreach label [dict get $geometry labels] {
+        lassign $label text layer x1 y1 x2 y2
+        dict set places $text [list $x1 $y1 $x2 $y2]
+    }
+    lassign [dict get $places Y] a1 b1 a2 b2
+    lassign [dict get $places Y_N] c1 d1 c2 d2
+    lassign [dict get $places dynamic] e1 f1 e2 f2
+    lassign [dict get $places dynamic_n] g1 h1 g2 h2
+    list [format %.3f [expr {$a1 + $c2 - $width}]] [expr {$b1 == $d1}] \
+        [format %.3f [expr {$e1 + $g2 - $width}]] [expr {$f1 == $h1}]
+} -result {0.000 1 0.000 1}
+
+# Two xor3 orders, the first crossing four node nets at its densest place
+# and the second six
+set calm {{VGND {CLK -1} foot {A 0} n_a {B 3} even {C 7} dynamic {C_N 6} odd {B_N 4} n_a} {n_an {B 2} odd {C 8} dynamic_n {C_N 9} even {B_N 5} n_an {A_N 1} foot {CLK -1} VGND}}
+set crowded {{VGND {CLK -1} foot {A 0} n_a {B 3} even {B_N 5} n_an {B 2} odd {C_N 6} dynamic {C 7} even {C_N 9} dynamic_n {C 8} odd {B_N 4} n_a} {n_an {A_N 1} foot {CLK -1} VGND}}
+set sides {dynamic left dynamic_n right}
+
+test layout-4.2 {crossing counts of two orders} -body {
+    list [layout::crowding $calm $sides] [layout::crowding $crowded $sides]
+} -result {{4 9} {6 9}}
+
+test layout-4.3 {the calmer order is tried first, whichever order they come in} -body {
+    list [expr {[lindex [lsort -command [list layout::by_crowding $sides] [list $calm $crowded]] 0] eq $calm}] \
+        [expr {[lindex [lsort -command [list layout::by_crowding $sides] [list $crowded $calm]] 0] eq $calm}]
+} -result {1 1}
 
 test layout-2.1 {a keeper just past the room is refused} -body {
     cells::plan dom_and2_x2 {function and2 drive x2 keeper_ratio 0.72}

@@ -86,7 +86,7 @@ test network-2.4 {a function whose network disagrees is refused} -body {
     catch {cells::network ao21} message
     set cells::functions $saved
     set message
-} -match glob -result {function ao21: network gives CLK & ((A1 & B1) | A2), which differs from CLK & ((A1 & A2) | B1) at *}
+} -match glob -result {function ao21: network gives Y = CLK & ((A1 & B1) | A2), which differs from CLK & ((A1 & A2) | B1) at *}
 
 test network-2.5 {sneak paths through the bridge count} -body {
     network::function [network::read bridge $bridge {A B C D E}] Y {A B C D E}
@@ -152,5 +152,69 @@ test network-3.7 {a chain from another node leaves later chains starting on VGND
     network::chains [cells::network maj3] 2 4 n2
     lindex [network::chains [cells::network and2] 1] 0 0 0
 } -result VGND
+
+# DUAL RAIL
+set xor3_written {
+    Y   {CLK & ((A & B_N & C_N) | (A_N & B & C_N) | (A_N & B_N & C) | (A & B & C))}
+    Y_N {CLK & ((A_N & B_N & C_N) | (A & B & C_N) | (A & B_N & C) | (A_N & B & C))}
+}
+
+test network-4.1 {both xor3 outputs derive the written sums of products on every legal state} -body {
+    set definition [cells::definition xor3]
+    set checked 0
+    set differ 0
+    foreach state [cells::states {CLK A A_N B B_N C C_N}] {
+        if {![cells::legal $definition $state]} continue
+        incr checked
+        dict for {output written} $xor3_written {
+            if {[cells::evaluate [dict get $definition outputs $output] $state] != [cells::evaluate $written $state]} {
+                incr differ
+            }
+        }
+    }
+    list $checked $differ [dict get $definition nodes]
+} -result {54 0 {Y dynamic Y_N dynamic_n}}
+
+test network-4.2 {paths that need both rails of a pair are dropped only with the rails given} -body {
+    set graph [cells::network xor3]
+    set inputs {A A_N B B_N C C_N}
+    set pruned [network::function $graph Y $inputs {{A A_N} {B B_N} {C C_N}}]
+    set whole [network::function $graph Y $inputs]
+    list [llength [split $pruned |]] [expr {[llength [split $whole |]] > 4}]
+} -result {4 1}
+
+test network-4.3 {the xor3 tree has exactly two odd nodes, just above the bottom level} -body {
+    set degree [dict create]
+    foreach device [dict get [cells::network xor3] devices] {
+        dict incr degree [lindex $device 1]
+        dict incr degree [lindex $device 2]
+    }
+    lsort [dict keys [dict filter $degree script {node count} {expr {$count % 2}}]]
+} -result {n_a n_an}
+
+test network-4.4 {closed xor3 chains with two feet run VGND to VGND with one break} -body {
+    set chains [network::chains [cells::network xor3] 1 256 "" 2 1]
+    set bad 0
+    foreach chain $chains {
+        set gates [concat {*}[lmap segment $chain {lmap {gate node} [lrange $segment 1 end] {lindex $gate 1}}]]
+        if {[lindex $chain 0 0] ne "VGND" || [lindex $chain end end] ne "VGND"
+            || [lsort -integer $gates] ne {-1 -1 0 1 2 3 4 5 6 7 8 9}} {
+            incr bad
+        }
+    }
+    list [llength $chains] [segments $chains] $bad
+} -result {40 2 0}
+
+test network-4.5 {an open xor3 chain from VGND needs the same one break} -body {
+    segments [network::chains [cells::network xor3] 1 256 "" 1]
+} -result 2
+
+test network-4.6 {a function whose second output disagrees is refused on a legal state} -body {
+    set saved $cells::functions
+    dict set cells::functions xor3 outputs Y_N {CLK & ((A_N & B_N & C_N) | (A & B & C_N) | (A & B_N & C))}
+    catch {cells::network xor3} message
+    set cells::functions $saved
+    set message
+} -match glob -result {function xor3: network gives Y_N = *, which differs from * at CLK=1 A=0 A_N=1 B=1 B_N=0 C=1 C_N=0}
 
 cleanupTests

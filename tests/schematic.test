@@ -86,13 +86,9 @@ test schematic-2.1 {keeper length and output fingers reach the netlist} -body {
          [regexp -all -line {^X} $text]
 } -result {1 1 1 1 1 7}
 
-test schematic-2.2 {a partial devices dict keeps the template's other sizes} -body {
-    set path [schematic::netlist dom_and2 dom_and2_k $defaults $out]
-    set path [schematic::netlist dom_and2 dom_and2_k {MKEEP {L 1.0}} $out]
-    set text [readfile $path]
-    list [regexp -line {^XMKEEP .* L=1.0 W=0.42 nf=1 m=1$} $text] \
-         [regexp -line {^XMPRE .* L=0.15 W=0.42 nf=1 m=1$} $text]
-} -result {1 1}
+test schematic-2.2 {a partial devices dict is refused, since the rest would keep the drawn sizes} -body {
+    list [catch {schematic::netlist dom_and2 dom_and2_k {MKEEP {L 1.0}} $out} message] $message
+} -result {1 {schematic dom_and2_k: template device MPRE is neither sized nor left out}}
 
 test schematic-3.1 {an unknown instance is refused and writes no netlist} -body {
     set folder [tmpdir unknown]

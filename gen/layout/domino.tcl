@@ -34,6 +34,17 @@ namespace eval layout {
     }
     variable spacing {li 0.17 met1 0.14 met2 0.14}
 
+    # Upper met2 tracks reached from an input's gate pad by a via and a met2
+    # riser. Only a cell with two output stages takes them, because its
+    # stages cover the gates at both ends, where an li riser to the pin
+    # would meet the keeper's contacts.
+    variable pad_tracks {
+        R4 {layer met2 centre 2.59 reach input access pad}
+        R5 {layer met2 centre 2.99 reach input access pad}
+        R6 {layer met2 centre 3.39 reach input access pad}
+    }
+    variable active_tracks {}
+
     # RULES USED IN PLACEMENT
     variable cut          0.17
     variable diff_over_cut 0.04
@@ -150,12 +161,13 @@ proc layout::place_chain {chain first_slot ground_x} {
 
 # Shapes of one routed net on one track
 proc layout::net_shapes {net kind track terminals exit} {
-    variable tracks
+    variable active_tracks
     variable cut
     variable x_track
     set half [expr {$cut / 2.0}]
-    set layer [dict get $tracks $track layer]
-    set centre [dict get $tracks $track centre]
+    set layer [dict get $active_tracks $track layer]
+    set centre [dict get $active_tracks $track centre]
+    set access [expr {[dict exists $active_tracks $track access] ? [dict get $active_tracks $track access] : ""}]
     set shapes {}
     set xs [concat [lmap terminal $terminals {lindex $terminal 0}] [expr {$exit eq "" ? {} : $exit}]]
     set left [tcl::mathfunc::min {*}$xs]
@@ -179,6 +191,18 @@ proc layout::net_shapes {net kind track terminals exit} {
     }
     foreach terminal $terminals {
         lassign $terminal x pad_bottom pad_top
+        if {$access eq "pad"} {
+            set pad_centre [expr {($pad_bottom + $pad_top) / 2.0}]
+            lappend shapes [list mcon [expr {$x - $half}] [expr {$pad_centre - $half}] \
+                [expr {$x + $half}] [expr {$pad_centre + $half}] ""]
+            lappend shapes [list met1 [expr {$x - 0.16}] [expr {$pad_centre - 0.13}] \
+                [expr {$x + 0.16}] [expr {$pad_centre + 0.13}] $net]
+            lappend shapes [list via1 [expr {$x - 0.13}] [expr {$pad_centre - 0.13}] \
+                [expr {$x + 0.13}] [expr {$pad_centre + 0.13}] ""]
+            lappend shapes [list met2 [expr {$x - 0.16}] [expr {$pad_centre - 0.13}] \
+                [expr {$x + 0.16}] [expr {$centre + 0.13}] $net]
+            continue
+        }
         if {$kind eq "input"} {
             set low [expr {min($pad_bottom, $centre - $half)}]
             set high [expr {max($pad_top, $centre + $half)}]
@@ -222,10 +246,26 @@ proc layout::net_shapes {net kind track terminals exit} {
 }
 
 # Tracks for every net that joins more than one terminal, by depth-first
-# search in a fixed order. Returns {net track ...} or an error.
+# search in a fixed order. Returns {net track ...} or an error. Each net's
+# tracks are checked against the fixed shapes once; the search then checks
+# the nets against each other and drops a choice that leaves a later net no
+# track, which finds the same first assignment sooner.
 proc layout::route {fixed nets} {
+    variable active_tracks
     set order [lsort -command layout::by_span -decreasing $nets]
-    set result [assign $fixed $order {}]
+    set options [dict create]
+    foreach net $order {
+        lassign $net name kind terminals exit
+        dict set options $name {}
+        dict for {track info} $active_tracks {
+            set reach [dict get $info reach]
+            if {$reach ne "both" && $reach ne $kind} continue
+            set shapes [net_shapes $name $kind $track $terminals $exit]
+            if {![llength $shapes] || [llength [conflicts $fixed $shapes]]} continue
+            dict lappend options $name [list $track $shapes]
+        }
+    }
+    set result [assign $options [lmap net $order {lindex $net 0}] {}]
     if {$result eq "none"} {
         error "no track assignment for nets [lmap net $order {lindex $net 0}]"
     }
@@ -244,19 +284,30 @@ proc layout::span {net} {
     return [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
 }
 
-proc layout::assign {fixed nets chosen} {
-    variable tracks
-    if {![llength $nets]} {
+proc layout::assign {options names chosen} {
+    if {![llength $names]} {
         return $chosen
     }
-    set nets [lassign $nets net]
-    lassign $net name kind terminals exit
-    dict for {track info} $tracks {
-        set reach [dict get $info reach]
-        if {$reach ne "both" && $reach ne $kind} continue
-        set shapes [net_shapes $name $kind $track $terminals $exit]
-        if {![llength $shapes] || [llength [conflicts $fixed $shapes]]} continue
-        set result [assign [concat $fixed $shapes] $nets [concat $chosen [list $name $track $shapes]]]
+    set rest [lassign $names name]
+    foreach option [dict get $options $name] {
+        lassign $option track shapes
+        set left [dict create]
+        set blocked 0
+        foreach other $rest {
+            set kept {}
+            foreach candidate [dict get $options $other] {
+                if {![llength [conflicts $shapes [lindex $candidate 1]]]} {
+                    lappend kept $candidate
+                }
+            }
+            if {![llength $kept]} {
+                set blocked 1
+                break
+            }
+            dict set left $other $kept
+        }
+        if {$blocked} continue
+        set result [assign $left $rest [concat $chosen [list $name $track $shapes]]]
         if {$result ne "none"} {
             return $result
         }
@@ -266,14 +317,27 @@ proc layout::assign {fixed nets chosen} {
 
 # Shapes of a footed domino cell, in microns from the cell's lower left
 # corner. The plan holds the device sizes, the output fingers, the evaluate
-# fingers and the network graph.
+# fingers and the network graph. A cell with two dynamic nodes has an output
+# stage at each end of its evaluate diffusion, the right one a mirror image
+# of the left, so its chains run from VGND back to VGND.
 proc layout::domino {plan} {
     set graph [dict get $plan network]
     set fingers [dict get $plan eval_fingers]
+    set feet [dict get $plan foot_fingers]
+    set closed [expr {[llength [dict get $plan outputs]] == 2}]
     set errors {}
     # Every order of these networks is tried; dom_maj3_x4 routes first at the
-    # 73rd of its 162 unbroken orders.
-    foreach chain [network::chains $graph $fingers 256] {
+    # 73rd of its 162 unbroken orders. The nets of a two-stage cell cross the
+    # whole cell, so its orders are tried fewest crossing nets first.
+    set chains [network::chains $graph $fingers 256 "" $feet $closed]
+    if {$closed} {
+        set exits [dict create]
+        foreach {output node} [dict get $graph outputs] side {left right} {
+            dict set exits $node $side
+        }
+        set chains [lsort -command [list layout::by_crowding $exits] $chains]
+    }
+    foreach chain $chains {
         if {![catch {draw $plan $chain} geometry]} {
             return $geometry
         }
@@ -284,7 +348,7 @@ proc layout::domino {plan} {
     # with evaluate devices too narrow for the tracks inside their diffusion.
     # Folding the foot's two fingers into a diffusion of their own, at the
     # cost of one break, takes CLK's track off the length of the chain.
-    if {$fingers == 2} {
+    if {$fingers == 2 && !$closed} {
         set folded [list VGND {CLK -1} foot {CLK -1} VGND]
         set start [expr {[llength [dict get $plan precharged]] ? [lindex [dict get $plan precharged] 0] : "foot"}]
         foreach chain [network::chains $graph $fingers 64 $start] {
@@ -297,127 +361,105 @@ proc layout::domino {plan} {
     error "no diffusion order of the network can be routed: [lindex $errors 0]"
 }
 
-proc layout::draw {plan chain} {
-    variable shapes {}
-    variable labels {}
-    foreach name {nmos_top rows row2_cut pmos_bottom keeper_floor ntap x_track pin_top
-                  cut diff_over_cut diff_end cut_to_gate poly_end pad_end li_end tap_space} {
+# Greatest count of node nets, and then of all nets, that cross one place
+# of a chain, counted in half columns. A dynamic node's net runs on to its
+# stage's end of the chain.
+proc layout::crowding {chain exits} {
+    set position 0
+    set contacts [dict create]
+    set gates [dict create]
+    foreach segment $chain {
+        foreach {node gate} $segment {
+            if {$node ne "VGND"} {
+                dict lappend contacts $node $position
+            }
+            if {$gate ne ""} {
+                dict lappend gates [lindex $gate 0] [expr {$position + 1}]
+            }
+            incr position 2
+        }
+        incr position 2
+    }
+    set spans {}
+    dict for {node places} $contacts {
+        if {[dict exists $exits $node]} {
+            lappend places [expr {[dict get $exits $node] eq "left" ? -2 : $position}]
+        }
+        if {[llength $places] > 1} {
+            lappend spans [list node [tcl::mathfunc::min {*}$places] [tcl::mathfunc::max {*}$places]]
+        }
+    }
+    dict for {input places} $gates {
+        if {[llength $places] > 1} {
+            lappend spans [list input [tcl::mathfunc::min {*}$places] [tcl::mathfunc::max {*}$places]]
+        }
+    }
+    set node_most 0
+    set most 0
+    for {set x -2} {$x <= $position} {incr x} {
+        set nodes 0
+        set all 0
+        foreach span $spans {
+            lassign $span kind left right
+            if {$left <= $x && $x < $right} {
+                incr all
+                if {$kind eq "node"} {
+                    incr nodes
+                }
+            }
+        }
+        set node_most [expr {max($node_most, $nodes)}]
+        set most [expr {max($most, $all)}]
+    }
+    return [list $node_most $most]
+}
+
+proc layout::by_crowding {exits first second} {
+    lassign [crowding $first $exits] a1 a2
+    lassign [crowding $second $exits] b1 b2
+    return [expr {$a1 != $b1 ? $a1 - $b1 : $a2 - $b2}]
+}
+
+# Mirror image, about x = axis / 2, of the shapes and labels drawn since the
+# given counts
+proc layout::mirror {shape_mark label_mark axis} {
+    variable shapes
+    variable labels
+    set moved {}
+    foreach shape [lrange $shapes $shape_mark end] {
+        lassign $shape layer x1 y1 x2 y2 net
+        lappend moved [list $layer [template::snap [expr {$axis - $x2}]] $y1 \
+            [template::snap [expr {$axis - $x1}]] $y2 $net]
+    }
+    set shapes [concat [lrange $shapes 0 [expr {$shape_mark - 1}]] $moved]
+    set moved {}
+    foreach label [lrange $labels $label_mark end] {
+        lassign $label text layer x1 y1 x2 y2 port
+        lappend moved [list $text $layer [template::snap [expr {$axis - $x2}]] $y1 \
+            [template::snap [expr {$axis - $x1}]] $y2 $port]
+    }
+    set labels [concat [lrange $labels 0 [expr {$label_mark - 1}]] $moved]
+}
+
+# OUTPUT STAGE
+# The output inverter, precharge pfet, keeper and their wiring for one
+# dynamic node, drawn as the left stage of the cell. The stage dict holds the
+# positions worked out in layout::draw. Returns the places of the output pin
+# and the dynamic node's label.
+proc layout::stage {stage output node} {
+    foreach name {nmos_top rows row2_cut pmos_bottom x_track cut diff_end poly_end pad_end li_end} {
         variable $name
     }
-    dict with plan {}
-
+    dict with stage {}
     set half_cut [expr {$cut / 2.0}]
-    set contact_half [expr {$half_cut + $diff_over_cut}]
-    set gate_half [expr {$l_eval / 2.0}]
-    set out_half 0.075
     set height $template::pitch
-    if {$l_eval > 0.46 - $cut - 2 * $cut_to_gate + 1e-9} {
-        error "an evaluate length of $l_eval um does not fit a gate and a contact in one column"
-    }
 
-    # OUTPUT INVERTER COLUMNS
-    # Output contacts sit on column centres and their gates on column edges
-    set contacts {}
-    for {set i 1} {$i <= $fingers + 1} {incr i} {
-        lappend contacts [expr {($fingers + 1 - $i) % 2 ? "Y" : "G"}] [template::column_centre $i]
-    }
-    set x_gates {}
-    for {set i 2} {$i <= $fingers + 1} {incr i} {
-        lappend x_gates [template::column_edge $i]
-    }
-    set ground_column [template::column_centre [expr {$fingers + 1}]]
-
-    # The shared ground contact sits right of its column so that the taller
-    # evaluate diffusion clears the last output gate's end cap.
-    set ground_contact [expr {$ground_column + 0.045}]
-
-    # EVALUATE CHAIN
-    lassign [place_chain $chain [expr {$fingers + 1}] $ground_contact] chain_contacts chain_gates
-    set foot [lindex $chain_gates 0 1]
-    set last_contact [lindex $chain_contacts end]
-
-    # SECONDARY PRECHARGE
-    # A precharged internal node must end the chain. Its last contact moves
-    # one column right, clear of the last gate's pin, and a met2 strap there
-    # climbs to the drain of a pfet beyond it, whose gate is a CLK terminal.
-    # The pfet's poly stops at its pad above the nfets.
-    set precharged [dict get $plan precharged]
-    if {[llength $precharged] > 1} {
-        error "one precharged internal node is drawn, not [llength $precharged]"
-    }
-    if {[llength $precharged]} {
-        if {[lindex $last_contact 0] ne [lindex $precharged 0]} {
-            error "the chain does not end on the precharged node [lindex $precharged 0]"
-        }
-        set moved [expr {[lindex $last_contact 1] + $template::column}]
-        set last_contact [lreplace $last_contact 1 1 $moved]
-        set chain_contacts [lreplace $chain_contacts end end $last_contact]
-        set pre2_drain $moved
-        set pre2_gate [expr {$moved + $template::column / 2.0}]
-        set pre2_source [expr {$moved + $template::column}]
-        set n_right [expr {$pre2_source + $contact_half}]
-    } else {
-        set n_right [expr {[lindex $last_contact 1] + $contact_half}]
-    }
-
-    # A dynamic node with one contact at the end of the chain rises there.
-    # Otherwise its contacts are joined on a track that leaves the chain on
-    # the output inverter's gate column, which keeps the met1 above the
-    # chain free for input tracks.
-    set dynamic_contacts [lsearch -all -inline -index 0 -exact $chain_contacts dynamic]
-    if {[llength $dynamic_contacts] == 1 && [lindex $last_contact 0] eq "dynamic"} {
-        set exit [lindex $last_contact 1]
-        set rise_at_end 1
-    } else {
-        set exit $ground_column
-        set rise_at_end 0
-    }
-
-    # P SIDE
-    # Where precharge and keeper differ in width, the drain contact's taller
-    # diffusion must clear the narrower gate's end cap by poly-to-diff spacing.
-    set pre_gap [expr {$w_keep > $w_pre + 1e-9 ? 0.06 : 0.0}]
-    set keep_gap [expr {$w_pre > $w_keep + 1e-9 ? 0.06 : 0.0}]
-    set p_dynamic [expr {$foot + $out_half + $cut_to_gate + $half_cut + $pre_gap}]
-    set keeper_left [expr {$p_dynamic + $half_cut + $cut_to_gate + $keep_gap}]
-    set keeper_right [expr {$keeper_left + $l_keep}]
-    set keeper_centre [template::snap [expr {($keeper_left + $keeper_right) / 2.0}]]
-    set p_supply [expr {$keeper_right + $cut_to_gate + $half_cut}]
-    set p_end [expr {$p_supply + $contact_half}]
-
-    # A short keeper brings its pad within li spacing of the supply contact,
-    # so the supply riser steps right before it passes the pad.
-    set riser [expr {$p_supply + max(0.0, 0.2 - $l_keep / 2.0 + 0.005)}]
-    set riser_end [expr {$riser + $half_cut}]
-    set right [expr {max($n_right, $p_end, $riser_end - 0.04)}]
-    set width [expr {ceil(($right + $tap_space - 0.045) / $template::column - 1e-9) * $template::column}]
-    set width [template::snap $width]
-
-    # NMOS STRIPS
-    set n_out_bottom [expr {$nmos_top - $w_nout}]
-    set n_eval_bottom [expr {$nmos_top - $w_eval}]
+    # NMOS STRIP
     set first [lindex $contacts 1]
     rect ndiff [expr {$first - $contact_half}] $n_out_bottom \
         [expr {$ground_contact + $contact_half}] $nmos_top
-    set segment_left [dict create]
-    set segment_right [dict create]
-    foreach contact $chain_contacts {
-        lassign $contact node x segment
-        if {![dict exists $segment_left $segment]} {
-            dict set segment_left $segment $x
-        }
-        dict set segment_right $segment $x
-    }
-    dict for {segment x} $segment_left {
-        rect ndiff [expr {$x - $contact_half}] $n_eval_bottom \
-            [expr {[dict get $segment_right $segment] + $contact_half}] $nmos_top
-    }
 
     # PMOS STRIP
-    set p_out_top [expr {$pmos_bottom + $w_pout}]
-    set p_pre_top [expr {$pmos_bottom + $w_pre}]
-    set p_keep_top [expr {$pmos_bottom + $w_keep}]
-    set p_mid_top [expr {max($p_pre_top, $p_keep_top)}]
     rect pdiff [expr {$first - $contact_half}] $pmos_bottom \
         [expr {$ground_column + $contact_half}] $p_out_top
     rect pdiff [expr {$ground_column - $contact_half}] $pmos_bottom $p_dynamic $p_pre_top
@@ -434,75 +476,32 @@ proc layout::draw {plan chain} {
     }
     rect poly [expr {[lindex $x_gates 0] - $out_half}] [expr {[lindex $row2_cut 0] - 0.08}] \
         $ground_column [expr {[lindex $row2_cut 1] + 0.08}]
-    poly_contact $ground_column $row2_cut dynamic
+    poly_contact $ground_column $row2_cut $node
 
-    # EVALUATE GATES
-    # Gates alternate between two pad rows, so neighbouring pads keep poly
-    # spacing at the 0.46 um pitch. The first gate is the foot, whose poly
-    # runs on up to the precharge pfet.
-    set pads {}
-    set gate_index 0
-    foreach gate $chain_gates {
-        lassign $gate input x index parity
-        set cut_span [lindex $rows $parity]
-        set top [expr {$gate_index == 0 ? $p_pre_top + $poly_end : [lindex $cut_span 0]}]
-        set half [expr {$index < 0 ? $out_half : $gate_half}]
-        rect poly [expr {$x - $half}] [expr {$n_eval_bottom - $poly_end}] [expr {$x + $half}] $top
-        rect nmoslvt [expr {$x - $half}] $n_eval_bottom [expr {$x + $half}] $nmos_top
-        poly_contact $x $cut_span $input
-        lappend pads [list $input $x [expr {[lindex $cut_span 0] - $pad_end}] [expr {[lindex $cut_span 1] + $pad_end}]]
-        incr gate_index
-    }
+    # Precharge gate on the foot's poly
     rect pmos [expr {$foot - $out_half}] $pmos_bottom [expr {$foot + $out_half}] $p_pre_top
 
-    # Pins on the first gate of each input, up to a common height
-    set pin_x {}
-    foreach pad $pads {
-        lassign $pad input x bottom top
-        if {![dict exists $pin_x $input]} {
-            dict set pin_x $input [list $x $bottom $top]
-            rect li [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $pin_top $input
-        }
-    }
-
     # DIFFUSION CONTACTS
-    set n_out_cut [list [expr {$n_out_bottom + $diff_end}] [expr {$nmos_top - $diff_end}]]
-    set n_eval_cut [list [expr {$n_eval_bottom + $diff_end}] [expr {$nmos_top - $diff_end}]]
-    set p_out_cut [list [expr {$pmos_bottom + $diff_end}] [expr {$p_out_top - $diff_end}]]
-    set p_mid_cut [list [expr {$pmos_bottom + $diff_end}] [expr {$p_mid_top - $diff_end}]]
-    set p_keep_cut [list [expr {$pmos_bottom + $diff_end}] [expr {$p_keep_top - $diff_end}]]
     foreach {net x} $contacts {
-        set name [expr {$net eq "G" ? "VGND" : "Y"}]
+        set name [expr {$net eq "G" ? "VGND" : $output}]
         if {$x == $ground_column} {
             diff_contact ndc $ground_contact {*}$n_eval_cut VGND
         } else {
             diff_contact ndc $x {*}$n_out_cut $name
         }
-        diff_contact pdc $x {*}$p_out_cut [expr {$net eq "G" ? "VPWR" : "Y"}]
+        diff_contact pdc $x {*}$p_out_cut [expr {$net eq "G" ? "VPWR" : $output}]
     }
-    foreach contact [lrange $chain_contacts 1 end] {
-        lassign $contact node x
-        diff_contact ndc $x {*}$n_eval_cut $node
-        if {$node eq "VGND"} {
-            rect li [expr {$x - $half_cut}] [expr {-$half_cut}] \
-                [expr {$x + $half_cut}] [expr {[lindex $n_eval_cut 1] + $li_end}] VGND
-            rect mcon [expr {$x - $half_cut}] [expr {-$half_cut}] [expr {$x + $half_cut}] $half_cut
-        }
-    }
-    diff_contact pdc $p_dynamic {*}$p_mid_cut dynamic
+    diff_contact pdc $p_dynamic {*}$p_mid_cut $node
     diff_contact pdc $p_supply {*}$p_keep_cut VPWR
 
     # KEEPER
     # The gate contact sits above the keeper's diffusion and rises with it to
     # keep li spacing from the drain contact below.
-    set lowest [expr {$p_mid_top - $diff_end + 2 * $li_end + 0.17}]
-    set keeper_bottom [expr {max($keeper_floor, $lowest)}]
-    set keeper_cut [list $keeper_bottom [expr {$keeper_bottom + $cut}]]
     set y_route [list [expr {[lindex $keeper_cut 0] - 0.06}] [expr {[lindex $keeper_cut 1] + 0.06}]]
     set keeper_pad_bottom [expr {[lindex $keeper_cut 0] - 0.08}]
     rect poly $keeper_left [expr {$pmos_bottom - $poly_end}] $keeper_right $keeper_pad_bottom
     rect pmos $keeper_left $pmos_bottom $keeper_right $p_keep_top
-    poly_contact $keeper_centre $keeper_cut Y
+    poly_contact $keeper_centre $keeper_cut $output
     if {$l_keep > 0.27} {
         rect poly $keeper_left $keeper_pad_bottom $keeper_right [expr {[lindex $keeper_cut 1] + 0.08}]
     }
@@ -513,27 +512,26 @@ proc layout::draw {plan chain} {
         if {$net ne "Y"} continue
         lappend y_columns $x
         rect li [expr {$x - $half_cut}] [expr {[lindex $n_out_cut 0] - $li_end}] \
-            [expr {$x + $half_cut}] [expr {[lindex $p_out_cut 1] + $li_end}] Y
-        via_stack $x {*}$keeper_cut Y
+            [expr {$x + $half_cut}] [expr {[lindex $p_out_cut 1] + $li_end}] $output
+        via_stack $x {*}$keeper_cut $output
     }
     set row1_pad [list [expr {[lindex $rows 0 0] - $pad_end}] [expr {[lindex $rows 0 1] + $pad_end}]]
     if {[llength $y_columns] > 1} {
         rect li [expr {[lindex $y_columns 0] - $half_cut}] [lindex $row1_pad 0] \
-            [expr {[lindex $y_columns end] + $half_cut}] [lindex $row1_pad 1] Y
+            [expr {[lindex $y_columns end] + $half_cut}] [lindex $row1_pad 1] $output
     }
-    via_stack $keeper_centre {*}$keeper_cut Y
+    via_stack $keeper_centre {*}$keeper_cut $output
     rect met1 [expr {[lindex $y_columns 0] - $half_cut - 0.06}] [lindex $y_route 0] \
-        [expr {$keeper_centre + $half_cut + 0.06}] [lindex $y_route 1] Y
+        [expr {$keeper_centre + $half_cut + 0.06}] [lindex $y_route 1] $output
 
     # DYNAMIC NET
-    via_stack $ground_column {*}$row2_cut dynamic
+    via_stack $ground_column {*}$row2_cut $node
     set p_centre [template::snap [expr {($pmos_bottom + $p_mid_top) / 2.0}]]
-    via_stack $p_dynamic [expr {$p_centre - $half_cut}] [expr {$p_centre + $half_cut}] dynamic
-    set track_end [expr {$rise_at_end ? max($exit, $p_dynamic) : $p_dynamic}]
+    via_stack $p_dynamic [expr {$p_centre - $half_cut}] [expr {$p_centre + $half_cut}] $node
     rect met1 [expr {$ground_column - $half_cut - 0.06}] [lindex $x_track 0] \
-        [expr {$track_end + $half_cut + 0.03}] [lindex $x_track 1] dynamic
+        [expr {$track_end + $half_cut + 0.03}] [lindex $x_track 1] $node
     rect met1 [expr {$ground_column - $half_cut - 0.03}] [expr {[lindex $row2_cut 0] - 0.06}] \
-        [expr {$ground_column + $half_cut + 0.03}] [lindex $x_track 1] dynamic
+        [expr {$ground_column + $half_cut + 0.03}] [lindex $x_track 1] $node
 
     # SUPPLY CONTACTS
     set g_columns {}
@@ -562,6 +560,260 @@ proc layout::draw {plan chain} {
         [expr {$riser + $half_cut}] [expr {$height + $half_cut}] VPWR
     rect mcon [expr {$riser - $half_cut}] [expr {$height - $half_cut}] \
         [expr {$riser + $half_cut}] [expr {$height + $half_cut}]
+
+    set x [lindex $y_columns 0]
+    return [dict create \
+        pin [list [expr {$x - $half_cut}] [lindex $row1_pad 0] [expr {$x + $half_cut}] [lindex $row1_pad 1]] \
+        label [list [expr {$p_dynamic - $half_cut}] [lindex $p_mid_cut 0] \
+            [expr {$p_dynamic + $half_cut}] [lindex $p_mid_cut 1]]]
+}
+
+proc layout::draw {plan chain} {
+    variable shapes {}
+    variable labels {}
+    foreach name {nmos_top rows row2_cut pmos_bottom keeper_floor ntap x_track pin_top
+                  cut diff_over_cut diff_end cut_to_gate poly_end pad_end li_end tap_space} {
+        variable $name
+    }
+    dict with plan {}
+
+    set half_cut [expr {$cut / 2.0}]
+    set contact_half [expr {$half_cut + $diff_over_cut}]
+    set gate_half [expr {$l_eval / 2.0}]
+    set out_half 0.075
+    set height $template::pitch
+    if {$l_eval > 0.46 - $cut - 2 * $cut_to_gate + 1e-9} {
+        error "an evaluate length of $l_eval um does not fit a gate and a contact in one column"
+    }
+    set dynamic_nodes [dict get $network outputs]
+    set two [expr {[llength $outputs] == 2}]
+
+    # OUTPUT INVERTER COLUMNS
+    # Output contacts sit on column centres and their gates on column edges
+    set contacts {}
+    for {set i 1} {$i <= $fingers + 1} {incr i} {
+        lappend contacts [expr {($fingers + 1 - $i) % 2 ? "Y" : "G"}] [template::column_centre $i]
+    }
+    set x_gates {}
+    for {set i 2} {$i <= $fingers + 1} {incr i} {
+        lappend x_gates [template::column_edge $i]
+    }
+    set ground_column [template::column_centre [expr {$fingers + 1}]]
+
+    # The shared ground contact sits right of its column so that the taller
+    # evaluate diffusion clears the last output gate's end cap.
+    set ground_contact [expr {$ground_column + 0.045}]
+
+    # EVALUATE CHAIN
+    lassign [place_chain $chain [expr {$fingers + 1}] $ground_contact] chain_contacts chain_gates
+    set foot [lindex $chain_gates 0 1]
+    set last_contact [lindex $chain_contacts end]
+
+    # SPARE COLUMNS
+    # In a cell with two stages, CLK joins the two feet on an upper met2
+    # track, climbing from each foot's pad on a met2 riser. A spare column
+    # of diffusion after each foot, with the foot node's contact beside the
+    # next gate, keeps the foot node's track clear of that riser.
+    if {$two} {
+        set spares [list [expr {[lindex $chain_gates 0 1] + 0.01}] [expr {[lindex $chain_gates end 1] - 0.01}]]
+        set chain_gates [lmap gate $chain_gates {
+            set x [lindex $gate 1]
+            set shift [expr {($x > [lindex $spares 0]) + ($x > [lindex $spares 1])}]
+            list [lindex $gate 0] [template::snap [expr {$x + $shift * $template::column}]] \
+                [lindex $gate 2] [expr {([lindex $gate 3] + $shift) % 2}]
+        }]
+        set chain_contacts [lmap contact $chain_contacts {
+            set x [lindex $contact 1]
+            set shift [expr {($x > [lindex $spares 0]) + ($x > [lindex $spares 1])}]
+            lreplace $contact 1 1 [template::snap [expr {$x + $shift * $template::column}]]
+        }]
+        set last_contact [lindex $chain_contacts end]
+    }
+
+    # RIGHT STAGE
+    # The chain ends on a foot finger and VGND. That foot must take the pad
+    # row of the first, clear of the mirrored inverter's gate pad, so it moves
+    # one column right where its row would be the other. The last contact
+    # becomes the mirrored stage's ground contact.
+    if {$two} {
+        lassign [lindex $chain_gates end] input x index parity
+        if {$index >= 0 || [lindex $last_contact 0] ne "VGND"} {
+            error "the chain does not end on a foot finger and VGND"
+        }
+        if {$parity} {
+            set x [expr {$x + $template::column}]
+            set chain_gates [lreplace $chain_gates end end [list $input $x $index 0]]
+        }
+        set axis [expr {$foot + $x}]
+        set last_contact [lreplace $last_contact 1 1 [expr {$axis - $ground_contact}]]
+        set chain_contacts [lreplace $chain_contacts end end $last_contact]
+    }
+
+    # SECONDARY PRECHARGE
+    # A precharged internal node must end the chain. Its last contact moves
+    # one column right, clear of the last gate's pin, and a met2 strap there
+    # climbs to the drain of a pfet beyond it, whose gate is a CLK terminal.
+    # The pfet's poly stops at its pad above the nfets.
+    set precharged [dict get $plan precharged]
+    if {[llength $precharged] > 1 || ($two && [llength $precharged])} {
+        error "one precharged internal node is drawn, in a cell with one output, not [llength $precharged]"
+    }
+    if {[llength $precharged]} {
+        if {[lindex $last_contact 0] ne [lindex $precharged 0]} {
+            error "the chain does not end on the precharged node [lindex $precharged 0]"
+        }
+        set moved [expr {[lindex $last_contact 1] + $template::column}]
+        set last_contact [lreplace $last_contact 1 1 $moved]
+        set chain_contacts [lreplace $chain_contacts end end $last_contact]
+        set pre2_drain $moved
+        set pre2_gate [expr {$moved + $template::column / 2.0}]
+        set pre2_source [expr {$moved + $template::column}]
+        set n_right [expr {$pre2_source + $contact_half}]
+    } else {
+        set n_right [expr {[lindex $last_contact 1] + $contact_half}]
+    }
+
+    # A dynamic node with one contact at the end of the chain rises there.
+    # Otherwise its contacts are joined on a track that leaves the chain on
+    # the output inverter's gate column, which keeps the met1 above the
+    # chain free for input tracks.
+    set first_node [lindex $dynamic_nodes 1]
+    set dynamic_contacts [lsearch -all -inline -index 0 -exact $chain_contacts $first_node]
+    set exits [dict create $first_node $ground_column]
+    set rise_at_end 0
+    if {!$two && [llength $dynamic_contacts] == 1 && [lindex $last_contact 0] eq $first_node} {
+        dict set exits $first_node [lindex $last_contact 1]
+        set rise_at_end 1
+    }
+    if {$two} {
+        dict set exits [lindex $dynamic_nodes 3] [expr {$axis - $ground_column}]
+    }
+
+    # P SIDE
+    # Where precharge and keeper differ in width, the drain contact's taller
+    # diffusion must clear the narrower gate's end cap by poly-to-diff spacing.
+    set pre_gap [expr {$w_keep > $w_pre + 1e-9 ? 0.06 : 0.0}]
+    set keep_gap [expr {$w_pre > $w_keep + 1e-9 ? 0.06 : 0.0}]
+    set p_dynamic [expr {$foot + $out_half + $cut_to_gate + $half_cut + $pre_gap}]
+    set keeper_left [expr {$p_dynamic + $half_cut + $cut_to_gate + $keep_gap}]
+    set keeper_right [expr {$keeper_left + $l_keep}]
+    set keeper_centre [template::snap [expr {($keeper_left + $keeper_right) / 2.0}]]
+    set p_supply [expr {$keeper_right + $cut_to_gate + $half_cut}]
+    set p_end [expr {$p_supply + $contact_half}]
+
+    # A short keeper brings its pad within li spacing of the supply contact,
+    # so the supply riser steps right before it passes the pad.
+    set riser [expr {$p_supply + max(0.0, 0.2 - $l_keep / 2.0 + 0.005)}]
+    set riser_end [expr {$riser + $half_cut}]
+    set right [expr {max($n_right, $p_end, $riser_end - 0.04)}]
+    if {$two} {
+        # The two stages' p sides must clear each other by the tap spacing
+        set stage_right [expr {max($p_end, $riser_end)}]
+        if {2 * $stage_right + $tap_space > $axis + 1e-9} {
+            error "the chain is too short for two output stages"
+        }
+        set width [template::snap $axis]
+    } else {
+        set width [expr {ceil(($right + $tap_space - 0.045) / $template::column - 1e-9) * $template::column}]
+        set width [template::snap $width]
+    }
+
+    set n_out_bottom [expr {$nmos_top - $w_nout}]
+    set n_eval_bottom [expr {$nmos_top - $w_eval}]
+    set p_out_top [expr {$pmos_bottom + $w_pout}]
+    set p_pre_top [expr {$pmos_bottom + $w_pre}]
+    set p_keep_top [expr {$pmos_bottom + $w_keep}]
+    set p_mid_top [expr {max($p_pre_top, $p_keep_top)}]
+    set n_out_cut [list [expr {$n_out_bottom + $diff_end}] [expr {$nmos_top - $diff_end}]]
+    set n_eval_cut [list [expr {$n_eval_bottom + $diff_end}] [expr {$nmos_top - $diff_end}]]
+    set p_out_cut [list [expr {$pmos_bottom + $diff_end}] [expr {$p_out_top - $diff_end}]]
+    set p_mid_cut [list [expr {$pmos_bottom + $diff_end}] [expr {$p_mid_top - $diff_end}]]
+    set p_keep_cut [list [expr {$pmos_bottom + $diff_end}] [expr {$p_keep_top - $diff_end}]]
+    set lowest [expr {$p_mid_top - $diff_end + 2 * $li_end + 0.17}]
+    set keeper_bottom [expr {max($keeper_floor, $lowest)}]
+    set keeper_cut [list $keeper_bottom [expr {$keeper_bottom + $cut}]]
+
+    # OUTPUT STAGES
+    set stage [dict create]
+    foreach name {contacts x_gates ground_column ground_contact foot contact_half out_half
+                  n_out_bottom p_out_top p_pre_top p_keep_top p_mid_top p_dynamic p_end p_supply
+                  keeper_left keeper_right keeper_centre keeper_cut riser l_keep
+                  n_out_cut n_eval_cut p_out_cut p_mid_cut p_keep_cut} {
+        dict set stage $name [set $name]
+    }
+    dict set stage track_end [expr {$rise_at_end ? max([dict get $exits $first_node], $p_dynamic) : $p_dynamic}]
+    set places [list [stage $stage [lindex $outputs 0] $first_node]]
+    if {$two} {
+        set shape_mark [llength $shapes]
+        set label_mark [llength $labels]
+        set place [stage $stage [lindex $outputs 1] [lindex $dynamic_nodes 3]]
+        mirror $shape_mark $label_mark $axis
+        foreach key {pin label} {
+            lassign [dict get $place $key] x1 y1 x2 y2
+            dict set place $key [list [expr {$axis - $x2}] $y1 [expr {$axis - $x1}] $y2]
+        }
+        lappend places $place
+    }
+
+    # EVALUATE DIFFUSION
+    set segment_left [dict create]
+    set segment_right [dict create]
+    foreach contact $chain_contacts {
+        lassign $contact node x segment
+        if {![dict exists $segment_left $segment]} {
+            dict set segment_left $segment $x
+        }
+        dict set segment_right $segment $x
+    }
+    dict for {segment x} $segment_left {
+        rect ndiff [expr {$x - $contact_half}] $n_eval_bottom \
+            [expr {[dict get $segment_right $segment] + $contact_half}] $nmos_top
+    }
+
+    # EVALUATE GATES
+    # Gates alternate between two pad rows, so neighbouring pads keep poly
+    # spacing at the 0.46 um pitch. A foot beside an output stage runs its
+    # poly on up to be the precharge pfet's gate.
+    set pads {}
+    set gate_index 0
+    set last_gate [expr {[llength $chain_gates] - 1}]
+    foreach gate $chain_gates {
+        lassign $gate input x index parity
+        set cut_span [lindex $rows $parity]
+        set stage_foot [expr {$gate_index == 0 || ($two && $gate_index == $last_gate)}]
+        set top [expr {$stage_foot ? $p_pre_top + $poly_end : [lindex $cut_span 0]}]
+        set half [expr {$index < 0 ? $out_half : $gate_half}]
+        rect poly [expr {$x - $half}] [expr {$n_eval_bottom - $poly_end}] [expr {$x + $half}] $top
+        rect nmoslvt [expr {$x - $half}] $n_eval_bottom [expr {$x + $half}] $nmos_top
+        poly_contact $x $cut_span $input
+        lappend pads [list $input $x [expr {[lindex $cut_span 0] - $pad_end}] [expr {[lindex $cut_span 1] + $pad_end}]]
+        incr gate_index
+    }
+
+    # Pins on the first gate of each input, up to a common height
+    set pin_x {}
+    foreach pad $pads {
+        lassign $pad input x bottom top
+        if {![dict exists $pin_x $input]} {
+            dict set pin_x $input [list $x $bottom $top]
+            rect li [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $pin_top $input
+        }
+    }
+
+    # EVALUATE CONTACTS
+    set inner [lrange $chain_contacts 1 end]
+    if {$two} {
+        set inner [lrange $inner 0 end-1]
+    }
+    foreach contact $inner {
+        lassign $contact node x
+        diff_contact ndc $x {*}$n_eval_cut $node
+        if {$node eq "VGND"} {
+            rect li [expr {$x - $half_cut}] [expr {-$half_cut}] \
+                [expr {$x + $half_cut}] [expr {[lindex $n_eval_cut 1] + $li_end}] VGND
+            rect mcon [expr {$x - $half_cut}] [expr {-$half_cut}] [expr {$x + $half_cut}] $half_cut
+        }
+    }
 
     # WELL AND TAPS
     rect nwell 0 $template::well_bottom $width $height
@@ -618,7 +870,7 @@ proc layout::draw {plan chain} {
 
     # ROUTING
     # Nodes with more than one contact, inputs with more than one gate, and
-    # the dynamic node where it does not end the chain
+    # each dynamic node where it does not end the chain
     set nets {}
     set nodes [dict create]
     foreach contact [lrange $chain_contacts 1 end] {
@@ -629,12 +881,13 @@ proc layout::draw {plan chain} {
     }
     dict for {node terminals} $nodes {
         set node_exit ""
-        if {$node eq "dynamic"} {
-            if {$rise_at_end} {
+        if {[dict exists $exits $node]} {
+            set exit [dict get $exits $node]
+            if {$rise_at_end && $node eq $first_node} {
                 set n_top_cut [list [expr {$nmos_top - $diff_end - $cut}] [expr {$nmos_top - $diff_end}]]
-                via_stack $exit {*}$n_top_cut dynamic
+                via_stack $exit {*}$n_top_cut $node
                 rect met1 [expr {$exit - $half_cut - 0.03}] [expr {[lindex $n_top_cut 0] - 0.06}] \
-                    [expr {$exit + $half_cut + 0.03}] [lindex $x_track 1] dynamic
+                    [expr {$exit + $half_cut + 0.03}] [lindex $x_track 1] $node
                 continue
             }
             set node_exit $exit
@@ -655,6 +908,10 @@ proc layout::draw {plan chain} {
     }
 
     variable contact_li [list [expr {[lindex $n_eval_cut 0] - $li_end}] [expr {[lindex $n_eval_cut 1] + $li_end}]]
+    variable active_tracks $layout::tracks
+    if {$two} {
+        set active_tracks [dict merge $active_tracks $layout::pad_tracks]
+    }
     set routed {}
     if {[llength $nets]} {
         set routed [route $shapes $nets]
@@ -680,10 +937,10 @@ proc layout::draw {plan chain} {
     lassign [dict get $pin_x CLK] x bottom top
     label CLK li [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top [list $index input clock]
     incr index
-    set x [lindex $y_columns 0]
-    label Y li [expr {$x - $half_cut}] [lindex $row1_pad 0] [expr {$x + $half_cut}] [lindex $row1_pad 1] \
-        [list $index output signal]
-    incr index
+    foreach output $outputs place $places {
+        label $output li {*}[dict get $place pin] [list $index output signal]
+        incr index
+    }
     label VPWR met1 0 [expr {$height - $rail}] $width [expr {$height + $rail}] \
         [list $index inout power]
     incr index
@@ -691,8 +948,9 @@ proc layout::draw {plan chain} {
     incr index
     label VNB met2 0 [expr {$vnb - $strap}] $width [expr {$vnb + $strap}] \
         [list $index inout ground]
-    label dynamic li [expr {$p_dynamic - $half_cut}] [lindex $p_mid_cut 0] \
-        [expr {$p_dynamic + $half_cut}] [lindex $p_mid_cut 1]
+    foreach {output node} $dynamic_nodes place $places {
+        label $node li {*}[dict get $place label]
+    }
 
     return [dict create width $width height $height shapes $shapes labels $labels \
         chain $chain tracks [concat {*}[lmap {net track net_shapes} $routed {list $net $track}]]]

@@ -6,7 +6,7 @@ Every cell comes from one Tcl generator. A line of `library.tcl` (function, driv
 
 ## Status
 
-The cells built so far are dom_and2 (Y = CLK & A & B), dom_ao21 (Y = CLK & ((A1 & A2) | B1)) and dom_maj3 (Y = CLK & ((A & B) | (B & C) | (A & C))), each at x1, x2 and x4, and an abutment array of the three dom_and2 drives in two rows that share a rail. They pass DRC, LVS, extraction and the LEF check of sign-off, and the nine cells pass the logic, Liberty and arcs checks at tt_025C_1v80, ss_100C_1v60 and sf_125C_1v95. The array passes the logic check on its flat Verilog model. Everything that the specification asks for and that is not built yet is listed, with its reason, in `signoff/pending`.
+The cells built so far are dom_and2 (Y = CLK & A & B), dom_ao21 (Y = CLK & ((A1 & A2) | B1)), dom_maj3 (Y = CLK & ((A & B) | (B & C) | (A & C))) and the dual-rail sum cell dom_xor3_dr (Y and Y_N, the odd and even parity of A, B and C over both rails of each), each at x1, x2 and x4, and an abutment array of the three dom_and2 drives in two rows that share a rail. They pass DRC, LVS, extraction and the LEF check of sign-off, and the twelve cells pass the logic, Liberty and arcs checks at tt_025C_1v80, ss_100C_1v60 and sf_125C_1v95. The array passes the logic check on its flat Verilog model. Everything that the specification asks for and that is not built yet is listed, with its reason, in `signoff/pending`.
 
 | cell | size (um) | area (um2) | kit cell of equal drive (um2) |
 |---|---|---|---|
@@ -19,8 +19,13 @@ The cells built so far are dom_and2 (Y = CLK & A & B), dom_ao21 (Y = CLK & ((A1 
 | dom_maj3_x1 | 5.52 x 4.08 | 22.52 | sky130_fd_sc_hd__maj3_1, 10.01 |
 | dom_maj3_x2 | 5.98 x 4.08 | 24.40 | sky130_fd_sc_hd__maj3_2, 11.26 |
 | dom_maj3_x4 | 8.74 x 4.08 | 35.66 | sky130_fd_sc_hd__maj3_4, 13.76 |
+| dom_xor3_dr_x1 | 10.58 x 4.08 | 43.17 | sky130_fd_sc_hd__xor3_1, 23.77 |
+| dom_xor3_dr_x2 | 11.50 x 4.08 | 46.92 | sky130_fd_sc_hd__xor3_2, 25.02 |
+| dom_xor3_dr_x4 | 13.34 x 4.08 | 54.43 | sky130_fd_sc_hd__xor3_4, 27.53 |
 
-Sizes are the LEF abstracts in `lef/`. The 12-track bit pitch and the cell's own well and substrate taps make a domino cell about twice the area of the kit's static gate. Every x4 cell carries two fingers of every evaluate device, because one finger cannot pull its four-finger output stage's gate load down against the keeper within the contention limit at ss. One layout procedure draws every cell from its evaluate network, as `doc/layout.md` describes.
+Sizes are the LEF abstracts in `lef/`. The 12-track bit pitch and the cell's own well and substrate taps make a domino cell about twice the area of the kit's static gate. Every x4 cell but dom_xor3_dr_x4 carries two fingers of every evaluate device, because one finger cannot pull its four-finger output stage's gate load down against the keeper within the contention limit at ss. In each of the 256 diffusion orders tried, a doubled xor3 tree crosses more node nets at one place than the cell has node tracks, so dom_xor3_dr_x4 keeps one. One layout procedure draws every cell from its evaluate network, as `doc/layout.md` describes.
+
+One bit of the planned adder takes two dom_maj3_x1 (the carry on both rails) and one dom_xor3_dr_x1, 88.21 um2, where sky130_fd_sc_hd__fa_1 takes 20.02 um2.
 
 ## Views
 

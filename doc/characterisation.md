@@ -4,7 +4,7 @@ Each cell is characterised on the netlist that `signoff extract` writes (`build/
 
 ## The session
 
-The deck holds one copy of the cell for each load of its table and a sixth copy for leakage. The table has the kit's five slews (0.01 to 0.65 ns, 20 to 80 %) and five loads per drive, and every drive's loads include 3.4085 fF so that the datasheets quote table entries. Each slew is its own transient, with the sources altered in between. This took fewer time points than one transient over all 25 points and cut the session time by about half.
+The deck holds one copy of the cell for each load of its table and a sixth copy for leakage. The table has the kit's five slews (0.01 to 0.65 ns, 20 to 80 %) and five loads per drive, and every drive's loads include 3.4085 fF so that the datasheets quote table entries. Each slew is its own transient, with the sources altered in between. This took fewer time points than one transient over all 25 points and cut the session time by about half. A cell whose sequence holds more than 30 events a table point (dom_xor3_dr has 54, dom_maj3 22) runs each slew in a session of its own instead, the first one with the leakage, so that its five sessions share the cores. The decks with the most measures start first.
 
 Every transient plays the same sequence, derived from the function in `gen/cells.tcl`:
 
@@ -15,6 +15,8 @@ Every transient plays the same sequence, derived from the function in `gen/cells
 | idle | every input low | CLK rises, Y stays low | CLK pin energy and capacitance |
 | closing | each input rises and falls alone | | input pin energy and capacitance |
 
+A cell with two outputs (dom_xor3_dr) gets the clock and data blocks once for each output, each block measuring its own output and dynamic node, and one idle block. A dual-rail cell uses legal states only, with no pair high on both rails, in every block, every leakage state and every step of a precharge phase, where its inputs fall before any input rises. Its every-input-high state is not legal, and the fullest legal state that makes an output true is one of its minimal vectors, so it adds no block. dom_xor3_dr thus has four clock blocks and twelve data blocks for each output (each input has two side states that decide each output), 33 blocks in all against dom_maj3's eleven.
+
 The inputs start at the first block's state, so the first evaluation starts from a settled precharge as sign-off's own runs do. Where a function has several side states for one arc, the Liberty entry is the slowest of them at each point. Evaluation is slowest through a single path, but precharge is slowest with every input high, because every internal node then hangs on the dynamic node. Without that block the CLK to Y fall of dom_ao21 and dom_maj3 came out 5 to 8 % faster than sign-off's own runs. Inputs change only while CLK is low, or rise during evaluate, as the precharge rule of the cells requires.
 
 ## What the Liberty holds
@@ -22,10 +24,10 @@ The inputs start at the first block's state, so the first evaluation starts from
 - Delays at 50 % and transitions from 20 % to 80 %, with straight-ramp inputs.
 - Internal energy from VPWR over each event's window, less leakage over the window, and less the load's C V² where Y rises.
 - Input capacitance as the input source's charge over the swing, at the middle slew, in the closing phase.
-- Leakage for every state of CLK and the inputs, each from its own operating point at a gmin of 1e-15 S. Every operating point starts precharged, so a state that only the keeper holds is found held. The run fails if Y in a state differs from the function.
+- Leakage for every legal state of CLK and the inputs (54 for dom_xor3_dr), each from its own operating point at a gmin of 1e-15 S. Every operating point starts with each dynamic node precharged, so a state that only the keeper holds is found held. The run fails if an output in a state differs from its function.
 - The least CLK high and low widths per CLK slew, as a min_pulse_width timing group. The high width runs from CLK at 50 % to the dynamic node at 10 % of VDD, and the low width from CLK at 50 % to the dynamic node back at 90 %. Each is the greatest over the loads and never less than the full CLK ramp (slew / 0.6), as in the kit.
 
-A data input has a rising arc to Y only, because a domino output falls only in precharge. The Verilog models carry it as an edge-sensitive path.
+A data input has a rising arc to an output only, because a domino output falls only in precharge. The Verilog models carry it as an edge-sensitive path. In dom_xor3_dr every rail has an arc to both Y and Y_N.
 
 Sign-off simulates delays, transitions, capacitance, leakage and energy again. It does not simulate the pulse widths, so the own test `tests/widths.test` compares the dom_and2_x1 widths at tt and the fastest slew with a hand calculation: the dynamic node's capacitance summed from the extracted netlist, over the precharge pfet's current or the evaluate stack's current less the keeper's, taken at three node voltages. Both widths must lie within 0.75 to 1.35 of the hand figure.
 

@@ -25,7 +25,7 @@ For dom_ao21 and dom_maj3 at one finger, VGND and one other node are the only od
 
 ## Routing
 
-A node with more than one contact, an input with more than one gate, and the dynamic node where it does not end the chain are joined on horizontal tracks. A depth-first search puts the longest nets first and checks li1, met1 and met2 spacing against every shape already drawn.
+A node with more than one contact, an input with more than one gate, and the dynamic node where it does not end the chain are joined on horizontal tracks. A depth-first search puts the longest nets first and checks li1, met1 and met2 spacing against every shape already drawn. Each net's tracks are checked against the fixed shapes once, and a choice that leaves a later net with no track is dropped at once. That finds the same first assignment as a plain search, sooner.
 
 | track | layer | centre (um) | takes |
 |---|---|---|---|
@@ -37,9 +37,27 @@ A node with more than one contact, an input with more than one gate, and the dyn
 
 The dynamic node leaves the chain on the output inverter's gate column and joins the gate contact there, so the met1 above the chain stays free for the upper input tracks.
 
-dom_maj3_x4 has eight nets to join along the whole chain. Its first 72 orders find no track assignment, and the 73rd routes, after about a minute of search.
+dom_maj3_x4 has eight nets to join along the whole chain. Its first 72 orders find no track assignment, and the 73rd routes, after about 9 s of search.
 
 Where no unbroken order routes at two fingers, the procedure folds the foot's two fingers into a diffusion of their own beside the VGND contact and walks the evaluate devices from the foot node. That costs one break but takes CLK off the length of the chain. No cell of the library needs it; the layout tests draw one that does (dom_and2_x4 with 0.42 um evaluate devices, too narrow for the two tracks inside their diffusion).
+
+## Two output stages
+
+dom_xor3_dr has two dynamic nodes, `dynamic` for Y and `dynamic_n` for Y_N, on one tree. Y's output stage (inverter, precharge pfet, keeper) is drawn at the left as in every other cell. Y_N's stage is the same stage drawn again and mirrored about the middle of the cell, so it sits at the right end. Both stages share their ground contact with the evaluate diffusion, so the chain must start and end on VGND, each end through a foot finger whose poly runs on up as that stage's precharge gate. The foot therefore has two fingers (MFOOT, m = 2) at every drive.
+
+The tree alone has exactly two odd nodes, n_a and n_an, the nodes above A and A_N, so one unbroken diffusion runs from n_a to n_an through all ten devices. Its ends are internal nodes, though, so used as it stands each stage would need a diffusion of its own, two breaks in all. The layout instead cuts that walk once, where it passes between n_a and n_an, and hangs a foot and a stage on each piece:
+
+    VGND CLK foot A n_a B even C dynamic C_N odd B_N n_a | n_an B odd C dynamic_n C_N even B_N n_an A_N foot CLK VGND
+
+That is one break, and each dynamic node's single contact sits in the half nearer its own stage. Of the 40 such orders (`network::chains` with both ends on VGND), the layout tries first those that cross the fewest node nets at their densest place and then the fewest nets of any kind (`layout::crowding`); the order above crosses four node nets and nine in all, and routes first.
+
+Three more things make room for the nets, every one of which crosses much of the cell:
+
+- CLK joins the two feet on an upper met2 track (R4 to R6, centred as M4 to M6). It reaches the track from each foot's gate pad by an mcon, via1 and a met2 riser, because an li1 riser there would meet the stage's precharge and keeper contacts. Only two-stage cells take these tracks.
+- A spare column of diffusion follows each foot, with the foot node's contact beside the next gate. It keeps the foot node's track clear of the CLK riser. The two spare columns cost 0.92 um.
+- Where the last foot would take the other pad row from the first one, it moves one column right, so its pad clears the mirrored inverter's gate pad.
+
+At x4 the tree keeps one evaluate finger and only the output inverters have four. A doubled tree crosses six node nets at its densest place in each of the 256 orders tried, and the cell has five node tracks.
 
 ## Evaluate length and secondary precharge
 
@@ -49,7 +67,7 @@ dom_maj3 precharges its node n2 through a second pfet_01v8 (MPRE_n2, the width o
 
 ## Cells as built
 
-Widths from the LEF abstracts of this build. The chain, and in dom_maj3_x1 and x2 the secondary precharge pfet after it, sets the width of every cell. The kit's areas are those of sky130_fd_sc_hd.
+Widths from the LEF abstracts of this build. The chain, and in dom_maj3_x1 and x2 the secondary precharge pfet after it, sets the width of every cell. dom_xor3_dr is two output stages, the twelve gates of the chain, one break and two spare columns wide. The kit's areas are those of sky130_fd_sc_hd.
 
 | cell | width (um) | columns | gates in diffusion order | area (um2) | kit cell, area (um2) |
 |---|---|---|---|---|---|
@@ -62,3 +80,6 @@ Widths from the LEF abstracts of this build. The chain, and in dom_maj3_x1 and x
 | dom_maj3_x1 | 5.52 | 12 | CLK B A C A B, then the n2 precharge pfet | 22.52 | maj3_1, 10.01 |
 | dom_maj3_x2 | 5.98 | 13 | CLK B A C A B, then the n2 precharge pfet | 24.40 | maj3_2, 11.26 |
 | dom_maj3_x4 | 8.74 | 19 | CLK A C C B B A A B A B CLK | 35.66 | maj3_4, 13.76 |
+| dom_xor3_dr_x1 | 10.58 | 23 | CLK A B C C_N B_N, break, B C C_N B_N A_N CLK | 43.17 | xor3_1, 23.77 |
+| dom_xor3_dr_x2 | 11.50 | 25 | as x1 | 46.92 | xor3_2, 25.02 |
+| dom_xor3_dr_x4 | 13.34 | 29 | as x1 | 54.43 | xor3_4, 27.53 |
