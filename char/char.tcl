@@ -166,13 +166,16 @@ proc char::main {argv} {
             set info [deck::write $name $definition [dict get $params drive] $corner $netlist $models $deck]
             dict set infos $name [dict get $corner name] $info
             foreach part [dict get $info parts] {
-                lappend decks [list [lindex $part 0] [llength [lindex $part 1]]]
+                lappend decks [list [lindex $part 0] [llength [dict get $info measures]]]
             }
         }
     }
 
-    # The decks with the most measures start first, so that the longest
-    # sessions do not queue behind the short ones
+    # The sessions of the cells with the most measures start first, so that
+    # the longest sessions do not queue behind the short ones, and among
+    # equals the higher drives, whose larger loads run longer
+    set decks [lmap entry $decks {list {*}$entry [file tail [lindex $entry 0]]}]
+    set decks [lsort -decreasing -index 2 $decks]
     set decks [lmap entry [lsort -integer -decreasing -index 1 $decks] {lindex $entry 0}]
     run $decks $jobs
 

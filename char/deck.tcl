@@ -562,7 +562,10 @@ proc deck::write {cell definition drive corner netlist models path} {
             set path [file rootname [lindex $parts 0 0]].slew$number.sp
             set part_measures {}
             set lines [lmap line $head {
-                if {[regexp {^(vp\d+_\S+ \S+ 0 )pwl\(} $line -> prefix]} {
+                if {[regexp {^(vleak_|xleak |\.nodeset )} $line]} {
+                    # the leakage copy runs in the first session only
+                    continue
+                } elseif {[regexp {^(vp\d+_\S+ \S+ 0 )pwl\(} $line -> prefix]} {
                     set pin [dict get $source_pins [lindex $line 0]]
                     format "%s%s" $prefix [pwl [dict get $edges $pin] $slew $vdd]
                 } else {

@@ -9,7 +9,7 @@ dom_xor3_dr_x1 is a footed domino gate with dual-rail inputs and a dynamic node,
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
 | A | input | data input, true rail of A | 1.476 |
-| A_N | input | data input, complement rail of A | 1.471 |
+| A_N | input | data input, complement rail of A | 1.472 |
 | B | input | data input, true rail of B | 3.403 |
 | B_N | input | data input, complement rail of B | 3.645 |
 | C | input | data input, true rail of C | 2.752 |
@@ -35,39 +35,39 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | CLK rise, Y rise (evaluate) | delay (ps) | 163.6 | no arc | 269.4 | no arc |
 | CLK rise, Y rise (evaluate) | transition (ps) | 62.31 | no arc | 89.00 | no arc |
 | A rise, Y rise | delay (ps) | 161.3 | 246.9 | 251.8 | 435.8 |
-| A rise, Y rise | transition (ps) | 62.40 | 63.87 | 88.96 | 106.0 |
+| A rise, Y rise | transition (ps) | 62.40 | 63.87 | 88.97 | 106.0 |
 | A_N rise, Y rise | delay (ps) | 164.5 | 401.8 | 256.3 | 705.1 |
-| A_N rise, Y rise | transition (ps) | 62.43 | 67.76 | 89.07 | 113.2 |
+| A_N rise, Y rise | transition (ps) | 62.43 | 67.76 | 89.10 | 113.2 |
 | B rise, Y rise | delay (ps) | 157.7 | 220.5 | 240.5 | 382.5 |
-| B rise, Y rise | transition (ps) | 62.75 | 63.14 | 89.12 | 107.7 |
+| B rise, Y rise | transition (ps) | 62.75 | 63.14 | 89.09 | 107.7 |
 | B_N rise, Y rise | delay (ps) | 157.2 | 306.2 | 239.4 | 524.6 |
-| B_N rise, Y rise | transition (ps) | 62.85 | 67.84 | 89.29 | 113.4 |
+| B_N rise, Y rise | transition (ps) | 62.84 | 67.84 | 89.26 | 113.4 |
 | C rise, Y rise | delay (ps) | 141.4 | 164.6 | 207.1 | 276.9 |
-| C rise, Y rise | transition (ps) | 62.46 | 65.79 | 88.76 | 110.0 |
+| C rise, Y rise | transition (ps) | 62.47 | 65.79 | 88.72 | 110.0 |
 | C_N rise, Y rise | delay (ps) | 141.8 | 222.7 | 208.1 | 364.1 |
 | C_N rise, Y rise | transition (ps) | 62.24 | 61.90 | 88.34 | 102.1 |
 | CLK rise, Y_N rise (evaluate) | delay (ps) | 161.2 | no arc | 262.6 | no arc |
 | CLK rise, Y_N rise (evaluate) | transition (ps) | 62.43 | no arc | 89.12 | no arc |
 | A rise, Y_N rise | delay (ps) | 162.0 | 420.2 | 252.8 | 827.4 |
-| A rise, Y_N rise | transition (ps) | 62.55 | 74.75 | 89.23 | 123.3 |
-| A_N rise, Y_N rise | delay (ps) | 164.8 | 391.2 | 256.8 | 734.0 |
-| A_N rise, Y_N rise | transition (ps) | 62.45 | 77.33 | 89.15 | 115.9 |
+| A rise, Y_N rise | transition (ps) | 62.55 | 74.75 | 89.21 | 123.3 |
+| A_N rise, Y_N rise | delay (ps) | 164.8 | 391.2 | 256.9 | 734.0 |
+| A_N rise, Y_N rise | transition (ps) | 62.45 | 77.33 | 89.12 | 115.9 |
 | B rise, Y_N rise | delay (ps) | 158.4 | 315.8 | 241.8 | 643.9 |
-| B rise, Y_N rise | transition (ps) | 62.90 | 74.44 | 89.42 | 122.9 |
+| B rise, Y_N rise | transition (ps) | 62.89 | 74.44 | 89.42 | 122.9 |
 | B_N rise, Y_N rise | delay (ps) | 157.9 | 374.5 | 240.5 | 731.8 |
-| B_N rise, Y_N rise | transition (ps) | 62.83 | 74.53 | 89.24 | 123.9 |
+| B_N rise, Y_N rise | transition (ps) | 62.79 | 74.53 | 89.24 | 123.9 |
 | C rise, Y_N rise | delay (ps) | 142.5 | 232.3 | 209.1 | 471.4 |
-| C rise, Y_N rise | transition (ps) | 62.20 | 68.06 | 88.42 | 121.0 |
-| C_N rise, Y_N rise | delay (ps) | 142.0 | 207.9 | 208.0 | 395.0 |
-| C_N rise, Y_N rise | transition (ps) | 62.42 | 58.40 | 88.82 | 114.6 |
+| C rise, Y_N rise | transition (ps) | 62.20 | 68.06 | 88.41 | 121.0 |
+| C_N rise, Y_N rise | delay (ps) | 141.9 | 207.9 | 208.0 | 395.0 |
+| C_N rise, Y_N rise | transition (ps) | 62.41 | 58.40 | 88.82 | 114.6 |
 | CLK fall, Y fall (precharge) | delay (ps) | 364.1 | no arc | 522.3 | no arc |
 | CLK fall, Y fall (precharge) | transition (ps) | 73.83 | no arc | 111.7 | no arc |
 | CLK fall, Y_N fall (precharge) | delay (ps) | 365.3 | no arc | 524.2 | no arc |
 | CLK fall, Y_N fall (precharge) | transition (ps) | 74.10 | no arc | 112.0 | no arc |
 | CLK rise, Y rise (evaluate) | energy (fJ) | 11.04 | no arc | 9.450 | no arc |
 | A rise, Y rise | energy (fJ) | 14.84 | 54.16 | 12.72 | 44.93 |
-| A_N rise, Y rise | energy (fJ) | 16.50 | 54.16 | 13.82 | 44.93 |
-| B rise, Y rise | energy (fJ) | 15.96 | 49.83 | 13.29 | 41.00 |
+| A_N rise, Y rise | energy (fJ) | 16.50 | 54.16 | 13.81 | 44.93 |
+| B rise, Y rise | energy (fJ) | 15.97 | 49.83 | 13.29 | 41.00 |
 | B_N rise, Y rise | energy (fJ) | 16.03 | 49.83 | 13.31 | 41.00 |
 | C rise, Y rise | energy (fJ) | 16.46 | 30.37 | 13.49 | 24.61 |
 | C_N rise, Y rise | energy (fJ) | 16.00 | 30.37 | 13.13 | 24.61 |
@@ -78,14 +78,14 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | B_N rise, Y_N rise | energy (fJ) | 15.90 | 19.87 | 13.22 | 16.51 |
 | C rise, Y_N rise | energy (fJ) | 15.30 | 6.346 | 12.54 | 5.681 |
 | C_N rise, Y_N rise | energy (fJ) | 14.50 | 6.346 | 11.90 | 5.681 |
-| CLK fall, Y fall (precharge) | energy (fJ) | 47.75 | no arc | 38.07 | no arc |
+| CLK fall, Y fall (precharge) | energy (fJ) | 47.75 | no arc | 38.08 | no arc |
 | CLK fall, Y_N fall (precharge) | energy (fJ) | 48.00 | no arc | 38.29 | no arc |
 | cell | leakage (nW) | 0.9413 | 0.01522 | 5.310 | 19.50 |
 | pin A | capacitance (fF) | 1.476 | 2.441 | 1.452 | 2.472 |
-| pin A_N | capacitance (fF) | 1.471 | 2.441 | 1.445 | 2.472 |
-| pin B | capacitance (fF) | 3.403 | 5.280 | 3.385 | 5.369 |
-| pin B_N | capacitance (fF) | 3.645 | 5.280 | 3.620 | 5.369 |
-| pin C | capacitance (fF) | 2.752 | 3.485 | 2.753 | 3.454 |
+| pin A_N | capacitance (fF) | 1.472 | 2.441 | 1.446 | 2.472 |
+| pin B | capacitance (fF) | 3.403 | 5.280 | 3.384 | 5.369 |
+| pin B_N | capacitance (fF) | 3.645 | 5.280 | 3.621 | 5.369 |
+| pin C | capacitance (fF) | 2.752 | 3.485 | 2.751 | 3.454 |
 | pin C_N | capacitance (fF) | 2.691 | 3.485 | 2.688 | 3.454 |
 | pin CLK | capacitance (fF) | 5.686 | no pin | 5.580 | no pin |
 

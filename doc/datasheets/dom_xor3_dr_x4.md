@@ -35,31 +35,31 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | CLK rise, Y rise (evaluate) | delay (ps) | 176.3 | no arc | 295.8 | no arc |
 | CLK rise, Y rise (evaluate) | transition (ps) | 41.99 | no arc | 65.75 | no arc |
 | A rise, Y rise | delay (ps) | 172.0 | 289.2 | 274.9 | 522.9 |
-| A rise, Y rise | transition (ps) | 41.97 | 50.45 | 65.69 | 88.71 |
+| A rise, Y rise | transition (ps) | 41.98 | 50.45 | 65.72 | 88.71 |
 | A_N rise, Y rise | delay (ps) | 176.3 | 455.3 | 281.1 | 817.3 |
-| A_N rise, Y rise | transition (ps) | 42.02 | 55.85 | 65.75 | 99.60 |
-| B rise, Y rise | delay (ps) | 169.7 | 263.0 | 264.8 | 476.8 |
-| B rise, Y rise | transition (ps) | 42.06 | 50.00 | 65.74 | 89.13 |
-| B_N rise, Y rise | delay (ps) | 169.3 | 356.9 | 264.0 | 632.4 |
-| B_N rise, Y rise | transition (ps) | 42.10 | 55.96 | 65.79 | 99.54 |
+| A_N rise, Y rise | transition (ps) | 42.02 | 55.85 | 65.76 | 99.60 |
+| B rise, Y rise | delay (ps) | 169.6 | 263.0 | 264.8 | 476.8 |
+| B rise, Y rise | transition (ps) | 42.06 | 50.00 | 65.80 | 89.13 |
+| B_N rise, Y rise | delay (ps) | 169.3 | 356.9 | 263.9 | 632.4 |
+| B_N rise, Y rise | transition (ps) | 42.10 | 55.96 | 65.86 | 99.54 |
 | C rise, Y rise | delay (ps) | 154.7 | 221.9 | 231.7 | 400.8 |
-| C rise, Y rise | transition (ps) | 41.90 | 55.68 | 65.81 | 98.78 |
+| C rise, Y rise | transition (ps) | 41.87 | 55.68 | 65.81 | 98.78 |
 | C_N rise, Y rise | delay (ps) | 155.9 | 258.9 | 234.0 | 438.4 |
-| C_N rise, Y rise | transition (ps) | 41.80 | 49.69 | 65.53 | 86.68 |
+| C_N rise, Y rise | transition (ps) | 41.78 | 49.69 | 65.53 | 86.68 |
 | CLK rise, Y_N rise (evaluate) | delay (ps) | 175.1 | no arc | 290.4 | no arc |
-| CLK rise, Y_N rise (evaluate) | transition (ps) | 42.05 | no arc | 65.93 | no arc |
+| CLK rise, Y_N rise (evaluate) | transition (ps) | 42.05 | no arc | 65.96 | no arc |
 | A rise, Y_N rise | delay (ps) | 173.7 | 496.9 | 277.4 | 1027 |
-| A rise, Y_N rise | transition (ps) | 42.12 | 90.86 | 65.91 | 146.8 |
+| A rise, Y_N rise | transition (ps) | 42.12 | 90.86 | 65.90 | 146.8 |
 | A_N rise, Y_N rise | delay (ps) | 176.8 | 456.6 | 281.9 | 897.2 |
-| A_N rise, Y_N rise | transition (ps) | 42.09 | 86.74 | 65.88 | 129.0 |
+| A_N rise, Y_N rise | transition (ps) | 42.09 | 86.74 | 65.86 | 129.0 |
 | B rise, Y_N rise | delay (ps) | 170.2 | 380.2 | 265.8 | 816.2 |
 | B rise, Y_N rise | transition (ps) | 42.17 | 89.40 | 66.06 | 142.7 |
 | B_N rise, Y_N rise | delay (ps) | 169.9 | 455.0 | 264.9 | 939.3 |
-| B_N rise, Y_N rise | transition (ps) | 42.13 | 91.20 | 65.96 | 146.9 |
+| B_N rise, Y_N rise | transition (ps) | 42.13 | 91.20 | 65.95 | 146.9 |
 | C rise, Y_N rise | delay (ps) | 155.9 | 328.8 | 233.9 | 706.2 |
-| C rise, Y_N rise | transition (ps) | 41.82 | 89.99 | 65.72 | 147.1 |
+| C rise, Y_N rise | transition (ps) | 41.80 | 89.99 | 65.73 | 147.1 |
 | C_N rise, Y_N rise | delay (ps) | 155.6 | 321.1 | 233.3 | 671.4 |
-| C_N rise, Y_N rise | transition (ps) | 41.92 | 83.74 | 65.87 | 141.8 |
+| C_N rise, Y_N rise | transition (ps) | 41.92 | 83.74 | 65.81 | 141.8 |
 | CLK fall, Y fall (precharge) | delay (ps) | 424.7 | no arc | 620.0 | no arc |
 | CLK fall, Y fall (precharge) | transition (ps) | 67.82 | no arc | 95.28 | no arc |
 | CLK fall, Y_N fall (precharge) | delay (ps) | 425.5 | no arc | 621.4 | no arc |
@@ -81,11 +81,11 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | CLK fall, Y fall (precharge) | energy (fJ) | 64.50 | no arc | 49.88 | no arc |
 | CLK fall, Y_N fall (precharge) | energy (fJ) | 64.75 | no arc | 50.10 | no arc |
 | cell | leakage (nW) | 3.744 | 0.01667 | 20.98 | 22.60 |
-| pin A | capacitance (fF) | 1.471 | 2.422 | 1.446 | 2.453 |
+| pin A | capacitance (fF) | 1.471 | 2.422 | 1.445 | 2.453 |
 | pin A_N | capacitance (fF) | 1.469 | 2.422 | 1.444 | 2.453 |
 | pin B | capacitance (fF) | 3.681 | 5.275 | 3.655 | 5.362 |
-| pin B_N | capacitance (fF) | 3.683 | 5.275 | 3.657 | 5.362 |
-| pin C | capacitance (fF) | 2.615 | 3.465 | 2.614 | 3.430 |
+| pin B_N | capacitance (fF) | 3.683 | 5.275 | 3.656 | 5.362 |
+| pin C | capacitance (fF) | 2.615 | 3.465 | 2.612 | 3.430 |
 | pin C_N | capacitance (fF) | 2.421 | 3.465 | 2.422 | 3.430 |
 | pin CLK | capacitance (fF) | 5.694 | no pin | 5.588 | no pin |
 
