@@ -65,6 +65,8 @@ The evaluate devices take their length from the plan's l_eval. With a contact be
 
 dom_maj3 precharges its node n2 through a second pfet_01v8 (MPRE_n2, the width of the precharge pfet, gate on CLK). The chain ends on n2, whose last contact moves one column right, and a met2 strap there climbs to the pfet's drain. The pfet's gate is one more CLK terminal for the router. At x4 every order ends on VGND, not on `n2`, and no place was found for the pfet beside the two fingers, so dom_maj3_x4 has no secondary precharge and its template instance is left out of the netlist.
 
+dom_xor3_dr's template carries MPRE_odd and MPRE_even on the two nodes of its B level. The sizing cases show that sharing needs them, but the procedure draws a secondary precharge pfet only at the end of a one-stage chain, and the two-stage cell's chain ends on VGND at both ends. No place for them has been drawn yet, so every drive leaves them out of its netlist.
+
 ## Cells as built
 
 Widths from the LEF abstracts of this build. The chain, and in dom_maj3_x1 and x2 the secondary precharge pfet after it, sets the width of every cell. dom_xor3_dr is two output stages, the twelve gates of the chain, one break and two spare columns wide. The kit's areas are those of sky130_fd_sc_hd.
