@@ -5,8 +5,9 @@ BUILD := build
 PLACEMENTS := $(wildcard tile/*.place)
 LEAF_CELLS := $(shell awk '$$1 == "cell" {print $$2}' library.tcl)
 
-# Each recipe line of a timed step reports its wall time
-timed = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+# Each recipe line of a timed step reports its wall time and the user and
+# system time of every process it ran, so that core-minutes can be read off
+timed = TIMEFORMAT="stage $(1): %R s wall, %U s user, %S s system"; time { $(2); }
 
 .PHONY: all layouts cells arrays characterisation cell views test owntests clean
 

@@ -1,6 +1,8 @@
 # LIBRARY
 # One line per cell. Domino fields: function, drive, keeper_ratio, and the
-# optional widths w_eval, w_pre and w_nout and evaluate length l_eval in um.
+# optional widths w_eval, w_pre and w_nout and evaluate length l_eval in um,
+# and table, the points a side of the Liberty tables (5 unless given).
+# dom_xor3_dr takes 4 by 4 tables to keep characterisation in its budget.
 
 cell dom_and2_x1 function and2 drive x1 keeper_ratio 0.3
 cell dom_and2_x2 function and2 drive x2 keeper_ratio 0.3
@@ -11,6 +13,6 @@ cell dom_ao21_x4 function ao21 drive x4 keeper_ratio 0.43 l_eval 0.18
 cell dom_maj3_x1 function maj3 drive x1 keeper_ratio 0.37 l_eval 0.18
 cell dom_maj3_x2 function maj3 drive x2 keeper_ratio 0.28 l_eval 0.18
 cell dom_maj3_x4 function maj3 drive x4 keeper_ratio 0.4 l_eval 0.18
-cell dom_xor3_dr_x1 function xor3 drive x1 keeper_ratio 0.35 l_eval 0.18
-cell dom_xor3_dr_x2 function xor3 drive x2 keeper_ratio 0.35 l_eval 0.18
-cell dom_xor3_dr_x4 function xor3 drive x4 keeper_ratio 0.35 l_eval 0.18
+cell dom_xor3_dr_x1 function xor3 drive x1 keeper_ratio 0.35 l_eval 0.18 table 4
+cell dom_xor3_dr_x2 function xor3 drive x2 keeper_ratio 0.35 l_eval 0.18 table 4
+cell dom_xor3_dr_x4 function xor3 drive x4 keeper_ratio 0.35 l_eval 0.18 table 4

@@ -2,12 +2,13 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root gen generate.tcl]
-foreach part {corners deck results liberty} {
+foreach part {corners deck results constraints liberty} {
     source [file join $root char $part.tcl]
 }
 
 namespace eval char {
     variable limits signoff/domino.limits.toml
+    variable config signoff/domino.toml
     variable running 0
     variable failures {}
     variable times [dict create]   ;# wall seconds of each deck
@@ -22,6 +23,47 @@ proc char::models {} {
         error "no combined model library at $path"
     }
     return $path
+}
+
+# The FET models of the kit's combined library at one process: the
+# parameter and model lines of the library's own section, less the bipolar,
+# diode, resistor, capacitor and discrete models that no cell uses. Loading
+# the whole section takes about 8 s a session, and these lines about 0.1 s.
+proc char::model_lines {process {path ""}} {
+    if {$path eq ""} {
+        set path [models]
+    }
+    set folder [file dirname $path]
+    set in [open $path]
+    set text [split [read $in] \n]
+    close $in
+    set first [lsearch -regexp $text "^\\.lib\\s+$process\\s*\$"]
+    set last [lsearch -regexp $text "^\\.endl\\s+$process\\s*\$"]
+    if {$first < 0 || $last < $first} {
+        error "$path has no section $process"
+    }
+    set section [lrange $text [expr {$first + 1}] [expr {$last - 1}]]
+    set lines {}
+    set fet 0
+    foreach line $section {
+        set line [string trim $line]
+        if {[regexp {^\.param\s} $line]} {
+            lappend lines $line
+        } elseif {[regexp {^\.include\s+"?([^"\s]+)"?$} $line -> file]} {
+            if {[regexp {^continuous/(parameters_\w+|models_global|models_fet)\.spice$} $file]} {
+                lappend lines ".include [list [file join $folder $file]]"
+                if {$file eq "continuous/models_fet.spice"} {
+                    set fet 1
+                }
+            }
+        } elseif {$line ne "" && ![string match {\**} $line]} {
+            error "$path, section $process: unexpected line '$line'"
+        }
+    }
+    if {!$fet} {
+        error "$path, section $process: no FET models"
+    }
+    return $lines
 }
 
 # ngspice reads .spiceinit from the folder it starts in; HOME may be empty
@@ -103,16 +145,18 @@ proc char::figures {name plan info values area} {
         dict set tables $arc [results::worst $figures $arc $key $points]
     }
     set outputs [dict keys [dict get $plan outputs]]
-    set evaluate [results::widths $figures [lmap output $outputs {string cat clock_rise: $output}] $points $deck::slews]
-    set precharge [results::widths $figures [lmap output $outputs {string cat clock_fall: $output}] $points $deck::slews]
+    set slews [dict get $info slews]
+    set evaluate [results::widths $figures [lmap output $outputs {string cat clock_rise: $output}] $points $slews]
+    set precharge [results::widths $figures [lmap output $outputs {string cat clock_fall: $output}] $points $slews]
     return [dict create name $name area $area outputs [dict get $plan outputs] \
         inputs [dict get $plan inputs] arcs [deck::arcs $plan] drive [dict get $plan drive] vdd [dict get $info vdd] \
-        figures $figures tables $tables \
+        slews $slews loads [dict get $info loads] figures $figures tables $tables \
         evaluate_width $evaluate precharge_width $precharge]
 }
 
 proc char::main {argv} {
     variable limits
+    variable config
     set build [file join $::root build]
     set jobs [jobs]
     set names {}
@@ -134,19 +178,31 @@ proc char::main {argv} {
     if {![llength $names]} {
         set names [dict keys $library]
     }
+    # Only the corners that the configuration gives a lib are characterised
     set corners [corners::read [file join $::root $limits]]
+    set libraries [corners::libraries [file join $::root $config]]
+    foreach name $libraries {
+        if {$name ni [lmap corner $corners {dict get $corner name}]} {
+            error "corner $name of $config is not in $limits"
+        }
+    }
+    set corners [lmap corner $corners {expr {[dict get $corner name] in $libraries ? $corner : [continue]}}]
     if {[llength $only]} {
         set corners [lmap corner $corners {expr {[dict get $corner name] in $only ? $corner : [continue]}}]
         if {[llength $corners] != [llength $only]} {
             error "unknown corner in $only"
         }
     }
-    set models [models]
+    set models [dict create]
+    foreach corner $corners {
+        dict set models [dict get $corner process] [model_lines [dict get $corner process]]
+    }
 
     # DECKS
     set plans [dict create]
     set decks {}
     set infos [dict create]
+    set constraint_plans [dict create]
     foreach name $names {
         if {![dict exists $library $name]} {
             error "$name: not in library.tcl"
@@ -163,11 +219,21 @@ proc char::main {argv} {
             foreach old [glob -nocomplain [file rootname $deck].log [file rootname $deck].slew*.log] {
                 file delete -force $old
             }
-            set info [deck::write $name $definition [dict get $params drive] $corner $netlist $models $deck]
+            set size [expr {[dict exists $params table] ? [dict get $params table] : 5}]
+            set info [deck::write $name $definition [dict get $params drive] $corner $netlist \
+                [dict get $models [dict get $corner process]] $deck $size]
             dict set infos $name [dict get $corner name] $info
             foreach part [dict get $info parts] {
-                lappend decks [list [lindex $part 0] [llength [dict get $info measures]]]
+                lappend decks [list [lindex $part 0] [llength [lindex $part 1]]]
             }
+
+            # Fall constraints of the data inputs, in a session of their own
+            set constraint_deck [file join $folder $name.constraints.sp]
+            file delete -force [file rootname $constraint_deck].log
+            set plan [constraints::write $name $definition [dict get $params drive] $corner $netlist \
+                [dict get $models [dict get $corner process]] $constraint_deck]
+            dict set constraint_plans $name [dict get $corner name] $plan
+            lappend decks [list $constraint_deck [llength [dict get $plan measures]]]
         }
     }
 
@@ -187,23 +253,20 @@ proc char::main {argv} {
         foreach name $names {
             set info [dict get $infos $name $corner_name]
             set values [dict create]
-            set first 1
             foreach part [dict get $info parts] {
                 lassign $part deck expected
-                if {$first} {
-                    foreach state [dict get $info leakage] {
-                        lappend expected [dict get $state name] {*}[dict values [dict get $state outputs]]
-                    }
-                    set first 0
-                }
                 set values [dict merge $values [results::parse [file rootname $deck].log $expected]]
             }
             set size [generate::check_size [file join $build lef $name.lef]]
             set area [expr {[lindex $size 0] * [lindex $size 1]}]
-            lappend cells [figures $name [dict get $plans $name] $info $values $area]
+            set cell [figures $name [dict get $plans $name] $info $values $area]
+            set plan [dict get $constraint_plans $name $corner_name]
+            dict set cell constraints [constraints::values $plan \
+                [results::parse [file rootname [dict get $plan path]].log [dict get $plan measures]]]
+            lappend cells $cell
         }
         set path [file join $build lib ${liberty::library}__$corner_name.lib]
-        liberty::write $path $corner $cells $deck::slews $deck::loads \
+        liberty::write $path $corner $cells \
             "char/char.tcl from build/extracted and library.tcl"
         puts "wrote $path"
     }

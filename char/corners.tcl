@@ -75,3 +75,45 @@ proc corners::finish {path corner} {
     }
     return [dict remove $corner line]
 }
+
+# Names of the [[corner]] tables of a configuration that give a lib, in
+# file order. A corner without a name, or a configuration with no such
+# corner, is an error.
+proc corners::libraries {path} {
+    if {![file isfile $path]} {
+        error "corners: no file $path"
+    }
+    set in [open $path]
+    set lines [split [::read $in] \n]
+    close $in
+
+    set names {}
+    set current ""
+    set number 0
+    foreach line [concat $lines {{[end]}}] {
+        incr number
+        set text [string trim [regsub {#.*$} $line ""]]
+        if {[string index $text 0] eq "\["} {
+            if {$current ne ""} {
+                if {![dict exists $current name]} {
+                    error "corners: $path, corner at line [dict get $current line] has no name"
+                }
+                if {[dict get $current lib]} {
+                    lappend names [dict get $current name]
+                }
+            }
+            set current [expr {$text eq "\[\[corner\]\]" ? [dict create line $number lib 0] : ""}]
+            continue
+        }
+        if {$current eq "" || $text eq ""} continue
+        if {[regexp {^name\s*=\s*"([^"]+)"$} $text -> name]} {
+            dict set current name $name
+        } elseif {[regexp {^lib\s*=} $text]} {
+            dict set current lib 1
+        }
+    }
+    if {![llength $names]} {
+        error "corners: $path gives no corner a lib"
+    }
+    return $names
+}

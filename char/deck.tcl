@@ -7,13 +7,44 @@ namespace eval deck {
         x4 {0.0005 0.0034085 0.0232356 0.0606665 0.158396}
     }                                                            ;# pF
 
+    # A 4 by 4 table leaves out one slew and one load of each drive, never
+    # the point that the datasheets and Verilog models quote
+    variable coarse {slew 0.0531329 x1 0.0013055 x2 0.0088993 x4 0.0606665}
+
     # SEQUENCE TIMING, ns
-    variable settle   3.0     ;# CLK falling to the first input change of a precharge phase
-    variable slot     2.0     ;# between input changes in precharge
-    variable evaluate 6.0     ;# CLK high
-    variable data_at  2.5     ;# data input rising after CLK in a data block
-    variable max_step 0.1
-    variable split_events 30  ;# events a table point, beyond which each slew is a session
+    variable margin 2.5       ;# settling time after the full ramp of each edge
+    variable grid 0.001       ;# phases are whole multiples of this
+
+    # SIMULATION
+    variable method trap
+    variable trtol 1.0
+    variable trtol_at {0.01 0.15 0.650743 0.5}   ;# tighter at the fastest and slowest slews
+    variable max_step 0.25                       ;# ns
+}
+
+# Slews and loads of a table of 5 or 4 points a side
+proc deck::axes {drive size} {
+    variable slews
+    variable loads
+    variable coarse
+    if {![dict exists $loads $drive]} {
+        error "no load points for drive $drive"
+    }
+    set points [dict get $loads $drive]
+    switch -- $size {
+        5 { return [list $slews $points] }
+        4 {
+            return [list [lsearch -all -inline -exact -not $slews [dict get $coarse slew]] \
+                [lsearch -all -inline -exact -not $points [dict get $coarse $drive]]]
+        }
+    }
+    error "tables of $size points a side are not written"
+}
+
+proc deck::trtol {slew} {
+    variable trtol
+    variable trtol_at
+    return [expr {[dict exists $trtol_at $slew] ? [dict get $trtol_at $slew] : $trtol}]
 }
 
 # ARCS
@@ -96,42 +127,44 @@ proc deck::blocks {definition} {
 }
 
 # Input edges of one precharge phase, from the current levels to the
-# block's state, as a list of input, slot and value. Single-rail inputs
-# change in pin order, each in its own slot. Where the cell has rails, the
-# falls come first and the rises follow, so that no state between two
-# blocks has both rails of a pair high.
+# block's state, as a list of input, slot and value, each change in a slot
+# of its own. Single-rail inputs change in pin order. Where the cell has
+# rails, the falls come first and the rises follow, so that no state
+# between two blocks has both rails of a pair high.
 proc deck::changes {definition current state} {
     set changes {}
-    if {![llength [dict get $definition rails]]} {
-        set slot 0
+    set order [list [list 0 1]]
+    if {[llength [dict get $definition rails]]} {
+        set order {0 1}
+    }
+    foreach values $order {
         foreach input [dict get $definition inputs] {
             set value [dict get $state $input]
-            if {$value != [dict get $current $input]} {
-                lappend changes [list $input $slot $value]
-            }
-            incr slot
-        }
-        return $changes
-    }
-    set slot 0
-    foreach value {0 1} {
-        foreach input [dict get $definition inputs] {
-            if {[dict get $state $input] == $value && [dict get $current $input] != $value} {
-                lappend changes [list $input $slot $value]
-                incr slot
+            if {$value in $values && $value != [dict get $current $input]} {
+                lappend changes [list $input [llength $changes] $value]
             }
         }
     }
     return $changes
 }
 
+# Length of every phase at one slew: the full ramp and the settling margin,
+# rounded up to the grid
+proc deck::phase {slew} {
+    variable margin
+    variable grid
+    set length [expr {$slew / 0.6 + $margin}]
+    return [expr {ceil($length / $grid - 1e-6) * $grid}]
+}
+
 # TIMELINE
-# Edges of every source and the times of the events that are measured. The
-# inputs start at the first block's state, so its first evaluation starts
-# from a settled precharge. A block is a precharge phase, in which the inputs
-# move to the block's state one at a time, and an evaluate phase. A closing
-# precharge phase raises and lowers each input alone, for the pin's own
-# energy and capacitance.
+# Edges of every source and the times of the events that are measured, at
+# one slew. The inputs start at the first block's state, so its first
+# evaluation starts from a settled precharge. A block is a precharge phase,
+# in which the inputs move to the block's state, and an evaluate phase. A
+# closing precharge phase raises and lowers each input alone, for the pin's
+# own energy and capacitance. Every edge is followed by one phase, the full
+# ramp and the settling margin, before the next.
 #
 # A rail next to a dynamic node charges the internal node below it when it
 # rises in precharge, and every precharge recharges the nodes that a high
@@ -140,10 +173,7 @@ proc deck::changes {definition current state} {
 # blocks (no output true) therefore discharge every internal node through
 # the foot, and the true rails close before the complement rails, each set
 # after its own discharge.
-proc deck::timeline {definition} {
-    variable settle
-    variable slot
-
+proc deck::timeline {definition slew} {
     set inputs [dict get $definition inputs]
     set blocks [blocks $definition]
     set closings [list $inputs]
@@ -154,7 +184,8 @@ proc deck::timeline {definition} {
         set quiet [lmap state [discharges $definition] {list kind quiet state $state}]
     }
 
-    set play [dict create edges [dict create CLK 0] events {} time 0.0 clock 0 \
+    set phase [phase $slew]
+    set play [dict create edges [dict create CLK 0] events {} time 0.0 clock 0 phase $phase \
         current [dict get [lindex $blocks 0] state]]
     foreach input $inputs {
         dict set play edges $input [dict get $play current $input]
@@ -164,8 +195,34 @@ proc deck::timeline {definition} {
         play $definition play $quiet
         closing $definition play $list
     }
-    return [dict create edges [dict get $play edges] events [dict get $play events] \
-        end [expr {[dict get $play time] + $settle}]]
+    set timeline [dict create edges [dict get $play edges] events [dict get $play events] \
+        end [expr {[dict get $play time] + $phase}] slew $slew]
+    check_phases $timeline
+    return $timeline
+}
+
+# Every edge of a timeline must be followed by at least the full ramp and the
+# settling margin before the next edge of any source and before the end
+proc deck::check_phases {timeline} {
+    variable margin
+    set slew [dict get $timeline slew]
+    set least [expr {$slew / 0.6 + $margin}]
+    set times {}
+    dict for {pin list} [dict get $timeline edges] {
+        foreach edge [lrange $list 1 end] {
+            lappend times [lindex $edge 0]
+        }
+    }
+    set times [lsort -real -unique $times]
+    lappend times [dict get $timeline end]
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set from [lindex $times [expr {$index - 1}]]
+        set length [expr {[lindex $times $index] - $from}]
+        if {$length < $least - 1e-9} {
+            error [format "phase of %.4g ns from %.6g ns is shorter than the ramp and settling margin, %.4g ns at slew %g ns" \
+                $length $from $least $slew]
+        }
+    }
 }
 
 # Legal states with no output true that together join every internal node
@@ -237,13 +294,9 @@ proc deck::discharges {definition} {
 
 # Blocks played one after another from the running time
 proc deck::play {definition playVar blocks} {
-    variable settle
-    variable slot
-    variable evaluate
-    variable data_at
     upvar 1 $playVar play
+    set phase [dict get $play phase]
 
-    set precharge [expr {$settle + [llength [dict get $definition inputs]] * $slot}]
     foreach block $blocks {
         set start [dict get $play time]
         if {[dict get $play clock]} {
@@ -251,26 +304,29 @@ proc deck::play {definition playVar blocks} {
                 dict lappend edges CLK [list $start 0]
             }
         }
+        set slots 0
         foreach change [changes $definition [dict get $play current] [dict get $block state]] {
             lassign $change input index value
             dict with play {
-                dict lappend edges $input [list [expr {$start + $settle + $index * $slot}] $value]
+                dict lappend edges $input [list [expr {$start + ($index + 1) * $phase}] $value]
                 dict set current $input $value
             }
+            set slots [expr {max($slots, $index + 1)}]
         }
-        set rise [expr {$start + $precharge}]
-        set fall [expr {$rise + $evaluate}]
+        set rise [expr {$start + ($slots + 1) * $phase}]
+        set fall [expr {$rise + $phase}]
         set state [dict get $block state]
         set new {}
         switch [dict get $block kind] {
             clock {
                 set output [dict get $block output]
                 lappend new [list kind clock_rise output $output at $rise until $fall state $state]
-                lappend new [list kind clock_fall output $output at $fall until [expr {$fall + $settle}] state $state]
+                lappend new [list kind clock_fall output $output at $fall until [expr {$fall + $phase}] state $state]
             }
             data {
                 set input [dict get $block input]
-                set at [expr {$rise + $data_at}]
+                set at $fall
+                set fall [expr {$at + $phase}]
                 dict with play {
                     dict lappend edges $input [list $at 1]
                     dict set current $input 1
@@ -280,7 +336,7 @@ proc deck::play {definition playVar blocks} {
             }
             idle {
                 lappend new [list kind idle_rise at $rise until $fall state $state]
-                lappend new [list kind idle_fall at $fall until [expr {$fall + $settle}] state $state]
+                lappend new [list kind idle_fall at $fall until [expr {$fall + $phase}] state $state]
             }
             quiet {}
         }
@@ -296,9 +352,8 @@ proc deck::play {definition playVar blocks} {
 # A closing precharge phase: CLK falls, any input still high falls, and
 # each input of the list rises and falls alone
 proc deck::closing {definition playVar inputs} {
-    variable settle
-    variable slot
     upvar 1 $playVar play
+    set phase [dict get $play phase]
 
     set start [dict get $play time]
     if {[dict get $play clock]} {
@@ -308,26 +363,27 @@ proc deck::closing {definition playVar inputs} {
         }
     }
     set idle [dict map {input value} [dict get $play current] {expr 0}]
-    set changes [changes $definition [dict get $play current] $idle]
-    foreach change $changes {
+    set slots 0
+    foreach change [changes $definition [dict get $play current] $idle] {
         lassign $change input index value
         dict with play {
-            dict lappend edges $input [list [expr {$start + $settle + $index * $slot}] $value]
+            dict lappend edges $input [list [expr {$start + ($index + 1) * $phase}] $value]
             dict set current $input $value
         }
+        set slots [expr {max($slots, $index + 1)}]
     }
-    set at [expr {$start + $settle + [llength $changes] * $slot}]
+    set at [expr {$start + ($slots + 1) * $phase}]
     foreach input $inputs {
         foreach value {1 0} kind {pin_rise pin_fall} {
             dict with play {
                 dict lappend edges $input [list $at $value]
-                lappend events [list kind $kind input $input at $at until [expr {$at + $slot}] \
+                lappend events [list kind $kind input $input at $at until [expr {$at + $phase}] \
                     state [dict replace $current $input $value]]
             }
-            set at [expr {$at + $slot}]
+            set at [expr {$at + $phase}]
         }
     }
-    dict set play time $at
+    dict set play time [expr {$at - $phase}]
 }
 
 # PWL of a source from its starting level and edges, a straight ramp of the
@@ -347,19 +403,10 @@ proc deck::pwl_points {edges slew} {
         if {$value == $level} {
             error "edge at $time ns does not change the level"
         }
-        lappend points [format %.6gn $time] $level [format %.6gn [expr {$time + $ramp}]] $value
+        lappend points [format %.9gn $time] $level [format %.9gn [expr {$time + $ramp}]] $value
         set level $value
     }
     return $points
-}
-
-# The same edges as a vector for alter, in seconds and volts
-proc deck::pwl_vector {edges slew vdd} {
-    set values {}
-    foreach {time level} [pwl_points $edges $slew] {
-        lappend values [format %.6g [expr {[string trimright $time n] * 1e-9}]] [expr {$level * $vdd}]
-    }
-    return [join $values]
 }
 
 # MEASURES
@@ -374,8 +421,8 @@ proc deck::measures {timeline nodes copy index vdd} {
     set result {}
     set number 0
     foreach event [dict get $timeline events] {
-        set at [format %.6gn [dict get $event at]]
-        set until [format %.6gn [dict get $event until]]
+        set at [format %.9gn [dict get $event at]]
+        set until [format %.9gn [dict get $event until]]
         set name e${number}_p$index
         lappend result "meas tran q_$name integ i(vp${copy}_vpwr) from=$at to=$until" q_$name
         if {[dict exists $event output]} {
@@ -426,14 +473,13 @@ proc deck::ports {netlist cell} {
 }
 
 # DECK
-# One ngspice session for one cell at one corner: an operating point for the
-# leakage of every legal state, then one transient for each slew, in which
-# every load has its own copy of the cell, sources and supply.
-proc deck::write {cell definition drive corner netlist models path} {
-    variable slews
-    variable loads
+# The ngspice sessions of one cell at one corner: one for each slew, in
+# which every load has its own copy of the cell, sources and supply, and
+# one that takes an operating point for the leakage of every legal state.
+# The models are given as SPICE lines.
+proc deck::write {cell definition drive corner netlist models path {size 5}} {
     variable max_step
-    variable split_events
+    variable method
 
     set inputs [dict get $definition inputs]
     set outputs [dict keys [dict get $definition outputs]]
@@ -445,51 +491,47 @@ proc deck::write {cell definition drive corner netlist models path} {
             error "$cell: port $pin is not on the subcircuit in $netlist"
         }
     }
-    if {![dict exists $loads $drive]} {
-        error "$cell: no load points for drive $drive"
+    if {[catch {axes $drive $size} axes]} {
+        error "$cell: $axes"
     }
-    set timeline [timeline $definition]
-    set edges [dict get $timeline edges]
+    lassign $axes slews copies
 
-    # A long timeline runs one slew a session, so its sessions share the
-    # cores, at the cost of loading the models once a slew
-    set events_per_point [llength [dict get $timeline events]]
-    set split [expr {$events_per_point > $split_events}]
-
-    set lines {}
-    lappend lines "$cell characterisation at [dict get $corner name]"
-    lappend lines ".lib [list $models] [dict get $corner process]"
-    lappend lines ".include [list $netlist]"
-    lappend lines ".temp [dict get $corner temp]"
-    # The tight truncation tolerance keeps edge timing within 0.5 % of a 2 ps step run
-    lappend lines ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
-    lappend lines ""
+    set head {}
+    lappend head "$cell characterisation at [dict get $corner name]"
+    lappend head {*}$models
+    lappend head ".include [list $netlist]"
+    lappend head ".temp [dict get $corner temp]"
+    lappend head ".option noinit klu method=$method reltol=1e-3 chgtol=1e-16"
+    lappend head ""
 
     # LEAKAGE
     # One copy of the cell whose DC sources are set state by state. The node
     # set starts every operating point precharged, so a state that only the
     # keeper holds is found held, and a state whose pull-down is on evaluates.
+    set circuit {}
     set connections [dict create VPWR leak_vpwr VGND 0 VNB 0]
     foreach output $outputs {
         dict set connections $output leak_[string tolower $output]
     }
-    lappend lines "vleak_vpwr leak_vpwr 0 $vdd"
+    lappend circuit "vleak_vpwr leak_vpwr 0 $vdd"
     foreach pin [concat CLK $inputs] {
         dict set connections $pin leak_[string tolower $pin]
-        lappend lines "vleak_[string tolower $pin] leak_[string tolower $pin] 0 0"
+        lappend circuit "vleak_[string tolower $pin] leak_[string tolower $pin] 0 0"
     }
-    lappend lines "xleak [join [lmap port $ports {dict get $connections $port}]] $cell"
+    lappend circuit "xleak [join [lmap port $ports {dict get $connections $port}]] $cell"
     set precharged [lmap output $outputs {format "v(xleak.%s)=%s" [dict get $nodes $output] $vdd}]
     set low [lmap output $outputs {format "v(leak_%s)=0" [string tolower $output]}]
-    lappend lines ".nodeset [join [concat $precharged $low]]"
+    lappend circuit ".nodeset [join [concat $precharged $low]]" ""
+
     set leakage {}
+    set control {}
+    lappend control "option gmin=1e-15"
     set number 0
     foreach state [cells::states [concat CLK $inputs]] {
         if {![cells::legal $definition $state]} continue
         set power "$vdd * i(vleak_vpwr)"
-        set settings {}
         dict for {pin value} $state {
-            lappend settings "alter vleak_[string tolower $pin] [expr {$value * $vdd}]"
+            lappend control "alter vleak_[string tolower $pin] [expr {$value * $vdd}]"
             if {$value} {
                 append power " + $vdd * i(vleak_[string tolower $pin])"
             }
@@ -500,103 +542,67 @@ proc deck::write {cell definition drive corner netlist models path} {
             lappend levels $output leak_[string tolower $output]_$number
             lappend high $output [cells::evaluate [dict get $definition outputs $output] $state]
         }
-        lappend leakage [list name leak_$number outputs $levels state $state \
-            high $high settings $settings power "-($power)"]
+        lappend control "op" "let leak_$number = -($power)"
+        dict for {output name} $levels {
+            lappend control "let $name = v(leak_[string tolower $output])"
+        }
+        lappend control "print leak_$number [join [dict values $levels]]"
+        lappend leakage [list name leak_$number outputs $levels state $state high $high]
         incr number
     }
-    lappend lines ""
 
     # TABLE POINTS
-    # One copy of the cell for each load, the load on every output. Each slew
-    # is its own transient, with the sources altered in between, which takes
-    # fewer time points than every slew in one transient.
     set points {}
-    set copies [dict get $loads $drive]
-    set sources {}
-    set source_pins [dict create]
-    for {set copy 0} {$copy < [llength $copies]} {incr copy} {
-        set connections [dict create VPWR p${copy}_vpwr VGND 0 VNB 0]
-        foreach output $outputs {
-            dict set connections $output p${copy}_[string tolower $output]
-        }
-        lappend lines "vp${copy}_vpwr p${copy}_vpwr 0 $vdd"
-        foreach pin [concat CLK $inputs] {
-            set node p${copy}_[string tolower $pin]
-            dict set connections $pin $node
-            lappend lines "vp${copy}_[string tolower $pin] $node 0 [pwl [dict get $edges $pin] [lindex $slews 0] $vdd]"
-            lappend sources [list vp${copy}_[string tolower $pin] $pin]
-            dict set source_pins vp${copy}_[string tolower $pin] $pin
-        }
-        lappend lines "xp$copy [join [lmap port $ports {dict get $connections $port}]] $cell"
-        foreach output $outputs {
-            set node p${copy}_[string tolower $output]
-            lappend lines "c$node $node 0 [lindex $copies $copy]p"
-        }
-    }
-    lappend lines ""
-
-    # CONTROL
-    set head $lines
-    lappend lines ".control"
-    lappend lines "option gmin=1e-15"
-    foreach state $leakage {
-        lappend lines {*}[dict get $state settings]
-        lappend lines "op"
-        lappend lines "let [dict get $state name] = [dict get $state power]"
-        dict for {output name} [dict get $state outputs] {
-            lappend lines "let $name = v(leak_[string tolower $output])"
-        }
-        lappend lines "print [dict get $state name] [join [dict values [dict get $state outputs]]]"
-    }
-    lappend lines "option gmin=1e-12"
-
     set measures {}
     set parts {}
-    set part_measures {}
-    set number 0
+    set events [dict create]
     foreach slew $slews {
-        if {$number && $split} {
-            # The finished session, and a new one whose sources start at this slew
-            lappend lines "echo deck done" "quit" ".endc" ".end"
-            lappend parts [list $path $lines $part_measures]
-            set path [file rootname [lindex $parts 0 0]].slew$number.sp
-            set part_measures {}
-            set lines [lmap line $head {
-                if {[regexp {^(vleak_|xleak |\.nodeset )} $line]} {
-                    # the leakage copy runs in the first session only
-                    continue
-                } elseif {[regexp {^(vp\d+_\S+ \S+ 0 )pwl\(} $line -> prefix]} {
-                    set pin [dict get $source_pins [lindex $line 0]]
-                    format "%s%s" $prefix [pwl [dict get $edges $pin] $slew $vdd]
-                } else {
-                    set line
-                }
-            }]
-            lappend lines ".control" "option gmin=1e-12"
-        } elseif {$number} {
-            foreach source $sources {
-                lassign $source name pin
-                lappend lines "alter @$name\[pwl\] = \[ [pwl_vector [dict get $edges $pin] $slew $vdd] \]"
+        set timeline [timeline $definition $slew]
+        set edges [dict get $timeline edges]
+        dict set events $slew [dict get $timeline events]
+        set number [llength $parts]
+        set lines [linsert $head end-1 ".option trtol=[trtol $slew]"]
+        for {set copy 0} {$copy < [llength $copies]} {incr copy} {
+            set connections [dict create VPWR p${copy}_vpwr VGND 0 VNB 0]
+            foreach output $outputs {
+                dict set connections $output p${copy}_[string tolower $output]
+            }
+            lappend lines "vp${copy}_vpwr p${copy}_vpwr 0 $vdd"
+            foreach pin [concat CLK $inputs] {
+                set node p${copy}_[string tolower $pin]
+                dict set connections $pin $node
+                lappend lines "vp${copy}_[string tolower $pin] $node 0 [pwl [dict get $edges $pin] $slew $vdd]"
+            }
+            lappend lines "xp$copy [join [lmap port $ports {dict get $connections $port}]] $cell"
+            foreach output $outputs {
+                set node p${copy}_[string tolower $output]
+                lappend lines "c$node $node 0 [lindex $copies $copy]p"
             }
         }
-        lappend lines "tran 1p [format %.6gn [dict get $timeline end]] 0 [format %.6gn $max_step]"
+        lappend lines "" ".control" "option gmin=1e-12"
+        lappend lines "tran 1p [format %.9gn [dict get $timeline end]] 0 [format %.6gn $max_step]"
+        set part_measures {}
         for {set copy 0} {$copy < [llength $copies]} {incr copy} {
             set index [llength $points]
             lappend points [list index $index slew $slew load [lindex $copies $copy]]
             foreach {line name} [measures $timeline $nodes $copy $index $vdd] {
                 lappend lines $line
-                lappend measures $name
                 lappend part_measures $name
             }
         }
-        lappend lines "destroy all"
-        incr number
+        lappend lines "echo deck done" "quit" ".endc" ".end"
+        lappend parts [list [file rootname $path].slew$number.sp $lines $part_measures]
+        lappend measures {*}$part_measures
     }
-    lappend lines "echo deck done"
-    lappend lines "quit"
-    lappend lines ".endc"
-    lappend lines ".end"
-    lappend parts [list $path $lines $part_measures]
+
+    # The leakage copy has a session of its own, because in a table session
+    # it would add a sixth copy of the cell to every transient
+    set names {}
+    foreach state $leakage {
+        lappend names [dict get $state name] {*}[dict values [dict get $state outputs]]
+    }
+    lappend parts [list $path [concat $head $circuit ".control" $control \
+        [list "echo deck done" "quit" ".endc" ".end"]] $names]
 
     foreach part $parts {
         lassign $part file text
@@ -604,8 +610,8 @@ proc deck::write {cell definition drive corner netlist models path} {
         puts $out [join $text \n]
         close $out
     }
-    return [dict create points $points events [dict get $timeline events] leakage $leakage \
-        measures $measures vdd $vdd \
+    return [dict create points $points events $events leakage $leakage \
+        measures $measures vdd $vdd slews $slews loads $copies \
         parts [lmap part $parts {list [lindex $part 0] [lindex $part 2]}]]
 }
 

@@ -1,5 +1,12 @@
 namespace eval liberty {
     variable library diode_domino
+    variable capacitance_slew 0.122474   ;# ns, the slew at which pin capacitance is taken
+}
+
+# Template names of a cell's tables. A 5 by 5 table keeps the plain names,
+# and a smaller one carries its size.
+proc liberty::suffix {slews} {
+    return [expr {[llength $slews] == 5 ? "" : "_[llength $slews]x[llength $slews]"}]
 }
 
 # A finite number as Liberty text; Tcl takes nan and inf as doubles
@@ -55,7 +62,7 @@ proc liberty::when {state} {
 }
 
 # LIBRARY
-proc liberty::write {path corner cells slews loads origin} {
+proc liberty::write {path corner cells origin} {
     variable library
     set name [dict get $corner name]
     set vdd [number [dict get $corner vdd]]
@@ -89,20 +96,36 @@ proc liberty::write {path corner cells slews loads origin} {
         lappend lines "    slew_upper_threshold_pct_$edge : 80;"
     }
     lappend lines "    slew_derate_from_library : 1;"
-    lappend lines "    default_max_transition : [number [lindex $slews end]];"
+    set largest 0
+    foreach cell $cells {
+        set largest [expr {max($largest, [lindex [dict get $cell slews] end])}]
+    }
+    lappend lines "    default_max_transition : [number $largest];"
 
     # TEMPLATES
-    lappend lines "    lu_table_template (width) \{"
-    lappend lines "        variable_1 : related_pin_transition;"
-    lappend lines "        index_1 ([row $slews]);"
-    lappend lines "    \}"
-    lappend lines "    power_lut_template (energy_inputs) \{"
-    lappend lines "        variable_1 : input_transition_time;"
-    lappend lines "        index_1 ([row $slews]);"
-    lappend lines "    \}"
-    dict for {drive points} $loads {
+    # One set for each slew axis and one for each drive and load axis in use
+    set axes [dict create]
+    set grids [dict create]
+    foreach cell $cells {
+        set slews [dict get $cell slews]
+        dict set axes [suffix $slews] $slews
+        dict set grids "[dict get $cell drive][suffix $slews]" [list $slews [dict get $cell loads]]
+    }
+    foreach suffix [lsort [dict keys $axes]] {
+        set slews [dict get $axes $suffix]
+        lappend lines "    lu_table_template (width$suffix) \{"
+        lappend lines "        variable_1 : related_pin_transition;"
+        lappend lines "        index_1 ([row $slews]);"
+        lappend lines "    \}"
+        lappend lines "    power_lut_template (energy_inputs$suffix) \{"
+        lappend lines "        variable_1 : input_transition_time;"
+        lappend lines "        index_1 ([row $slews]);"
+        lappend lines "    \}"
+    }
+    foreach grid [lsort [dict keys $grids]] {
+        lassign [dict get $grids $grid] slews points
         foreach {kind group} {delay lu_table_template energy power_lut_template} {
-            lappend lines "    $group (${kind}_$drive) \{"
+            lappend lines "    $group (${kind}_$grid) \{"
             lappend lines "        variable_1 : [expr {$kind eq "delay" ? "input_net_transition" : "input_transition_time"}];"
             lappend lines "        variable_2 : total_output_net_capacitance;"
             lappend lines "        index_1 ([row $slews]);"
@@ -112,7 +135,7 @@ proc liberty::write {path corner cells slews loads origin} {
     }
 
     foreach cell $cells {
-        lappend lines [cell $cell $slews $loads]
+        lappend lines [cell $cell]
     }
     lappend lines "\}"
 
@@ -122,11 +145,13 @@ proc liberty::write {path corner cells slews loads origin} {
 }
 
 # CELL
-proc liberty::cell {cell slews loads} {
+proc liberty::cell {cell} {
+    variable capacitance_slew
     dict with cell {}
-    set points [dict get $loads $drive]
-    set delay delay_$drive
-    set energy energy_$drive
+    set points $loads
+    set suffix [suffix $slews]
+    set delay delay_$drive$suffix
+    set energy energy_$drive$suffix
     set lines {}
     lappend lines "    cell (\"$name\") \{"
     lappend lines "        area : [number $area];"
@@ -158,7 +183,11 @@ proc liberty::cell {cell slews loads} {
     lappend lines "        \}"
 
     # INPUTS
-    set middle [expr {[llength $slews] / 2 * [llength $points]}]
+    set row [lsearch -exact -real $slews $capacitance_slew]
+    if {$row < 0} {
+        error "$name: no table slew of $capacitance_slew ns to take pin capacitance at"
+    }
+    set middle [expr {$row * [llength $points]}]
     foreach pin [concat $inputs CLK] {
         if {$pin eq "CLK"} {
             set rise idle_rise
@@ -186,17 +215,23 @@ proc liberty::cell {cell slews loads} {
         lappend lines "            fall_capacitance : [number $fall_capacitance];"
         lappend lines "            max_transition : [number [lindex $slews end]];"
         lappend lines "            internal_power () \{"
-        lappend lines [slew_table 16 rise_power energy_inputs $rise_entries energy $slews $points]
-        lappend lines [slew_table 16 fall_power energy_inputs $fall_entries energy $slews $points]
+        lappend lines [slew_table 16 rise_power energy_inputs$suffix $rise_entries energy $slews $points]
+        lappend lines [slew_table 16 fall_power energy_inputs$suffix $fall_entries energy $slews $points]
         lappend lines "            \}"
+        if {$pin ne "CLK"} {
+            if {![dict exists $constraints $pin]} {
+                error "$name: no fall constraints for pin $pin"
+            }
+            lappend lines [constraints::liberty [dict get $constraints $pin]]
+        }
         if {$pin eq "CLK"} {
             lappend lines "            timing () \{"
             lappend lines "                related_pin : CLK;"
             lappend lines "                timing_type : min_pulse_width;"
-            lappend lines "                rise_constraint (width) \{"
+            lappend lines "                rise_constraint (width$suffix) \{"
             lappend lines "                    values ([row $evaluate_width]);"
             lappend lines "                \}"
-            lappend lines "                fall_constraint (width) \{"
+            lappend lines "                fall_constraint (width$suffix) \{"
             lappend lines "                    values ([row $precharge_width]);"
             lappend lines "                \}"
             lappend lines "            \}"
@@ -226,10 +261,13 @@ proc liberty::cell {cell slews loads} {
         }
         lappend lines "            timing () \{"
         lappend lines "                related_pin : CLK;"
-        lappend lines "                timing_sense : positive_unate;"
-        lappend lines "                timing_type : combinational;"
+        lappend lines "                timing_type : rising_edge;"
         lappend lines [table 16 cell_rise $delay [dict get $tables clock_rise:$output] delay $slews $points]
         lappend lines [table 16 rise_transition $delay [dict get $tables clock_rise:$output] slew $slews $points]
+        lappend lines "            \}"
+        lappend lines "            timing () \{"
+        lappend lines "                related_pin : CLK;"
+        lappend lines "                timing_type : falling_edge;"
         lappend lines [table 16 cell_fall $delay [dict get $tables clock_fall:$output] delay $slews $points]
         lappend lines [table 16 fall_transition $delay [dict get $tables clock_fall:$output] slew $slews $points]
         lappend lines "            \}"

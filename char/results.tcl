@@ -61,7 +61,6 @@ proc results::greatest {values} {
 proc results::tables {plan values} {
     set vdd [dict get $plan vdd]
     set points [dict get $plan points]
-    set events [dict get $plan events]
 
     # Leakage of each state, by its CLK and input values
     set leakage [dict create]
@@ -83,9 +82,13 @@ proc results::tables {plan values} {
     set figures [dict create leakage $leakage]
     foreach point $points {
         set index [dict get $point index]
+        set slew [dict get $point slew]
         set load [expr {[dict get $point load] * 1e-12}]
+        if {![dict exists $plan events $slew]} {
+            error "no events at slew $slew ns"
+        }
         set number 0
-        foreach event $events {
+        foreach event [dict get $plan events $slew] {
             set name e${number}_p$index
             set kind [dict get $event kind]
             set clock [expr {$kind in {clock_rise data_rise idle_rise}}]
@@ -105,6 +108,7 @@ proc results::tables {plan values} {
             if {[dict exists $values w_$name]} {
                 dict set entry width [expr {[dict get $values w_$name] * 1e9}]
             }
+            settled $entry $window $slew "event $number ($kind) at point $index"
             if {[dict exists $values c_$name]} {
                 dict set entry charge [dict get $values c_$name]
             }
@@ -114,6 +118,27 @@ proc results::tables {plan values} {
         }
     }
     return $figures
+}
+
+# An event's output must reach its new level, and its dynamic node the
+# level that ends a pulse width, inside the event's phase. The delay and the
+# width run from the 50 % point of the edge, half a ramp into the phase, and
+# the output's full swing is its 20 to 80 % slew over 0.6.
+proc results::settled {entry window slew what} {
+    set start [expr {$slew / 0.6 / 2.0}]
+    set window [expr {$window * 1e9}]
+    set ends {}
+    if {[dict exists $entry delay]} {
+        lappend ends output [expr {$start + [dict get $entry delay] + [dict get $entry slew] / 0.6}]
+    }
+    if {[dict exists $entry width]} {
+        lappend ends "dynamic node" [expr {$start + [dict get $entry width]}]
+    }
+    foreach {part end} $ends {
+        if {$end > $window} {
+            error [format "%s: the %s settles %.4g ns into a phase of %.4g ns" $what $part $end $window]
+        }
+    }
 }
 
 # Leakage states are keyed by the dict that the deck wrote, in its order

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the library was read by three reviewers before any design work, and a second reading added five cases. This table keeps each finding with the run or test that covers it. Where that run belongs to a part of the library that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan of the library was read by three reviewers before any design work, a second reading added five cases, and a third reading of the changed plan added four. This table keeps each finding with the run or test that covers it. Where that run belongs to a part of the library that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -18,7 +18,7 @@ First review
    * - R1
      - Behind a 20 um trimode footer a gate's CLK to Y grew from 95 ps to 325-390 ps at tt, so a clock taken from leaf Liberty gives wrong S[3] and COUT.
      - high
-     - Each macro is characterised with its footer and its Liberty sets the rated clock. Active VGND_V is bounded at 0.6 V and every cell must evaluate against its keeper with VGND at 0.6 V.
+     - Each macro is characterised with its footer and its Liberty sets the rated clock. Active VGND_V, with the footer's diode bypassed, is bounded at 0.3 V (0.6 V before the third reading) and every cell must evaluate against its keeper with VGND at that bound.
      - Not built yet: macro Liberty, the adder bench, spec rows active_vgnd and contention_delay.
    * - R2
      - A ULP diode of regular devices drops 0.85 V at 100 uA, above the input low of a kit inverter.
@@ -109,3 +109,33 @@ These cases came from reading the plan and the specification. Each was checked a
      - A low output at 0.6 V leaves 50 mV to the kit's inverter threshold at ss, and no cell restores it.
      - The first release adds a restoring output cell on true ground whose input threshold sits above the peak output low at every corner, and adder_errors is counted at its outputs too.
      - Held for the plan. Not built yet: the cell and the macros.
+
+Third reading
+-------------
+
+The sizing notes of the twelve cells showed that no keeper meets both the glitch row at sf and the contention row at ss with VGND at 0.6 V. The plan changed so that each footer bypasses its diode once the wake is over, active VGND_V is bounded at 0.3 V and contention is taken at that bound. One reviewer read the changed plan with the requirements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - At ss, with wait multiple 1 and 0.2 pF on VGND_V, the row outputs are still at 1.58 V when SLEEP_N rises, so a restore stage enabled by SLEEP_N pulls its output to 0.05 V (2 fF) to 0.86 V (10 fF) for 1 to 1.5 ns, a false edge downstream.
+     - high
+     - restore_x1 is enabled by BYPASS, which rises last in the wake and falls first at sleep entry. The delay from SLEEP_N to BYPASS is the shortest at which the restored outputs hold. The locked row wake_output_dip bounds their dip during the wake at 10 % of VDD.
+     - Not built yet: restore_x1, the macros and the wake bench (pending rows review:restore_enable and domino:spec:wake_output_dip).
+   * - K2
+     - At ss on the diode (SLEEP_N high, BYPASS low) VGND_V sits at 0.51 to 0.70 V, where dom_xor3_dr_x1 with its glitch-sized keeper does not evaluate, so S and S_N both stay high where a model without BYPASS expects one low.
+     - medium
+     - Active on the diode is a wake step with CLK low. The restored outputs are high whenever BYPASS is low, and the macro's Verilog and Liberty functions hold BYPASS.
+     - Not built yet: the macros, their logic check and the adder bench (pending row review:bypass_in_function).
+   * - K3
+     - A dom_maj3_x1 stage at tt does not evaluate at 0.6 V with BYPASS high, nor below about 1.2 V on the diode, so CLK to COUT fails at most points of the study's supply sweep, and the CI point could land on one of them.
+     - medium
+     - CLK to COUT and VGND_V in both footer modes are measured at tt and ss only. The sweep keeps to leakage and bounce, and "no evaluation" is a recorded result.
+     - Not built yet: the study and a test of its report writer with a "no evaluation" point (pending row study:sweeps).

@@ -55,7 +55,7 @@ namespace eval cells {
 
     # FIELDS
     variable required {function drive keeper_ratio}
-    variable optional {w_eval w_pre w_nout l_eval}
+    variable optional {w_eval w_pre w_nout l_eval table}
     variable drives {x1 1 x2 2 x4 4}
     variable eval_fingers {x1 1 x2 1 x4 2}   ;# x4's dynamic node carries four output fingers
 
@@ -134,6 +134,9 @@ proc cells::plan {name params} {
         if {[dict exists $params $field] && ![is_number [dict get $params $field]]} {
             error "$name: field '$field' is not a positive number: '[dict get $params $field]'"
         }
+    }
+    if {[dict exists $params table] && [dict get $params table] ni {4 5}} {
+        error "$name: field 'table' takes 4 or 5 points a side, not '[dict get $params table]'"
     }
     set definition [dict get $functions $function]
     set expected "[dict get $definition template]_$drive"

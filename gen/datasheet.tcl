@@ -217,6 +217,14 @@ proc datasheet::value {path cell source} {
     error "unknown figure source $source"
 }
 
+# SDC line for one instance. It moves the hold check of paths launched by
+# the rising clock edge to the clock fall that ends their evaluate phase.
+# Paths launched by the fall keep their own check.
+proc datasheet::hold_line {inputs clock instance} {
+    set pins [lmap input $inputs {string cat $instance / $input}]
+    return "set_multicycle_path -hold -end -1 -rise_from \[get_clocks $clock\] -to \[get_pins {[join $pins { }]}\]"
+}
+
 # Picture of the top cell of the GDS, through KLayout
 proc datasheet::picture {gds png} {
     if {![file isfile $gds]} {
@@ -473,11 +481,27 @@ proc datasheet::page {name params build lib} {
         An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock.\
         Energies are the internal_power entries of each Liberty.$mapping_text[expr {$interpolation eq "" ? "" : " $interpolation"}]"
     lappend page ""
+    if {[dict exists $params table] && [dict get $params table] != 5} {
+        set size [dict get $params table]
+        lappend page "The Liberty tables of $name hold $size by $size points, where the other cells hold 5 by 5,\
+            to keep the characterisation of the library within its time budget.\
+            They leave out one slew and one load of the 5 by 5 axes, never the point quoted here." ""
+    }
     lappend page "## Clock" ""
     lappend page "| least pulse width of $clock (ps) | [join $clock_headings { | }] |" "|---|[string repeat ---| [llength $corners]]"
     lappend page {*}$widths ""
     lappend page "The widths are read at the same input slew as the timing table ($slew ns),\
-        and as in the kit a width is never less than the full swing time of the $clock ramp (slew / 0.6)."
+        and as in the kit a width is never less than the full swing time of the $clock ramp (slew / 0.6)." ""
+    lappend page "## Input hold" ""
+    lappend page "A design that uses $name must carry this line in its SDC for each instance,\
+        with INSTANCE replaced by the instance name and CLOCK by the clock on its $clock pin." ""
+    lappend page "```" [hold_line $inputs CLOCK INSTANCE] "```" ""
+    lappend page "The hold of each data input is checked on its fall against the falling $clock edge,\
+        and OpenSTA pairs that check with the $clock fall before the launching edge.\
+        Without the line, an input launched by the rising $clock edge can fall early in evaluate and still pass.\
+        The line moves the check of paths launched by the rising edge to the $clock fall that ends their evaluate phase.\
+        Paths launched by the falling edge, from another domino output or a flip-flop on the falling edge, keep their own check,\
+        and without -rise_from the line would flag them as well."
     return "[join $page \n]\n"
 }
 

@@ -46,14 +46,16 @@ set xor3 {
     }
 }
 
+set slowest [lindex $deck::slews end]
+
 # A plan of two table points and two clock events, as deck::write returns it
 set plan {
     vdd 1.8
     points {{index 0 slew 0.01 load 0.001} {index 1 slew 0.01 load 0.002}}
-    events {
+    events {0.01 {
         {kind clock_rise output Y at 1.0 until 2.0 state {A 1 B 1}}
         {kind clock_rise output Y at 3.0 until 4.0 state {A 1 B 1}}
-    }
+    }}
     leakage {
         {name leak_0 outputs {Y leak_y_0} state {CLK 0 A 0 B 0} high {Y 0}}
         {name leak_1 outputs {Y leak_y_1} state {CLK 1 A 1 B 1} high {Y 1}}
@@ -90,6 +92,53 @@ test corners-1.6 {a file with no corner fails} -body {
 test corners-1.7 {a missing file fails} -body {
     corners::read [case no_such.toml]
 } -returnCodes error -match glob -result {corners: no file *no_such.toml}
+
+test corners-2.1 {only the corners that the configuration gives a lib are characterised} -body {
+    list [corners::libraries [case config_libs.toml]] [corners::libraries [file join $root signoff domino.toml]]
+} -result {{tt_025C_1v80 ss_100C_1v60} {tt_025C_1v80 ss_100C_1v60}}
+
+test corners-2.2 {a configuration that gives no corner a lib fails} -body {
+    corners::libraries [case config_no_libs.toml]
+} -returnCodes error -match glob -result {corners: *config_no_libs.toml gives no corner a lib}
+
+test corners-2.3 {a corner with no name fails} -body {
+    corners::libraries [case config_unnamed.toml]
+} -returnCodes error -match glob -result {corners: *config_unnamed.toml, corner at line 1 has no name}
+
+test corners-2.4 {a missing configuration fails} -body {
+    corners::libraries [case no_such.toml]
+} -returnCodes error -match glob -result {corners: no file *no_such.toml}
+
+# MODELS
+test models-1.1 {a section keeps its parameters and FET models and drops the rest} -body {
+    lmap line [char::model_lines tt [case models_sections.lib]] {
+        regsub {^(\.include )\S*/(continuous/)} $line {\1\2}
+    }
+} -result {{.param MC_MM_SWITCH=0} {.param corner_factor=1} {.include continuous/parameters_fet_tt.spice} {.include continuous/parameters_res_nom.spice} {.include continuous/models_global.spice} {.include continuous/models_fet.spice}}
+
+test models-1.2 {the included files are named from the library's own folder} -body {
+    lindex [char::model_lines tt [case models_sections.lib]] end
+} -result ".include [file join $cases continuous models_fet.spice]"
+
+test models-1.3 {a missing section fails} -body {
+    char::model_lines ff [case models_sections.lib]
+} -returnCodes error -match glob -result {*models_sections.lib has no section ff}
+
+test models-1.4 {a section with no FET models fails} -body {
+    char::model_lines nofet [case models_sections.lib]
+} -returnCodes error -match glob -result {*section nofet: no FET models}
+
+test models-1.5 {a line that is neither a parameter nor an include fails} -body {
+    char::model_lines odd [case models_sections.lib]
+} -returnCodes error -match glob -result {*section odd: unexpected line '.option scale=1e-6'}
+
+test models-1.6 {the kit's combined library gives the FET models at tt and ss} -body {
+    lmap process {tt ss} {
+        set lines [char::model_lines $process]
+        list [llength [lsearch -all $lines "*models_fet.spice"]] [llength [lsearch -all $lines "*parameters_fet_$process.spice"]] \
+            [llength [lsearch -all -regexp $lines {bjt|diodes|resistors|capacitors|corners/|rescap/}]]
+    }
+} -result {{1 1 0} {1 1 0}}
 
 # ARCS
 test arcs-1.1 {and2 has one clock arc, a data arc for each input and an idle block} -body {
@@ -193,7 +242,7 @@ test arcs-2.5 {the library's xor3 definition gives the same blocks} -body {
 
 # TIMELINE
 test timeline-1.1 {every input rises and falls once in the closing precharge phase} -body {
-    set timeline [deck::timeline [single {CLK & A & B} {A B}]]
+    set timeline [deck::timeline [single {CLK & A & B} {A B}] $slowest]
     lmap event [dict get $timeline events] {
         expr {[string match pin_* [dict get $event kind]] ? "[dict get $event kind] [dict get $event input]" : [continue]}
     }
@@ -221,7 +270,7 @@ proc falls_in_evaluate {timeline inputs} {
 }
 
 test timeline-1.2 {inputs change only while CLK is low, or rise in evaluate} -body {
-    falls_in_evaluate [deck::timeline [single {CLK & A & B} {A B}]] {A B}
+    falls_in_evaluate [deck::timeline [single {CLK & A & B} {A B}] $slowest] {A B}
 } -result {}
 
 test timeline-1.3 {single-rail inputs keep their own slots in pin order} -body {
@@ -266,16 +315,16 @@ proc replay {definition timeline} {
 }
 
 test timeline-2.2 {no xor3 input state has both rails of a pair high at any time} -body {
-    replay $xor3 [deck::timeline $xor3]
+    replay $xor3 [deck::timeline $xor3 $slowest]
 } -result {}
 
 test timeline-2.3 {xor3 inputs change only while CLK is low, or rise in evaluate} -body {
-    falls_in_evaluate [deck::timeline $xor3] [dict get $xor3 inputs]
+    falls_in_evaluate [deck::timeline $xor3 $slowest] [dict get $xor3 inputs]
 } -result {}
 
 test timeline-2.4 {each xor3 clock and data event names its output} -body {
     set counts {}
-    foreach event [dict get [deck::timeline $xor3] events] {
+    foreach event [dict get [deck::timeline $xor3 $slowest] events] {
         if {[dict exists $event output]} {
             dict incr counts "[dict get $event kind] [dict get $event output]"
         }
@@ -285,7 +334,7 @@ test timeline-2.4 {each xor3 clock and data event names its output} -body {
 
 test timeline-2.5 {the true rails close before the complement rails} -body {
     set order {}
-    foreach event [dict get [deck::timeline $xor3] events] {
+    foreach event [dict get [deck::timeline $xor3 $slowest] events] {
         if {[dict get $event kind] eq "pin_rise"} {
             lappend order [dict get $event input]
         }
@@ -312,7 +361,7 @@ test discharge-1.2 {a node that only an evaluating state reaches fails} -body {
 } -returnCodes error -result {no quiet legal state discharges n1}
 
 test discharge-1.3 {a quiet evaluate phase precedes each closing phase of xor3} -body {
-    set timeline [deck::timeline $xor3]
+    set timeline [deck::timeline $xor3 $slowest]
     set clk [dict get $timeline edges CLK]
     set rises [lmap edge [lrange $clk 1 end] {expr {[lindex $edge 1] ? [lindex $edge 0] : [continue]}}]
     set closings [lmap event [dict get $timeline events] {
@@ -328,7 +377,7 @@ test discharge-1.3 {a quiet evaluate phase precedes each closing phase of xor3} 
 } -result 2
 
 test timeline-2.6 {no source edge list of xor3 ever has both rails of a pair high} -body {
-    set timeline [deck::timeline $xor3]
+    set timeline [deck::timeline $xor3 $slowest]
     set edges [dict get $timeline edges]
     set times {}
     dict for {pin list} $edges {
@@ -357,6 +406,70 @@ test timeline-2.6 {no source edge list of xor3 ever has both rails of a pair hig
     set bad
 } -result 0
 
+# PHASES
+# The shortest gap between two edge times of a timeline, the end included
+proc shortest_phase {timeline} {
+    set times {}
+    dict for {pin list} [dict get $timeline edges] {
+        foreach edge [lrange $list 1 end] {
+            lappend times [lindex $edge 0]
+        }
+    }
+    set times [lsort -real -unique $times]
+    lappend times [dict get $timeline end]
+    set least Inf
+    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
+        set least [expr {min($least, $b - $a)}]
+    }
+    return $least
+}
+
+test phase-1.1 {at every slew the shortest phase of and2 and xor3 is the ramp and the settling margin} -body {
+    set bad {}
+    foreach slew $deck::slews {
+        foreach definition [list [single {CLK & A & B} {A B}] $xor3] {
+            set least [shortest_phase [deck::timeline $definition $slew]]
+            if {abs($least - [deck::phase $slew]) > 1e-9 || $least < $slew / 0.6 + $deck::margin} {
+                lappend bad "$slew: $least"
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test phase-1.2 {a phase just shorter than the ramp and the settling margin is refused} -body {
+    set least [expr {0.1 / 0.6 + $deck::margin}]
+    deck::check_phases [dict create slew 0.1 end [expr {1.0 + 2 * $least}] \
+        edges [list CLK [list 0 {1.0 1} [list [expr {1.0 + $least - 0.001}] 0]]]]
+} -returnCodes error -match glob -result {phase of * ns from 1 ns is shorter than the ramp and settling margin, * ns at slew 0.1 ns}
+
+test phase-1.3 {a phase of exactly the ramp and the settling margin passes} -body {
+    set least [expr {0.1 / 0.6 + $deck::margin}]
+    deck::check_phases [dict create slew 0.1 end [expr {1.0 + 2 * $least}] \
+        edges [list CLK [list 0 {1.0 1} [list [expr {1.0 + $least}] 0]]]]
+} -result {}
+
+test phase-1.4 {a transient that ends just short of a phase after the last edge is refused} -body {
+    set least [expr {0.1 / 0.6 + $deck::margin}]
+    deck::check_phases [dict create slew 0.1 end [expr {1.0 + $least - 0.001}] edges {CLK {0 {1.0 1}}}]
+} -returnCodes error -match glob -result {phase of * ns from 1 ns is shorter *}
+
+test phase-1.5 {an edge of another source counts as the end of a phase} -body {
+    set least [expr {0.1 / 0.6 + $deck::margin}]
+    deck::check_phases [dict create slew 0.1 end 100.0 \
+        edges [list CLK {0 {1.0 1}} A [list 0 [list [expr {1.0 + $least - 0.001}] 1]]]]
+} -returnCodes error -match glob -result {phase of * ns from 1 ns is shorter *}
+
+test phase-1.6 {a data input rises one phase after CLK and evaluate ends one phase later} -body {
+    set slew [lindex $deck::slews 2]
+    set timeline [deck::timeline [single {CLK & A & B} {A B}] $slew]
+    set event [lsearch -inline -index 1 [dict get $timeline events] data_rise]
+    set rises [lmap edge [lrange [dict get $timeline edges CLK] 1 end] {expr {[lindex $edge 1] ? [lindex $edge 0] : [continue]}}]
+    set before [lindex [lmap rise $rises {expr {$rise < [dict get $event at] ? $rise : [continue]}}] end]
+    list [format %.4f [expr {[dict get $event at] - $before}]] [format %.4f [expr {[dict get $event until] - [dict get $event at]}]] \
+        [format %.4f [deck::phase $slew]]
+} -result {2.7050 2.7050 2.7050}
+
 test pwl-1.1 {a ramp runs from the edge for slew over 0.6} -body {
     deck::pwl {0 {1.0 1}} 0.06 1.8
 } -result {pwl(0.0 0.0 1n 0.0 1.1n 1.8)}
@@ -368,7 +481,7 @@ test pwl-1.2 {an edge that keeps the level fails} -body {
 # DECK
 test deck-1.1 {a netlist that lacks a pin of the function fails} -body {
     set corner {name tt_025C_1v80 process tt vdd 1.8 temp 25}
-    deck::write dom_and2_x1 [single {CLK & A & B} {A B}] x1 $corner [case stand_in.spice] models.lib \
+    deck::write dom_and2_x1 [single {CLK & A & B} {A B}] x1 $corner [case stand_in.spice] {{.lib models.lib tt}} \
         [file join [scratch] deck.sp]
 } -returnCodes error -match glob -result {dom_and2_x1: port B is not on the subcircuit in *stand_in.spice}
 
@@ -379,10 +492,13 @@ proc xor3_deck {{ports {A A_N B B_N C C_N CLK Y Y_N VPWR VGND VNB}}} {
     write_text $netlist ".subckt dom_xor3_dr_x1 $ports\n.ends\n"
     set path [file join $folder deck.sp]
     set corner {name tt_025C_1v80 process tt vdd 1.8 temp 25}
-    set info [deck::write dom_xor3_dr_x1 $::xor3 x1 $corner $netlist models.lib $path]
-    set in [open $path]
-    set text [read $in]
-    close $in
+    set info [deck::write dom_xor3_dr_x1 $::xor3 x1 $corner $netlist {{.lib models.lib tt}} $path]
+    set text ""
+    foreach part [dict get $info parts] {
+        set in [open [lindex $part 0]]
+        append text [read $in]
+        close $in
+    }
     return [list $info $text]
 }
 
@@ -416,18 +532,18 @@ test deck-2.2 {the node set precharges both dynamic nodes} -body {
 
 test deck-2.3 {Y_N events probe Y_N and its own dynamic node} -body {
     lassign [xor3_deck] info text
-    set events [dict get $info events]
+    set events [dict get $info events [lindex $deck::slews 0]]
     set rise [lsearch -index 3 $events Y_N]
     set lines [split $text \n]
     list [dict get [lindex $events $rise] kind] \
         [lsearch -inline -glob $lines "meas tran d_e${rise}_p0 *"] \
         [lsearch -inline -glob $lines "meas tran w_e${rise}_p0 *"] \
         [llength [lsearch -all -glob $lines {c* p?_y_n 0 *}]]
-} -match glob -result {clock_rise {meas tran d_e*_p0 trig v(p0_clk) val=0.9 rise=1 td=* targ v(p0_y_n) val=0.9 rise=1 td=*} {meas tran w_e*_p0 trig v(p0_clk) val=0.9 rise=1 td=* targ v(xp0.dynamic_n) val=0.18* fall=1 td=*} 5}
+} -match glob -result {clock_rise {meas tran d_e*_p0 trig v(p0_clk) val=0.9 rise=1 td=* targ v(p0_y_n) val=0.9 rise=1 td=*} {meas tran w_e*_p0 trig v(p0_clk) val=0.9 rise=1 td=* targ v(xp0.dynamic_n) val=0.18* fall=1 td=*} 25}
 
-test deck-3.1 {a long timeline runs each slew in a session of its own, the measures split between them} -body {
+test deck-3.1 {each slew runs in a session of its own, the measures split between them} -body {
     lassign [xor3_deck] info text
-    set parts [dict get $info parts]
+    set parts [lrange [dict get $info parts] 0 end-1]
     set union [concat {*}[lmap part $parts {lindex $part 1}]]
     set ramps {}
     foreach part $parts {
@@ -438,21 +554,44 @@ test deck-3.1 {a long timeline runs each slew in a session of its own, the measu
         lappend ramps [format %.4f [expr {[string trimright $end n] - [string trimright $at n]}]]
     }
     list [llength $parts] [expr {$union eq [dict get $info measures]}] $ramps \
-        [llength [lsearch -all -glob [split $text \n] op]]
-} -result {5 1 {0.0167 0.0886 0.2041 0.4705 1.0846} 54}
+        [lmap part $parts {file tail [lindex $part 0]}]
+} -result {5 1 {0.0167 0.0886 0.2041 0.4705 1.0846} {deck.slew0.sp deck.slew1.sp deck.slew2.sp deck.slew3.sp deck.slew4.sp}}
 
-test deck-3.2 {a short timeline keeps every slew in one session} -body {
+test deck-3.3 {the leakage runs in a session of its own with no table copy and no transient} -body {
+    lassign [xor3_deck] info text
+    lassign [lindex [dict get $info parts] end] path leak_names
+    set in [open $path]
+    set deck [split [read $in] \n]
+    close $in
+    list [file tail $path] [llength [lsearch -all $deck op]] [llength [lsearch -all -regexp $deck {^(xp|vp|tran )}]] \
+        [llength $leak_names] [lrange $leak_names 0 2] [lindex $deck 1]
+} -result {deck.sp 54 0 162 {leak_0 leak_y_0 leak_y_n_0} {.lib models.lib tt}}
+
+test deck-3.2 {a short timeline runs each slew in a session of its own too} -body {
     set folder [scratch]
     set netlist [file join $folder dom_and2_x1.spice]
     write_text $netlist ".subckt dom_and2_x1 A B CLK Y VPWR VGND VNB\n.ends\n"
     set corner {name tt_025C_1v80 process tt vdd 1.8 temp 25}
-    set info [deck::write dom_and2_x1 [single {CLK & A & B} {A B}] x1 $corner $netlist models.lib [file join $folder deck.sp]]
+    set info [deck::write dom_and2_x1 [single {CLK & A & B} {A B}] x1 $corner $netlist {{.lib models.lib tt}} [file join $folder deck.sp]]
     list [llength [dict get $info parts]] [llength [glob -directory $folder *.sp]]
-} -result {1 1}
+} -result {6 6}
 
 test deck-1.2 {a missing netlist fails} -body {
     deck::ports [case no_such.spice] dom_and2_x1
 } -returnCodes error -match glob -result {dom_and2_x1: no extracted netlist *no_such.spice (run signoff extract first)}
+
+# SETTLING
+test settled-1.1 {an output that settles inside its phase passes} -body {
+    results::settled {delay 0.5 slew 0.3} 1.102e-9 0.12 "event 0"
+} -result {}
+
+test settled-1.2 {an output that settles just past the end of its phase fails} -body {
+    results::settled {delay 0.5 slew 0.3} [expr {(0.1 + 0.5 + 0.5 - 0.001) * 1e-9}] 0.12 "event 3 (clock_rise) at point 7"
+} -returnCodes error -result {event 3 (clock_rise) at point 7: the output settles 1.1 ns into a phase of 1.099 ns}
+
+test settled-1.3 {a dynamic node that reaches its level just past the end of its phase fails} -body {
+    results::settled {delay 0.1 slew 0.03 width 0.9} 0.949e-9 0.06 "event 1"
+} -returnCodes error -result {event 1: the dynamic node settles 0.95 ns into a phase of 0.949 ns}
 
 # LOGS
 test parse-1.1 {a whole log gives every value} -body {
@@ -595,10 +734,10 @@ test tables-1.6 {an output just past 10 % of VDD from its level fails} -body {
 set two_plan {
     vdd 1.8
     points {{index 0 slew 0.01 load 0.001}}
-    events {
+    events {0.01 {
         {kind clock_rise output Y at 1.0 until 2.0 state {A 1 A_N 0 B 0 B_N 1 C 0 C_N 1}}
         {kind clock_rise output Y_N at 3.0 until 4.0 state {A 0 A_N 1 B 0 B_N 1 C 0 C_N 1}}
-    }
+    }}
     leakage {
         {name leak_0 outputs {Y leak_y_0 Y_N leak_y_n_0} state {CLK 1 A 1 A_N 0 B 0 B_N 1 C 0 C_N 1} high {Y 1 Y_N 0}}
         {name leak_1 outputs {Y leak_y_1 Y_N leak_y_n_1} state {CLK 1 A 0 A_N 1 B 0 B_N 1 C 0 C_N 1} high {Y 0 Y_N 1}}
@@ -679,10 +818,11 @@ test liberty-1.3 {a when condition lists every pin of the state} -body {
 
 # A cell dict as char::figures returns it, with made-up figures that grow
 # with the table point, and leakage for the legal states only
-proc hand_cell {name definition drive} {
+proc hand_cell {name definition drive {size 5}} {
     set inputs [dict get $definition inputs]
     set outputs [dict keys [dict get $definition outputs]]
-    set count [expr {[llength $deck::slews] * [llength [dict get $deck::loads $drive]]}]
+    lassign [deck::axes $drive $size] slews loads
+    set count [expr {[llength $slews] * [llength $loads]}]
     set entries {}
     for {set index 0} {$index < $count} {incr index} {
         lappend entries [dict create delay [expr {0.1 + 0.01 * $index}] slew [expr {0.05 + 0.01 * $index}] \
@@ -709,17 +849,18 @@ proc hand_cell {name definition drive} {
             lappend leakage $state [expr {0.1 + 0.001 * [incr number]}]
         }
     }
-    set widths [lmap slew $deck::slews {expr {max(0.2, $slew / 0.6)}}]
+    set widths [lmap slew $slews {expr {max(0.2, $slew / 0.6)}}]
     return [dict create name $name area 41.616 outputs [dict get $definition outputs] inputs $inputs \
         arcs $arcs drive $drive vdd 1.8 figures [dict create leakage $leakage] tables $tables \
-        evaluate_width $widths precharge_width $widths]
+        evaluate_width $widths precharge_width $widths slews $slews loads $loads \
+        constraints [dict create {*}[concat {*}[lmap input $inputs {list $input {setup -0.04 hold 0.02}}]]]]
 }
 
 proc hand_liberty {} {
     set path [file join [scratch] diode_domino__tt_025C_1v80.lib]
     set corner {name tt_025C_1v80 process tt vdd 1.8 temp 25}
     liberty::write $path $corner [list [hand_cell dom_xor3_dr_x1 $::xor3 x1] \
-        [hand_cell dom_and2_x1 [single {CLK & A & B} {A B}] x1]] $deck::slews $deck::loads "tests/char.test"
+        [hand_cell dom_and2_x1 [single {CLK & A & B} {A B}] x1]] "tests/char.test"
     return $path
 }
 
@@ -743,7 +884,82 @@ test liberty-2.2 {each output has timing from CLK and from every input with an a
     set path [hand_liberty]
     list [timing_from $path dom_xor3_dr_x1 Y] [timing_from $path dom_xor3_dr_x1 Y_N] \
         [lindex [dict get [libread::timing_table $path dom_xor3_dr_x1 Y_N A_N cell_rise] values] 2 2]
-} -result {{CLK A A_N B B_N C C_N} {CLK A A_N B B_N C C_N} 0.22}
+} -result {{CLK CLK A A_N B B_N C C_N} {CLK CLK A A_N B B_N C C_N} 0.22}
+
+# A library with a 4 by 4 cell beside a 5 by 5 one of the same drive
+proc coarse_liberty {} {
+    set path [file join [scratch] diode_domino__tt_025C_1v80.lib]
+    set corner {name tt_025C_1v80 process tt vdd 1.8 temp 25}
+    liberty::write $path $corner [list [hand_cell dom_xor3_dr_x2 $::xor3 x2 4] \
+        [hand_cell dom_and2_x2 [single {CLK & A & B} {A B}] x2]] "tests/char.test"
+    return $path
+}
+
+test liberty-3.1 {a 4 by 4 cell has templates of its own and leaves out one slew and one load} -body {
+    set path [coarse_liberty]
+    set table [libread::timing_table $path dom_xor3_dr_x2 Y CLK cell_rise rising_edge]
+    set other [libread::timing_table $path dom_and2_x2 Y CLK cell_rise rising_edge]
+    list [dict get $table index] [llength [dict get $table values]] [llength [dict get $other values]] \
+        [dict get [libread::arc_table $path dom_xor3_dr_x2 CLK CLK timing rise_constraint min_pulse_width] index]
+} -result {{{0.01 0.122474 0.282311 0.650743} {0.0005 0.0034085 0.0232356 0.0606665}} 4 5 {{0.01 0.122474 0.282311 0.650743}}}
+
+test liberty-3.2 {the quoted point is on the axes of every drive's 4 by 4 table} -body {
+    lmap drive {x1 x2 x4} {
+        lassign [deck::axes $drive 4] slews loads
+        list [llength $slews] [llength $loads] [expr {0.122474 in $slews}] [expr {0.0034085 in $loads}]
+    }
+} -result {{4 4 1 1} {4 4 1 1} {4 4 1 1}}
+
+test liberty-3.3 {pin capacitance is taken at the same slew in a 4 by 4 cell} -body {
+    set path [coarse_liberty]
+    list [libread::capacitance $path dom_xor3_dr_x2 A] [libread::capacitance $path dom_and2_x2 A]
+} -result {0.002 0.002}
+
+test liberty-4.1 {each data input carries a setup_rising and a hold_falling check of its fall, CLK none} -body {
+    set path [hand_liberty]
+    set found {}
+    foreach pin {A C_N CLK} {
+        foreach group [libread::children [libread::pin $path dom_xor3_dr_x1 $pin] timing] {
+            set type [dict get $group attributes timing_type]
+            if {$type eq "min_pulse_width"} continue
+            lappend found $pin $type [lmap table [dict get $group groups] {dict get $table type}] \
+                [lindex [dict get [libread::table $path $pin [lindex [dict get $group groups] 0]] values] 0 0]
+        }
+    }
+    set found
+} -result {A setup_rising fall_constraint -0.04 A hold_falling fall_constraint 0.02 C_N setup_rising fall_constraint -0.04 C_N hold_falling fall_constraint 0.02}
+
+test liberty-4.2 {a data input with no fall constraints fails} -body {
+    set cell [hand_cell dom_and2_x1 [single {CLK & A & B} {A B}] x1]
+    dict unset cell constraints B
+    liberty::write [file join [scratch] lib.lib] {name tt_025C_1v80 process tt vdd 1.8 temp 25} [list $cell] test
+} -returnCodes error -result {dom_and2_x1: no fall constraints for pin B}
+
+test liberty-3.4 {a table size that is not written fails} -body {
+    deck::axes x1 3
+} -returnCodes error -result {tables of 3 points a side are not written}
+
+test liberty-3.5 {OpenSTA reads a library with 4 by 4 and 5 by 5 cells with no warning} -body {
+    if {[auto_execok sta] eq ""} {
+        error "sta is not on PATH"
+    }
+    set path [coarse_liberty]
+    set script [file join [file dirname $path] read.tcl]
+    write_text $script "read_liberty $path\nputs \"read done\"\n"
+    set output [exec sta -no_init -no_splash -exit $script 2>@1]
+    list [regexp -nocase {warning|error} $output] [string trim $output]
+} -result {0 {read done}}
+
+test liberty-2.6 {CLK to each output is a rising-edge evaluate arc and a falling-edge precharge arc} -body {
+    set path [hand_liberty]
+    set arcs {}
+    foreach group [libread::children [libread::pin $path dom_xor3_dr_x1 Y_N] timing] {
+        if {[dict get $group attributes related_pin] ne "CLK"} continue
+        lappend arcs [dict get $group attributes timing_type] [lmap table [dict get $group groups] {dict get $table type}] \
+            [dict exists $group attributes timing_sense]
+    }
+    set arcs
+} -result {rising_edge {cell_rise rise_transition} 0 falling_edge {cell_fall fall_transition} 0}
 
 test liberty-2.3 {leakage is given for the 54 legal states, and none has both rails high} -body {
     set path [hand_liberty]

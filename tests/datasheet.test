@@ -315,8 +315,9 @@ test datasheet-1.5 {function, size, area and sources in the text} -body {
 
 test datasheet-1.6 {the clock section gives the slew and the ramp floor} -body {
     set text [read_text [write_page [lib_folder]]]
-    set clock [string range $text [string first "## Clock" $text] end]
-    regexp {The widths are read at the same input slew as the timing table \(0\.122474 ns\), and as in the kit a width is never less than the full swing time of the CLK ramp \(slew / 0\.6\)\.\n$} $clock
+    set start [string first "## Clock" $text]
+    set clock [string range $text $start [string first "\n## " $text $start]]
+    regexp {The widths are read at the same input slew as the timing table \(0\.122474 ns\), and as in the kit a width is never less than the full swing time of the CLK ramp \(slew / 0\.6\)\.\n\n$} $clock
 } -result 1
 
 # MISSING FIGURES
@@ -382,6 +383,7 @@ test datasheet-2.11 {a missing CLK high width table fails} -body {
 # Liberty files of dom_xor3_dr_x1 at both corners, written by the
 # characteriser's Liberty writer from made-up figures that differ from arc
 # to arc and from corner to corner
+source [file join $root char constraints.tcl]
 source [file join $root char liberty.tcl]
 
 proc xor3_cell {scale {drive x1}} {
@@ -421,7 +423,8 @@ proc xor3_cell {scale {drive x1}} {
     set widths [lmap slew $deck::slews {expr {max(0.2 * $scale, $slew / 0.6)}}]
     return [dict create name dom_xor3_dr_$drive area 41.616 outputs [dict get $definition outputs] \
         inputs $inputs arcs $arcs drive $drive vdd 1.8 figures [dict create leakage $leakage] tables $tables \
-        evaluate_width $widths precharge_width $widths]
+        evaluate_width $widths precharge_width $widths slews $deck::slews loads [dict get $deck::loads $drive] \
+        constraints [dict create {*}[concat {*}[lmap input $inputs {list $input {setup -0.04 hold 0.02}}]]]]
 }
 
 proc xor3_libs {{drive x1}} {
@@ -430,18 +433,18 @@ proc xor3_libs {{drive x1}} {
     foreach corner {{name tt_025C_1v80 process tt vdd 1.8 temp 25} {name ss_100C_1v60 process ss vdd 1.6 temp 100}} \
             scale {1.0 1.7} {
         liberty::write [file join $folder diode_domino__[dict get $corner name].lib] $corner \
-            [list [xor3_cell $scale $drive]] $deck::slews $deck::loads tests/datasheet.test
+            [list [xor3_cell $scale $drive]] tests/datasheet.test
     }
     return $folder
 }
 
-proc xor3_page {lib {drive x1}} {
+proc xor3_page {lib {drive x1} {fields ""}} {
     set name dom_xor3_dr_$drive
     set build [build_folder]
     write_text [file join $build lef $name.lef] \
         "VERSION 5.7 ;\nMACRO $name\n  CLASS BLOCK ;\n  SIZE 10.120 BY 4.080 ;\nEND $name\nEND LIBRARY\n"
     set library [file join [scratch] library.tcl]
-    write_text $library "cell $name function xor3 drive $drive keeper_ratio 0.4 l_eval 0.18\n"
+    write_text $library "cell $name function xor3 drive $drive keeper_ratio 0.4 l_eval 0.18 $fields\n"
     set out [file join [scratch] pages]
     datasheet::main [list -library $library -build $build -lib $lib -out $out -nopicture $name]
     return [file join $out $name.md]
@@ -564,6 +567,37 @@ test datasheet-2.12 {a missing CLK low width table fails} -body {
     write_page [lib_folder {} {{fall_constraint (width)} {fall_gone (width)}}]
 } -returnCodes error -match glob -result {dom_and2_x1: *diode_domino__ss_100C_1v60.lib: cell dom_and2_x1 pin CLK min_pulse_width timing from CLK has no fall_constraint table}
 
+# INPUT HOLD
+# Lines of the code block in the page's Input hold section
+proc hold_block {text} {
+    set lines [split $text \n]
+    set start [lsearch -exact $lines "## Input hold"]
+    if {$start < 0} {
+        error "no Input hold section"
+    }
+    set open [lsearch -exact -start $start $lines "```"]
+    set close [lsearch -exact -start [expr {$open + 1}] $lines "```"]
+    if {$open < 0 || $close < 0} {
+        error "no code block in the Input hold section"
+    }
+    return [lrange $lines [expr {$open + 1}] [expr {$close - 1}]]
+}
+
+test datasheet-5.1 {the page gives the SDC line for the data inputs of the cell} -body {
+    set text [read_text [write_page [lib_folder]]]
+    list [hold_block $text] \
+        [regexp {with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin\.} $text] \
+        [regexp {without -rise_from the line would flag them as well\.\n$} $text]
+} -result {{{set_multicycle_path -hold -end -1 -rise_from [get_clocks CLOCK] -to [get_pins {INSTANCE/A INSTANCE/B}]}} 1 1}
+
+test datasheet-5.2 {the dual-rail page names both rails of every input} -body {
+    hold_block [read_text [xor3_page [xor3_libs]]]
+} -result {{set_multicycle_path -hold -end -1 -rise_from [get_clocks CLOCK] -to [get_pins {INSTANCE/A INSTANCE/A_N INSTANCE/B INSTANCE/B_N INSTANCE/C INSTANCE/C_N}]}}
+
+test datasheet-5.3 {a page without the section fails the reader} -body {
+    hold_block "# dom_and2_x1\n\n## Clock\n"
+} -returnCodes error -result {no Input hold section}
+
 # PICTURE
 # Width and the first pixel's colour of a PNG; the first pixel of the first
 # row is stored unfiltered whatever the row's filter.
@@ -642,5 +676,12 @@ test datasheet-3.2 {the render fails on a missing GDS and on an empty layout} -b
     set blank [klayout_pipe $empty [file join $folder empty.png]]
     list [finish $missing] [finish $blank] [file exists [file join $folder empty.png]]
 } -match glob -result {{1 {render: no GDS at */none.gds}} {1 {render: */empty.gds: top cell blank is empty}} 0}
+
+test datasheet-4.6 {a cell with 4 by 4 tables says so, and a 5 by 5 one says nothing} -body {
+    set lib [xor3_libs]
+    set coarse [read_text [xor3_page $lib x1 "table 4"]]
+    set full [read_text [xor3_page $lib x1]]
+    list [regexp {hold 4 by 4 points, where the other cells hold 5 by 5} $coarse] [regexp {4 by 4} $full]
+} -result {1 0}
 
 cleanupTests

@@ -1,0 +1,2 @@
+[[corner]]
+name = "tt_025C_1v80"

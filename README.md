@@ -2,11 +2,11 @@
 
 diode-domino is a SKY130 library of footed domino gates with keepers, and of the diode-based footer switches of the ground-bounce paper. The cells are pitch-matched into bit slices, and the slices are tiled into a power-gated 4-bit ripple adder macro. It is meant for designers who tape out power-gated datapaths on multi-project shuttles and measure their wake-up ground bounce and standby leakage.
 
-Every cell comes from one Tcl generator. A line of `library.tcl` (function, drive, keeper ratio) becomes an xschem schematic, a Magic layout and a LEF abstract. The characteriser in `char/` turns the extracted layout into Liberty at three corners, and the generator then writes a Verilog model and a one-page datasheet.
+Every cell comes from one Tcl generator. A line of `library.tcl` (function, drive, keeper ratio) becomes an xschem schematic, a Magic layout and a LEF abstract. The characteriser in `char/` turns the extracted layout into Liberty at the typical and slow corners, and the generator then writes a Verilog model and a one-page datasheet.
 
 ## Status
 
-The cells built so far are dom_and2 (Y = CLK & A & B), dom_ao21 (Y = CLK & ((A1 & A2) | B1)), dom_maj3 (Y = CLK & ((A & B) | (B & C) | (A & C))) and the dual-rail sum cell dom_xor3_dr (Y and Y_N, the odd and even parity of A, B and C over both rails of each), each at x1, x2 and x4, and an abutment array of the three dom_and2 drives in two rows that share a rail. They pass DRC, LVS, extraction and the LEF check of sign-off, and the twelve cells pass the logic, Liberty and arcs checks at tt_025C_1v80, ss_100C_1v60 and sf_125C_1v95. The array passes the logic check on its flat Verilog model. Everything that the specification asks for and that is not built yet is listed, with its reason, in `signoff/pending`.
+The cells built so far are dom_and2 (Y = CLK & A & B), dom_ao21 (Y = CLK & ((A1 & A2) | B1)), dom_maj3 (Y = CLK & ((A & B) | (B & C) | (A & C))) and the dual-rail sum cell dom_xor3_dr (Y and Y_N, the odd and even parity of A, B and C over both rails of each), each at x1, x2 and x4, and an abutment array of the three dom_and2 drives in two rows that share a rail. They pass DRC, LVS, extraction and the LEF check of sign-off, and the twelve cells pass the logic, Liberty and arcs checks at tt_025C_1v80 and ss_100C_1v60. The third corner of the specification, sf_125C_1v95, exists for the noise rows of the benches (glitch, sharing and hold droop), so it has no Liberty and sign-off notes it as a corner with no lib. The array passes the logic check on its flat Verilog model. Everything that the specification asks for and that is not built yet is listed, with its reason, in `signoff/pending`.
 
 | cell | size (um) | area (um2) | kit cell of equal drive (um2) |
 |---|---|---|---|
@@ -27,12 +27,23 @@ Sizes are the LEF abstracts in `lef/`. The 12-track bit pitch and the cell's own
 
 One bit of the planned adder takes two dom_maj3_x1 (the carry on both rails) and one dom_xor3_dr_x1, 88.21 um2, where sky130_fd_sc_hd__fa_1 takes 20.02 um2.
 
+## Timing a design with the cells
+
+A domino input may rise while CLK is high but must not fall then, so every data input of every cell carries a hold_falling and a setup_rising check of its falling edge against CLK. OpenSTA takes the hold_falling check against the CLK fall before the launching edge, which passes an input launched by the rising CLK edge that falls early in evaluate. A design that uses the cells must therefore carry this line in its SDC, with clk replaced by the clock on the cells' CLK pins:
+
+```
+set_multicycle_path -hold -end -1 -rise_from [get_clocks clk] \
+    -to [get_pins -of_objects [get_cells -hierarchical -filter "ref_name =~ dom_*"] -filter "direction == input && name != CLK"]
+```
+
+The `-rise_from` must stay, because without it the check of inputs launched by the falling edge moves as well and every legal input is flagged. CLK to each output is written as a rising-edge evaluate arc and a falling-edge precharge arc, so OpenSTA times a chain of domino cells as data paths, stage by stage. The characterisation note gives the runs behind this.
+
 ## Views
 
 | view | folder | written by |
 |---|---|---|
 | LEF abstract | `lef/` | Magic, through `gen/generate.tcl` and `tile/tile.tcl` |
-| Liberty, one file per corner | `lib/` | `char/char.tcl` on `build/extracted/CELL.spice` |
+| Liberty at tt_025C_1v80 and ss_100C_1v60 | `lib/` | `char/char.tcl` on `build/extracted/CELL.spice` |
 | Verilog model with specify | `verilog/` | `gen/verilog.tcl` from the typical Liberty; the array's model from `tile/tile.tcl` |
 | datasheet and layout picture | `doc/datasheets/` | `gen/datasheet.tcl` and `gen/render.py` (KLayout) |
 

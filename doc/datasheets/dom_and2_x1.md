@@ -8,9 +8,9 @@ dom_and2_x1 is a footed domino gate with a keeper, at drive x1. Its Liberty func
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input of the evaluate stack | 0.8211 |
-| B | input | data input of the evaluate stack | 0.9274 |
-| CLK | input | clock, precharge while low and evaluate while high | 1.924 |
+| A | input | data input of the evaluate stack | 0.8183 |
+| B | input | data input of the evaluate stack | 0.9188 |
+| CLK | input | clock, precharge while low and evaluate while high | 1.922 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -27,28 +27,28 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_and2_x1 tt | sky130_fd_sc_hd__and2_1 tt | dom_and2_x1 ss | sky130_fd_sc_hd__and2_1 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 116.4 | no arc | 180.3 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 54.48 | no arc | 74.08 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 116.4 | no arc | 180.2 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 54.65 | no arc | 74.44 | no arc |
 | A rise, output rise | delay (ps) | 115.4 | 140.9 | 170.6 | 244.6 |
-| A rise, output rise | transition (ps) | 55.02 | 53.37 | 74.26 | 90.38 |
+| A rise, output rise | transition (ps) | 55.19 | 53.37 | 74.65 | 90.38 |
 | B rise, output rise | delay (ps) | 116.7 | 141.4 | 175.2 | 253.6 |
-| B rise, output rise | transition (ps) | 54.83 | 53.23 | 74.26 | 90.34 |
-| CLK fall, output fall (precharge) | delay (ps) | 228.6 | no arc | 323.6 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 57.71 | no arc | 92.00 | no arc |
+| B rise, output rise | transition (ps) | 54.97 | 53.23 | 74.45 | 90.34 |
+| CLK fall, output fall (precharge) | delay (ps) | 228.5 | no arc | 323.4 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 57.90 | no arc | 92.27 | no arc |
 | A fall, output fall | delay (ps) | no arc | 169.9 | no arc | 305.4 |
 | A fall, output fall | transition (ps) | no arc | 37.61 | no arc | 72.89 |
 | B fall, output fall | delay (ps) | no arc | 189.2 | no arc | 344.9 |
 | B fall, output fall | transition (ps) | no arc | 38.71 | no arc | 75.52 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 12.37 | no arc | 10.44 | no arc |
-| A rise, output rise | energy (fJ) | 14.45 | 13.99 | 11.85 | 11.70 |
-| B rise, output rise | energy (fJ) | 14.23 | 14.47 | 11.78 | 12.09 |
-| CLK fall, output fall (precharge) | energy (fJ) | 23.16 | no arc | 18.47 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 12.40 | no arc | 10.46 | no arc |
+| A rise, output rise | energy (fJ) | 14.47 | 13.99 | 11.88 | 11.70 |
+| B rise, output rise | energy (fJ) | 14.26 | 14.47 | 11.80 | 12.09 |
+| CLK fall, output fall (precharge) | energy (fJ) | 23.13 | no arc | 18.43 | no arc |
 | A fall, output fall | energy (fJ) | no arc | 4.017 | no arc | 3.629 |
 | B fall, output fall | energy (fJ) | no arc | 5.673 | no arc | 4.858 |
 | cell | leakage (nW) | 0.4464 | 0.002665 | 2.513 | 4.091 |
-| pin A | capacitance (fF) | 0.8211 | 1.462 | 0.8297 | 1.397 |
-| pin B | capacitance (fF) | 0.9274 | 1.496 | 0.9439 | 1.424 |
-| pin CLK | capacitance (fF) | 1.924 | no pin | 1.880 | no pin |
+| pin A | capacitance (fF) | 0.8183 | 1.462 | 0.8259 | 1.397 |
+| pin B | capacitance (fF) | 0.9188 | 1.496 | 0.9368 | 1.424 |
+| pin CLK | capacitance (fF) | 1.922 | no pin | 1.877 | no pin |
 
 The dom_and2_x1 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__and2_1 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -56,7 +56,17 @@ The dom_and2_x1 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 257.8 | 340.6 |
+| precharge (CLK low) | 257.6 | 340.4 |
 | evaluate (CLK high) | 204.1 | 204.1 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
+
+## Input hold
+
+A design that uses dom_and2_x1 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
+
+```
+set_multicycle_path -hold -end -1 -rise_from [get_clocks CLOCK] -to [get_pins {INSTANCE/A INSTANCE/B}]
+```
+
+The hold of each data input is checked on its fall against the falling CLK edge, and OpenSTA pairs that check with the CLK fall before the launching edge. Without the line, an input launched by the rising CLK edge can fall early in evaluate and still pass. The line moves the check of paths launched by the rising edge to the CLK fall that ends their evaluate phase. Paths launched by the falling edge, from another domino output or a flip-flop on the falling edge, keep their own check, and without -rise_from the line would flag them as well.

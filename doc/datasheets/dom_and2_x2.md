@@ -8,8 +8,8 @@ dom_and2_x2 is a footed domino gate with a keeper, at drive x2. Its Liberty func
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input of the evaluate stack | 0.8207 |
-| B | input | data input of the evaluate stack | 0.9272 |
+| A | input | data input of the evaluate stack | 0.8184 |
+| B | input | data input of the evaluate stack | 0.9217 |
 | CLK | input | clock, precharge while low and evaluate while high | 1.924 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
@@ -27,27 +27,27 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_and2_x2 tt | sky130_fd_sc_hd__and2_2 tt (interpolated) | dom_and2_x2 ss | sky130_fd_sc_hd__and2_2 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 111.1 | no arc | 175.3 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 36.88 | no arc | 52.43 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 111.1 | no arc | 175.2 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 37.11 | no arc | 52.91 | no arc |
 | A rise, output rise | delay (ps) | 112.5 | 153.8 | 165.6 | 276.0 |
-| A rise, output rise | transition (ps) | 37.31 | 40.54 | 52.53 | 73.35 |
+| A rise, output rise | transition (ps) | 37.49 | 40.54 | 52.99 | 73.35 |
 | B rise, output rise | delay (ps) | 112.4 | 153.7 | 170.2 | 283.9 |
-| B rise, output rise | transition (ps) | 37.25 | 40.58 | 52.55 | 73.28 |
-| CLK fall, output fall (precharge) | delay (ps) | 242.2 | no arc | 344.1 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 48.52 | no arc | 73.16 | no arc |
+| B rise, output rise | transition (ps) | 37.43 | 40.58 | 52.88 | 73.28 |
+| CLK fall, output fall (precharge) | delay (ps) | 241.9 | no arc | 343.7 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 48.72 | no arc | 73.34 | no arc |
 | A fall, output fall | delay (ps) | no arc | 199.2 | no arc | 375.0 |
 | A fall, output fall | transition (ps) | no arc | 36.99 | no arc | 70.92 |
 | B fall, output fall | delay (ps) | no arc | 220.4 | no arc | 420.3 |
 | B fall, output fall | transition (ps) | no arc | 38.66 | no arc | 74.38 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 16.74 | no arc | 13.96 | no arc |
-| A rise, output rise | energy (fJ) | 18.88 | 19.48 | 15.30 | 16.11 |
-| B rise, output rise | energy (fJ) | 18.59 | 19.93 | 15.25 | 16.49 |
-| CLK fall, output fall (precharge) | energy (fJ) | 27.09 | no arc | 21.44 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 16.76 | no arc | 13.98 | no arc |
+| A rise, output rise | energy (fJ) | 18.94 | 19.48 | 15.35 | 16.11 |
+| B rise, output rise | energy (fJ) | 18.62 | 19.93 | 15.27 | 16.49 |
+| CLK fall, output fall (precharge) | energy (fJ) | 27.13 | no arc | 21.45 | no arc |
 | A fall, output fall | energy (fJ) | no arc | 7.100 | no arc | 6.129 |
 | B fall, output fall | energy (fJ) | no arc | 8.742 | no arc | 7.313 |
 | cell | leakage (nW) | 0.8877 | 0.003369 | 4.979 | 5.371 |
-| pin A | capacitance (fF) | 0.8207 | 1.450 | 0.8298 | 1.394 |
-| pin B | capacitance (fF) | 0.9272 | 1.472 | 0.9443 | 1.406 |
+| pin A | capacitance (fF) | 0.8184 | 1.450 | 0.8242 | 1.394 |
+| pin B | capacitance (fF) | 0.9217 | 1.472 | 0.9365 | 1.406 |
 | pin CLK | capacitance (fF) | 1.924 | no pin | 1.879 | no pin |
 
 The dom_and2_x2 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__and2_2 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
@@ -56,7 +56,17 @@ The dom_and2_x2 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 319.5 | 427.5 |
+| precharge (CLK low) | 319.2 | 427.1 |
 | evaluate (CLK high) | 204.1 | 214.6 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
+
+## Input hold
+
+A design that uses dom_and2_x2 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
+
+```
+set_multicycle_path -hold -end -1 -rise_from [get_clocks CLOCK] -to [get_pins {INSTANCE/A INSTANCE/B}]
+```
+
+The hold of each data input is checked on its fall against the falling CLK edge, and OpenSTA pairs that check with the CLK fall before the launching edge. Without the line, an input launched by the rising CLK edge can fall early in evaluate and still pass. The line moves the check of paths launched by the rising edge to the CLK fall that ends their evaluate phase. Paths launched by the falling edge, from another domino output or a flip-flop on the falling edge, keep their own check, and without -rise_from the line would flag them as well.

@@ -8,9 +8,9 @@ dom_and2_x4 is a footed domino gate with a keeper, at drive x4. Its Liberty func
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input of the evaluate stack | 1.768 |
-| B | input | data input of the evaluate stack | 2.315 |
-| CLK | input | clock, precharge while low and evaluate while high | 3.876 |
+| A | input | data input of the evaluate stack | 1.762 |
+| B | input | data input of the evaluate stack | 2.303 |
+| CLK | input | clock, precharge while low and evaluate while high | 3.872 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -27,28 +27,28 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_and2_x4 tt | sky130_fd_sc_hd__and2_4 tt (interpolated) | dom_and2_x4 ss | sky130_fd_sc_hd__and2_4 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 98.09 | no arc | 154.6 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 27.48 | no arc | 39.00 | no arc |
-| A rise, output rise | delay (ps) | 96.43 | 149.1 | 141.6 | 281.3 |
-| A rise, output rise | transition (ps) | 28.04 | 33.45 | 39.10 | 63.93 |
-| B rise, output rise | delay (ps) | 97.32 | 149.1 | 147.2 | 288.7 |
-| B rise, output rise | transition (ps) | 28.07 | 33.43 | 39.19 | 64.04 |
-| CLK fall, output fall (precharge) | delay (ps) | 370.1 | no arc | 538.8 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 60.41 | no arc | 85.06 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 98.10 | no arc | 154.6 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 27.58 | no arc | 39.17 | no arc |
+| A rise, output rise | delay (ps) | 96.45 | 149.1 | 141.6 | 281.3 |
+| A rise, output rise | transition (ps) | 28.11 | 33.45 | 39.30 | 63.93 |
+| B rise, output rise | delay (ps) | 97.36 | 149.1 | 147.3 | 288.7 |
+| B rise, output rise | transition (ps) | 28.27 | 33.43 | 39.31 | 64.04 |
+| CLK fall, output fall (precharge) | delay (ps) | 369.8 | no arc | 537.3 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 60.56 | no arc | 85.51 | no arc |
 | A fall, output fall | delay (ps) | no arc | 164.6 | no arc | 263.3 |
 | A fall, output fall | transition (ps) | no arc | 26.50 | no arc | 44.47 |
 | B fall, output fall | delay (ps) | no arc | 184.4 | no arc | 298.1 |
 | B fall, output fall | transition (ps) | no arc | 28.94 | no arc | 48.32 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 30.44 | no arc | 24.89 | no arc |
-| A rise, output rise | energy (fJ) | 33.49 | 31.41 | 26.58 | 25.98 |
-| B rise, output rise | energy (fJ) | 32.72 | 31.98 | 26.32 | 26.50 |
-| CLK fall, output fall (precharge) | energy (fJ) | 50.79 | no arc | 39.30 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 30.47 | no arc | 24.91 | no arc |
+| A rise, output rise | energy (fJ) | 33.55 | 31.41 | 26.67 | 25.98 |
+| B rise, output rise | energy (fJ) | 32.76 | 31.98 | 26.35 | 26.50 |
+| CLK fall, output fall (precharge) | energy (fJ) | 50.85 | no arc | 39.31 | no arc |
 | A fall, output fall | energy (fJ) | no arc | 17.08 | no arc | 14.38 |
 | B fall, output fall | energy (fJ) | no arc | 19.40 | no arc | 16.10 |
 | cell | leakage (nW) | 1.780 | 0.004547 | 10.00 | 6.840 |
-| pin A | capacitance (fF) | 1.768 | 2.322 | 1.783 | 2.341 |
-| pin B | capacitance (fF) | 2.315 | 2.424 | 2.337 | 2.439 |
-| pin CLK | capacitance (fF) | 3.876 | no pin | 3.792 | no pin |
+| pin A | capacitance (fF) | 1.762 | 2.322 | 1.770 | 2.341 |
+| pin B | capacitance (fF) | 2.303 | 2.424 | 2.316 | 2.439 |
+| pin CLK | capacitance (fF) | 3.872 | no pin | 3.796 | no pin |
 
 The dom_and2_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__and2_4 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -56,7 +56,17 @@ The dom_and2_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 537.2 | 724.2 |
+| precharge (CLK low) | 537.0 | 722.7 |
 | evaluate (CLK high) | 204.1 | 209.1 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
+
+## Input hold
+
+A design that uses dom_and2_x4 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
+
+```
+set_multicycle_path -hold -end -1 -rise_from [get_clocks CLOCK] -to [get_pins {INSTANCE/A INSTANCE/B}]
+```
+
+The hold of each data input is checked on its fall against the falling CLK edge, and OpenSTA pairs that check with the CLK fall before the launching edge. Without the line, an input launched by the rising CLK edge can fall early in evaluate and still pass. The line moves the check of paths launched by the rising edge to the CLK fall that ends their evaluate phase. Paths launched by the falling edge, from another domino output or a flip-flop on the falling edge, keep their own check, and without -rise_from the line would flag them as well.

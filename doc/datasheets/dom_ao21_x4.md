@@ -8,10 +8,10 @@ dom_ao21_x4 is a footed domino gate with a keeper, at drive x4. Its Liberty func
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A1 | input | data input of the evaluate stack | 1.916 |
-| A2 | input | data input of the evaluate stack | 2.693 |
-| B1 | input | data input of the evaluate stack | 1.836 |
-| CLK | input | clock, precharge while low and evaluate while high | 4.180 |
+| A1 | input | data input of the evaluate stack | 1.913 |
+| A2 | input | data input of the evaluate stack | 2.660 |
+| B1 | input | data input of the evaluate stack | 1.819 |
+| CLK | input | clock, precharge while low and evaluate while high | 4.159 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -28,35 +28,35 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_ao21_x4 tt | sky130_fd_sc_hd__a21o_4 tt (interpolated) | dom_ao21_x4 ss | sky130_fd_sc_hd__a21o_4 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 112.5 | no arc | 177.9 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 30.36 | no arc | 44.46 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 112.5 | no arc | 178.0 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 30.40 | no arc | 44.76 | no arc |
 | A1 rise, output rise | delay (ps) | 113.0 | 125.0 | 162.8 | 226.6 |
-| A1 rise, output rise | transition (ps) | 30.71 | 27.33 | 44.48 | 48.72 |
+| A1 rise, output rise | transition (ps) | 30.87 | 27.33 | 44.83 | 48.72 |
 | A2 rise, output rise | delay (ps) | 112.0 | 126.6 | 168.7 | 235.3 |
-| A2 rise, output rise | transition (ps) | 30.88 | 27.28 | 44.58 | 48.83 |
-| B1 rise, output rise | delay (ps) | 100.2 | 98.66 | 140.4 | 159.9 |
-| B1 rise, output rise | transition (ps) | 29.05 | 25.01 | 40.08 | 40.95 |
-| CLK fall, output fall (precharge) | delay (ps) | 446.9 | no arc | 658.2 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 69.62 | no arc | 95.38 | no arc |
+| A2 rise, output rise | transition (ps) | 30.98 | 27.28 | 44.85 | 48.83 |
+| B1 rise, output rise | delay (ps) | 100.3 | 98.66 | 140.4 | 159.9 |
+| B1 rise, output rise | transition (ps) | 29.32 | 25.01 | 40.24 | 40.95 |
+| CLK fall, output fall (precharge) | delay (ps) | 446.6 | no arc | 656.7 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 69.60 | no arc | 95.35 | no arc |
 | A1 fall, output fall | delay (ps) | no arc | 221.2 | no arc | 373.7 |
 | A1 fall, output fall | transition (ps) | no arc | 31.37 | no arc | 54.06 |
 | A2 fall, output fall | delay (ps) | no arc | 235.5 | no arc | 396.9 |
 | A2 fall, output fall | transition (ps) | no arc | 31.65 | no arc | 53.57 |
 | B1 fall, output fall | delay (ps) | no arc | 203.2 | no arc | 344.7 |
 | B1 fall, output fall | transition (ps) | no arc | 31.60 | no arc | 53.35 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 32.96 | no arc | 27.21 | no arc |
-| A1 rise, output rise | energy (fJ) | 36.44 | 37.32 | 28.95 | 31.20 |
-| A2 rise, output rise | energy (fJ) | 35.46 | 38.53 | 28.72 | 32.10 |
-| B1 rise, output rise | energy (fJ) | 35.63 | 28.79 | 28.03 | 24.53 |
-| CLK fall, output fall (precharge) | energy (fJ) | 64.53 | no arc | 49.96 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 32.97 | no arc | 27.22 | no arc |
+| A1 rise, output rise | energy (fJ) | 36.50 | 37.32 | 28.99 | 31.20 |
+| A2 rise, output rise | energy (fJ) | 35.50 | 38.53 | 28.75 | 32.10 |
+| B1 rise, output rise | energy (fJ) | 35.69 | 28.79 | 28.09 | 24.53 |
+| CLK fall, output fall (precharge) | energy (fJ) | 64.56 | no arc | 50.01 | no arc |
 | A1 fall, output fall | energy (fJ) | no arc | 21.87 | no arc | 19.02 |
 | A2 fall, output fall | energy (fJ) | no arc | 28.36 | no arc | 23.69 |
 | B1 fall, output fall | energy (fJ) | no arc | 26.83 | no arc | 20.21 |
 | cell | leakage (nW) | 1.446 | 0.005884 | 8.232 | 8.732 |
-| pin A1 | capacitance (fF) | 1.916 | 4.400 | 1.910 | 4.443 |
-| pin A2 | capacitance (fF) | 2.693 | 4.794 | 2.692 | 4.831 |
-| pin B1 | capacitance (fF) | 1.836 | 4.415 | 1.834 | 4.464 |
-| pin CLK | capacitance (fF) | 4.180 | no pin | 4.097 | no pin |
+| pin A1 | capacitance (fF) | 1.913 | 4.400 | 1.904 | 4.443 |
+| pin A2 | capacitance (fF) | 2.660 | 4.794 | 2.655 | 4.831 |
+| pin B1 | capacitance (fF) | 1.819 | 4.415 | 1.826 | 4.464 |
+| pin CLK | capacitance (fF) | 4.159 | no pin | 4.081 | no pin |
 
 The dom_ao21_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__a21o_4 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -64,7 +64,17 @@ The dom_ao21_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 638.3 | 878.5 |
-| evaluate (CLK high) | 204.1 | 287.3 |
+| precharge (CLK low) | 638.1 | 877.4 |
+| evaluate (CLK high) | 204.1 | 287.5 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
+
+## Input hold
+
+A design that uses dom_ao21_x4 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
+
+```
+set_multicycle_path -hold -end -1 -rise_from [get_clocks CLOCK] -to [get_pins {INSTANCE/A1 INSTANCE/A2 INSTANCE/B1}]
+```
+
+The hold of each data input is checked on its fall against the falling CLK edge, and OpenSTA pairs that check with the CLK fall before the launching edge. Without the line, an input launched by the rising CLK edge can fall early in evaluate and still pass. The line moves the check of paths launched by the rising edge to the CLK fall that ends their evaluate phase. Paths launched by the falling edge, from another domino output or a flip-flop on the falling edge, keep their own check, and without -rise_from the line would flag them as well.

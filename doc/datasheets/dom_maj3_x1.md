@@ -8,10 +8,10 @@ dom_maj3_x1 is a footed domino gate with a keeper, at drive x1. Its Liberty func
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input of the evaluate stack | 2.079 |
-| B | input | data input of the evaluate stack | 2.336 |
-| C | input | data input of the evaluate stack | 0.9729 |
-| CLK | input | clock, precharge while low and evaluate while high | 3.503 |
+| A | input | data input of the evaluate stack | 2.075 |
+| B | input | data input of the evaluate stack | 2.327 |
+| C | input | data input of the evaluate stack | 0.9736 |
+| CLK | input | clock, precharge while low and evaluate while high | 3.506 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -28,35 +28,35 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_maj3_x1 tt | sky130_fd_sc_hd__maj3_1 tt (interpolated) | dom_maj3_x1 ss | sky130_fd_sc_hd__maj3_1 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 159.7 | no arc | 247.2 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 57.00 | no arc | 87.02 | no arc |
-| A rise, output rise | delay (ps) | 157.8 | 173.7 | 239.3 | 316.0 |
-| A rise, output rise | transition (ps) | 61.33 | 56.12 | 86.82 | 97.24 |
+| CLK rise, output rise (evaluate) | delay (ps) | 159.5 | no arc | 246.8 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 57.27 | no arc | 87.49 | no arc |
+| A rise, output rise | delay (ps) | 157.8 | 173.7 | 239.5 | 316.0 |
+| A rise, output rise | transition (ps) | 61.71 | 56.12 | 87.19 | 97.24 |
 | B rise, output rise | delay (ps) | 152.1 | 172.3 | 230.6 | 301.4 |
-| B rise, output rise | transition (ps) | 58.10 | 57.27 | 81.13 | 105.5 |
+| B rise, output rise | transition (ps) | 58.31 | 57.27 | 81.33 | 105.5 |
 | C rise, output rise | delay (ps) | 138.9 | 183.6 | 200.7 | 326.1 |
-| C rise, output rise | transition (ps) | 61.64 | 56.06 | 87.15 | 97.30 |
-| CLK fall, output fall (precharge) | delay (ps) | 240.3 | no arc | 343.7 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 59.15 | no arc | 93.78 | no arc |
+| C rise, output rise | transition (ps) | 61.72 | 56.06 | 87.57 | 97.30 |
+| CLK fall, output fall (precharge) | delay (ps) | 240.2 | no arc | 343.4 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 59.35 | no arc | 94.21 | no arc |
 | A fall, output fall | delay (ps) | no arc | 374.1 | no arc | 772.1 |
 | A fall, output fall | transition (ps) | no arc | 66.35 | no arc | 146.5 |
 | B fall, output fall | delay (ps) | no arc | 352.8 | no arc | 761.1 |
 | B fall, output fall | transition (ps) | no arc | 70.32 | no arc | 143.0 |
 | C fall, output fall | delay (ps) | no arc | 374.2 | no arc | 788.0 |
 | C fall, output fall | transition (ps) | no arc | 66.28 | no arc | 130.0 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 11.89 | no arc | 10.56 | no arc |
-| A rise, output rise | energy (fJ) | 15.12 | 16.98 | 12.73 | 13.82 |
-| B rise, output rise | energy (fJ) | 14.93 | 16.92 | 12.57 | 13.27 |
-| C rise, output rise | energy (fJ) | 15.13 | 17.89 | 12.35 | 14.61 |
-| CLK fall, output fall (precharge) | energy (fJ) | 46.43 | no arc | 37.38 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 11.96 | no arc | 10.57 | no arc |
+| A rise, output rise | energy (fJ) | 15.15 | 16.98 | 12.75 | 13.82 |
+| B rise, output rise | energy (fJ) | 14.96 | 16.92 | 12.59 | 13.27 |
+| C rise, output rise | energy (fJ) | 15.19 | 17.89 | 12.38 | 14.61 |
+| CLK fall, output fall (precharge) | energy (fJ) | 46.43 | no arc | 37.40 | no arc |
 | A fall, output fall | energy (fJ) | no arc | 9.291 | no arc | 6.541 |
 | B fall, output fall | energy (fJ) | no arc | 5.807 | no arc | 5.367 |
 | C fall, output fall | energy (fJ) | no arc | 8.552 | no arc | 7.291 |
 | cell | leakage (nW) | 0.3960 | 0.002090 | 2.272 | 3.674 |
-| pin A | capacitance (fF) | 2.079 | 2.745 | 2.075 | 2.632 |
-| pin B | capacitance (fF) | 2.336 | 2.538 | 2.337 | 2.445 |
-| pin C | capacitance (fF) | 0.9729 | 3.052 | 0.9586 | 2.959 |
-| pin CLK | capacitance (fF) | 3.503 | no pin | 3.446 | no pin |
+| pin A | capacitance (fF) | 2.075 | 2.745 | 2.040 | 2.632 |
+| pin B | capacitance (fF) | 2.327 | 2.538 | 2.321 | 2.445 |
+| pin C | capacitance (fF) | 0.9736 | 3.052 | 0.9620 | 2.959 |
+| pin CLK | capacitance (fF) | 3.506 | no pin | 3.444 | no pin |
 
 The dom_maj3_x1 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__maj3_1 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -64,7 +64,17 @@ The dom_maj3_x1 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 272.0 | 362.7 |
-| evaluate (CLK high) | 204.1 | 286.4 |
+| precharge (CLK low) | 271.9 | 362.3 |
+| evaluate (CLK high) | 204.1 | 286.0 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
+
+## Input hold
+
+A design that uses dom_maj3_x1 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
+
+```
+set_multicycle_path -hold -end -1 -rise_from [get_clocks CLOCK] -to [get_pins {INSTANCE/A INSTANCE/B INSTANCE/C}]
+```
+
+The hold of each data input is checked on its fall against the falling CLK edge, and OpenSTA pairs that check with the CLK fall before the launching edge. Without the line, an input launched by the rising CLK edge can fall early in evaluate and still pass. The line moves the check of paths launched by the rising edge to the CLK fall that ends their evaluate phase. Paths launched by the falling edge, from another domino output or a flip-flop on the falling edge, keep their own check, and without -rise_from the line would flag them as well.

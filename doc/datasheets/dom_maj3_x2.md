@@ -8,10 +8,10 @@ dom_maj3_x2 is a footed domino gate with a keeper, at drive x2. Its Liberty func
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input of the evaluate stack | 2.083 |
-| B | input | data input of the evaluate stack | 2.337 |
-| C | input | data input of the evaluate stack | 0.9731 |
-| CLK | input | clock, precharge while low and evaluate while high | 3.504 |
+| A | input | data input of the evaluate stack | 2.075 |
+| B | input | data input of the evaluate stack | 2.321 |
+| C | input | data input of the evaluate stack | 0.9695 |
+| CLK | input | clock, precharge while low and evaluate while high | 3.505 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -28,35 +28,35 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_maj3_x2 tt | sky130_fd_sc_hd__maj3_2 tt (interpolated) | dom_maj3_x2 ss | sky130_fd_sc_hd__maj3_2 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 152.8 | no arc | 235.9 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 39.46 | no arc | 58.41 | no arc |
-| A rise, output rise | delay (ps) | 148.5 | 194.0 | 225.8 | 368.1 |
-| A rise, output rise | transition (ps) | 43.50 | 43.01 | 63.87 | 78.79 |
+| CLK rise, output rise (evaluate) | delay (ps) | 152.5 | no arc | 235.8 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 39.49 | no arc | 58.74 | no arc |
+| A rise, output rise | delay (ps) | 148.6 | 194.0 | 225.9 | 368.1 |
+| A rise, output rise | transition (ps) | 43.78 | 43.01 | 64.43 | 78.79 |
 | B rise, output rise | delay (ps) | 144.6 | 188.0 | 220.7 | 330.4 |
-| B rise, output rise | transition (ps) | 40.38 | 43.71 | 58.45 | 84.96 |
-| C rise, output rise | delay (ps) | 130.0 | 204.8 | 186.5 | 385.5 |
-| C rise, output rise | transition (ps) | 43.76 | 43.06 | 64.28 | 79.13 |
-| CLK fall, output fall (precharge) | delay (ps) | 240.1 | no arc | 346.8 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 49.64 | no arc | 75.80 | no arc |
+| B rise, output rise | transition (ps) | 40.45 | 43.71 | 58.77 | 84.96 |
+| C rise, output rise | delay (ps) | 130.1 | 204.8 | 186.6 | 385.5 |
+| C rise, output rise | transition (ps) | 43.83 | 43.06 | 64.59 | 79.13 |
+| CLK fall, output fall (precharge) | delay (ps) | 240.0 | no arc | 346.5 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 49.85 | no arc | 76.20 | no arc |
 | A fall, output fall | delay (ps) | no arc | 329.7 | no arc | 644.9 |
 | A fall, output fall | transition (ps) | no arc | 51.72 | no arc | 107.4 |
 | B fall, output fall | delay (ps) | no arc | 314.2 | no arc | 622.2 |
 | B fall, output fall | transition (ps) | no arc | 54.22 | no arc | 105.8 |
 | C fall, output fall | delay (ps) | no arc | 325.8 | no arc | 634.2 |
 | C fall, output fall | transition (ps) | no arc | 51.86 | no arc | 95.50 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 15.65 | no arc | 13.04 | no arc |
-| A rise, output rise | energy (fJ) | 18.67 | 23.20 | 15.35 | 19.01 |
-| B rise, output rise | energy (fJ) | 18.60 | 23.22 | 15.35 | 18.08 |
-| C rise, output rise | energy (fJ) | 18.55 | 25.12 | 14.87 | 20.57 |
-| CLK fall, output fall (precharge) | energy (fJ) | 50.90 | no arc | 40.77 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 15.69 | no arc | 13.06 | no arc |
+| A rise, output rise | energy (fJ) | 18.70 | 23.20 | 15.37 | 19.01 |
+| B rise, output rise | energy (fJ) | 18.63 | 23.22 | 15.36 | 18.08 |
+| C rise, output rise | energy (fJ) | 18.57 | 25.12 | 14.90 | 20.57 |
+| CLK fall, output fall (precharge) | energy (fJ) | 50.95 | no arc | 40.78 | no arc |
 | A fall, output fall | energy (fJ) | no arc | 12.42 | no arc | 9.104 |
 | B fall, output fall | energy (fJ) | no arc | 8.020 | no arc | 7.270 |
 | C fall, output fall | energy (fJ) | no arc | 11.15 | no arc | 9.513 |
 | cell | leakage (nW) | 0.7738 | 0.003175 | 4.382 | 4.811 |
-| pin A | capacitance (fF) | 2.083 | 3.246 | 2.079 | 3.196 |
-| pin B | capacitance (fF) | 2.337 | 2.988 | 2.338 | 2.957 |
-| pin C | capacitance (fF) | 0.9731 | 3.718 | 0.9585 | 3.677 |
-| pin CLK | capacitance (fF) | 3.504 | no pin | 3.447 | no pin |
+| pin A | capacitance (fF) | 2.075 | 3.246 | 2.071 | 3.196 |
+| pin B | capacitance (fF) | 2.321 | 2.988 | 2.335 | 2.957 |
+| pin C | capacitance (fF) | 0.9695 | 3.718 | 0.9608 | 3.677 |
+| pin CLK | capacitance (fF) | 3.505 | no pin | 3.446 | no pin |
 
 The dom_maj3_x2 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__maj3_2 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -64,7 +64,17 @@ The dom_maj3_x2 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 324.9 | 440.9 |
-| evaluate (CLK high) | 204.1 | 311.5 |
+| precharge (CLK low) | 324.8 | 440.6 |
+| evaluate (CLK high) | 204.1 | 311.1 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
+
+## Input hold
+
+A design that uses dom_maj3_x2 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
+
+```
+set_multicycle_path -hold -end -1 -rise_from [get_clocks CLOCK] -to [get_pins {INSTANCE/A INSTANCE/B INSTANCE/C}]
+```
+
+The hold of each data input is checked on its fall against the falling CLK edge, and OpenSTA pairs that check with the CLK fall before the launching edge. Without the line, an input launched by the rising CLK edge can fall early in evaluate and still pass. The line moves the check of paths launched by the rising edge to the CLK fall that ends their evaluate phase. Paths launched by the falling edge, from another domino output or a flip-flop on the falling edge, keep their own check, and without -rise_from the line would flag them as well.

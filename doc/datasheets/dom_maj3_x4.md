@@ -8,10 +8,10 @@ dom_maj3_x4 is a footed domino gate with a keeper, at drive x4. Its Liberty func
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input of the evaluate stack | 4.886 |
-| B | input | data input of the evaluate stack | 4.599 |
-| C | input | data input of the evaluate stack | 1.911 |
-| CLK | input | clock, precharge while low and evaluate while high | 4.640 |
+| A | input | data input of the evaluate stack | 4.874 |
+| B | input | data input of the evaluate stack | 4.590 |
+| C | input | data input of the evaluate stack | 1.904 |
+| CLK | input | clock, precharge while low and evaluate while high | 4.634 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -28,35 +28,35 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_maj3_x4 tt | sky130_fd_sc_hd__maj3_4 tt (interpolated) | dom_maj3_x4 ss | sky130_fd_sc_hd__maj3_4 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 129.2 | no arc | 198.8 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 29.97 | no arc | 44.35 | no arc |
-| A rise, output rise | delay (ps) | 121.8 | 185.3 | 182.8 | 366.9 |
-| A rise, output rise | transition (ps) | 34.87 | 37.57 | 50.08 | 72.13 |
-| B rise, output rise | delay (ps) | 117.4 | 179.0 | 176.9 | 329.7 |
-| B rise, output rise | transition (ps) | 31.14 | 38.01 | 44.83 | 78.48 |
-| C rise, output rise | delay (ps) | 117.7 | 192.3 | 168.0 | 378.7 |
-| C rise, output rise | transition (ps) | 34.23 | 37.54 | 51.02 | 72.06 |
-| CLK fall, output fall (precharge) | delay (ps) | 568.2 | no arc | 833.9 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 80.45 | no arc | 104.1 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 128.7 | no arc | 198.2 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 30.10 | no arc | 44.94 | no arc |
+| A rise, output rise | delay (ps) | 121.9 | 185.3 | 182.9 | 366.9 |
+| A rise, output rise | transition (ps) | 35.05 | 37.57 | 50.42 | 72.13 |
+| B rise, output rise | delay (ps) | 117.5 | 179.0 | 177.0 | 329.7 |
+| B rise, output rise | transition (ps) | 31.29 | 38.01 | 45.08 | 78.48 |
+| C rise, output rise | delay (ps) | 117.7 | 192.3 | 168.1 | 378.7 |
+| C rise, output rise | transition (ps) | 34.39 | 37.54 | 51.33 | 72.06 |
+| CLK fall, output fall (precharge) | delay (ps) | 567.9 | no arc | 833.0 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 80.45 | no arc | 104.5 | no arc |
 | A fall, output fall | delay (ps) | no arc | 357.2 | no arc | 643.9 |
 | A fall, output fall | transition (ps) | no arc | 55.31 | no arc | 101.2 |
 | B fall, output fall | delay (ps) | no arc | 336.7 | no arc | 623.2 |
 | B fall, output fall | transition (ps) | no arc | 56.44 | no arc | 100.1 |
 | C fall, output fall | delay (ps) | no arc | 347.6 | no arc | 632.2 |
 | C fall, output fall | transition (ps) | no arc | 55.24 | no arc | 92.98 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 31.93 | no arc | 26.30 | no arc |
-| A rise, output rise | energy (fJ) | 34.24 | 37.29 | 27.64 | 30.63 |
-| B rise, output rise | energy (fJ) | 33.79 | 37.27 | 27.35 | 29.23 |
-| C rise, output rise | energy (fJ) | 36.14 | 39.59 | 28.47 | 32.65 |
-| CLK fall, output fall (precharge) | energy (fJ) | 85.12 | no arc | 65.15 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 31.97 | no arc | 26.30 | no arc |
+| A rise, output rise | energy (fJ) | 34.28 | 37.29 | 27.86 | 30.63 |
+| B rise, output rise | energy (fJ) | 33.82 | 37.27 | 27.39 | 29.23 |
+| C rise, output rise | energy (fJ) | 36.18 | 39.59 | 28.53 | 32.65 |
+| CLK fall, output fall (precharge) | energy (fJ) | 85.10 | no arc | 65.07 | no arc |
 | A fall, output fall | energy (fJ) | no arc | 25.15 | no arc | 18.36 |
 | B fall, output fall | energy (fJ) | no arc | 18.17 | no arc | 15.55 |
 | C fall, output fall | energy (fJ) | no arc | 23.23 | no arc | 19.28 |
 | cell | leakage (nW) | 1.551 | 0.003769 | 8.800 | 6.111 |
-| pin A | capacitance (fF) | 4.886 | 4.377 | 4.876 | 4.416 |
-| pin B | capacitance (fF) | 4.599 | 4.137 | 4.606 | 4.178 |
-| pin C | capacitance (fF) | 1.911 | 4.957 | 1.911 | 4.998 |
-| pin CLK | capacitance (fF) | 4.640 | no pin | 4.546 | no pin |
+| pin A | capacitance (fF) | 4.874 | 4.377 | 4.855 | 4.416 |
+| pin B | capacitance (fF) | 4.590 | 4.137 | 4.630 | 4.178 |
+| pin C | capacitance (fF) | 1.904 | 4.957 | 1.905 | 4.998 |
+| pin CLK | capacitance (fF) | 4.634 | no pin | 4.537 | no pin |
 
 The dom_maj3_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__maj3_4 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -64,7 +64,17 @@ The dom_maj3_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 787.7 | 1084 |
-| evaluate (CLK high) | 204.1 | 320.3 |
+| precharge (CLK low) | 787.5 | 1083 |
+| evaluate (CLK high) | 204.1 | 319.7 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
+
+## Input hold
+
+A design that uses dom_maj3_x4 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
+
+```
+set_multicycle_path -hold -end -1 -rise_from [get_clocks CLOCK] -to [get_pins {INSTANCE/A INSTANCE/B INSTANCE/C}]
+```
+
+The hold of each data input is checked on its fall against the falling CLK edge, and OpenSTA pairs that check with the CLK fall before the launching edge. Without the line, an input launched by the rising CLK edge can fall early in evaluate and still pass. The line moves the check of paths launched by the rising edge to the CLK fall that ends their evaluate phase. Paths launched by the falling edge, from another domino output or a flip-flop on the falling edge, keep their own check, and without -rise_from the line would flag them as well.

@@ -8,13 +8,13 @@ dom_xor3_dr_x1 is a footed domino gate with dual-rail inputs and a dynamic node,
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input, true rail of A | 1.476 |
-| A_N | input | data input, complement rail of A | 1.472 |
-| B | input | data input, true rail of B | 3.403 |
-| B_N | input | data input, complement rail of B | 3.645 |
-| C | input | data input, true rail of C | 2.752 |
-| C_N | input | data input, complement rail of C | 2.691 |
-| CLK | input | clock, precharge while low and evaluate while high | 5.686 |
+| A | input | data input, true rail of A | 1.469 |
+| A_N | input | data input, complement rail of A | 1.468 |
+| B | input | data input, true rail of B | 3.436 |
+| B_N | input | data input, complement rail of B | 3.590 |
+| C | input | data input, true rail of C | 2.751 |
+| C_N | input | data input, complement rail of C | 2.687 |
+| CLK | input | clock, precharge while low and evaluate while high | 5.682 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 | Y_N | output | output, rises in evaluate and falls in precharge | n/a |
 
@@ -32,70 +32,82 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_xor3_dr_x1 tt | sky130_fd_sc_hd__xor3_1 tt (interpolated) | dom_xor3_dr_x1 ss | sky130_fd_sc_hd__xor3_1 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, Y rise (evaluate) | delay (ps) | 163.6 | no arc | 269.4 | no arc |
-| CLK rise, Y rise (evaluate) | transition (ps) | 62.31 | no arc | 89.00 | no arc |
-| A rise, Y rise | delay (ps) | 161.3 | 246.9 | 251.8 | 435.8 |
-| A rise, Y rise | transition (ps) | 62.40 | 63.87 | 88.97 | 106.0 |
-| A_N rise, Y rise | delay (ps) | 164.5 | 401.8 | 256.3 | 705.1 |
-| A_N rise, Y rise | transition (ps) | 62.43 | 67.76 | 89.10 | 113.2 |
-| B rise, Y rise | delay (ps) | 157.7 | 220.5 | 240.5 | 382.5 |
-| B rise, Y rise | transition (ps) | 62.75 | 63.14 | 89.09 | 107.7 |
+| CLK rise, Y rise (evaluate) | delay (ps) | 163.5 | no arc | 269.3 | no arc |
+| CLK rise, Y rise (evaluate) | transition (ps) | 62.52 | no arc | 89.22 | no arc |
+| A rise, Y rise | delay (ps) | 161.5 | 246.9 | 252.1 | 435.8 |
+| A rise, Y rise | transition (ps) | 62.77 | 63.87 | 89.21 | 106.0 |
+| A_N rise, Y rise | delay (ps) | 164.5 | 401.8 | 256.4 | 705.1 |
+| A_N rise, Y rise | transition (ps) | 62.53 | 67.76 | 89.80 | 113.2 |
+| B rise, Y rise | delay (ps) | 157.8 | 220.5 | 240.4 | 382.5 |
+| B rise, Y rise | transition (ps) | 62.84 | 63.14 | 89.76 | 107.7 |
 | B_N rise, Y rise | delay (ps) | 157.2 | 306.2 | 239.4 | 524.6 |
-| B_N rise, Y rise | transition (ps) | 62.84 | 67.84 | 89.26 | 113.4 |
-| C rise, Y rise | delay (ps) | 141.4 | 164.6 | 207.1 | 276.9 |
-| C rise, Y rise | transition (ps) | 62.47 | 65.79 | 88.72 | 110.0 |
-| C_N rise, Y rise | delay (ps) | 141.8 | 222.7 | 208.1 | 364.1 |
-| C_N rise, Y rise | transition (ps) | 62.24 | 61.90 | 88.34 | 102.1 |
-| CLK rise, Y_N rise (evaluate) | delay (ps) | 161.2 | no arc | 262.6 | no arc |
-| CLK rise, Y_N rise (evaluate) | transition (ps) | 62.43 | no arc | 89.12 | no arc |
-| A rise, Y_N rise | delay (ps) | 162.0 | 420.2 | 252.8 | 827.4 |
-| A rise, Y_N rise | transition (ps) | 62.55 | 74.75 | 89.21 | 123.3 |
+| B_N rise, Y rise | transition (ps) | 63.21 | 67.84 | 89.95 | 113.4 |
+| C rise, Y rise | delay (ps) | 141.3 | 164.6 | 207.0 | 276.9 |
+| C rise, Y rise | transition (ps) | 62.61 | 65.79 | 88.92 | 110.0 |
+| C_N rise, Y rise | delay (ps) | 141.8 | 222.7 | 208.0 | 364.1 |
+| C_N rise, Y rise | transition (ps) | 62.51 | 61.90 | 89.07 | 102.1 |
+| CLK rise, Y_N rise (evaluate) | delay (ps) | 161.1 | no arc | 262.3 | no arc |
+| CLK rise, Y_N rise (evaluate) | transition (ps) | 62.74 | no arc | 89.48 | no arc |
+| A rise, Y_N rise | delay (ps) | 162.1 | 420.2 | 253.0 | 827.4 |
+| A rise, Y_N rise | transition (ps) | 62.91 | 74.75 | 89.73 | 123.3 |
 | A_N rise, Y_N rise | delay (ps) | 164.8 | 391.2 | 256.9 | 734.0 |
-| A_N rise, Y_N rise | transition (ps) | 62.45 | 77.33 | 89.12 | 115.9 |
-| B rise, Y_N rise | delay (ps) | 158.4 | 315.8 | 241.8 | 643.9 |
-| B rise, Y_N rise | transition (ps) | 62.89 | 74.44 | 89.42 | 122.9 |
-| B_N rise, Y_N rise | delay (ps) | 157.9 | 374.5 | 240.5 | 731.8 |
-| B_N rise, Y_N rise | transition (ps) | 62.79 | 74.53 | 89.24 | 123.9 |
-| C rise, Y_N rise | delay (ps) | 142.5 | 232.3 | 209.1 | 471.4 |
-| C rise, Y_N rise | transition (ps) | 62.20 | 68.06 | 88.41 | 121.0 |
-| C_N rise, Y_N rise | delay (ps) | 141.9 | 207.9 | 208.0 | 395.0 |
-| C_N rise, Y_N rise | transition (ps) | 62.41 | 58.40 | 88.82 | 114.6 |
-| CLK fall, Y fall (precharge) | delay (ps) | 364.1 | no arc | 522.3 | no arc |
-| CLK fall, Y fall (precharge) | transition (ps) | 73.83 | no arc | 111.7 | no arc |
-| CLK fall, Y_N fall (precharge) | delay (ps) | 365.3 | no arc | 524.2 | no arc |
-| CLK fall, Y_N fall (precharge) | transition (ps) | 74.10 | no arc | 112.0 | no arc |
-| CLK rise, Y rise (evaluate) | energy (fJ) | 11.04 | no arc | 9.450 | no arc |
-| A rise, Y rise | energy (fJ) | 14.84 | 54.16 | 12.72 | 44.93 |
-| A_N rise, Y rise | energy (fJ) | 16.50 | 54.16 | 13.81 | 44.93 |
-| B rise, Y rise | energy (fJ) | 15.97 | 49.83 | 13.29 | 41.00 |
-| B_N rise, Y rise | energy (fJ) | 16.03 | 49.83 | 13.31 | 41.00 |
-| C rise, Y rise | energy (fJ) | 16.46 | 30.37 | 13.49 | 24.61 |
-| C_N rise, Y rise | energy (fJ) | 16.00 | 30.37 | 13.13 | 24.61 |
-| CLK rise, Y_N rise (evaluate) | energy (fJ) | 12.22 | no arc | 10.65 | no arc |
-| A rise, Y_N rise | energy (fJ) | 15.09 | 35.16 | 12.91 | 30.24 |
-| A_N rise, Y_N rise | energy (fJ) | 16.30 | 35.16 | 13.68 | 30.24 |
-| B rise, Y_N rise | energy (fJ) | 16.20 | 19.87 | 13.48 | 16.51 |
-| B_N rise, Y_N rise | energy (fJ) | 15.90 | 19.87 | 13.22 | 16.51 |
-| C rise, Y_N rise | energy (fJ) | 15.30 | 6.346 | 12.54 | 5.681 |
-| C_N rise, Y_N rise | energy (fJ) | 14.50 | 6.346 | 11.90 | 5.681 |
-| CLK fall, Y fall (precharge) | energy (fJ) | 47.75 | no arc | 38.08 | no arc |
-| CLK fall, Y_N fall (precharge) | energy (fJ) | 48.00 | no arc | 38.29 | no arc |
+| A_N rise, Y_N rise | transition (ps) | 62.80 | 77.33 | 89.47 | 115.9 |
+| B rise, Y_N rise | delay (ps) | 158.5 | 315.8 | 241.7 | 643.9 |
+| B rise, Y_N rise | transition (ps) | 62.94 | 74.44 | 89.88 | 122.9 |
+| B_N rise, Y_N rise | delay (ps) | 157.9 | 374.5 | 240.6 | 731.8 |
+| B_N rise, Y_N rise | transition (ps) | 63.06 | 74.53 | 89.61 | 123.9 |
+| C rise, Y_N rise | delay (ps) | 142.6 | 232.3 | 209.1 | 471.4 |
+| C rise, Y_N rise | transition (ps) | 62.54 | 68.06 | 89.02 | 121.0 |
+| C_N rise, Y_N rise | delay (ps) | 142.0 | 207.9 | 208.0 | 395.0 |
+| C_N rise, Y_N rise | transition (ps) | 62.78 | 58.40 | 89.20 | 114.6 |
+| CLK fall, Y fall (precharge) | delay (ps) | 363.9 | no arc | 521.8 | no arc |
+| CLK fall, Y fall (precharge) | transition (ps) | 74.04 | no arc | 112.4 | no arc |
+| CLK fall, Y_N fall (precharge) | delay (ps) | 365.0 | no arc | 523.9 | no arc |
+| CLK fall, Y_N fall (precharge) | transition (ps) | 74.42 | no arc | 112.6 | no arc |
+| CLK rise, Y rise (evaluate) | energy (fJ) | 10.81 | no arc | 9.430 | no arc |
+| A rise, Y rise | energy (fJ) | 14.85 | 54.16 | 12.71 | 44.93 |
+| A_N rise, Y rise | energy (fJ) | 16.35 | 54.16 | 13.68 | 44.93 |
+| B rise, Y rise | energy (fJ) | 15.82 | 49.83 | 13.13 | 41.00 |
+| B_N rise, Y rise | energy (fJ) | 15.91 | 49.83 | 13.19 | 41.00 |
+| C rise, Y rise | energy (fJ) | 16.28 | 30.37 | 13.27 | 24.61 |
+| C_N rise, Y rise | energy (fJ) | 15.80 | 30.37 | 12.88 | 24.61 |
+| CLK rise, Y_N rise (evaluate) | energy (fJ) | 11.85 | no arc | 10.22 | no arc |
+| A rise, Y_N rise | energy (fJ) | 15.05 | 35.16 | 12.86 | 30.24 |
+| A_N rise, Y_N rise | energy (fJ) | 16.16 | 35.16 | 13.56 | 30.24 |
+| B rise, Y_N rise | energy (fJ) | 16.05 | 19.87 | 13.32 | 16.51 |
+| B_N rise, Y_N rise | energy (fJ) | 15.79 | 19.87 | 13.11 | 16.51 |
+| C rise, Y_N rise | energy (fJ) | 15.21 | 6.346 | 12.39 | 5.681 |
+| C_N rise, Y_N rise | energy (fJ) | 14.37 | 6.346 | 11.72 | 5.681 |
+| CLK fall, Y fall (precharge) | energy (fJ) | 47.71 | no arc | 37.96 | no arc |
+| CLK fall, Y_N fall (precharge) | energy (fJ) | 47.95 | no arc | 38.23 | no arc |
 | cell | leakage (nW) | 0.9413 | 0.01522 | 5.310 | 19.50 |
-| pin A | capacitance (fF) | 1.476 | 2.441 | 1.452 | 2.472 |
-| pin A_N | capacitance (fF) | 1.472 | 2.441 | 1.446 | 2.472 |
-| pin B | capacitance (fF) | 3.403 | 5.280 | 3.384 | 5.369 |
-| pin B_N | capacitance (fF) | 3.645 | 5.280 | 3.621 | 5.369 |
-| pin C | capacitance (fF) | 2.752 | 3.485 | 2.751 | 3.454 |
-| pin C_N | capacitance (fF) | 2.691 | 3.485 | 2.688 | 3.454 |
-| pin CLK | capacitance (fF) | 5.686 | no pin | 5.580 | no pin |
+| pin A | capacitance (fF) | 1.469 | 2.441 | 1.462 | 2.472 |
+| pin A_N | capacitance (fF) | 1.468 | 2.441 | 1.433 | 2.472 |
+| pin B | capacitance (fF) | 3.436 | 5.280 | 3.357 | 5.369 |
+| pin B_N | capacitance (fF) | 3.590 | 5.280 | 3.646 | 5.369 |
+| pin C | capacitance (fF) | 2.751 | 3.485 | 2.767 | 3.454 |
+| pin C_N | capacitance (fF) | 2.687 | 3.485 | 2.654 | 3.454 |
+| pin CLK | capacitance (fF) | 5.682 | no pin | 5.571 | no pin |
 
 The dom_xor3_dr_x1 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__xor3_1 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. In the sky130_fd_sc_hd__xor3_1 columns the fall of X stands for the rise of Y_N, the fall of A for the rise of A_N, the fall of B for the rise of B_N and the fall of C for the rise of C_N. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
+
+The Liberty tables of dom_xor3_dr_x1 hold 4 by 4 points, where the other cells hold 5 by 5, to keep the characterisation of the library within its time budget. They leave out one slew and one load of the 5 by 5 axes, never the point quoted here.
 
 ## Clock
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 435.2 | 586.1 |
-| evaluate (CLK high) | 204.1 | 322.6 |
+| precharge (CLK low) | 435.0 | 585.7 |
+| evaluate (CLK high) | 204.1 | 322.7 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
+
+## Input hold
+
+A design that uses dom_xor3_dr_x1 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
+
+```
+set_multicycle_path -hold -end -1 -rise_from [get_clocks CLOCK] -to [get_pins {INSTANCE/A INSTANCE/A_N INSTANCE/B INSTANCE/B_N INSTANCE/C INSTANCE/C_N}]
+```
+
+The hold of each data input is checked on its fall against the falling CLK edge, and OpenSTA pairs that check with the CLK fall before the launching edge. Without the line, an input launched by the rising CLK edge can fall early in evaluate and still pass. The line moves the check of paths launched by the rising edge to the CLK fall that ends their evaluate phase. Paths launched by the falling edge, from another domino output or a flip-flop on the falling edge, keep their own check, and without -rise_from the line would flag them as well.

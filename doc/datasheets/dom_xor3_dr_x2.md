@@ -8,13 +8,13 @@ dom_xor3_dr_x2 is a footed domino gate with dual-rail inputs and a dynamic node,
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input, true rail of A | 1.477 |
-| A_N | input | data input, complement rail of A | 1.472 |
-| B | input | data input, true rail of B | 3.403 |
-| B_N | input | data input, complement rail of B | 3.644 |
-| C | input | data input, true rail of C | 2.753 |
-| C_N | input | data input, complement rail of C | 2.691 |
-| CLK | input | clock, precharge while low and evaluate while high | 5.689 |
+| A | input | data input, true rail of A | 1.456 |
+| A_N | input | data input, complement rail of A | 1.456 |
+| B | input | data input, true rail of B | 3.387 |
+| B_N | input | data input, complement rail of B | 3.635 |
+| C | input | data input, true rail of C | 2.750 |
+| C_N | input | data input, complement rail of C | 2.664 |
+| CLK | input | clock, precharge while low and evaluate while high | 5.677 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 | Y_N | output | output, rises in evaluate and falls in precharge | n/a |
 
@@ -32,70 +32,82 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_xor3_dr_x2 tt | sky130_fd_sc_hd__xor3_2 tt (interpolated) | dom_xor3_dr_x2 ss | sky130_fd_sc_hd__xor3_2 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, Y rise (evaluate) | delay (ps) | 157.1 | no arc | 262.5 | no arc |
-| CLK rise, Y rise (evaluate) | transition (ps) | 44.64 | no arc | 66.57 | no arc |
-| A rise, Y rise | delay (ps) | 154.6 | 252.1 | 244.5 | 451.5 |
-| A rise, Y rise | transition (ps) | 44.68 | 49.52 | 66.52 | 84.19 |
-| A_N rise, Y rise | delay (ps) | 157.7 | 410.5 | 249.0 | 728.0 |
-| A_N rise, Y rise | transition (ps) | 44.72 | 54.09 | 66.64 | 92.28 |
-| B rise, Y rise | delay (ps) | 151.3 | 225.9 | 233.2 | 401.5 |
-| B rise, Y rise | transition (ps) | 44.92 | 48.91 | 66.74 | 85.82 |
-| B_N rise, Y rise | delay (ps) | 150.7 | 314.0 | 232.1 | 546.5 |
-| B_N rise, Y rise | transition (ps) | 44.99 | 53.95 | 66.80 | 92.65 |
-| C rise, Y rise | delay (ps) | 136.1 | 175.8 | 199.7 | 305.2 |
-| C rise, Y rise | transition (ps) | 44.41 | 52.38 | 66.32 | 91.00 |
-| C_N rise, Y rise | delay (ps) | 136.7 | 226.8 | 200.9 | 376.2 |
-| C_N rise, Y rise | transition (ps) | 44.30 | 48.10 | 66.19 | 81.17 |
-| CLK rise, Y_N rise (evaluate) | delay (ps) | 154.7 | no arc | 255.7 | no arc |
-| CLK rise, Y_N rise (evaluate) | transition (ps) | 44.73 | no arc | 66.81 | no arc |
-| A rise, Y_N rise | delay (ps) | 155.2 | 435.7 | 245.4 | 877.0 |
-| A rise, Y_N rise | transition (ps) | 44.85 | 75.63 | 66.86 | 118.4 |
-| A_N rise, Y_N rise | delay (ps) | 158.0 | 403.2 | 249.5 | 774.4 |
-| A_N rise, Y_N rise | transition (ps) | 44.76 | 76.94 | 66.80 | 107.7 |
-| B rise, Y_N rise | delay (ps) | 151.9 | 327.5 | 234.4 | 685.7 |
-| B rise, Y_N rise | transition (ps) | 45.09 | 75.60 | 67.02 | 116.5 |
-| B_N rise, Y_N rise | delay (ps) | 151.4 | 392.2 | 233.2 | 786.5 |
-| B_N rise, Y_N rise | transition (ps) | 45.01 | 75.87 | 66.91 | 118.2 |
+| CLK rise, Y rise (evaluate) | delay (ps) | 157.0 | no arc | 262.5 | no arc |
+| CLK rise, Y rise (evaluate) | transition (ps) | 44.81 | no arc | 67.26 | no arc |
+| A rise, Y rise | delay (ps) | 154.7 | 252.1 | 244.7 | 451.5 |
+| A rise, Y rise | transition (ps) | 44.73 | 49.52 | 67.05 | 84.19 |
+| A_N rise, Y rise | delay (ps) | 157.8 | 410.5 | 249.0 | 728.0 |
+| A_N rise, Y rise | transition (ps) | 44.97 | 54.09 | 67.34 | 92.28 |
+| B rise, Y rise | delay (ps) | 151.3 | 225.9 | 233.1 | 401.5 |
+| B rise, Y rise | transition (ps) | 45.24 | 48.91 | 67.16 | 85.82 |
+| B_N rise, Y rise | delay (ps) | 150.7 | 314.0 | 232.0 | 546.5 |
+| B_N rise, Y rise | transition (ps) | 45.33 | 53.95 | 67.27 | 92.65 |
+| C rise, Y rise | delay (ps) | 136.1 | 175.8 | 199.6 | 305.2 |
+| C rise, Y rise | transition (ps) | 44.59 | 52.38 | 66.91 | 91.00 |
+| C_N rise, Y rise | delay (ps) | 136.7 | 226.8 | 200.8 | 376.2 |
+| C_N rise, Y rise | transition (ps) | 44.64 | 48.10 | 66.59 | 81.17 |
+| CLK rise, Y_N rise (evaluate) | delay (ps) | 154.6 | no arc | 255.4 | no arc |
+| CLK rise, Y_N rise (evaluate) | transition (ps) | 44.91 | no arc | 67.40 | no arc |
+| A rise, Y_N rise | delay (ps) | 155.3 | 435.7 | 245.5 | 877.0 |
+| A rise, Y_N rise | transition (ps) | 45.01 | 75.63 | 67.33 | 118.4 |
+| A_N rise, Y_N rise | delay (ps) | 158.1 | 403.2 | 249.6 | 774.4 |
+| A_N rise, Y_N rise | transition (ps) | 45.02 | 76.94 | 67.24 | 107.7 |
+| B rise, Y_N rise | delay (ps) | 152.0 | 327.5 | 234.3 | 685.7 |
+| B rise, Y_N rise | transition (ps) | 45.48 | 75.60 | 67.64 | 116.5 |
+| B_N rise, Y_N rise | delay (ps) | 151.5 | 392.2 | 233.2 | 786.5 |
+| B_N rise, Y_N rise | transition (ps) | 45.32 | 75.87 | 67.47 | 118.2 |
 | C rise, Y_N rise | delay (ps) | 137.3 | 256.4 | 201.9 | 534.6 |
-| C rise, Y_N rise | transition (ps) | 44.34 | 71.34 | 66.27 | 116.9 |
+| C rise, Y_N rise | transition (ps) | 44.53 | 71.34 | 66.76 | 116.9 |
 | C_N rise, Y_N rise | delay (ps) | 136.7 | 241.1 | 200.5 | 483.3 |
-| C_N rise, Y_N rise | transition (ps) | 44.46 | 61.93 | 66.51 | 112.6 |
-| CLK fall, Y fall (precharge) | delay (ps) | 373.3 | no arc | 538.3 | no arc |
-| CLK fall, Y fall (precharge) | transition (ps) | 63.70 | no arc | 90.88 | no arc |
-| CLK fall, Y_N fall (precharge) | delay (ps) | 374.4 | no arc | 540.0 | no arc |
-| CLK fall, Y_N fall (precharge) | transition (ps) | 63.97 | no arc | 91.27 | no arc |
-| CLK rise, Y rise (evaluate) | energy (fJ) | 15.41 | no arc | 12.89 | no arc |
-| A rise, Y rise | energy (fJ) | 19.16 | 58.39 | 16.12 | 48.30 |
-| A_N rise, Y rise | energy (fJ) | 20.82 | 58.39 | 17.21 | 48.30 |
-| B rise, Y rise | energy (fJ) | 20.30 | 54.03 | 16.69 | 44.41 |
-| B_N rise, Y rise | energy (fJ) | 20.36 | 54.03 | 16.70 | 44.41 |
-| C rise, Y rise | energy (fJ) | 20.86 | 34.58 | 16.89 | 27.97 |
-| C_N rise, Y rise | energy (fJ) | 20.41 | 34.58 | 16.54 | 27.97 |
-| CLK rise, Y_N rise (evaluate) | energy (fJ) | 16.61 | no arc | 14.10 | no arc |
-| A rise, Y_N rise | energy (fJ) | 19.43 | 37.72 | 16.32 | 31.74 |
-| A_N rise, Y_N rise | energy (fJ) | 20.64 | 37.72 | 17.09 | 31.74 |
-| B rise, Y_N rise | energy (fJ) | 20.55 | 22.29 | 16.88 | 17.98 |
-| B_N rise, Y_N rise | energy (fJ) | 20.25 | 22.29 | 16.63 | 17.98 |
-| C rise, Y_N rise | energy (fJ) | 19.71 | 8.452 | 15.96 | 6.915 |
-| C_N rise, Y_N rise | energy (fJ) | 18.92 | 8.452 | 15.31 | 6.915 |
-| CLK fall, Y fall (precharge) | energy (fJ) | 52.14 | no arc | 41.25 | no arc |
-| CLK fall, Y_N fall (precharge) | energy (fJ) | 52.39 | no arc | 41.48 | no arc |
+| C_N rise, Y_N rise | transition (ps) | 44.68 | 61.93 | 66.95 | 112.6 |
+| CLK fall, Y fall (precharge) | delay (ps) | 373.1 | no arc | 538.0 | no arc |
+| CLK fall, Y fall (precharge) | transition (ps) | 63.97 | no arc | 91.29 | no arc |
+| CLK fall, Y_N fall (precharge) | delay (ps) | 374.0 | no arc | 539.7 | no arc |
+| CLK fall, Y_N fall (precharge) | transition (ps) | 64.16 | no arc | 91.75 | no arc |
+| CLK rise, Y rise (evaluate) | energy (fJ) | 15.19 | no arc | 12.88 | no arc |
+| A rise, Y rise | energy (fJ) | 19.17 | 58.39 | 16.11 | 48.30 |
+| A_N rise, Y rise | energy (fJ) | 20.67 | 58.39 | 17.08 | 48.30 |
+| B rise, Y rise | energy (fJ) | 20.16 | 54.03 | 16.53 | 44.41 |
+| B_N rise, Y rise | energy (fJ) | 20.26 | 54.03 | 16.58 | 44.41 |
+| C rise, Y rise | energy (fJ) | 20.66 | 34.58 | 16.67 | 27.97 |
+| C_N rise, Y rise | energy (fJ) | 20.22 | 34.58 | 16.30 | 27.97 |
+| CLK rise, Y_N rise (evaluate) | energy (fJ) | 16.21 | no arc | 13.64 | no arc |
+| A rise, Y_N rise | energy (fJ) | 19.39 | 37.72 | 16.27 | 31.74 |
+| A_N rise, Y_N rise | energy (fJ) | 20.50 | 37.72 | 16.96 | 31.74 |
+| B rise, Y_N rise | energy (fJ) | 20.40 | 22.29 | 16.71 | 17.98 |
+| B_N rise, Y_N rise | energy (fJ) | 20.14 | 22.29 | 16.52 | 17.98 |
+| C rise, Y_N rise | energy (fJ) | 19.61 | 8.452 | 15.80 | 6.915 |
+| C_N rise, Y_N rise | energy (fJ) | 18.76 | 8.452 | 15.13 | 6.915 |
+| CLK fall, Y fall (precharge) | energy (fJ) | 52.24 | no arc | 41.19 | no arc |
+| CLK fall, Y_N fall (precharge) | energy (fJ) | 52.31 | no arc | 41.42 | no arc |
 | cell | leakage (nW) | 1.875 | 0.01579 | 10.53 | 20.58 |
-| pin A | capacitance (fF) | 1.477 | 2.440 | 1.452 | 2.470 |
-| pin A_N | capacitance (fF) | 1.472 | 2.440 | 1.445 | 2.470 |
-| pin B | capacitance (fF) | 3.403 | 5.279 | 3.384 | 5.367 |
-| pin B_N | capacitance (fF) | 3.644 | 5.279 | 3.620 | 5.367 |
-| pin C | capacitance (fF) | 2.753 | 3.482 | 2.750 | 3.454 |
-| pin C_N | capacitance (fF) | 2.691 | 3.482 | 2.688 | 3.454 |
-| pin CLK | capacitance (fF) | 5.689 | no pin | 5.582 | no pin |
+| pin A | capacitance (fF) | 1.456 | 2.440 | 1.447 | 2.470 |
+| pin A_N | capacitance (fF) | 1.456 | 2.440 | 1.429 | 2.470 |
+| pin B | capacitance (fF) | 3.387 | 5.279 | 3.370 | 5.367 |
+| pin B_N | capacitance (fF) | 3.635 | 5.279 | 3.577 | 5.367 |
+| pin C | capacitance (fF) | 2.750 | 3.482 | 2.759 | 3.454 |
+| pin C_N | capacitance (fF) | 2.664 | 3.482 | 2.711 | 3.454 |
+| pin CLK | capacitance (fF) | 5.677 | no pin | 5.581 | no pin |
 
 The dom_xor3_dr_x2 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__xor3_2 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. In the sky130_fd_sc_hd__xor3_2 columns the fall of X stands for the rise of Y_N, the fall of A for the rise of A_N, the fall of B for the rise of B_N and the fall of C for the rise of C_N. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
+
+The Liberty tables of dom_xor3_dr_x2 hold 4 by 4 points, where the other cells hold 5 by 5, to keep the characterisation of the library within its time budget. They leave out one slew and one load of the 5 by 5 axes, never the point quoted here.
 
 ## Clock
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 500.5 | 672.1 |
+| precharge (CLK low) | 500.6 | 668.4 |
 | evaluate (CLK high) | 212.0 | 379.9 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
+
+## Input hold
+
+A design that uses dom_xor3_dr_x2 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
+
+```
+set_multicycle_path -hold -end -1 -rise_from [get_clocks CLOCK] -to [get_pins {INSTANCE/A INSTANCE/A_N INSTANCE/B INSTANCE/B_N INSTANCE/C INSTANCE/C_N}]
+```
+
+The hold of each data input is checked on its fall against the falling CLK edge, and OpenSTA pairs that check with the CLK fall before the launching edge. Without the line, an input launched by the rising CLK edge can fall early in evaluate and still pass. The line moves the check of paths launched by the rising edge to the CLK fall that ends their evaluate phase. Paths launched by the falling edge, from another domino output or a flip-flop on the falling edge, keep their own check, and without -rise_from the line would flag them as well.

@@ -8,13 +8,13 @@ dom_xor3_dr_x4 is a footed domino gate with dual-rail inputs and a dynamic node,
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input, true rail of A | 1.471 |
-| A_N | input | data input, complement rail of A | 1.469 |
-| B | input | data input, true rail of B | 3.681 |
-| B_N | input | data input, complement rail of B | 3.683 |
-| C | input | data input, true rail of C | 2.615 |
-| C_N | input | data input, complement rail of C | 2.421 |
-| CLK | input | clock, precharge while low and evaluate while high | 5.694 |
+| A | input | data input, true rail of A | 1.460 |
+| A_N | input | data input, complement rail of A | 1.450 |
+| B | input | data input, true rail of B | 3.729 |
+| B_N | input | data input, complement rail of B | 3.670 |
+| C | input | data input, true rail of C | 2.586 |
+| C_N | input | data input, complement rail of C | 2.385 |
+| CLK | input | clock, precharge while low and evaluate while high | 5.688 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 | Y_N | output | output, rises in evaluate and falls in precharge | n/a |
 
@@ -32,70 +32,82 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_xor3_dr_x4 tt | sky130_fd_sc_hd__xor3_4 tt (interpolated) | dom_xor3_dr_x4 ss | sky130_fd_sc_hd__xor3_4 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, Y rise (evaluate) | delay (ps) | 176.3 | no arc | 295.8 | no arc |
-| CLK rise, Y rise (evaluate) | transition (ps) | 41.99 | no arc | 65.75 | no arc |
-| A rise, Y rise | delay (ps) | 172.0 | 289.2 | 274.9 | 522.9 |
-| A rise, Y rise | transition (ps) | 41.98 | 50.45 | 65.72 | 88.71 |
+| CLK rise, Y rise (evaluate) | delay (ps) | 176.2 | no arc | 295.6 | no arc |
+| CLK rise, Y rise (evaluate) | transition (ps) | 42.39 | no arc | 65.98 | no arc |
+| A rise, Y rise | delay (ps) | 172.1 | 289.2 | 275.1 | 522.9 |
+| A rise, Y rise | transition (ps) | 42.37 | 50.45 | 66.28 | 88.71 |
 | A_N rise, Y rise | delay (ps) | 176.3 | 455.3 | 281.1 | 817.3 |
-| A_N rise, Y rise | transition (ps) | 42.02 | 55.85 | 65.76 | 99.60 |
-| B rise, Y rise | delay (ps) | 169.6 | 263.0 | 264.8 | 476.8 |
-| B rise, Y rise | transition (ps) | 42.06 | 50.00 | 65.80 | 89.13 |
+| A_N rise, Y rise | transition (ps) | 42.29 | 55.85 | 66.06 | 99.60 |
+| B rise, Y rise | delay (ps) | 169.7 | 263.0 | 264.7 | 476.8 |
+| B rise, Y rise | transition (ps) | 42.47 | 50.00 | 66.30 | 89.13 |
 | B_N rise, Y rise | delay (ps) | 169.3 | 356.9 | 263.9 | 632.4 |
-| B_N rise, Y rise | transition (ps) | 42.10 | 55.96 | 65.86 | 99.54 |
-| C rise, Y rise | delay (ps) | 154.7 | 221.9 | 231.7 | 400.8 |
-| C rise, Y rise | transition (ps) | 41.87 | 55.68 | 65.81 | 98.78 |
-| C_N rise, Y rise | delay (ps) | 155.9 | 258.9 | 234.0 | 438.4 |
-| C_N rise, Y rise | transition (ps) | 41.78 | 49.69 | 65.53 | 86.68 |
-| CLK rise, Y_N rise (evaluate) | delay (ps) | 175.1 | no arc | 290.4 | no arc |
-| CLK rise, Y_N rise (evaluate) | transition (ps) | 42.05 | no arc | 65.96 | no arc |
-| A rise, Y_N rise | delay (ps) | 173.7 | 496.9 | 277.4 | 1027 |
-| A rise, Y_N rise | transition (ps) | 42.12 | 90.86 | 65.90 | 146.8 |
-| A_N rise, Y_N rise | delay (ps) | 176.8 | 456.6 | 281.9 | 897.2 |
-| A_N rise, Y_N rise | transition (ps) | 42.09 | 86.74 | 65.86 | 129.0 |
-| B rise, Y_N rise | delay (ps) | 170.2 | 380.2 | 265.8 | 816.2 |
-| B rise, Y_N rise | transition (ps) | 42.17 | 89.40 | 66.06 | 142.7 |
-| B_N rise, Y_N rise | delay (ps) | 169.9 | 455.0 | 264.9 | 939.3 |
-| B_N rise, Y_N rise | transition (ps) | 42.13 | 91.20 | 65.95 | 146.9 |
+| B_N rise, Y rise | transition (ps) | 42.36 | 55.96 | 66.45 | 99.54 |
+| C rise, Y rise | delay (ps) | 154.7 | 221.9 | 231.5 | 400.8 |
+| C rise, Y rise | transition (ps) | 42.16 | 55.68 | 66.40 | 98.78 |
+| C_N rise, Y rise | delay (ps) | 155.9 | 258.9 | 233.9 | 438.4 |
+| C_N rise, Y rise | transition (ps) | 42.06 | 49.69 | 66.13 | 86.68 |
+| CLK rise, Y_N rise (evaluate) | delay (ps) | 174.9 | no arc | 290.0 | no arc |
+| CLK rise, Y_N rise (evaluate) | transition (ps) | 42.18 | no arc | 66.47 | no arc |
+| A rise, Y_N rise | delay (ps) | 173.8 | 496.9 | 277.4 | 1027 |
+| A rise, Y_N rise | transition (ps) | 42.21 | 90.86 | 66.50 | 146.8 |
+| A_N rise, Y_N rise | delay (ps) | 176.8 | 456.6 | 282.0 | 897.2 |
+| A_N rise, Y_N rise | transition (ps) | 42.20 | 86.74 | 66.46 | 129.0 |
+| B rise, Y_N rise | delay (ps) | 170.2 | 380.2 | 265.6 | 816.2 |
+| B rise, Y_N rise | transition (ps) | 42.30 | 89.40 | 66.55 | 142.7 |
+| B_N rise, Y_N rise | delay (ps) | 169.9 | 455.0 | 264.8 | 939.3 |
+| B_N rise, Y_N rise | transition (ps) | 42.52 | 91.20 | 66.50 | 146.9 |
 | C rise, Y_N rise | delay (ps) | 155.9 | 328.8 | 233.9 | 706.2 |
-| C rise, Y_N rise | transition (ps) | 41.80 | 89.99 | 65.73 | 147.1 |
+| C rise, Y_N rise | transition (ps) | 42.04 | 89.99 | 66.22 | 147.1 |
 | C_N rise, Y_N rise | delay (ps) | 155.6 | 321.1 | 233.3 | 671.4 |
-| C_N rise, Y_N rise | transition (ps) | 41.92 | 83.74 | 65.81 | 141.8 |
-| CLK fall, Y fall (precharge) | delay (ps) | 424.7 | no arc | 620.0 | no arc |
-| CLK fall, Y fall (precharge) | transition (ps) | 67.82 | no arc | 95.28 | no arc |
-| CLK fall, Y_N fall (precharge) | delay (ps) | 425.5 | no arc | 621.4 | no arc |
-| CLK fall, Y_N fall (precharge) | transition (ps) | 68.00 | no arc | 95.51 | no arc |
-| CLK rise, Y rise (evaluate) | energy (fJ) | 27.78 | no arc | 22.79 | no arc |
-| A rise, Y rise | energy (fJ) | 31.51 | 68.03 | 26.00 | 55.94 |
-| A_N rise, Y rise | energy (fJ) | 32.96 | 68.03 | 26.94 | 55.94 |
-| B rise, Y rise | energy (fJ) | 32.63 | 63.70 | 26.55 | 51.97 |
-| B_N rise, Y rise | energy (fJ) | 32.24 | 63.70 | 26.21 | 51.97 |
-| C rise, Y rise | energy (fJ) | 32.52 | 43.78 | 26.30 | 35.20 |
-| C_N rise, Y rise | energy (fJ) | 33.33 | 43.78 | 26.94 | 35.20 |
-| CLK rise, Y_N rise (evaluate) | energy (fJ) | 28.50 | no arc | 23.62 | no arc |
-| A rise, Y_N rise | energy (fJ) | 31.62 | 47.05 | 26.08 | 36.97 |
-| A_N rise, Y_N rise | energy (fJ) | 32.75 | 47.05 | 26.79 | 36.97 |
-| B rise, Y_N rise | energy (fJ) | 32.50 | 31.44 | 26.45 | 23.24 |
-| B_N rise, Y_N rise | energy (fJ) | 32.09 | 31.44 | 26.12 | 23.24 |
-| C rise, Y_N rise | energy (fJ) | 30.95 | 17.75 | 25.05 | 12.05 |
-| C_N rise, Y_N rise | energy (fJ) | 32.26 | 17.75 | 26.04 | 12.05 |
-| CLK fall, Y fall (precharge) | energy (fJ) | 64.50 | no arc | 49.88 | no arc |
-| CLK fall, Y_N fall (precharge) | energy (fJ) | 64.75 | no arc | 50.10 | no arc |
+| C_N rise, Y_N rise | transition (ps) | 42.16 | 83.74 | 66.19 | 141.8 |
+| CLK fall, Y fall (precharge) | delay (ps) | 424.5 | no arc | 618.9 | no arc |
+| CLK fall, Y fall (precharge) | transition (ps) | 67.83 | no arc | 95.61 | no arc |
+| CLK fall, Y_N fall (precharge) | delay (ps) | 425.3 | no arc | 620.9 | no arc |
+| CLK fall, Y_N fall (precharge) | transition (ps) | 68.26 | no arc | 96.06 | no arc |
+| CLK rise, Y rise (evaluate) | energy (fJ) | 27.55 | no arc | 22.78 | no arc |
+| A rise, Y rise | energy (fJ) | 31.50 | 68.03 | 25.99 | 55.94 |
+| A_N rise, Y rise | energy (fJ) | 32.80 | 68.03 | 26.78 | 55.94 |
+| B rise, Y rise | energy (fJ) | 32.49 | 63.70 | 26.38 | 51.97 |
+| B_N rise, Y rise | energy (fJ) | 32.13 | 63.70 | 26.09 | 51.97 |
+| C rise, Y rise | energy (fJ) | 32.35 | 43.78 | 26.07 | 35.20 |
+| C_N rise, Y rise | energy (fJ) | 33.13 | 43.78 | 26.69 | 35.20 |
+| CLK rise, Y_N rise (evaluate) | energy (fJ) | 28.12 | no arc | 23.22 | no arc |
+| A rise, Y_N rise | energy (fJ) | 31.60 | 47.05 | 26.05 | 36.97 |
+| A_N rise, Y_N rise | energy (fJ) | 32.59 | 47.05 | 26.65 | 36.97 |
+| B rise, Y_N rise | energy (fJ) | 32.35 | 31.44 | 26.27 | 23.24 |
+| B_N rise, Y_N rise | energy (fJ) | 31.99 | 31.44 | 26.01 | 23.24 |
+| C rise, Y_N rise | energy (fJ) | 30.85 | 17.75 | 24.90 | 12.05 |
+| C_N rise, Y_N rise | energy (fJ) | 32.11 | 17.75 | 25.85 | 12.05 |
+| CLK fall, Y fall (precharge) | energy (fJ) | 64.51 | no arc | 49.76 | no arc |
+| CLK fall, Y_N fall (precharge) | energy (fJ) | 64.75 | no arc | 50.09 | no arc |
 | cell | leakage (nW) | 3.744 | 0.01667 | 20.98 | 22.60 |
-| pin A | capacitance (fF) | 1.471 | 2.422 | 1.445 | 2.453 |
-| pin A_N | capacitance (fF) | 1.469 | 2.422 | 1.444 | 2.453 |
-| pin B | capacitance (fF) | 3.681 | 5.275 | 3.655 | 5.362 |
-| pin B_N | capacitance (fF) | 3.683 | 5.275 | 3.656 | 5.362 |
-| pin C | capacitance (fF) | 2.615 | 3.465 | 2.612 | 3.430 |
-| pin C_N | capacitance (fF) | 2.421 | 3.465 | 2.422 | 3.430 |
-| pin CLK | capacitance (fF) | 5.694 | no pin | 5.588 | no pin |
+| pin A | capacitance (fF) | 1.460 | 2.422 | 1.425 | 2.453 |
+| pin A_N | capacitance (fF) | 1.450 | 2.422 | 1.424 | 2.453 |
+| pin B | capacitance (fF) | 3.729 | 5.275 | 3.627 | 5.362 |
+| pin B_N | capacitance (fF) | 3.670 | 5.275 | 3.603 | 5.362 |
+| pin C | capacitance (fF) | 2.586 | 3.465 | 2.606 | 3.430 |
+| pin C_N | capacitance (fF) | 2.385 | 3.465 | 2.411 | 3.430 |
+| pin CLK | capacitance (fF) | 5.688 | no pin | 5.574 | no pin |
 
 The dom_xor3_dr_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__xor3_4 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. In the sky130_fd_sc_hd__xor3_4 columns the fall of X stands for the rise of Y_N, the fall of A for the rise of A_N, the fall of B for the rise of B_N and the fall of C for the rise of C_N. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
+
+The Liberty tables of dom_xor3_dr_x4 hold 4 by 4 points, where the other cells hold 5 by 5, to keep the characterisation of the library within its time budget. They leave out one slew and one load of the 5 by 5 axes, never the point quoted here.
 
 ## Clock
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 635.5 | 853.3 |
+| precharge (CLK low) | 606.8 | 849.1 |
 | evaluate (CLK high) | 277.2 | 495.2 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
+
+## Input hold
+
+A design that uses dom_xor3_dr_x4 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
+
+```
+set_multicycle_path -hold -end -1 -rise_from [get_clocks CLOCK] -to [get_pins {INSTANCE/A INSTANCE/A_N INSTANCE/B INSTANCE/B_N INSTANCE/C INSTANCE/C_N}]
+```
+
+The hold of each data input is checked on its fall against the falling CLK edge, and OpenSTA pairs that check with the CLK fall before the launching edge. Without the line, an input launched by the rising CLK edge can fall early in evaluate and still pass. The line moves the check of paths launched by the rising edge to the CLK fall that ends their evaluate phase. Paths launched by the falling edge, from another domino output or a flip-flop on the falling edge, keep their own check, and without -rise_from the line would flag them as well.
