@@ -154,12 +154,7 @@ proc constraints::write {cell definition drive corner netlist models path} {
     set outputs [dict keys [dict get $definition outputs]]
     set nodes [dict get $definition nodes]
     set vdd [dict get $corner vdd]
-    set ports [deck::ports $netlist $cell]
-    foreach pin [concat $inputs CLK $outputs VPWR VGND VNB] {
-        if {$pin ni $ports} {
-            error "$cell: port $pin is not on the subcircuit in $netlist"
-        }
-    }
+    set ports [deck::cell_ports $netlist $cell [concat $inputs CLK $outputs VPWR VGND VNB]]
     if {![dict exists $deck::loads $drive]} {
         error "$cell: no load points for drive $drive"
     }

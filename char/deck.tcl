@@ -472,6 +472,17 @@ proc deck::ports {netlist cell} {
     return [string trim $ports]
 }
 
+# Ports of the cell's subcircuit, every one of the given pins among them
+proc deck::cell_ports {netlist cell pins} {
+    set ports [ports $netlist $cell]
+    foreach pin $pins {
+        if {$pin ni $ports} {
+            error "$cell: port $pin is not on the subcircuit in $netlist"
+        }
+    }
+    return $ports
+}
+
 # DECK
 # The ngspice sessions of one cell at one corner: one for each slew, in
 # which every load has its own copy of the cell, sources and supply, and
@@ -485,12 +496,7 @@ proc deck::write {cell definition drive corner netlist models path {size 5}} {
     set outputs [dict keys [dict get $definition outputs]]
     set nodes [dict get $definition nodes]
     set vdd [dict get $corner vdd]
-    set ports [ports $netlist $cell]
-    foreach pin [concat $inputs CLK $outputs VPWR VGND VNB] {
-        if {$pin ni $ports} {
-            error "$cell: port $pin is not on the subcircuit in $netlist"
-        }
-    }
+    set ports [cell_ports $netlist $cell [concat $inputs CLK $outputs VPWR VGND VNB]]
     if {[catch {axes $drive $size} axes]} {
         error "$cell: $axes"
     }

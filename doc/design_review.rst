@@ -104,7 +104,7 @@ These cases came from reading the plan and the specification. Each was checked a
    * - S4
      - The macro's Liberty has no constraint that holds inputs until CLK falls, so inputs launched by the rising CLK pass timing and corrupt the evaluate phase.
      - Leaf and macro Liberty carry a constraint that holds inputs stable (leaf inputs from falling) until CLK falls, with an OpenSTA test that flags inputs launched on the rising edge.
-     - Held for the plan. Not built yet: Liberty.
+     - Leaf Liberty: every data input carries a hold_falling and a setup_rising check of its fall, and ``tests/sta.test`` shows OpenSTA flagging an input launched on the rising edge once the SDC carries the multicycle line that the README gives. Still open (pending row review:input_hold_to_clk_fall): sign-off does not simulate these checks, and the scalars taken at the middle slew are not safe at the slowest. Not built yet: the macro Liberty.
    * - S5
      - A low output at 0.6 V leaves 50 mV to the kit's inverter threshold at ss, and no cell restores it.
      - The first release adds a restoring output cell on true ground whose input threshold sits above the peak output low at every corner, and adder_errors is counted at its outputs too.
@@ -139,3 +139,8 @@ The sizing notes of the twelve cells showed that no keeper meets both the glitch
      - medium
      - CLK to COUT and VGND_V in both footer modes are measured at tt and ss only. The sweep keeps to leakage and bounce, and "no evaluation" is a recorded result.
      - Not built yet: the study and a test of its report writer with a "no evaluation" point (pending row study:sweeps).
+   * - K4
+     - The two measured remedies (no sf Liberty, a looser truncation tolerance) take characterisation from 95 to about 48 core-minutes, and with the macro characterisation and the extracted adder bench CI comes to about 124 to 163 core-minutes, 64 to 83 min on 2 cores.
+     - high
+     - The budget gives leaf characterisation 20 core-minutes and macro characterisation 15. dom_xor3_dr's decks are cut first, and its tables go to 4 by 4 points if the projection stays above budget.
+     - ``make test`` prints the wall, user and system time of every stage. Leaf characterisation took 19.1 core-minutes in a clean-clone CI run of this change on 8 cores (95 before), with no Liberty at sf, shorter phases, FET models only, trap with looser tolerances and 4 by 4 tables for dom_xor3_dr, and the whole CI run 27.5 core-minutes (doc/characterisation.md, Where the time goes). Not built yet: the macro characterisation and the adder bench.

@@ -557,6 +557,26 @@ test deck-3.1 {each slew runs in a session of its own, the measures split betwee
         [lmap part $parts {file tail [lindex $part 0]}]
 } -result {5 1 {0.0167 0.0886 0.2041 0.4705 1.0846} {deck.slew0.sp deck.slew1.sp deck.slew2.sp deck.slew3.sp deck.slew4.sp}}
 
+test deck-3.4 {each slew session carries its own truncation tolerance, tighter at the fastest and slowest slews} -body {
+    lassign [xor3_deck] info text
+    lmap part [lrange [dict get $info parts] 0 end-1] {
+        set in [open [lindex $part 0]]
+        set deck [read $in]
+        close $in
+        regexp -line {^\.option trtol=(\S+)$} $deck -> trtol
+        set trtol
+    }
+} -result {0.15 1.0 1.0 1.0 0.5}
+
+test deck-3.5 {a 4 by 4 cell runs four slew sessions of four copies} -body {
+    set folder [scratch]
+    set netlist [file join $folder dom_xor3_dr_x1.spice]
+    write_text $netlist ".subckt dom_xor3_dr_x1 A A_N B B_N C C_N CLK Y Y_N VPWR VGND VNB\n.ends\n"
+    set corner {name tt_025C_1v80 process tt vdd 1.8 temp 25}
+    set info [deck::write dom_xor3_dr_x1 $::xor3 x1 $corner $netlist {{.lib models.lib tt}} [file join $folder deck.sp] 4]
+    list [llength [dict get $info parts]] [llength [dict get $info points]] [dict get $info slews] [dict get $info loads]
+} -result {5 16 {0.01 0.122474 0.282311 0.650743} {0.0005 0.0034085 0.0088993 0.0232356}}
+
 test deck-3.3 {the leakage runs in a session of its own with no table copy and no transient} -body {
     lassign [xor3_deck] info text
     lassign [lindex [dict get $info parts] end] path leak_names

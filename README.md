@@ -47,7 +47,7 @@ The `-rise_from` must stay, because without it the check of inputs launched by t
 | Verilog model with specify | `verilog/` | `gen/verilog.tcl` from the typical Liberty; the array's model from `tile/tile.tcl` |
 | datasheet and layout picture | `doc/datasheets/` | `gen/datasheet.tcl` and `gen/render.py` (KLayout) |
 
-The committed views are copies of the ones in `build/`, and sign-off's rebuilt check holds LEF, Liberty and Verilog equal to a fresh build. How the cells are characterised is in `doc/characterisation.md`.
+The committed views are copies of the ones in `build/`, and sign-off's rebuilt check holds LEF, Liberty and Verilog equal to a fresh build. Liberty tables hold 5 slews by 5 loads, except dom_xor3_dr's, which hold 4 by 4 to keep characterisation within its budget. How the cells are characterised, and what that costs, is in `doc/characterisation.md`. `make test` prints the wall, user and system time of every stage.
 
 ## Build and test
 
