@@ -156,6 +156,33 @@ test sta-2.7 {the datasheets give the SDC line that these cases run} -body {
     expr {[datasheet::hold_line {A B} clk u1] eq [string trim [read_text $hold_sdc]]}
 } -result 1
 
+# THE COMMITTED LIBERTY
+# The same designs on dom_and2_x1 of the committed slow Liberty, whose CLK
+# arcs are clock edges and whose checks are characterised
+proc committed {design} {
+    lassign $design netlist top
+    set path [file join [scratch] [file tail $netlist]]
+    write_text $path [string map {dom_stand_in dom_and2_x1} [read_text $netlist]]
+    return [list $path $top]
+}
+set committed_lib [file join $root lib diode_domino__ss_100C_1v60.lib]
+
+proc statuses {rows} {
+    return [lmap row $rows {list [lindex $row 0] [lindex $row 4]}]
+}
+
+test sta-4.1 {on the committed Liberty a rising-edge launch violates hold with the SDC line} -body {
+    statuses [input_checks [committed $rise_launch] [list $clock_sdc $hold_sdc] min $committed_lib]
+} -result {{u1/A VIOLATED} {u1/B VIOLATED}}
+
+test sta-4.2 {on the committed Liberty falling-edge launches meet hold with the SDC line} -body {
+    statuses [input_checks [committed $fall_launch] [list $clock_sdc $hold_sdc] min $committed_lib]
+} -result {{u1/A MET} {u1/B MET}}
+
+test sta-4.3 {on the committed Liberty a rising-edge launch is not flagged without the SDC line} -body {
+    statuses [input_checks [committed $rise_launch] [list $clock_sdc] min $committed_lib]
+} -result {{u1/A MET} {u1/B MET}}
+
 # FAILURES
 test sta-3.1 {a missing sta fails} -setup {
     set path $env(PATH)

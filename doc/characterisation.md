@@ -81,7 +81,7 @@ set_multicycle_path -hold -end -1 -rise_from [get_clocks clk] \
 
 The line moves the hold check of paths launched by the rising edge to the CLK fall that ends their evaluate phase. It must keep `-rise_from`, because without it the check of paths launched by the falling edge moves as well, and every legal input is flagged, a domino output feeding the next stage included. Each datasheet gives the same line for the data pins of one instance.
 
-`tests/sta.test` runs the line in OpenSTA on a stand-in cell with the pins and arcs of dom_and2_x1, fed by kit flip-flops on one 4 ns clock at ss. The stand-in's check values are made up, so only the verdicts carry over to the real cells.
+`tests/sta.test` runs the line in OpenSTA on a stand-in cell with the pins and arcs of dom_and2_x1, fed by kit flip-flops on one 4 ns clock at ss. The stand-in's check values are made up, so the test runs the first three cases again on dom_and2_x1 of the committed slow Liberty, with the same verdicts.
 
 | launch of A and B | SDC line | hold checked against | result |
 |---|---|---|---|
