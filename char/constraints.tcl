@@ -155,10 +155,10 @@ proc constraints::write {cell definition drive corner netlist models path} {
     set nodes [dict get $definition nodes]
     set vdd [dict get $corner vdd]
     set ports [deck::cell_ports $netlist $cell [concat $inputs CLK $outputs VPWR VGND VNB]]
-    if {![dict exists $deck::loads $drive]} {
-        error "$cell: no load points for drive $drive"
+    if {[catch {deck::axes $drive 5} axes]} {
+        error "$cell: $axes"
     }
-    set load [lindex [dict get $deck::loads $drive] 2]
+    set load [lindex $axes 1 2]
     set cases [cases $definition]
     set offsets [offsets]
     set ramp [expr {$slew / 0.6}]
