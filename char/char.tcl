@@ -219,9 +219,8 @@ proc char::main {argv} {
             foreach old [glob -nocomplain [file rootname $deck].log [file rootname $deck].slew*.log] {
                 file delete -force $old
             }
-            set size [expr {[dict exists $params table] ? [dict get $params table] : 5}]
             set info [deck::write $name $definition [dict get $params drive] $corner $netlist \
-                [dict get $models [dict get $corner process]] $deck $size]
+                [dict get $models [dict get $corner process]] $deck [cells::table_points $params]]
             dict set infos $name [dict get $corner name] $info
             foreach part [dict get $info parts] {
                 lappend decks [list [lindex $part 0] [llength [lindex $part 1]]]

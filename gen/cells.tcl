@@ -98,6 +98,11 @@ proc cells::load {path} {
     return $library
 }
 
+# Points a side of a cell's Liberty tables
+proc cells::table_points {params} {
+    return [expr {[dict exists $params table] ? [dict get $params table] : 5}]
+}
+
 proc cells::is_number {value} {
     return [expr {[string is double -strict $value] && $value > 0}]
 }

@@ -481,8 +481,8 @@ proc datasheet::page {name params build lib} {
         An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock.\
         Energies are the internal_power entries of each Liberty.$mapping_text[expr {$interpolation eq "" ? "" : " $interpolation"}]"
     lappend page ""
-    if {[dict exists $params table] && [dict get $params table] != 5} {
-        set size [dict get $params table]
+    set size [cells::table_points $params]
+    if {$size != 5} {
         lappend page "The Liberty tables of $name hold $size by $size points, where the other cells hold 5 by 5,\
             to keep the characterisation of the library within its time budget.\
             They leave out one slew and one load of the 5 by 5 axes, never the point quoted here." ""

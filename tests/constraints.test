@@ -3,7 +3,6 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char char.tcl]
-source [file join $root char constraints.tcl]
 set case_folder [file join $root tests cases]
 
 proc case {name} {

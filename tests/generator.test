@@ -43,6 +43,22 @@ test plan-1.5 {non-numeric value} -body {
     cells::plan dom_and2_x1 {function and2 drive x1 keeper_ratio strong}
 } -returnCodes error -result {dom_and2_x1: field 'keeper_ratio' is not a positive number: 'strong'}
 
+test plan-1.8 {table sizes just outside 4 and 5 points a side fail} -body {
+    lmap size {3 6} {
+        catch {cells::plan dom_and2_x1 [concat $good [list table $size]]} message
+        set message
+    }
+} -result {{dom_and2_x1: field 'table' takes 4 or 5 points a side, not '3'} {dom_and2_x1: field 'table' takes 4 or 5 points a side, not '6'}}
+
+test plan-1.9 {a garbled table size fails} -body {
+    cells::plan dom_and2_x1 [concat $good {table four}]
+} -returnCodes error -result {dom_and2_x1: field 'table' is not a positive number: 'four'}
+
+test plan-1.10 {tables are 5 points a side unless the cell gives 4} -body {
+    list [cells::table_points $good] [cells::table_points [concat $good {table 4}]] \
+        [dict exists [cells::plan dom_and2_x1 [concat $good {table 4}]] fingers]
+} -result {5 4 1}
+
 test plan-1.6 {device just under the least width} -body {
     cells::plan dom_and2_x1 [concat $good {w_pre 0.415}]
 } -returnCodes error -result {dom_and2_x1: field 'w_pre' gives a device 0.415 um wide, under the least width 0.42 um}
