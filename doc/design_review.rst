@@ -143,4 +143,4 @@ The sizing notes of the twelve cells showed that no keeper meets both the glitch
      - The two measured remedies (no sf Liberty, a looser truncation tolerance) take characterisation from 95 to about 48 core-minutes, and with the macro characterisation and the extracted adder bench CI comes to about 124 to 163 core-minutes, 64 to 83 min on 2 cores.
      - high
      - The budget gives leaf characterisation 20 core-minutes and macro characterisation 15. dom_xor3_dr's decks are cut first, and its tables go to 4 by 4 points if the projection stays above budget.
-     - ``make test`` prints the wall, user and system time of every stage. Leaf characterisation took 18.1 and 19.1 core-minutes in two clean-clone CI runs of this change on 8 cores (95 before), with no Liberty at sf, shorter phases, FET models only, trap with looser tolerances and 4 by 4 tables for dom_xor3_dr, and the whole CI run 26.5 and 27.5 core-minutes (doc/characterisation.md, Where the time goes). Not built yet: the macro characterisation and the adder bench.
+     - ``make test`` prints the wall, user and system time of every stage. Leaf characterisation took 16.5 to 20.1 core-minutes in four clean-clone CI runs of this change on 8 cores (95 before), one of them 0.1 over its budget, with no Liberty at sf, shorter phases, FET models only, trap with looser tolerances and 4 by 4 tables for dom_xor3_dr, and the whole CI run 24.5 to 29.1 core-minutes (doc/characterisation.md, Where the time goes). Not built yet: the macro characterisation and the adder bench.

@@ -154,7 +154,7 @@ Each session paid about 8 s of model loading, and the dom_xor3_dr sessions took 
 | trap, with a tolerance of 0.15 at the fastest slew | 625 |
 | 4 by 4 tables for dom_xor3_dr, a tolerance of 0.5 at the slowest slew, and the input constraint sessions added | 588 |
 
-With no Liberty at sf the characterisation runs at two corners where it ran at three. In two clean-clone CI runs of this change on 8 cores, extraction and characterisation of the twelve cells took 144 and 150 s, and 1,089 and 1,147 s of CPU (18.1 and 19.1 core-minutes, against the 20 of the budget), where the CI run of ca7b71c took about 95 core-minutes. The whole CI run took 308 and 312 s, and 26.5 and 27.5 core-minutes. A second run of the characteriser alone on the same machine, with each session timed, took 1,162 s of CPU:
+With no Liberty at sf the characterisation runs at two corners where it ran at three. In four clean-clone CI runs of this change on 8 cores, extraction and characterisation of the twelve cells took 129 to 159 s, and 988 to 1,207 s of CPU (16.5 to 20.1 core-minutes, against the 20 of the budget, which one run passed by 0.1), where the CI run of ca7b71c took about 95 core-minutes. The whole CI run took 291 to 333 s, and 24.5 to 29.1 core-minutes. The same sessions vary by that much from run to run on this machine, so the budget has no margin left. A second run of the characteriser alone on the same machine, with each session timed, took 1,162 s of CPU:
 
 | cell | tt slews (s) | tt leakage (s) | tt constraints (s) | ss slews (s) | ss leakage (s) | ss constraints (s) |
 |---|---|---|---|---|---|---|
