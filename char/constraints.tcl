@@ -3,7 +3,7 @@ namespace eval constraints {
     variable slew   0.122474  ;# CLK and data, 20 to 80 %, the middle of the table
     variable first  -0.03     ;# earliest coarse fall of the input after CLK rises
     variable step   0.06      ;# between coarse offsets
-    variable count  10        ;# coarse offsets
+    variable count  14        ;# coarse offsets
     variable fine   2         ;# offsets inside each bracket
     variable settle 0.5       ;# evaluate time after the latest fall
     variable charge 0.4       ;# least precharge before CLK rises

@@ -226,16 +226,20 @@ proc deck::check_phases {timeline} {
 }
 
 # Legal states with no output true that together join every internal node
-# to the foot, taken greedily, the state that reaches most new nodes first
+# to the foot, taken greedily, the state that reaches most new nodes first.
+# A node with a secondary precharge pfet is high after every precharge, so
+# it is left out, and so is a state with a high input on such a node: the
+# precharge after it would recharge the nodes that it discharged.
 proc deck::discharges {definition} {
     set graph [dict get $definition graph]
     set devices [dict get $graph devices]
     set dynamic [dict values [dict get $graph outputs]]
     set inputs [dict get $definition inputs]
+    set precharged [expr {[dict exists $definition precharge] ? [dict get $definition precharge] : {}}]
     set internal {}
     foreach device $devices {
         foreach node [lrange $device 1 2] {
-            if {$node ni $dynamic && $node ne "foot" && $node ni $internal} {
+            if {$node ni $dynamic && $node ne "foot" && $node ni $precharged && $node ni $internal} {
                 lappend internal $node
             }
         }
@@ -244,6 +248,14 @@ proc deck::discharges {definition} {
     set reaches {}
     foreach state [cells::states $inputs] {
         if {![cells::legal $definition $state]} continue
+        set touches 0
+        foreach device $devices {
+            lassign $device input upper lower
+            if {[dict get $state $input] && ($upper in $precharged || $lower in $precharged)} {
+                set touches 1
+            }
+        }
+        if {$touches} continue
         set values [dict merge $state {CLK 1}]
         set quiet 1
         dict for {output function} [dict get $definition outputs] {

@@ -39,7 +39,7 @@ First review
      - A keeper strong enough for the sf glitch (0.42/0.15) stops dom_ao21 evaluating at ss with VGND at 0.8 V.
      - high
      - Keeper ratios are set between glitch_droop at sf and contention_delay at ss. A bypass across N2 joins the release if no keeper meets both.
-     - dom_and2's ratio of 0.3 is set from schematic runs (doc/sizing/dom_and2.md) and held on the extracted cells, worst glitch 9.2 % at sf and worst contention 0.82 ns at ss (doc/sizing/dom_and2_cases.md). x4 needed two evaluate fingers. Not built yet: the glitch and contention benches.
+     - No keeper met both rows on dom_maj3 and dom_xor3_dr with VGND at 0.6 V, so the footers bypass their diode and contention is taken at 0.3 V. Every cell's ratio is now set on its extracted drawn cell with VGND at 0.3 V, and each passes both rows with margin (doc/sizing/, one note a function). Not built yet: the glitch and contention benches.
    * - R6
      - With CLK high through the wake, the unkept dynamic node droops 12 % at ss (x4) whatever the switch.
      - high
@@ -92,11 +92,11 @@ These cases came from reading the plan and the specification. Each was checked a
    * - S1
      - A sharing bench that applies its second vector during precharge also precharges the internal node it means to find discharged, so the row passes a cell that droops in the adder.
      - The sharing deck holds every input low through precharge and raises the second vector after CLK rises. It also runs the vector set during precharge and reports the worse.
-     - Held for the plan. On the extracted dom_and2 the inputs set in precharge showed under 0.04 % where inputs rising in evaluate showed up to 8.7 % (x4, ss), inside the limit, so no secondary precharge was added (doc/sizing/dom_and2_cases.md). The sharing bench is not built yet.
+     - Held for the plan. On the extracted dom_and2 the inputs set in precharge showed under 0.04 % where inputs rising in evaluate showed up to 8.7 % (x4, ss), inside the limit, so no secondary precharge was added (the first dom_and2 sizing runs, since replaced by the sizing note). The sharing bench is not built yet.
    * - S2
      - A glitch bench that pulses every input from 0 V misses the worse state in which one input of a series pair is already high.
      - The glitch deck holds the high inputs of each legal vector that leaves an output low at VPWR and pulses the low ones, and reports the worst.
-     - Held for the plan. On the extracted dom_and2 at sf, B held high with A pulsing drooped 9.2 % (x4) where both inputs pulsing drooped 3.2 % (doc/sizing/dom_and2_cases.md). The glitch bench is not built yet.
+     - Held for the plan. On the extracted dom_and2 at sf, B held high with A pulsing drooped 9.2 % (x4) where both inputs pulsing drooped 3.2 % (the first dom_and2 sizing runs, since replaced by the sizing note). The glitch bench is not built yet.
    * - S3
      - The contention row with all inputs true tests the strongest pull-down, so dom_ao21's three-deep A1-A2 path can fail behind it.
      - The contention deck also runs each minimal legal vector that makes an output true and reports the slowest, with no evaluation a failure.

@@ -74,7 +74,7 @@ namespace eval cells {
         w_eval 0.84
         w_pre  0.55
         w_nout 0.65
-        w_keep 0.60
+        w_keep 0.80
         l_keep 4.0
         l_eval 0.18
     }
@@ -166,12 +166,22 @@ proc cells::plan {name params} {
         error "$name: [llength [dict get $plan outputs]] outputs, and the layout draws one or two"
     }
     dict set plan foot_fingers [expr {$stages == 2 ? max(2, [dict get $plan eval_fingers]) : [dict get $plan eval_fingers]}]
-    # The layout has no room yet to route a secondary precharge pfet beside
-    # two evaluate fingers, so only single-finger cells carry one.
     set nodes [expr {[dict exists $definition precharge] ? [dict get $definition precharge] : {}}]
+    set internal {}
+    foreach device [dict get $plan network devices] {
+        foreach node [lrange $device 1 2] {
+            if {$node ne $network::foot && $node ni [dict values [dict get $plan network outputs]] && $node ni $internal} {
+                lappend internal $node
+            }
+        }
+    }
+    foreach node $nodes {
+        if {$node ni $internal} {
+            error "$name: secondary precharge on '$node', which is not an internal node of the evaluate network ([join $internal {, }])"
+        }
+    }
     dict set plan template_precharged $nodes
-    # Nor is there room beside a second output stage.
-    dict set plan precharged [expr {[dict get $plan eval_fingers] == 1 && $stages == 1 ? $nodes : {}}]
+    dict set plan precharged $nodes
     if {[dict get $plan l_eval] < [dict get $plan l_gate] - 1e-9} {
         error "$name: field 'l_eval' is under the least length [dict get $plan l_gate] um"
     }

@@ -443,6 +443,20 @@ proc datasheet::page {name params build lib} {
     } else {
         append operation " Each keeper is $keeper (W/L) for a keeper ratio of [dict get $params keeper_ratio]."
     }
+    set evaluate "[trim [dict get $plan w_eval]]/[trim [dict get $plan l_eval]] um"
+    set fingers [dict get $plan eval_fingers]
+    append operation " The evaluate length is [trim [dict get $plan l_eval]] um\
+        (evaluate devices $evaluate W/L[expr {$fingers > 1 ? ", $fingers fingers each" : ""}])."
+    set precharged [dict get $plan precharged]
+    if {[llength $precharged]} {
+        set pfets [lmap node $precharged {list MPRE_$node}]
+        append operation " [expr {[llength $precharged] > 1 ? "Secondary precharge pfets" : "A secondary precharge pfet"}]\
+            ([join $pfets {, }], pfet_01v8 [trim [dict get $plan w_pre]]/[trim [dict get $plan l_gate]] um, gate on $clock)\
+            [expr {[llength $precharged] > 1 ? "precharge the internal nodes" : "precharges the internal node"}]\
+            [join $precharged { and }] with the dynamic [expr {[llength $outputs] > 1 ? "nodes" : "node"}]."
+    } else {
+        append operation " No internal node has a secondary precharge pfet."
+    }
     set mapping {}
     foreach {pin kit_pin} [concat [dict get $kit outputs] [dict get $kit inputs]] {
         if {[string index $kit_pin 0] eq "!"} {

@@ -73,6 +73,9 @@ proc generate::cell {name params build} {
     puts $out "magic_write $name [list $mag] [list $gds] [list $lef]"
     puts $out "quit -noprompt"
     close $out
+    # Magic exits cleanly after an error in the script, so views left from
+    # an earlier run must not stand in for the ones it failed to write.
+    file delete $mag.mag $gds $lef
     run_magic $job [file join $build magic $name.log]
 
     foreach path [list $mag.mag $gds $lef] {

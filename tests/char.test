@@ -36,6 +36,7 @@ set xor3 {
     nodes   {Y dynamic Y_N dynamic_n}
     rails   {{A A_N} {B B_N} {C C_N}}
     legal   {!(A & A_N) & !(B & B_N) & !(C & C_N)}
+    precharge {odd even}
     graph {
         outputs {Y dynamic Y_N dynamic_n}
         devices {
@@ -342,7 +343,7 @@ test timeline-2.5 {the true rails close before the complement rails} -body {
     set order
 } -result {A B C A_N B_N C_N}
 
-test discharge-1.1 {two quiet legal states join all four xor3 tree nodes to the foot} -body {
+test discharge-1.1 {two quiet legal states join the A-level nodes to the foot, with no input on a precharged node} -body {
     set states [deck::discharges $xor3]
     set bad 0
     foreach state $states {
@@ -353,7 +354,21 @@ test discharge-1.1 {two quiet legal states join all four xor3 tree nodes to the 
         }
     }
     list [llength $states] $bad $states
-} -result {2 0 {{A 0 A_N 1 B 0 B_N 1 C 0 C_N 0} {A 1 A_N 0 B 0 B_N 1 C 0 C_N 0}}}
+} -result {2 0 {{A 0 A_N 1 B 0 B_N 0 C 0 C_N 0} {A 1 A_N 0 B 0 B_N 0 C 0 C_N 0}}}
+
+test discharge-1.4 {without secondary precharge every tree node is discharged} -body {
+    set plain [dict remove $xor3 precharge]
+    set reached {}
+    foreach state [deck::discharges $plain] {
+        foreach device [dict get $plain graph devices] {
+            lassign $device input upper lower
+            if {[dict get $state $input]} {
+                lappend reached $upper $lower
+            }
+        }
+    }
+    lsort -unique [lmap node $reached {expr {$node in {dynamic dynamic_n} ? [continue] : $node}}]
+} -result {even foot n_a n_an odd}
 
 test discharge-1.2 {a node that only an evaluating state reaches fails} -body {
     set definition [dict merge [single {CLK & A} {A}] {graph {outputs {Y dynamic} devices {{A dynamic n1} {A n1 foot}}}}]

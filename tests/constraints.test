@@ -101,14 +101,14 @@ test deck-1.3 {each case has the coarse offsets, a reference and two fine points
         [regexp -all -line {^meas tran c1_ref trig v\(in_clk\) val=0.9 rise=1 .* targ v\(x0\.dynamic\) val=0.18 fall=1} $text] \
         [llength [regexp -all -inline -line {^meas tran c1_f\d+ min} $text]] \
         [llength [dict get $plan measures]]
-} -result {10 1 4 38}
+} -result {14 1 4 46}
 
 test deck-1.4 {the brackets count the coarse minima above the droop limit and above the evaluated level} -body {
     lassign [and2_deck] plan text folder
     file delete -force $folder
     list [lindex [regexp -inline -line {^let c0_sn = .*$} $text] 0] \
         [lindex [regexp -inline -line {^let c0_t2 = .*$} $text] 0]
-} -match glob -result {{let c0_sn = (c0_m0 gt 1.62) + *(c0_m9 gt 1.62)} {let c0_t2 = -5e-11 + c0_tn * 6e-11}}
+} -match glob -result {{let c0_sn = (c0_m0 gt 1.62) + *(c0_m13 gt 1.62)} {let c0_t2 = -5e-11 + c0_tn * 6e-11}}
 
 test deck-1.5 {the fine transient moves the sources and the deck ends} -body {
     lassign [and2_deck] plan text folder
@@ -181,7 +181,7 @@ test values-1.8 {a crossing just below the coarse grid is taken from the fine po
 
 test values-1.3 {a node that still evaluates at the last offset fails} -body {
     and2_values constraint_uncrossed.out
-} -returnCodes error -result {dom_and2_x1 at tt_025C_1v80, input B to Y: the node at 10.0 % of VDD is not reached at the last offset, 0.55 ns}
+} -returnCodes error -result {dom_and2_x1 at tt_025C_1v80, input B to Y: the node at 10.0 % of VDD is not reached at the last offset, 0.79 ns}
 
 test values-1.4 {minima that cross the limit twice near the crossing fail} -body {
     and2_values constraint_twice.out

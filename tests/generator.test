@@ -125,10 +125,26 @@ test precharge-1.1 {dom_maj3 at one finger carries the n2 precharge pfet} -body 
     list [dict get $plan precharged] [dict get [cells::devices $plan] MPRE_n2]
 } -result {n2 {W 0.42 L 0.15 m 1}}
 
-test precharge-1.2 {at two fingers the pfet is left out of the schematic} -body {
+test precharge-1.2 {at two fingers the cell carries the n2 pfet as well} -body {
     set plan [cells::plan dom_maj3_x4 {function maj3 drive x4 keeper_ratio 0.3}]
     list [dict get $plan precharged] [dict get [cells::devices $plan] MPRE_n2]
-} -result {{} {omit 1}}
+} -result {n2 {W 0.42 L 0.15 m 1}}
+
+test precharge-1.4 {a secondary precharge on a node the network lacks is refused, naming the cell} -body {
+    set saved $cells::functions
+    dict set cells::functions maj3 precharge {n2 n7}
+    set failed [catch {cells::plan dom_maj3_x2 {function maj3 drive x2 keeper_ratio 0.3}} message]
+    set cells::functions $saved
+    list $failed $message
+} -result {1 {dom_maj3_x2: secondary precharge on 'n7', which is not an internal node of the evaluate network (n1, n2)}}
+
+test precharge-1.5 {a dynamic node is no internal node to precharge} -body {
+    set saved $cells::functions
+    dict set cells::functions maj3 precharge {dynamic}
+    set failed [catch {cells::plan dom_maj3_x1 {function maj3 drive x1 keeper_ratio 0.3}} message]
+    set cells::functions $saved
+    list $failed $message
+} -result {1 {dom_maj3_x1: secondary precharge on 'dynamic', which is not an internal node of the evaluate network (n1, n2)}}
 
 test precharge-1.3 {cells with no precharged node have no such instance} -body {
     lsearch -all -inline [dict keys [cells::devices [cells::plan dom_ao21_x1 {function ao21 drive x1 keeper_ratio 0.3}]]] MPRE_*
@@ -174,13 +190,13 @@ test rails-1.5 {the pairs of the library's xor3 plan cleanly} -body {
     set plan [cells::plan dom_xor3_dr_x4 {function xor3 drive x4 keeper_ratio 0.3}]
     list [dict get $plan outputs] [dict get $plan eval_fingers] [dict get $plan foot_fingers] \
         [dict get $plan precharged]
-} -result {{Y Y_N} 1 2 {}}
+} -result {{Y Y_N} 1 2 {odd even}}
 
-test rails-1.6 {each output stage gets its own devices and the secondary precharge pfets are left out} -body {
+test rails-1.6 {each output stage gets its own devices, and odd and even their precharge pfets} -body {
     set devices [cells::devices [cells::plan dom_xor3_dr_x2 {function xor3 drive x2 keeper_ratio 0.3}]]
     list [dict get $devices MFOOT] [dict get $devices MKEEP_Y_N] [dict get $devices MPOUT_Y_N] \
         [dict get $devices MPRE_odd] [dict get $devices MPRE_even]
-} -result {{W 0.84 L 0.15 m 2} {W 0.42 L 0.25 m 1} {W 1.0 L 0.15 m 2} {omit 1} {omit 1}}
+} -result {{W 0.84 L 0.15 m 2} {W 0.42 L 0.25 m 1} {W 1.0 L 0.15 m 2} {W 0.42 L 0.15 m 1} {W 0.42 L 0.15 m 1}}
 
 # LEGAL INPUTS
 # The legal expression of each dual-rail cell in signoff's configuration
@@ -269,6 +285,21 @@ test library-1.5 {the project library plans cleanly} -body {
     }
     set names
 } -result {dom_and2_x1 dom_and2_x2 dom_and2_x4 dom_ao21_x1 dom_ao21_x2 dom_ao21_x4 dom_maj3_x1 dom_maj3_x2 dom_maj3_x4 dom_xor3_dr_x1 dom_xor3_dr_x2 dom_xor3_dr_x4}
+
+test library-1.6 {a layout that fails in Magic leaves no views of an earlier run behind} -body {
+    set build [file join [scratch] build]
+    foreach folder {mag gds lef} {
+        file mkdir [file join $build $folder]
+    }
+    foreach path [list mag/dom_maj3_x4.mag gds/dom_maj3_x4.gds lef/dom_maj3_x4.lef] {
+        set out [open [file join $build $path] w]
+        puts $out "an earlier run"
+        close $out
+    }
+    # Evaluate devices this narrow pass the plan, but no order routes
+    set code [catch {generate::cell dom_maj3_x4 {function maj3 drive x4 keeper_ratio 0.5 l_eval 0.18 w_eval 0.42 w_nout 0.42} $build} message]
+    list $code [string match {dom_maj3_x4: magic wrote no *} $message] [file exists [file join $build gds dom_maj3_x4.gds]]
+} -result {1 1 0}
 
 # KIT
 test kit-1.1 {a kit other than sky130A is refused} -body {

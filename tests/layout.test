@@ -22,6 +22,9 @@ set variants {
     maj3_four    {function maj3 drive x4 keeper_ratio 0.3}
     xor3_one     {function xor3 drive x1 keeper_ratio 0.35 l_eval 0.18}
     xor3_four    {function xor3 drive x4 keeper_ratio 0.2}
+    keeper_room  {drive x1 keeper_ratio 0.95}
+    ao21_wide    {function ao21 drive x4 keeper_ratio 0.57 l_eval 0.18}
+    xor3_wide    {function xor3 drive x2 keeper_ratio 1.1 l_eval 0.18}
 }
 
 proc plan_of {params} {
@@ -137,8 +140,47 @@ test layout-4.3 {the calmer order is tried first, whichever order they come in} 
 } -result {1 1}
 
 test layout-2.1 {a keeper just past the room is refused} -body {
-    cells::plan dom_and2_x2 {function and2 drive x2 keeper_ratio 0.72}
-} -returnCodes error -result {dom_and2_x2: field 'w_keep' gives 0.605 um, over the 0.60 um that the template has room for}
+    cells::plan dom_and2_x2 {function and2 drive x2 keeper_ratio 0.96}
+} -returnCodes error -result {dom_and2_x2: field 'w_keep' gives 0.805 um, over the 0.80 um that the template has room for}
+
+# Precharge pfets in an extracted variant, as the nodes that a pfet_01v8
+# gated by CLK joins to VPWR
+proc precharged_nodes {folder name} {
+    set in [open [file join $folder $name.spice]]
+    set text [read $in]
+    close $in
+    set nodes {}
+    foreach {whole drain gate source} [regexp -all -inline -line \
+            {^X\S+ (\S+) (\S+) (\S+) \S+ sky130_fd_pr__pfet_01v8 } $text] {
+        if {$gate ne "CLK"} continue
+        if {$drain eq "VPWR"} {
+            lappend nodes $source
+        } elseif {$source eq "VPWR"} {
+            lappend nodes $drain
+        }
+    }
+    return [lsort $nodes]
+}
+
+test layout-5.1 {the two-output cell precharges odd and even from pfets above its chain} -body {
+    precharged_nodes $folder xor3_one
+} -result {dynamic dynamic_n even odd}
+
+test layout-5.2 {the two-finger cell precharges n2 from a pfet past its chain} -body {
+    precharged_nodes $folder maj3_four
+} -result {dynamic n2}
+
+test layout-5.3 {the one-finger cell keeps its n2 pfet at the end of the chain} -body {
+    precharged_nodes $folder maj3_long
+} -result {dynamic n2}
+
+test layout-5.4 {a keeper at the room's edge cuts the tap above its pad and the output columns} -body {
+    set geometry [layout::domino [plan_of {drive x1 keeper_ratio 0.95}]]
+    set taps [lmap shape [dict get $geometry shapes] {
+        expr {[lindex $shape 0] eq "nsd" ? [lrange $shape 1 2] : [continue]}
+    }]
+    expr {[llength $taps] > 1}
+} -result 1
 
 test layout-2.2 {a precharge pfet just past the room is refused} -body {
     cells::plan dom_and2_x1 {function and2 drive x1 keeper_ratio 0.3 w_pre 0.555}

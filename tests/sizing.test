@@ -342,6 +342,20 @@ test deck-1.7 {the largest step is the checked one unless a screen asks for anot
         [lsearch -inline -glob [split [dict get [sizing::deck t $instances {} [lrange $corners 0 0] run $limits /m 10] text] \n] tran*]
 } -result {{tran 1p 4.2n 0 2p} {tran 1p 4.2n 0 10p}}
 
+test deck-1.8 {contention raises its instances' VGND to the locked active bound of 0.3 V} -body {
+    set instances [sizing::cases contention $and2 x1 0.3 c]
+    set lines [split [dict get [sizing::deck title $instances {} [lrange $corners 1 1] run $limits /models.lib] text] \n]
+    list [dict get $limits vgnd] [lsearch -inline -glob $lines VGNDHIGH*] [lsearch -inline -glob $lines Xcontention*]
+} -result {0.3 {VGNDHIGH vgndhigh 0 0.3} {Xcontention_x1_r0p3_11 vpwr vpwr clk y_contention_x1_r0p3_11 vpwr vgndhigh 0 c}}
+
+test options-1.1 {sharing may be limited to named kinds} -body {
+    dict get [sizing::options {-function xor3 -chosen library -kinds late}] kinds
+} -result late
+
+test options-1.2 {an unknown sharing kind fails} -body {
+    sizing::options {-function xor3 -chosen library -kinds late early}
+} -returnCodes error -result {unknown sharing kind 'early' (kinds are rise, late, set)}
+
 # WORST CASE
 test worst-1.1 {the greater droop is the worst, given first} -body {
     sizing::worst {{01 8.65} {00 3.04} {10 0.06}}
@@ -417,6 +431,12 @@ test worst-2.6 {a sharing screen reruns each case near the worst of its output} 
     lappend figures [dict merge [figure glitch ss Y v 9.0] [dict create name g]]
     sizing::rechecks $figures
 } -result {{ss a} {ss b} {ss d} {ss e}}
+
+test worst-2.7 {a vector that does not evaluate at 0.3 V is a failing figure in the summary} -body {
+    set figures [list [figure contention ss_100C_1v60 Y 11 {no evaluation}] [figure glitch sf_125C_1v95 Y 01 6.2]]
+    set text [sizing::report $figures $limits {A B} {x1 {0.3 {0.42 0.25}}} {ss_100C_1v60 sf_125C_1v95} x1 Y]
+    lsearch -all -inline -glob [split $text \n] {- x1*}
+} -result {{- x1 at keeper ratio 0.3 (0.42/0.25) fails: glitch 6.20 % at sf_125C_1v95 (margin 3.80), contention no evaluation at ss_100C_1v60 (margin none).}}
 
 # LOGS
 set expected {low_glitch_x1_r0p3_01 delay_contention_x1_r0p3_11 top_contention_x1_r0p3_11 low_sharing_x1_r0p3_late_01_10}

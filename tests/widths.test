@@ -63,10 +63,29 @@ proc capacitance {netlist net} {
     return $total
 }
 
+# W and L of the drawn keeper, the pfet gated by Y between VPWR and dynamic
+proc keeper {netlist} {
+    set in [open $netlist]
+    set text [read $in]
+    close $in
+    set found {}
+    foreach {whole drain gate source w l} [regexp -all -inline -line \
+            {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__pfet_01v8\s.*\mw=(\S+)\s+l=(\S+)} $text] {
+        if {$gate eq "Y" && [lsort [list $drain $source]] eq {VPWR dynamic}} {
+            lappend found [list $w $l]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$netlist: [llength $found] keepers found, expected one"
+    }
+    return [lindex $found 0]
+}
+
 # Device currents at tt: the precharge pfet into a node at 0, 0.45 and 0.9
 # of VDD, and the evaluate stack out of it at 1, 0.55 and 0.1 of VDD with
 # the keeper against it while Y is low
 proc currents {} {
+    lassign [keeper $::netlist] keep_w keep_l
     set folder [scratch]
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set deck [join [list \
@@ -81,7 +100,7 @@ proc currents {} {
         "xb stack vpwr foot 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15" \
         "xf foot vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15" \
         "vkeep keep 0 $::vdd" \
-        "xkeep keep 0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.25" \
+        "xkeep keep 0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=$keep_w l=$keep_l" \
         ".control" \
         "foreach share 0 0.45 0.9" \
         "  alter vpre dc = \$share * $::vdd" \
@@ -150,6 +169,15 @@ test widths-1.2 {least evaluate width within 0.75 to 1.35 of the hand calculatio
     list [expr {$ratio > 0.75 && $ratio < 1.35}] [format "hand %.1f ps, Liberty %.1f ps" \
         [expr {$hand * 1000}] [expr {[width rise_constraint] * 1000}]]
 } -match glob -result {1 *}
+
+test widths-1.4 {a netlist without its keeper fails} -body {
+    set folder [scratch]
+    set path [file join $folder cell.spice]
+    set out [open $path w]
+    puts $out ".subckt dom_and2_x1 A B CLK Y VPWR VGND VNB\nX0 dynamic CLK VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n.ends"
+    close $out
+    keeper $path
+} -returnCodes error -match glob -result {*0 keepers found, expected one}
 
 test widths-1.3 {a net with no device fails} -body {
     capacitance $netlist no_such_net

@@ -20,9 +20,9 @@ module dom_and2_x1 (
     // Entries of diode_domino__tt_025C_1v80.lib at input slew 0.122474 ns and load 0.0034085 pF.
     // A data input only raises Y during evaluate, so it has a rising arc alone.
     specify
-        (CLK => Y) = (0.1163613, 0.228477);  // CLK cell_rise, cell_fall
-        (posedge A => (Y +: A)) = 0.1153908;  // A cell_rise
-        (posedge B => (Y +: B)) = 0.1167217;  // B cell_rise
+        (CLK => Y) = (0.1193341, 0.2275971);  // CLK cell_rise, cell_fall
+        (posedge A => (Y +: A)) = 0.1207085;  // A cell_rise
+        (posedge B => (Y +: B)) = 0.1208015;  // B cell_rise
     endspecify
 
 endmodule

@@ -20,9 +20,9 @@ module dom_and2_x2 (
     // Entries of diode_domino__tt_025C_1v80.lib at input slew 0.122474 ns and load 0.0034085 pF.
     // A data input only raises Y during evaluate, so it has a rising arc alone.
     specify
-        (CLK => Y) = (0.1111255, 0.2418839);  // CLK cell_rise, cell_fall
-        (posedge A => (Y +: A)) = 0.1125217;  // A cell_rise
-        (posedge B => (Y +: B)) = 0.1123719;  // B cell_rise
+        (CLK => Y) = (0.1123678, 0.2415398);  // CLK cell_rise, cell_fall
+        (posedge A => (Y +: A)) = 0.1146064;  // A cell_rise
+        (posedge B => (Y +: B)) = 0.114052;  // B cell_rise
     endspecify
 
 endmodule

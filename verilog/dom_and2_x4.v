@@ -20,9 +20,9 @@ module dom_and2_x4 (
     // Entries of diode_domino__tt_025C_1v80.lib at input slew 0.122474 ns and load 0.0034085 pF.
     // A data input only raises Y during evaluate, so it has a rising arc alone.
     specify
-        (CLK => Y) = (0.09810154, 0.3697696);  // CLK cell_rise, cell_fall
-        (posedge A => (Y +: A)) = 0.09644655;  // A cell_rise
-        (posedge B => (Y +: B)) = 0.09736428;  // B cell_rise
+        (CLK => Y) = (0.10248, 0.3715968);  // CLK cell_rise, cell_fall
+        (posedge A => (Y +: A)) = 0.1027926;  // A cell_rise
+        (posedge B => (Y +: B)) = 0.102685;  // B cell_rise
     endspecify
 
 endmodule

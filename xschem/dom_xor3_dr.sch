@@ -9,7 +9,7 @@ Y = CLK & ((A & B_N & C_N) | (A_N & B & C_N) | (A_N & B_N & C) | (A & B & C))
 Y_N = CLK & ((A_N & B_N & C_N) | (A & B & C_N) | (A & B_N & C) | (A_N & B & C))} 200 -1200 0 0 0.4 0.4 {}
 T {Template: gen/schematic.tcl (schematic::netlist) overwrites W, L and mult
 of every instance for each cell (dom_xor3_dr_x1, _x2, _x4). The sizes drawn here
-are only the defaults. A cell may leave out MPRE_odd and MPRE_even.} 200 -1090 0 0 0.3 0.3 {}
+are only the defaults. Every drive draws MPRE_odd and MPRE_even.} 200 -1090 0 0 0.3 0.3 {}
 T {output inverter} 260 -980 0 0 0.2 0.2 {layer=4}
 T {keeper} 490 -980 0 0 0.2 0.2 {layer=4}
 T {precharge} 700 -980 0 0 0.2 0.2 {layer=4}

@@ -975,14 +975,14 @@ proc sizing::list_words {argvVar} {
 proc sizing::options {argv} {
     set options [dict create function "" extracted build/extracted out "" ratios {} chosen "" \
         l_eval "" deck 0 jobs $sizing::most_jobs library library.tcl limits signoff/domino.limits.toml \
-        precharge {} edit 0 rows $sizing::rows corners {} step $sizing::step]
+        precharge {} edit 0 rows $sizing::rows corners {} step $sizing::step kinds $sizing::kinds]
     while {[llength $argv]} {
         set argv [lassign $argv word]
         switch -- $word {
             -deck {
                 dict set options deck 1
             }
-            -ratios - -rows - -corners {
+            -ratios - -rows - -corners - -kinds {
                 set name [string range $word 1 end]
                 dict set options $name [list_words argv]
                 if {![llength [dict get $options $name]]} {
@@ -1009,7 +1009,7 @@ proc sizing::options {argv} {
     dict with options {}
     if {$function eq ""} {
         error "usage: tclsh doc/sizing/cases.tcl -function NAME \[-ratios LIST\] \[-chosen RATIO|library\] \[-l_eval LENGTH\]\
-            \[-precharge NODES\] \[-rows LIST\] \[-corners LIST\] \[-step PS\] \[-deck\] \[-extracted FOLDER\] \[-out FOLDER\] \[-jobs N\]"
+            \[-precharge NODES\] \[-rows LIST\] \[-corners LIST\] \[-kinds LIST\] \[-step PS\] \[-deck\] \[-extracted FOLDER\] \[-out FOLDER\] \[-jobs N\]"
     }
     if {![llength $ratios] && $chosen eq ""} {
         error "nothing to run: give -ratios, -chosen or both"
@@ -1028,6 +1028,11 @@ proc sizing::options {argv} {
     foreach row $rows {
         if {$row ni $sizing::rows} {
             error "unknown row '$row' (rows are [join $sizing::rows {, }])"
+        }
+    }
+    foreach kind $kinds {
+        if {$kind ni $sizing::kinds} {
+            error "unknown sharing kind '$kind' (kinds are [join $sizing::kinds {, }])"
         }
     }
     if {![cells::is_number $step] || $step < $sizing::step} {
@@ -1081,6 +1086,7 @@ proc sizing::main {argv} {
     set options [options $argv]
     dict with options {}
     set out [file normalize $out]
+    set sizing::kinds $kinds
 
     # FUNCTION AND CELLS
     if {![dict exists $cells::functions $function]} {

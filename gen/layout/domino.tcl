@@ -190,7 +190,22 @@ proc layout::net_shapes {net kind track terminals exit} {
             [expr {$right + 0.16}] [expr {$centre + 0.13}] $net]
     }
     foreach terminal $terminals {
-        lassign $terminal x pad_bottom pad_top
+        lassign $terminal x pad_bottom pad_top place
+        # A standing pfet's drain above the chain, reached by an li drop
+        # from its contact to the track
+        if {$place eq "drop"} {
+            set top [lindex [lindex [drop_rows] 0] 1]
+            lappend shapes [list li [expr {$x - $half}] [expr {$centre - $half}] [expr {$x + $half}] $top $net]
+            lappend shapes [list mcon [expr {$x - $half}] [expr {$centre - $half}] \
+                [expr {$x + $half}] [expr {$centre + $half}] ""]
+            if {$layer eq "met2"} {
+                lappend shapes [list met1 [expr {$x - 0.16}] [expr {$centre - 0.13}] \
+                    [expr {$x + 0.16}] [expr {$centre + 0.13}] $net]
+                lappend shapes [list via1 [expr {$x - 0.13}] [expr {$centre - 0.13}] \
+                    [expr {$x + 0.13}] [expr {$centre + 0.13}] ""]
+            }
+            continue
+        }
         if {$access eq "pad"} {
             set pad_centre [expr {($pad_bottom + $pad_top) / 2.0}]
             lappend shapes [list mcon [expr {$x - $half}] [expr {$pad_centre - $half}] \
@@ -199,8 +214,8 @@ proc layout::net_shapes {net kind track terminals exit} {
                 [expr {$x + 0.16}] [expr {$pad_centre + 0.13}] $net]
             lappend shapes [list via1 [expr {$x - 0.13}] [expr {$pad_centre - 0.13}] \
                 [expr {$x + 0.13}] [expr {$pad_centre + 0.13}] ""]
-            lappend shapes [list met2 [expr {$x - 0.16}] [expr {$pad_centre - 0.13}] \
-                [expr {$x + 0.16}] [expr {$centre + 0.13}] $net]
+            lappend shapes [list met2 [expr {$x - 0.16}] [expr {min($pad_centre, $centre) - 0.13}] \
+                [expr {$x + 0.16}] [expr {max($pad_centre, $centre) + 0.13}] $net]
             continue
         }
         if {$kind eq "input"} {
@@ -350,8 +365,7 @@ proc layout::domino {plan} {
     # cost of one break, takes CLK's track off the length of the chain.
     if {$fingers == 2 && !$closed} {
         set folded [list VGND {CLK -1} foot {CLK -1} VGND]
-        set start [expr {[llength [dict get $plan precharged]] ? [lindex [dict get $plan precharged] 0] : "foot"}]
-        foreach chain [network::chains $graph $fingers 64 $start] {
+        foreach chain [network::chains $graph $fingers 64 foot] {
             if {![catch {draw $plan [concat [list $folded] $chain]} geometry]} {
                 return $geometry
             }
@@ -512,7 +526,7 @@ proc layout::stage {stage output node} {
         if {$net ne "Y"} continue
         lappend y_columns $x
         rect li [expr {$x - $half_cut}] [expr {[lindex $n_out_cut 0] - $li_end}] \
-            [expr {$x + $half_cut}] [expr {[lindex $p_out_cut 1] + $li_end}] $output
+            [expr {$x + $half_cut}] [expr {max([lindex $p_out_cut 1] + $li_end, [lindex $keeper_cut 1])}] $output
         via_stack $x {*}$keeper_cut $output
     }
     set row1_pad [list [expr {[lindex $rows 0 0] - $pad_end}] [expr {[lindex $rows 0 1] + $pad_end}]]
@@ -568,6 +582,107 @@ proc layout::stage {stage output node} {
             [expr {$p_dynamic + $half_cut}] [lindex $p_mid_cut 1]]]
 }
 
+# UPPER PRECHARGE
+# A secondary precharge pfet above the chain stands on end: its diffusion
+# runs up from the drain to the source, and its gate is a horizontal CLK
+# poly bar that may serve several such pfets. The drain reaches its node
+# by an li drop to the node's track, drawn by the router, so it must sit
+# clear of the gates' pads. The source rises to VPWR on li. Returns the
+# shapes, without the bar, and the drain as a router terminal.
+proc layout::drop_pfet {x node width} {
+    variable shapes
+    foreach name {pmos_bottom cut} {
+        variable $name
+    }
+    set mark [llength $shapes]
+    set half [expr {$width / 2.0}]
+    set half_cut [expr {$cut / 2.0}]
+    lassign [drop_rows] drain_cut gate source_cut top
+
+    rect pdiff [expr {$x - $half}] $pmos_bottom [expr {$x + $half}] $top
+    rect pmos [expr {$x - $half}] [lindex $gate 0] [expr {$x + $half}] [lindex $gate 1]
+    foreach span [list $drain_cut $source_cut] net [list $node VPWR] {
+        rect pdc [expr {$x - $half_cut}] [lindex $span 0] [expr {$x + $half_cut}] [lindex $span 1]
+        rect li [expr {$x - $half_cut - 0.08}] [lindex $span 0] [expr {$x + $half_cut + 0.08}] [lindex $span 1] $net
+    }
+    rect li [expr {$x - $half_cut}] [lindex $source_cut 0] [expr {$x + $half_cut}] \
+        [expr {$template::pitch + $half_cut}] VPWR
+    rect mcon [expr {$x - $half_cut}] [expr {$template::pitch - $half_cut}] \
+        [expr {$x + $half_cut}] [expr {$template::pitch + $half_cut}]
+
+    set drawn [lrange $shapes $mark end]
+    set shapes [lrange $shapes 0 [expr {$mark - 1}]]
+    return [dict create shapes $drawn nodes [dict create $node [list $x 0 0 drop]]]
+}
+
+# Heights of a standing pfet: drain cut, gate, source cut and diffusion top
+proc layout::drop_rows {} {
+    variable pmos_bottom
+    variable cut
+    set drain [list [expr {$pmos_bottom + 0.06}] [expr {$pmos_bottom + 0.06 + $cut}]]
+    set gate [list [expr {[lindex $drain 1] + 0.055}] [expr {[lindex $drain 1] + 0.205}]]
+    set source [list [expr {[lindex $gate 1] + 0.055}] [expr {[lindex $gate 1] + 0.055 + $cut}]]
+    return [list $drain $gate $source [expr {[lindex $source 1] + 0.06}]]
+}
+
+# The CLK bar from the first to the last x, past the outer pfets by the
+# poly end cap
+proc layout::drop_bar {from to} {
+    variable shapes
+    set mark [llength $shapes]
+    lassign [drop_rows] - gate
+    rect poly [expr {min($from, $to)}] [lindex $gate 0] [expr {max($from, $to)}] [lindex $gate 1]
+    set drawn [lrange $shapes $mark end]
+    set shapes [lrange $shapes 0 [expr {$mark - 1}]]
+    return $drawn
+}
+
+# Places for the pfets of a cell with two stages: side by side in the
+# break, clear of the pads of the gates beside it, with the bar running to
+# a CLK pad beside one of the stages, where no input's track has to pass
+# the pad. Both node orders and both pad sides are given.
+proc layout::break_places {nodes left right pads width} {
+    variable shapes
+    set pitch [expr {$width + 0.27}]
+    set clear 0.34
+    set places {}
+    set orders [list $nodes]
+    if {[llength $nodes] == 2} {
+        lappend orders [lreverse $nodes]
+    }
+    set length [expr {$pitch * ([llength $nodes] - 1)}]
+    set first [expr {$left + $clear}]
+    set last [expr {$right - $clear - $length}]
+    foreach pad $pads {
+        lassign $pad pad_x pad_cut
+        foreach order $orders {
+            for {set x $first} {$x <= $last + 1e-9} {set x [expr {$x + 0.115}]} {
+                set place [dict create shapes {} nodes {} pads {}]
+                set xs {}
+                foreach node $order {
+                    set at [template::snap [expr {$x + $pitch * [llength $xs]}]]
+                    set pfet [drop_pfet $at $node $width]
+                    lappend xs $at
+                    dict set place shapes [concat [dict get $place shapes] [dict get $pfet shapes]]
+                    dict set place nodes [dict merge [dict get $place nodes] [dict get $pfet nodes]]
+                }
+                set half [expr {$width / 2.0 + 0.13}]
+                set ends [list [expr {[lindex $xs 0] - $half}] [expr {[lindex $xs end] + $half}] $pad_x]
+                set mark [llength $shapes]
+                poly_contact $pad_x $pad_cut CLK
+                set pad_shapes [lrange $shapes $mark end]
+                set shapes [lrange $shapes 0 [expr {$mark - 1}]]
+                dict set place shapes [concat [dict get $place shapes] $pad_shapes \
+                    [drop_bar [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]]
+                dict set place pads [list [list CLK $pad_x [expr {[lindex $pad_cut 0] - $layout::pad_end}] \
+                    [expr {[lindex $pad_cut 1] + $layout::pad_end}]]]
+                lappend places $place
+            }
+        }
+    }
+    return $places
+}
+
 proc layout::draw {plan chain} {
     variable shapes {}
     variable labels {}
@@ -587,6 +702,8 @@ proc layout::draw {plan chain} {
     }
     set dynamic_nodes [dict get $network outputs]
     set two [expr {[llength $outputs] == 2}]
+    set at_end [expr {!$two && $eval_fingers == 1 && [llength $precharged]}]
+    set upper [expr {$at_end ? {} : $precharged}]
 
     # OUTPUT INVERTER COLUMNS
     # Output contacts sit on column centres and their gates on column edges
@@ -608,6 +725,27 @@ proc layout::draw {plan chain} {
     lassign [place_chain $chain [expr {$fingers + 1}] $ground_contact] chain_contacts chain_gates
     set foot [lindex $chain_gates 0 1]
     set last_contact [lindex $chain_contacts end]
+
+    # A cell with two stages and secondary precharge widens its break by a
+    # column, so that two standing pfets fit above it clear of the pads.
+    if {$two && [llength $upper]} {
+        set break_x [expr {([lindex $chain_contacts [lsearch -exact -index 2 $chain_contacts 1] 1] \
+            + [lindex [lsearch -all -inline -exact -index 2 $chain_contacts 0] end 1]) / 2.0}]
+        set chain_gates [lmap gate $chain_gates {
+            set x [lindex $gate 1]
+            if {$x > $break_x} {
+                list [lindex $gate 0] [template::snap [expr {$x + $template::column}]] \
+                    [lindex $gate 2] [expr {1 - [lindex $gate 3]}]
+            } else {
+                set gate
+            }
+        }]
+        set chain_contacts [lmap contact $chain_contacts {
+            set x [lindex $contact 1]
+            expr {$x > $break_x ? [lreplace $contact 1 1 [template::snap [expr {$x + $template::column}]]] : $contact}
+        }]
+        set last_contact [lindex $chain_contacts end]
+    }
 
     # SPARE COLUMNS
     # In a cell with two stages, CLK joins the two feet on an upper met2
@@ -650,15 +788,16 @@ proc layout::draw {plan chain} {
     }
 
     # SECONDARY PRECHARGE
-    # A precharged internal node must end the chain. Its last contact moves
-    # one column right, clear of the last gate's pin, and a met2 strap there
-    # climbs to the drain of a pfet beyond it, whose gate is a CLK terminal.
-    # The pfet's poly stops at its pad above the nfets.
-    set precharged [dict get $plan precharged]
-    if {[llength $precharged] > 1 || ($two && [llength $precharged])} {
-        error "one precharged internal node is drawn, in a cell with one output, not [llength $precharged]"
-    }
-    if {[llength $precharged]} {
+    # In a cell of one stage and one finger, the precharged internal node
+    # ends the chain. Its last contact moves one column right, clear of the
+    # last gate's pin, and a met2 strap there climbs to the drain of a pfet
+    # beyond it, whose gate is a CLK terminal. The pfet's poly stops at its
+    # pad above the nfets. Other cells precharge their nodes from pfets in
+    # the n-well above the chain (UPPER PRECHARGE below).
+    if {$at_end} {
+        if {[llength $precharged] > 1} {
+            error "one precharged internal node is drawn at the end of a chain, not [llength $precharged]"
+        }
         if {[lindex $last_contact 0] ne [lindex $precharged 0]} {
             error "the chain does not end on the precharged node [lindex $precharged 0]"
         }
@@ -671,6 +810,22 @@ proc layout::draw {plan chain} {
         set n_right [expr {$pre2_source + $contact_half}]
     } else {
         set n_right [expr {[lindex $last_contact 1] + $contact_half}]
+    }
+    if {[llength $upper] > 2} {
+        error "at most two internal nodes are precharged from above the chain, not [llength $upper]"
+    }
+    # A cell of one stage and two fingers stands its pfet past the chain's
+    # last VGND contact, its bar on the last foot's poly.
+    if {[llength $upper] && !$two} {
+        lassign [lindex $chain_gates end] input x index
+        if {$input ne "CLK" || $index >= 0 || [lindex $last_contact 0] ne "VGND"} {
+            error "the chain does not end on a foot finger and VGND, where the secondary precharge stands"
+        }
+        if {[llength $upper] > 1} {
+            error "one internal node is precharged past the chain's end, not [llength $upper]"
+        }
+        set end_x [template::snap [expr {[lindex $last_contact 1] + 0.34}]]
+        set n_right [expr {max($n_right, $end_x + $w_pre / 2.0 + 0.13)}]
     }
 
     # A dynamic node with one contact at the end of the chain rises there.
@@ -818,9 +973,32 @@ proc layout::draw {plan chain} {
     # WELL AND TAPS
     rect nwell 0 $template::well_bottom $width $height
     lassign $ntap tap_bottom tap_top
-    rect nsd 0.18 $tap_bottom [expr {$width - 0.18}] $tap_top
-    rect nsc 0.30 [expr {$tap_bottom + 0.04}] [expr {$width - 0.30}] [expr {$tap_top - 0.04}]
-    rect li 0.22 [expr {$tap_bottom + 0.04}] [expr {$width - 0.22}] [expr {$tap_top - 0.04}] VPWR
+    # A keeper wider than about 0.6 um lifts its gate pad, and the output
+    # columns' li that meets it, within li spacing of the tap, so the tap
+    # stops short of each. A piece too short for a contact is left out.
+    set gaps {}
+    if {[lindex $keeper_cut 1] + $pad_end + 0.17 > $tap_bottom + 0.04 - 1e-9} {
+        set gaps [list $keeper_centre]
+        foreach {net x} $contacts {
+            if {$net eq "Y"} {
+                lappend gaps $x
+            }
+        }
+        if {$two} {
+            set gaps [concat $gaps [lmap x $gaps {expr {$axis - $x}}]]
+        }
+    }
+    set pieces [list 0.18]
+    foreach centre [lsort -real $gaps] {
+        lappend pieces [expr {$centre - 0.3}] [expr {$centre + 0.3}]
+    }
+    lappend pieces [expr {$width - 0.18}]
+    foreach {left right} $pieces {
+        if {$right - $left < 0.6 - 1e-9} continue
+        rect nsd $left $tap_bottom $right $tap_top
+        rect nsc [expr {$left + 0.12}] [expr {$tap_bottom + 0.04}] [expr {$right - 0.12}] [expr {$tap_top - 0.04}]
+        rect li [expr {$left + 0.04}] [expr {$tap_bottom + 0.04}] [expr {$right - 0.04}] [expr {$tap_top - 0.04}] VPWR
+    }
 
     set vnb $template::vnb_centre
     rect psd 0.045 [expr {$vnb - 0.21}] 0.295 [expr {$vnb + 0.21}]
@@ -837,7 +1015,7 @@ proc layout::draw {plan chain} {
     set strap [expr {$template::vnb_width / 2.0}]
     rect met2 0 [expr {$vnb - $strap}] $width [expr {$vnb + $strap}] VNB
 
-    if {[llength $precharged]} {
+    if {$at_end} {
         set node [lindex $precharged 0]
         set p2_top [expr {$pmos_bottom + $w_pre}]
         set p2_cut [list [expr {$pmos_bottom + $diff_end}] [expr {$p2_top - $diff_end}]]
@@ -868,10 +1046,43 @@ proc layout::draw {plan chain} {
         rect met1 [expr {$pre2_drain - 0.16}] [expr {[lindex $high_via 0] - 0.03}] [expr {$pre2_drain + 0.16}] [expr {[lindex $high_via 1] + 0.03}] $node
     }
 
+    # UPPER PRECHARGE
+    # Each place to try for the pfets above the chain, as the shapes that
+    # it adds and the terminals that it gives the router. A cell without
+    # them has one place, with nothing in it.
+    set places_tried [list [dict create shapes {} nodes {} pads {}]]
+    if {[llength $upper] && $two} {
+        set break_left [lindex [lsearch -all -inline -exact -index 2 $chain_contacts 0] end 1]
+        set break_right [lindex $chain_contacts [lsearch -exact -index 2 $chain_contacts 1] 1]
+        lassign [drop_rows] - gate
+        set pad_cut [list [expr {([lindex $gate 0] + [lindex $gate 1] - $cut) / 2.0}] \
+            [expr {([lindex $gate 0] + [lindex $gate 1] + $cut) / 2.0}]]
+        # Clear of the stage's supply riser on li and of its diffusion by
+        # the poly contact's spacing to p+ diffusion
+        set pad_x [template::snap [expr {max($riser_end + 0.255, $p_end + 0.32)}]]
+        set pads_tried [list [list [expr {$axis - $pad_x}] $pad_cut] [list $pad_x $pad_cut]]
+        set places_tried [break_places $upper [expr {$break_left - 0.23}] [expr {$break_right + 0.23}] \
+            $pads_tried $w_pre]
+        if {![llength $places_tried]} {
+            error "no room in the break for the secondary precharge of [join $upper {, }]"
+        }
+    } elseif {[llength $upper]} {
+        lassign [lindex $chain_gates end] - foot_x - parity
+        set foot_pad_top [expr {[lindex $rows $parity 1] + $pad_end}]
+        set pfet [drop_pfet $end_x [lindex $upper 0] $w_pre]
+        lassign [drop_rows] - gate
+        set bar [drop_bar [expr {$foot_x - $out_half}] [expr {$end_x + $w_pre / 2.0 + 0.13}]]
+        set mark [llength $shapes]
+        rect poly [expr {$foot_x - $out_half}] [expr {$foot_pad_top - 0.01}] [expr {$foot_x + $out_half}] [lindex $gate 1]
+        set foot_riser [lrange $shapes $mark end]
+        set shapes [lrange $shapes 0 [expr {$mark - 1}]]
+        set places_tried [list [dict create shapes [concat [dict get $pfet shapes] $bar $foot_riser] \
+            nodes [dict get $pfet nodes] pads {}]]
+    }
+
     # ROUTING
     # Nodes with more than one contact, inputs with more than one gate, and
     # each dynamic node where it does not end the chain
-    set nets {}
     set nodes [dict create]
     foreach contact [lrange $chain_contacts 1 end] {
         lassign $contact node x
@@ -879,32 +1090,12 @@ proc layout::draw {plan chain} {
             dict lappend nodes $node [list $x 0 0]
         }
     }
-    dict for {node terminals} $nodes {
-        set node_exit ""
-        if {[dict exists $exits $node]} {
-            set exit [dict get $exits $node]
-            if {$rise_at_end && $node eq $first_node} {
-                set n_top_cut [list [expr {$nmos_top - $diff_end - $cut}] [expr {$nmos_top - $diff_end}]]
-                via_stack $exit {*}$n_top_cut $node
-                rect met1 [expr {$exit - $half_cut - 0.03}] [expr {[lindex $n_top_cut 0] - 0.06}] \
-                    [expr {$exit + $half_cut + 0.03}] [lindex $x_track 1] $node
-                continue
-            }
-            set node_exit $exit
-        } elseif {[llength $terminals] < 2} {
-            continue
-        }
-        lappend nets [list $node node $terminals $node_exit]
-    }
-    set inputs [dict create]
-    foreach pad $pads {
-        lassign $pad input x bottom top
-        dict lappend inputs $input [list $x $bottom $top]
-    }
-    dict for {input terminals} $inputs {
-        if {[llength $terminals] > 1} {
-            lappend nets [list $input input $terminals ""]
-        }
+    if {$rise_at_end} {
+        set exit [dict get $exits $first_node]
+        set n_top_cut [list [expr {$nmos_top - $diff_end - $cut}] [expr {$nmos_top - $diff_end}]]
+        via_stack $exit {*}$n_top_cut $first_node
+        rect met1 [expr {$exit - $half_cut - 0.03}] [expr {[lindex $n_top_cut 0] - 0.06}] \
+            [expr {$exit + $half_cut + 0.03}] [lindex $x_track 1] $first_node
     }
 
     variable contact_li [list [expr {[lindex $n_eval_cut 0] - $li_end}] [expr {[lindex $n_eval_cut 1] + $li_end}]]
@@ -912,13 +1103,48 @@ proc layout::draw {plan chain} {
     if {$two} {
         set active_tracks [dict merge $active_tracks $layout::pad_tracks]
     }
-    set routed {}
-    if {[llength $nets]} {
-        set routed [route $shapes $nets]
-        foreach {net track net_shapes} $routed {
-            foreach shape $net_shapes {
-                rect {*}$shape
+    set base $shapes
+    set failures {}
+    foreach place $places_tried {
+        set shapes [concat $base [dict get $place shapes]]
+        set terminals_of [dict merge $nodes]
+        dict for {node terminal} [dict get $place nodes] {
+            dict lappend terminals_of $node $terminal
+        }
+        set nets {}
+        dict for {node terminals} $terminals_of {
+            set node_exit ""
+            if {[dict exists $exits $node]} {
+                if {$rise_at_end && $node eq $first_node} continue
+                set node_exit [dict get $exits $node]
+            } elseif {[llength $terminals] < 2} {
+                continue
             }
+            lappend nets [list $node node $terminals $node_exit]
+        }
+        set inputs [dict create]
+        foreach pad [concat $pads [dict get $place pads]] {
+            lassign $pad input x bottom top
+            dict lappend inputs $input [list $x $bottom $top]
+        }
+        dict for {input terminals} $inputs {
+            if {[llength $terminals] > 1} {
+                lappend nets [list $input input $terminals ""]
+            }
+        }
+        set routed {}
+        if {![llength $nets] || ![catch {route $shapes $nets} routed]} {
+            break
+        }
+        lappend failures $routed
+        set routed none
+    }
+    if {$routed eq "none"} {
+        error [lindex $failures 0]
+    }
+    foreach {net track net_shapes} $routed {
+        foreach shape $net_shapes {
+            rect {*}$shape
         }
     }
     set violations [conflicts {} $shapes]
@@ -937,8 +1163,8 @@ proc layout::draw {plan chain} {
     lassign [dict get $pin_x CLK] x bottom top
     label CLK li [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top [list $index input clock]
     incr index
-    foreach output $outputs place $places {
-        label $output li {*}[dict get $place pin] [list $index output signal]
+    foreach output $outputs stage_place $places {
+        label $output li {*}[dict get $stage_place pin] [list $index output signal]
         incr index
     }
     label VPWR met1 0 [expr {$height - $rail}] $width [expr {$height + $rail}] \
@@ -948,8 +1174,17 @@ proc layout::draw {plan chain} {
     incr index
     label VNB met2 0 [expr {$vnb - $strap}] $width [expr {$vnb + $strap}] \
         [list $index inout ground]
-    foreach {output node} $dynamic_nodes place $places {
-        label $node li {*}[dict get $place label]
+    foreach {output node} $dynamic_nodes stage_place $places {
+        label $node li {*}[dict get $stage_place label]
+    }
+    if {$at_end} {
+        label [lindex $precharged 0] li [expr {$pre2_drain - $half_cut}] [lindex $p2_cut 0] \
+            [expr {$pre2_drain + $half_cut}] [lindex $p2_cut 1]
+    }
+    set drain_cut [lindex [drop_rows] 0]
+    dict for {node terminal} [dict get $place nodes] {
+        set x [lindex $terminal 0]
+        label $node li [expr {$x - $half_cut}] [lindex $drain_cut 0] [expr {$x + $half_cut}] [lindex $drain_cut 1]
     }
 
     return [dict create width $width height $height shapes $shapes labels $labels \

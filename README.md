@@ -18,12 +18,12 @@ The cells built so far are dom_and2 (Y = CLK & A & B), dom_ao21 (Y = CLK & ((A1 
 | dom_ao21_x4 | 6.90 x 4.08 | 28.15 | sky130_fd_sc_hd__a21o_4, 15.01 |
 | dom_maj3_x1 | 5.52 x 4.08 | 22.52 | sky130_fd_sc_hd__maj3_1, 10.01 |
 | dom_maj3_x2 | 5.98 x 4.08 | 24.40 | sky130_fd_sc_hd__maj3_2, 11.26 |
-| dom_maj3_x4 | 8.74 x 4.08 | 35.66 | sky130_fd_sc_hd__maj3_4, 13.76 |
+| dom_maj3_x4 | 9.20 x 4.08 | 37.54 | sky130_fd_sc_hd__maj3_4, 13.76 |
 | dom_xor3_dr_x1 | 10.58 x 4.08 | 43.17 | sky130_fd_sc_hd__xor3_1, 23.77 |
 | dom_xor3_dr_x2 | 11.50 x 4.08 | 46.92 | sky130_fd_sc_hd__xor3_2, 25.02 |
 | dom_xor3_dr_x4 | 13.34 x 4.08 | 54.43 | sky130_fd_sc_hd__xor3_4, 27.53 |
 
-Sizes are the LEF abstracts in `lef/`. The 12-track bit pitch and the cell's own well and substrate taps make a domino cell about twice the area of the kit's static gate. Every x4 cell but dom_xor3_dr_x4 carries two fingers of every evaluate device, because one finger cannot pull its four-finger output stage's gate load down against the keeper within the contention limit at ss. In each of the 256 diffusion orders tried, a doubled xor3 tree crosses more node nets at one place than the cell has node tracks, so dom_xor3_dr_x4 keeps one. One layout procedure draws every cell from its evaluate network, as `doc/layout.md` describes.
+Sizes are the LEF abstracts in `lef/`. The 12-track bit pitch and the cell's own well and substrate taps make a domino cell about twice the area of the kit's static gate. Every x4 cell but dom_xor3_dr_x4 carries two fingers of every evaluate device, because one finger cannot pull its four-finger output stage's gate load down against the keeper within the contention limit at ss. In each of the 256 diffusion orders tried, a doubled xor3 tree crosses more node nets at one place than the cell has node tracks, so dom_xor3_dr_x4 keeps one. dom_maj3 precharges its internal node `n2`, and dom_xor3_dr its nodes `odd` and `even`, through secondary precharge pfets on CLK, so that charge sharing stays inside its limit. One layout procedure draws every cell from its evaluate network, as `doc/layout.md` describes, and the keeper ratios come from the sizing notes in `doc/sizing/`.
 
 One bit of the planned adder takes two dom_maj3_x1 (the carry on both rails) and one dom_xor3_dr_x1, 88.21 um2, where sky130_fd_sc_hd__fa_1 takes 20.02 um2.
 

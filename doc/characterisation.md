@@ -29,7 +29,7 @@ Every edge is followed by one phase before the next edge of any source: the full
 
 Inputs change one at a time in pin order, and in a dual-rail cell every fall comes before every rise, so that no state between two blocks has both rails of a pair high. Changing them all at once took a quarter of the edge times out of dom_xor3_dr's sequence, but it left less charge on the internal nodes at the start of evaluate, and the arcs from input A of dom_maj3 and dom_xor3_dr came out 1.5 to 2.3 ps faster, past the 1 ps to which the old and new characterisation had to agree.
 
-A cell with two outputs (dom_xor3_dr) gets the clock and data blocks once for each output, each block measuring its own output and dynamic node, and one idle block. A dual-rail cell uses legal states only, in every block, every leakage state and every step of a precharge phase. Its every-input-high state is not legal, and the fullest legal state that makes an output true is one of its minimal vectors, so it adds no block. dom_xor3_dr thus has four clock blocks and twelve data blocks for each output, 33 blocks against dom_maj3's eleven. Before each closing phase of a dual-rail cell, quiet blocks (no output true) discharge every internal node through the foot, and the true rails close before the complement rails, because the pin energy of a rail next to a dynamic node depends on what the tree held.
+A cell with two outputs (dom_xor3_dr) gets the clock and data blocks once for each output, each block measuring its own output and dynamic node, and one idle block. A dual-rail cell uses legal states only, in every block, every leakage state and every step of a precharge phase. Its every-input-high state is not legal, and the fullest legal state that makes an output true is one of its minimal vectors, so it adds no block. dom_xor3_dr thus has four clock blocks and twelve data blocks for each output, 33 blocks against dom_maj3's eleven. Before each closing phase of a dual-rail cell, quiet blocks (no output true) discharge every internal node through the foot, and the true rails close before the complement rails, because the pin energy of a rail next to a dynamic node depends on what the tree held. Nodes with a secondary precharge pfet (`odd` and `even`) are high after every precharge, so the quiet blocks leave them out and hold no input on them: otherwise the precharge after the last quiet block would recharge `n_a` and `n_an` through B or B_N, and B's own pin energy, which charges those nodes from `odd` and `even`, would read 0.1 to 0.4 fJ where signoff's arcs check found 5 to 15 fJ.
 
 The inputs start at the first block's state, so the first evaluation starts from a settled precharge. Where a function has several side states for one arc, the Liberty entry is the slowest of them at each point. Evaluation is slowest through a single path, but precharge is slowest with every input high, because every internal node then hangs on the dynamic node.
 
@@ -61,7 +61,7 @@ Sign-off simulates delays, transitions, capacitance, leakage and energy again. I
 
 ## Input constraints
 
-A domino input may rise during evaluate but must not fall then, because a falling input can stop a partly discharged dynamic node. `char/constraints.tcl` writes one session a cell and corner with one copy of the cell at its drive's middle load. For each input and each side state in which that input alone turns an output true, the input falls at a series of offsets from the CLK rise (a coarse sweep, then two points in each bracket), and the lowest level of the dynamic node while CLK is high is measured. The worst side state of each input is kept.
+A domino input may rise during evaluate but must not fall then, because a falling input can stop a partly discharged dynamic node. `char/constraints.tcl` writes one session a cell and corner with one copy of the cell at its drive's middle load. For each input and each side state in which that input alone turns an output true, the input falls at a series of offsets from the CLK rise (a coarse sweep of 14 offsets from -0.03 ns to 0.75 ns, then two points in each bracket), and the lowest level of the dynamic node while CLK is high is measured. The sweep reached 0.51 ns until the stronger keepers of the 0.3 V sizing, when dom_xor3_dr_x4 at ss no longer finished its evaluation inside it. The worst side state of each input is kept.
 
 - setup_rising is the negative of the offset at which the node droops by 10 % of VDD, the noise limit.
 - hold_falling is the last offset at which the node still reaches 10 % of VDD, less the time from CLK to the node at 10 % with the input held. It is the time after the CLK fall, with CLK high for the least evaluate width, before which the input must not fall.

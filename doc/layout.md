@@ -17,6 +17,8 @@ The cell is one bit pitch (4.08 um, 12 tracks) tall and a whole number of 0.46 u
 
 The output inverter sits at the left, its contacts on column centres. The last output nfet shares its VGND contact with the clocked foot, which is the first gate of the evaluate chain. The precharge pfet is the upper half of the foot's poly, so CLK is one gate. The keeper's drain shares its contact with the precharge pfet, and its source has a contact of its own with its own riser to VPWR.
 
+The keeper's gate contact sits above its diffusion. A keeper wider than about 0.6 um (the room is 0.80 um at the least length) lifts that contact, and the output columns' li that reaches it, within li spacing of the n-well tap, so the tap is cut 0.3 um either side of the keeper's pad and of each output column. A piece of tap too short for a contact is left out, and the pieces that remain reach VPWR through the ground columns and the keeper's supply riser.
+
 ## Diffusion order
 
 The foot and the evaluate devices are edges of one graph between VGND, the foot node, the internal nodes and the dynamic node. `network::chains` walks that graph from VGND along shared diffusion, one gate on each column centre and one diffusion contact on each column edge between them. Where the graph has more than two nodes of odd degree, the walk breaks the diffusion at each extra pair, and a break costs two columns. At x4 the network has two evaluate fingers, so every edge is taken twice and the walk returns to VGND at the far end.
@@ -37,7 +39,7 @@ A node with more than one contact, an input with more than one gate, and the dyn
 
 The dynamic node leaves the chain on the output inverter's gate column and joins the gate contact there, so the met1 above the chain stays free for the upper input tracks.
 
-dom_maj3_x4 has eight nets to join along the whole chain. Its first 72 orders find no track assignment, and the 73rd routes, after about 9 s of search.
+dom_maj3_x4 has eight nets to join along the whole chain, `n2` among them out to its precharge pfet. Its first 72 orders find no track assignment, and the 73rd routes, after about 7 s of search.
 
 Where no unbroken order routes at two fingers, the procedure folds the foot's two fingers into a diffusion of their own beside the VGND contact and walks the evaluate devices from the foot node. That costs one break but takes CLK off the length of the chain. No cell of the library needs it; the layout tests draw one that does (dom_and2_x4 with 0.42 um evaluate devices, too narrow for the two tracks inside their diffusion).
 
@@ -63,13 +65,20 @@ At x4 the tree keeps one evaluate finger and only the output inverters have four
 
 The evaluate devices take their length from the plan's l_eval. With a contact between every pair of gates on the 0.46 um column pitch, 0.18 um is the longest that fits (0.17 um contact, 0.055 um to each gate). The foot keeps 0.15 um, because its poly is also the precharge pfet.
 
-dom_maj3 precharges its node n2 through a second pfet_01v8 (MPRE_n2, the width of the precharge pfet, gate on CLK). The chain ends on n2, whose last contact moves one column right, and a met2 strap there climbs to the pfet's drain. The pfet's gate is one more CLK terminal for the router. At x4 every order ends on VGND, not on `n2`, and no place was found for the pfet beside the two fingers, so dom_maj3_x4 has no secondary precharge and its template instance is left out of the netlist.
+Every node named in the function's precharge list gets a pfet_01v8 of the precharge pfet's size, gate on CLK. A cell of one stage and one evaluate finger draws it at the end of the chain: the chain ends on the node (dom_maj3_x1 and x2, node `n2`), whose last contact moves one column right, and a met2 strap there climbs to the pfet's drain. The pfet's gate is one more CLK terminal for the router.
 
-dom_xor3_dr's template carries MPRE_odd and MPRE_even on the two nodes of its B level. The sizing cases show that sharing needs them, but the procedure draws a secondary precharge pfet only at the end of a one-stage chain, and the two-stage cell's chain ends on VGND at both ends. No place for them has been drawn yet, so every drive leaves them out of its netlist.
+Everywhere else the chain is crowded with input risers, so the pfet stands on end in the n-well above it. Its diffusion runs up from the drain contact, over a horizontal CLK poly bar that is its gate, to the source contact, whose li rises to VPWR. The drain reaches the node's own track by an li drop, which the router draws with the node's other terminals (an mcon on a met1 track, or an mcon, met1 and via1 on a met2 track). The drop must stay clear of the gates' pads, so a standing pfet needs a place without gates below it.
+
+| cell | place | CLK |
+|---|---|---|
+| dom_xor3_dr (`odd`, `even`) | both pfets side by side above the diffusion break, which the layout widens by one column for them | the bar runs along the upper half to its own poly contact beside one of the output stages, where no input track passes, and CLK reaches that pad from its R track |
+| dom_maj3_x4 (`n2`) | past the chain's last VGND contact | the last foot finger's poly runs on up and turns along the bar |
+
+Widening the break cost dom_xor3_dr no width: it flips the pad rows of the second half, so the last foot no longer moves a column right to clear the mirrored inverter's pad. dom_maj3_x4 grew by one column, 0.46 um. A chain that does not end on a foot finger, such as one with its foot folded into a diffusion of its own, has no place for the standing pfet, and the order is refused.
 
 ## Cells as built
 
-Widths from the LEF abstracts of this build. The chain, and in dom_maj3_x1 and x2 the secondary precharge pfet after it, sets the width of every cell. dom_xor3_dr is two output stages, the twelve gates of the chain, one break and two spare columns wide. The kit's areas are those of sky130_fd_sc_hd.
+Widths from the LEF abstracts of this build. The chain, and in dom_maj3 the secondary precharge pfet after it, sets the width of every cell. dom_xor3_dr is two output stages, the twelve gates of the chain, one break widened by a column and two spare columns wide. The kit's areas are those of sky130_fd_sc_hd.
 
 | cell | width (um) | columns | gates in diffusion order | area (um2) | kit cell, area (um2) |
 |---|---|---|---|---|---|
@@ -81,7 +90,7 @@ Widths from the LEF abstracts of this build. The chain, and in dom_maj3_x1 and x
 | dom_ao21_x4 | 6.90 | 15 | CLK A2 A1 A1 A2 B1 B1 CLK | 28.15 | a21o_4, 15.01 |
 | dom_maj3_x1 | 5.52 | 12 | CLK B A C A B, then the n2 precharge pfet | 22.52 | maj3_1, 10.01 |
 | dom_maj3_x2 | 5.98 | 13 | CLK B A C A B, then the n2 precharge pfet | 24.40 | maj3_2, 11.26 |
-| dom_maj3_x4 | 8.74 | 19 | CLK A C C B B A A B A B CLK | 35.66 | maj3_4, 13.76 |
-| dom_xor3_dr_x1 | 10.58 | 23 | CLK A B C C_N B_N, break, B C C_N B_N A_N CLK | 43.17 | xor3_1, 23.77 |
+| dom_maj3_x4 | 9.20 | 20 | CLK A C C B B A A B A B CLK, then the n2 precharge pfet | 37.54 | maj3_4, 13.76 |
+| dom_xor3_dr_x1 | 10.58 | 23 | CLK A B C C_N B_N, break with the odd and even precharge pfets, B C C_N B_N A_N CLK | 43.17 | xor3_1, 23.77 |
 | dom_xor3_dr_x2 | 11.50 | 25 | as x1 | 46.92 | xor3_2, 25.02 |
 | dom_xor3_dr_x4 | 13.34 | 29 | as x1 | 54.43 | xor3_4, 27.53 |

@@ -2,15 +2,15 @@
 
 # dom_and2_x1
 
-dom_and2_x1 is a footed domino gate with a keeper, at drive x1. Its Liberty function is Y = CLK&A&B. While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A and B must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.42/0.25 um (W/L) for a keeper ratio of 0.3.
+dom_and2_x1 is a footed domino gate with a keeper, at drive x1. Its Liberty function is Y = CLK&A&B. While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A and B must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.42/0.185 um (W/L) for a keeper ratio of 0.4. The evaluate length is 0.15 um (evaluate devices 0.84/0.15 um W/L). No internal node has a secondary precharge pfet.
 
 ## Pins
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input of the evaluate stack | 0.8183 |
-| B | input | data input of the evaluate stack | 0.9188 |
-| CLK | input | clock, precharge while low and evaluate while high | 1.922 |
+| A | input | data input of the evaluate stack | 0.8164 |
+| B | input | data input of the evaluate stack | 0.9162 |
+| CLK | input | clock, precharge while low and evaluate while high | 1.945 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -27,28 +27,28 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_and2_x1 tt | sky130_fd_sc_hd__and2_1 tt | dom_and2_x1 ss | sky130_fd_sc_hd__and2_1 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 116.4 | no arc | 180.2 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 54.65 | no arc | 74.44 | no arc |
-| A rise, output rise | delay (ps) | 115.4 | 140.9 | 170.6 | 244.6 |
-| A rise, output rise | transition (ps) | 55.19 | 53.37 | 74.65 | 90.38 |
-| B rise, output rise | delay (ps) | 116.7 | 141.4 | 175.2 | 253.6 |
-| B rise, output rise | transition (ps) | 54.97 | 53.23 | 74.45 | 90.34 |
-| CLK fall, output fall (precharge) | delay (ps) | 228.5 | no arc | 323.4 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 57.90 | no arc | 92.27 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 119.3 | no arc | 184.6 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 54.86 | no arc | 74.94 | no arc |
+| A rise, output rise | delay (ps) | 120.7 | 140.9 | 176.3 | 244.6 |
+| A rise, output rise | transition (ps) | 55.19 | 53.37 | 75.23 | 90.38 |
+| B rise, output rise | delay (ps) | 120.8 | 141.4 | 180.4 | 253.6 |
+| B rise, output rise | transition (ps) | 55.15 | 53.23 | 75.19 | 90.34 |
+| CLK fall, output fall (precharge) | delay (ps) | 227.6 | no arc | 322.2 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 56.57 | no arc | 89.81 | no arc |
 | A fall, output fall | delay (ps) | no arc | 169.9 | no arc | 305.4 |
 | A fall, output fall | transition (ps) | no arc | 37.61 | no arc | 72.89 |
 | B fall, output fall | delay (ps) | no arc | 189.2 | no arc | 344.9 |
 | B fall, output fall | transition (ps) | no arc | 38.71 | no arc | 75.52 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 12.40 | no arc | 10.46 | no arc |
-| A rise, output rise | energy (fJ) | 14.47 | 13.99 | 11.88 | 11.70 |
-| B rise, output rise | energy (fJ) | 14.26 | 14.47 | 11.80 | 12.09 |
-| CLK fall, output fall (precharge) | energy (fJ) | 23.13 | no arc | 18.43 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 14.14 | no arc | 11.64 | no arc |
+| A rise, output rise | energy (fJ) | 16.69 | 13.99 | 13.25 | 11.70 |
+| B rise, output rise | energy (fJ) | 16.27 | 14.47 | 13.10 | 12.09 |
+| CLK fall, output fall (precharge) | energy (fJ) | 22.68 | no arc | 18.11 | no arc |
 | A fall, output fall | energy (fJ) | no arc | 4.017 | no arc | 3.629 |
 | B fall, output fall | energy (fJ) | no arc | 5.673 | no arc | 4.858 |
-| cell | leakage (nW) | 0.4464 | 0.002665 | 2.513 | 4.091 |
-| pin A | capacitance (fF) | 0.8183 | 1.462 | 0.8259 | 1.397 |
-| pin B | capacitance (fF) | 0.9188 | 1.496 | 0.9368 | 1.424 |
-| pin CLK | capacitance (fF) | 1.922 | no pin | 1.877 | no pin |
+| cell | leakage (nW) | 0.4466 | 0.002665 | 2.518 | 4.091 |
+| pin A | capacitance (fF) | 0.8164 | 1.462 | 0.8242 | 1.397 |
+| pin B | capacitance (fF) | 0.9162 | 1.496 | 0.9325 | 1.424 |
+| pin CLK | capacitance (fF) | 1.945 | no pin | 1.878 | no pin |
 
 The dom_and2_x1 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__and2_1 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -56,7 +56,7 @@ The dom_and2_x1 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 257.6 | 340.4 |
+| precharge (CLK low) | 251.7 | 332.7 |
 | evaluate (CLK high) | 204.1 | 204.1 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).

@@ -2,15 +2,15 @@
 
 # dom_and2_x2
 
-dom_and2_x2 is a footed domino gate with a keeper, at drive x2. Its Liberty function is Y = CLK&A&B. While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A and B must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.42/0.25 um (W/L) for a keeper ratio of 0.3.
+dom_and2_x2 is a footed domino gate with a keeper, at drive x2. Its Liberty function is Y = CLK&A&B. While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A and B must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.42/0.215 um (W/L) for a keeper ratio of 0.35. The evaluate length is 0.15 um (evaluate devices 0.84/0.15 um W/L). No internal node has a secondary precharge pfet.
 
 ## Pins
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input of the evaluate stack | 0.8184 |
-| B | input | data input of the evaluate stack | 0.9217 |
-| CLK | input | clock, precharge while low and evaluate while high | 1.924 |
+| A | input | data input of the evaluate stack | 0.8175 |
+| B | input | data input of the evaluate stack | 0.9235 |
+| CLK | input | clock, precharge while low and evaluate while high | 1.925 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -27,28 +27,28 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_and2_x2 tt | sky130_fd_sc_hd__and2_2 tt (interpolated) | dom_and2_x2 ss | sky130_fd_sc_hd__and2_2 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 111.1 | no arc | 175.2 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 37.11 | no arc | 52.91 | no arc |
-| A rise, output rise | delay (ps) | 112.5 | 153.8 | 165.6 | 276.0 |
-| A rise, output rise | transition (ps) | 37.49 | 40.54 | 52.99 | 73.35 |
-| B rise, output rise | delay (ps) | 112.4 | 153.7 | 170.2 | 283.9 |
-| B rise, output rise | transition (ps) | 37.43 | 40.58 | 52.88 | 73.28 |
-| CLK fall, output fall (precharge) | delay (ps) | 241.9 | no arc | 343.7 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 48.72 | no arc | 73.34 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 112.4 | no arc | 177.0 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 37.11 | no arc | 53.17 | no arc |
+| A rise, output rise | delay (ps) | 114.6 | 153.8 | 167.8 | 276.0 |
+| A rise, output rise | transition (ps) | 37.63 | 40.54 | 52.84 | 73.35 |
+| B rise, output rise | delay (ps) | 114.1 | 153.7 | 172.3 | 283.9 |
+| B rise, output rise | transition (ps) | 37.65 | 40.58 | 53.27 | 73.28 |
+| CLK fall, output fall (precharge) | delay (ps) | 241.5 | no arc | 343.2 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 48.25 | no arc | 72.72 | no arc |
 | A fall, output fall | delay (ps) | no arc | 199.2 | no arc | 375.0 |
 | A fall, output fall | transition (ps) | no arc | 36.99 | no arc | 70.92 |
 | B fall, output fall | delay (ps) | no arc | 220.4 | no arc | 420.3 |
 | B fall, output fall | transition (ps) | no arc | 38.66 | no arc | 74.38 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 16.76 | no arc | 13.98 | no arc |
-| A rise, output rise | energy (fJ) | 18.94 | 19.48 | 15.35 | 16.11 |
-| B rise, output rise | energy (fJ) | 18.62 | 19.93 | 15.27 | 16.49 |
-| CLK fall, output fall (precharge) | energy (fJ) | 27.13 | no arc | 21.45 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 17.42 | no arc | 14.42 | no arc |
+| A rise, output rise | energy (fJ) | 19.79 | 19.48 | 15.85 | 16.11 |
+| B rise, output rise | energy (fJ) | 19.39 | 19.93 | 15.75 | 16.49 |
+| CLK fall, output fall (precharge) | energy (fJ) | 26.85 | no arc | 21.29 | no arc |
 | A fall, output fall | energy (fJ) | no arc | 7.100 | no arc | 6.129 |
 | B fall, output fall | energy (fJ) | no arc | 8.742 | no arc | 7.313 |
-| cell | leakage (nW) | 0.8877 | 0.003369 | 4.979 | 5.371 |
-| pin A | capacitance (fF) | 0.8184 | 1.450 | 0.8242 | 1.394 |
-| pin B | capacitance (fF) | 0.9217 | 1.472 | 0.9365 | 1.406 |
-| pin CLK | capacitance (fF) | 1.924 | no pin | 1.879 | no pin |
+| cell | leakage (nW) | 0.8878 | 0.003369 | 4.981 | 5.371 |
+| pin A | capacitance (fF) | 0.8175 | 1.450 | 0.8272 | 1.394 |
+| pin B | capacitance (fF) | 0.9235 | 1.472 | 0.9379 | 1.406 |
+| pin CLK | capacitance (fF) | 1.925 | no pin | 1.880 | no pin |
 
 The dom_and2_x2 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__and2_2 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -56,8 +56,8 @@ The dom_and2_x2 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 319.2 | 427.1 |
-| evaluate (CLK high) | 204.1 | 214.6 |
+| precharge (CLK low) | 315.5 | 423.0 |
+| evaluate (CLK high) | 204.1 | 227.8 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

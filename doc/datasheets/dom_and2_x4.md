@@ -2,15 +2,15 @@
 
 # dom_and2_x4
 
-dom_and2_x4 is a footed domino gate with a keeper, at drive x4. Its Liberty function is Y = CLK&A&B. While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A and B must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.505/0.15 um (W/L) for a keeper ratio of 0.3.
+dom_and2_x4 is a footed domino gate with a keeper, at drive x4. Its Liberty function is Y = CLK&A&B. While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A and B must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.67/0.15 um (W/L) for a keeper ratio of 0.4. The evaluate length is 0.15 um (evaluate devices 0.84/0.15 um W/L, 2 fingers each). No internal node has a secondary precharge pfet.
 
 ## Pins
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input of the evaluate stack | 1.762 |
-| B | input | data input of the evaluate stack | 2.303 |
-| CLK | input | clock, precharge while low and evaluate while high | 3.872 |
+| A | input | data input of the evaluate stack | 1.759 |
+| B | input | data input of the evaluate stack | 2.306 |
+| CLK | input | clock, precharge while low and evaluate while high | 3.878 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -27,28 +27,28 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_and2_x4 tt | sky130_fd_sc_hd__and2_4 tt (interpolated) | dom_and2_x4 ss | sky130_fd_sc_hd__and2_4 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 98.10 | no arc | 154.6 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 27.58 | no arc | 39.17 | no arc |
-| A rise, output rise | delay (ps) | 96.45 | 149.1 | 141.6 | 281.3 |
-| A rise, output rise | transition (ps) | 28.11 | 33.45 | 39.30 | 63.93 |
-| B rise, output rise | delay (ps) | 97.36 | 149.1 | 147.3 | 288.7 |
-| B rise, output rise | transition (ps) | 28.27 | 33.43 | 39.31 | 64.04 |
-| CLK fall, output fall (precharge) | delay (ps) | 369.8 | no arc | 537.3 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 60.56 | no arc | 85.51 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 102.5 | no arc | 162.4 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 28.88 | no arc | 41.68 | no arc |
+| A rise, output rise | delay (ps) | 102.8 | 149.1 | 150.4 | 281.3 |
+| A rise, output rise | transition (ps) | 29.38 | 33.45 | 41.87 | 63.93 |
+| B rise, output rise | delay (ps) | 102.7 | 149.1 | 155.7 | 288.7 |
+| B rise, output rise | transition (ps) | 29.47 | 33.43 | 41.72 | 64.04 |
+| CLK fall, output fall (precharge) | delay (ps) | 371.6 | no arc | 541.6 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 61.19 | no arc | 86.40 | no arc |
 | A fall, output fall | delay (ps) | no arc | 164.6 | no arc | 263.3 |
 | A fall, output fall | transition (ps) | no arc | 26.50 | no arc | 44.47 |
 | B fall, output fall | delay (ps) | no arc | 184.4 | no arc | 298.1 |
 | B fall, output fall | transition (ps) | no arc | 28.94 | no arc | 48.32 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 30.47 | no arc | 24.91 | no arc |
-| A rise, output rise | energy (fJ) | 33.55 | 31.41 | 26.67 | 25.98 |
-| B rise, output rise | energy (fJ) | 32.76 | 31.98 | 26.35 | 26.50 |
-| CLK fall, output fall (precharge) | energy (fJ) | 50.85 | no arc | 39.31 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 33.74 | no arc | 27.90 | no arc |
+| A rise, output rise | energy (fJ) | 37.65 | 31.41 | 29.97 | 25.98 |
+| B rise, output rise | energy (fJ) | 36.48 | 31.98 | 29.46 | 26.50 |
+| CLK fall, output fall (precharge) | energy (fJ) | 51.48 | no arc | 39.91 | no arc |
 | A fall, output fall | energy (fJ) | no arc | 17.08 | no arc | 14.38 |
 | B fall, output fall | energy (fJ) | no arc | 19.40 | no arc | 16.10 |
-| cell | leakage (nW) | 1.780 | 0.004547 | 10.00 | 6.840 |
-| pin A | capacitance (fF) | 1.762 | 2.322 | 1.770 | 2.341 |
-| pin B | capacitance (fF) | 2.303 | 2.424 | 2.316 | 2.439 |
-| pin CLK | capacitance (fF) | 3.872 | no pin | 3.796 | no pin |
+| cell | leakage (nW) | 1.799 | 0.004547 | 10.12 | 6.840 |
+| pin A | capacitance (fF) | 1.759 | 2.322 | 1.772 | 2.341 |
+| pin B | capacitance (fF) | 2.306 | 2.424 | 2.311 | 2.439 |
+| pin CLK | capacitance (fF) | 3.878 | no pin | 3.791 | no pin |
 
 The dom_and2_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__and2_4 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -56,8 +56,8 @@ The dom_and2_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 537.0 | 722.7 |
-| evaluate (CLK high) | 204.1 | 209.1 |
+| precharge (CLK low) | 536.7 | 727.6 |
+| evaluate (CLK high) | 204.1 | 261.6 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

@@ -2,16 +2,16 @@
 
 # dom_ao21_x1
 
-dom_ao21_x1 is a footed domino gate with a keeper, at drive x1. Its Liberty function is Y = CLK&((A1&A2)|B1). While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A1 and A2 and B1 must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.42/0.19 um (W/L) for a keeper ratio of 0.47.
+dom_ao21_x1 is a footed domino gate with a keeper, at drive x1. Its Liberty function is Y = CLK&((A1&A2)|B1). While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A1 and A2 and B1 must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.49/0.15 um (W/L) for a keeper ratio of 0.7. The evaluate length is 0.18 um (evaluate devices 0.84/0.18 um W/L). No internal node has a secondary precharge pfet.
 
 ## Pins
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A1 | input | data input of the evaluate stack | 0.9052 |
-| A2 | input | data input of the evaluate stack | 1.164 |
-| B1 | input | data input of the evaluate stack | 0.8658 |
-| CLK | input | clock, precharge while low and evaluate while high | 1.991 |
+| A1 | input | data input of the evaluate stack | 0.9038 |
+| A2 | input | data input of the evaluate stack | 1.162 |
+| B1 | input | data input of the evaluate stack | 0.8684 |
+| CLK | input | clock, precharge while low and evaluate while high | 1.968 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -28,35 +28,35 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_ao21_x1 tt | sky130_fd_sc_hd__a21o_1 tt (interpolated) | dom_ao21_x1 ss | sky130_fd_sc_hd__a21o_1 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 134.0 | no arc | 208.6 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 56.86 | no arc | 79.43 | no arc |
-| A1 rise, output rise | delay (ps) | 134.5 | 127.3 | 194.3 | 228.2 |
-| A1 rise, output rise | transition (ps) | 57.30 | 44.05 | 79.65 | 74.34 |
-| A2 rise, output rise | delay (ps) | 133.4 | 130.2 | 199.0 | 237.1 |
-| A2 rise, output rise | transition (ps) | 57.29 | 43.96 | 79.55 | 74.28 |
-| B1 rise, output rise | delay (ps) | 121.8 | 101.0 | 171.0 | 166.3 |
-| B1 rise, output rise | transition (ps) | 54.67 | 42.05 | 73.76 | 67.87 |
-| CLK fall, output fall (precharge) | delay (ps) | 275.2 | no arc | 391.2 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 61.35 | no arc | 95.32 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 144.7 | no arc | 229.9 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 60.18 | no arc | 85.38 | no arc |
+| A1 rise, output rise | delay (ps) | 148.5 | 127.3 | 217.3 | 228.2 |
+| A1 rise, output rise | transition (ps) | 60.31 | 44.05 | 85.42 | 74.34 |
+| A2 rise, output rise | delay (ps) | 145.8 | 130.2 | 221.7 | 237.1 |
+| A2 rise, output rise | transition (ps) | 60.47 | 43.96 | 85.45 | 74.28 |
+| B1 rise, output rise | delay (ps) | 131.0 | 101.0 | 183.7 | 166.3 |
+| B1 rise, output rise | transition (ps) | 56.24 | 42.05 | 77.09 | 67.87 |
+| CLK fall, output fall (precharge) | delay (ps) | 276.7 | no arc | 393.6 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 61.42 | no arc | 95.18 | no arc |
 | A1 fall, output fall | delay (ps) | no arc | 185.1 | no arc | 311.7 |
 | A1 fall, output fall | transition (ps) | no arc | 35.09 | no arc | 65.22 |
 | A2 fall, output fall | delay (ps) | no arc | 205.1 | no arc | 341.6 |
 | A2 fall, output fall | transition (ps) | no arc | 36.92 | no arc | 67.32 |
 | B1 fall, output fall | delay (ps) | no arc | 181.5 | no arc | 301.5 |
 | B1 fall, output fall | transition (ps) | no arc | 36.79 | no arc | 67.09 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 14.25 | no arc | 11.92 | no arc |
-| A1 rise, output rise | energy (fJ) | 16.73 | 17.40 | 13.39 | 14.60 |
-| A2 rise, output rise | energy (fJ) | 16.26 | 17.82 | 13.27 | 14.87 |
-| B1 rise, output rise | energy (fJ) | 16.35 | 12.76 | 12.86 | 10.84 |
-| CLK fall, output fall (precharge) | energy (fJ) | 29.67 | no arc | 23.56 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 18.51 | no arc | 15.87 | no arc |
+| A1 rise, output rise | energy (fJ) | 21.76 | 17.40 | 17.58 | 14.60 |
+| A2 rise, output rise | energy (fJ) | 20.96 | 17.82 | 17.38 | 14.87 |
+| B1 rise, output rise | energy (fJ) | 20.82 | 12.76 | 16.30 | 10.84 |
+| CLK fall, output fall (precharge) | energy (fJ) | 29.68 | no arc | 23.63 | no arc |
 | A1 fall, output fall | energy (fJ) | no arc | 6.251 | no arc | 5.707 |
 | A2 fall, output fall | energy (fJ) | no arc | 9.366 | no arc | 8.008 |
 | B1 fall, output fall | energy (fJ) | no arc | 8.124 | no arc | 6.308 |
-| cell | leakage (nW) | 0.3576 | 0.005903 | 2.037 | 5.486 |
-| pin A1 | capacitance (fF) | 0.9052 | 2.392 | 0.9013 | 2.404 |
-| pin A2 | capacitance (fF) | 1.164 | 2.334 | 1.153 | 2.345 |
-| pin B1 | capacitance (fF) | 0.8658 | 2.420 | 0.8604 | 2.434 |
-| pin CLK | capacitance (fF) | 1.991 | no pin | 1.939 | no pin |
+| cell | leakage (nW) | 0.3747 | 0.005903 | 2.184 | 5.486 |
+| pin A1 | capacitance (fF) | 0.9038 | 2.392 | 0.9053 | 2.404 |
+| pin A2 | capacitance (fF) | 1.162 | 2.334 | 1.161 | 2.345 |
+| pin B1 | capacitance (fF) | 0.8684 | 2.420 | 0.8643 | 2.434 |
+| pin CLK | capacitance (fF) | 1.968 | no pin | 1.906 | no pin |
 
 The dom_ao21_x1 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__a21o_1 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -64,8 +64,8 @@ The dom_ao21_x1 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 308.3 | 410.8 |
-| evaluate (CLK high) | 204.1 | 242.9 |
+| precharge (CLK low) | 306.6 | 410.7 |
+| evaluate (CLK high) | 204.1 | 326.7 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

@@ -2,16 +2,16 @@
 
 # dom_ao21_x4
 
-dom_ao21_x4 is a footed domino gate with a keeper, at drive x4. Its Liberty function is Y = CLK&((A1&A2)|B1). While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A1 and A2 and B1 must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.6/0.15 um (W/L) for a keeper ratio of 0.43.
+dom_ao21_x4 is a footed domino gate with a keeper, at drive x4. Its Liberty function is Y = CLK&((A1&A2)|B1). While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A1 and A2 and B1 must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.8/0.15 um (W/L) for a keeper ratio of 0.57. The evaluate length is 0.18 um (evaluate devices 0.84/0.18 um W/L, 2 fingers each). No internal node has a secondary precharge pfet.
 
 ## Pins
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A1 | input | data input of the evaluate stack | 1.913 |
-| A2 | input | data input of the evaluate stack | 2.660 |
-| B1 | input | data input of the evaluate stack | 1.819 |
-| CLK | input | clock, precharge while low and evaluate while high | 4.159 |
+| A1 | input | data input of the evaluate stack | 1.911 |
+| A2 | input | data input of the evaluate stack | 2.668 |
+| B1 | input | data input of the evaluate stack | 1.828 |
+| CLK | input | clock, precharge while low and evaluate while high | 4.164 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -28,35 +28,35 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_ao21_x4 tt | sky130_fd_sc_hd__a21o_4 tt (interpolated) | dom_ao21_x4 ss | sky130_fd_sc_hd__a21o_4 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 112.5 | no arc | 178.0 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 30.40 | no arc | 44.76 | no arc |
-| A1 rise, output rise | delay (ps) | 113.0 | 125.0 | 162.8 | 226.6 |
-| A1 rise, output rise | transition (ps) | 30.87 | 27.33 | 44.83 | 48.72 |
-| A2 rise, output rise | delay (ps) | 112.0 | 126.6 | 168.7 | 235.3 |
-| A2 rise, output rise | transition (ps) | 30.98 | 27.28 | 44.85 | 48.83 |
-| B1 rise, output rise | delay (ps) | 100.3 | 98.66 | 140.4 | 159.9 |
-| B1 rise, output rise | transition (ps) | 29.32 | 25.01 | 40.24 | 40.95 |
-| CLK fall, output fall (precharge) | delay (ps) | 446.6 | no arc | 656.7 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 69.60 | no arc | 95.35 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 119.0 | no arc | 191.0 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 32.31 | no arc | 48.63 | no arc |
+| A1 rise, output rise | delay (ps) | 121.4 | 125.0 | 176.8 | 226.6 |
+| A1 rise, output rise | transition (ps) | 32.37 | 27.33 | 48.64 | 48.72 |
+| A2 rise, output rise | delay (ps) | 119.5 | 126.6 | 182.4 | 235.3 |
+| A2 rise, output rise | transition (ps) | 32.63 | 27.28 | 48.70 | 48.83 |
+| B1 rise, output rise | delay (ps) | 106.4 | 98.66 | 148.8 | 159.9 |
+| B1 rise, output rise | transition (ps) | 30.43 | 25.01 | 42.62 | 40.95 |
+| CLK fall, output fall (precharge) | delay (ps) | 449.3 | no arc | 661.4 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 70.65 | no arc | 96.85 | no arc |
 | A1 fall, output fall | delay (ps) | no arc | 221.2 | no arc | 373.7 |
 | A1 fall, output fall | transition (ps) | no arc | 31.37 | no arc | 54.06 |
 | A2 fall, output fall | delay (ps) | no arc | 235.5 | no arc | 396.9 |
 | A2 fall, output fall | transition (ps) | no arc | 31.65 | no arc | 53.57 |
 | B1 fall, output fall | delay (ps) | no arc | 203.2 | no arc | 344.7 |
 | B1 fall, output fall | transition (ps) | no arc | 31.60 | no arc | 53.35 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 32.97 | no arc | 27.22 | no arc |
-| A1 rise, output rise | energy (fJ) | 36.50 | 37.32 | 28.99 | 31.20 |
-| A2 rise, output rise | energy (fJ) | 35.50 | 38.53 | 28.75 | 32.10 |
-| B1 rise, output rise | energy (fJ) | 35.69 | 28.79 | 28.09 | 24.53 |
-| CLK fall, output fall (precharge) | energy (fJ) | 64.56 | no arc | 50.01 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 37.51 | no arc | 31.70 | no arc |
+| A1 rise, output rise | energy (fJ) | 42.02 | 37.32 | 33.77 | 31.20 |
+| A2 rise, output rise | energy (fJ) | 40.59 | 38.53 | 33.43 | 32.10 |
+| B1 rise, output rise | energy (fJ) | 40.61 | 28.79 | 32.08 | 24.53 |
+| CLK fall, output fall (precharge) | energy (fJ) | 65.50 | no arc | 50.69 | no arc |
 | A1 fall, output fall | energy (fJ) | no arc | 21.87 | no arc | 19.02 |
 | A2 fall, output fall | energy (fJ) | no arc | 28.36 | no arc | 23.69 |
 | B1 fall, output fall | energy (fJ) | no arc | 26.83 | no arc | 20.21 |
-| cell | leakage (nW) | 1.446 | 0.005884 | 8.232 | 8.732 |
-| pin A1 | capacitance (fF) | 1.913 | 4.400 | 1.904 | 4.443 |
-| pin A2 | capacitance (fF) | 2.660 | 4.794 | 2.655 | 4.831 |
-| pin B1 | capacitance (fF) | 1.819 | 4.415 | 1.826 | 4.464 |
-| pin CLK | capacitance (fF) | 4.159 | no pin | 4.081 | no pin |
+| cell | leakage (nW) | 1.505 | 0.005884 | 8.508 | 8.732 |
+| pin A1 | capacitance (fF) | 1.911 | 4.400 | 1.905 | 4.443 |
+| pin A2 | capacitance (fF) | 2.668 | 4.794 | 2.672 | 4.831 |
+| pin B1 | capacitance (fF) | 1.828 | 4.415 | 1.815 | 4.464 |
+| pin CLK | capacitance (fF) | 4.164 | no pin | 4.074 | no pin |
 
 The dom_ao21_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__a21o_4 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -64,8 +64,8 @@ The dom_ao21_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 638.1 | 877.4 |
-| evaluate (CLK high) | 204.1 | 287.5 |
+| precharge (CLK low) | 636.9 | 880.6 |
+| evaluate (CLK high) | 209.6 | 375.6 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

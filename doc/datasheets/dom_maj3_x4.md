@@ -2,16 +2,16 @@
 
 # dom_maj3_x4
 
-dom_maj3_x4 is a footed domino gate with a keeper, at drive x4. Its Liberty function is Y = CLK&((A&B)|(A&C)|(B&C)). While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A and B and C must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.56/0.15 um (W/L) for a keeper ratio of 0.4.
+dom_maj3_x4 is a footed domino gate with a keeper, at drive x4. Its Liberty function is Y = CLK&((A&B)|(A&C)|(B&C)). While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A and B and C must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.8/0.15 um (W/L) for a keeper ratio of 0.57. The evaluate length is 0.18 um (evaluate devices 0.84/0.18 um W/L, 2 fingers each). A secondary precharge pfet (MPRE_n2, pfet_01v8 0.42/0.15 um, gate on CLK) precharges the internal node n2 with the dynamic node.
 
 ## Pins
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input of the evaluate stack | 4.874 |
-| B | input | data input of the evaluate stack | 4.590 |
-| C | input | data input of the evaluate stack | 1.904 |
-| CLK | input | clock, precharge while low and evaluate while high | 4.634 |
+| A | input | data input of the evaluate stack | 4.296 |
+| B | input | data input of the evaluate stack | 4.149 |
+| C | input | data input of the evaluate stack | 1.972 |
+| CLK | input | clock, precharge while low and evaluate while high | 5.327 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -20,7 +20,7 @@ The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well 
 
 ![dom_maj3_x4 layout](dom_maj3_x4.png)
 
-The cell is 8.74 um wide and 4.08 um tall (35.66 um2), as its LEF abstract gives. sky130_fd_sc_hd__maj3_4, the kit cell of equal drive, takes 13.76 um2.
+The cell is 9.2 um wide and 4.08 um tall (37.54 um2), as its LEF abstract gives. sky130_fd_sc_hd__maj3_4, the kit cell of equal drive, takes 13.76 um2.
 
 ## Timing and power
 
@@ -28,35 +28,35 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_maj3_x4 tt | sky130_fd_sc_hd__maj3_4 tt (interpolated) | dom_maj3_x4 ss | sky130_fd_sc_hd__maj3_4 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 128.7 | no arc | 198.2 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 30.10 | no arc | 44.94 | no arc |
-| A rise, output rise | delay (ps) | 121.9 | 185.3 | 182.9 | 366.9 |
-| A rise, output rise | transition (ps) | 35.05 | 37.57 | 50.42 | 72.13 |
-| B rise, output rise | delay (ps) | 117.5 | 179.0 | 177.0 | 329.7 |
-| B rise, output rise | transition (ps) | 31.29 | 38.01 | 45.08 | 78.48 |
-| C rise, output rise | delay (ps) | 117.7 | 192.3 | 168.1 | 378.7 |
-| C rise, output rise | transition (ps) | 34.39 | 37.54 | 51.33 | 72.06 |
-| CLK fall, output fall (precharge) | delay (ps) | 567.9 | no arc | 833.0 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 80.45 | no arc | 104.5 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 141.8 | no arc | 221.4 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 32.43 | no arc | 49.84 | no arc |
+| A rise, output rise | delay (ps) | 136.8 | 185.3 | 209.8 | 366.9 |
+| A rise, output rise | transition (ps) | 36.75 | 37.57 | 55.61 | 72.13 |
+| B rise, output rise | delay (ps) | 132.0 | 179.0 | 204.1 | 329.7 |
+| B rise, output rise | transition (ps) | 33.40 | 38.01 | 49.91 | 78.48 |
+| C rise, output rise | delay (ps) | 127.7 | 192.3 | 184.8 | 378.7 |
+| C rise, output rise | transition (ps) | 36.54 | 37.54 | 56.47 | 72.06 |
+| CLK fall, output fall (precharge) | delay (ps) | 347.6 | no arc | 517.4 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 59.30 | no arc | 88.79 | no arc |
 | A fall, output fall | delay (ps) | no arc | 357.2 | no arc | 643.9 |
 | A fall, output fall | transition (ps) | no arc | 55.31 | no arc | 101.2 |
 | B fall, output fall | delay (ps) | no arc | 336.7 | no arc | 623.2 |
 | B fall, output fall | transition (ps) | no arc | 56.44 | no arc | 100.1 |
 | C fall, output fall | delay (ps) | no arc | 347.6 | no arc | 632.2 |
 | C fall, output fall | transition (ps) | no arc | 55.24 | no arc | 92.98 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 31.97 | no arc | 26.30 | no arc |
-| A rise, output rise | energy (fJ) | 34.28 | 37.29 | 27.86 | 30.63 |
-| B rise, output rise | energy (fJ) | 33.82 | 37.27 | 27.39 | 29.23 |
-| C rise, output rise | energy (fJ) | 36.18 | 39.59 | 28.53 | 32.65 |
-| CLK fall, output fall (precharge) | energy (fJ) | 85.10 | no arc | 65.07 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 36.91 | no arc | 31.22 | no arc |
+| A rise, output rise | energy (fJ) | 40.55 | 37.29 | 33.61 | 30.63 |
+| B rise, output rise | energy (fJ) | 39.95 | 37.27 | 33.34 | 29.23 |
+| C rise, output rise | energy (fJ) | 43.09 | 39.59 | 34.49 | 32.65 |
+| CLK fall, output fall (precharge) | energy (fJ) | 90.92 | no arc | 71.90 | no arc |
 | A fall, output fall | energy (fJ) | no arc | 25.15 | no arc | 18.36 |
 | B fall, output fall | energy (fJ) | no arc | 18.17 | no arc | 15.55 |
 | C fall, output fall | energy (fJ) | no arc | 23.23 | no arc | 19.28 |
-| cell | leakage (nW) | 1.551 | 0.003769 | 8.800 | 6.111 |
-| pin A | capacitance (fF) | 4.874 | 4.377 | 4.855 | 4.416 |
-| pin B | capacitance (fF) | 4.590 | 4.137 | 4.630 | 4.178 |
-| pin C | capacitance (fF) | 1.904 | 4.957 | 1.905 | 4.998 |
-| pin CLK | capacitance (fF) | 4.634 | no pin | 4.537 | no pin |
+| cell | leakage (nW) | 1.618 | 0.003769 | 9.158 | 6.111 |
+| pin A | capacitance (fF) | 4.296 | 4.377 | 4.291 | 4.416 |
+| pin B | capacitance (fF) | 4.149 | 4.137 | 4.097 | 4.178 |
+| pin C | capacitance (fF) | 1.972 | 4.957 | 1.953 | 4.998 |
+| pin CLK | capacitance (fF) | 5.327 | no pin | 5.223 | no pin |
 
 The dom_maj3_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__maj3_4 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -64,8 +64,8 @@ The dom_maj3_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 787.5 | 1083 |
-| evaluate (CLK high) | 204.1 | 319.7 |
+| precharge (CLK low) | 521.2 | 720.2 |
+| evaluate (CLK high) | 246.9 | 436.0 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

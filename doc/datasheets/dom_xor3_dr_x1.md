@@ -2,19 +2,19 @@
 
 # dom_xor3_dr_x1
 
-dom_xor3_dr_x1 is a footed domino gate with dual-rail inputs and a dynamic node, keeper and output stage for each of Y and Y_N, at drive x1. Its Liberty functions are Y = CLK&((A&B&C)|(A&B_N&C_N)|(A_N&B&C_N)|(A_N&B_N&C)) and Y_N = CLK&((A&B&C_N)|(A&B_N&C)|(A_N&B&C)|(A_N&B_N&C_N)). While CLK is low the dynamic nodes precharge and Y and Y_N are low. While CLK is high the gate evaluates, and each output rises once its function is true and stays high until CLK falls. Both rails of an input are low in precharge and at most one of them rises in evaluate. An input with both rails high is not legal. No input may fall while CLK is high, because an input that falls during evaluate corrupts a dynamic node. Each keeper is 0.42/0.255 um (W/L) for a keeper ratio of 0.35.
+dom_xor3_dr_x1 is a footed domino gate with dual-rail inputs and a dynamic node, keeper and output stage for each of Y and Y_N, at drive x1. Its Liberty functions are Y = CLK&((A&B&C)|(A&B_N&C_N)|(A_N&B&C_N)|(A_N&B_N&C)) and Y_N = CLK&((A&B&C_N)|(A&B_N&C)|(A_N&B&C)|(A_N&B_N&C_N)). While CLK is low the dynamic nodes precharge and Y and Y_N are low. While CLK is high the gate evaluates, and each output rises once its function is true and stays high until CLK falls. Both rails of an input are low in precharge and at most one of them rises in evaluate. An input with both rails high is not legal. No input may fall while CLK is high, because an input that falls during evaluate corrupts a dynamic node. Each keeper is 0.63/0.15 um (W/L) for a keeper ratio of 0.9. The evaluate length is 0.18 um (evaluate devices 0.84/0.18 um W/L). Secondary precharge pfets (MPRE_odd, MPRE_even, pfet_01v8 0.42/0.15 um, gate on CLK) precharge the internal nodes odd and even with the dynamic nodes.
 
 ## Pins
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input, true rail of A | 1.469 |
-| A_N | input | data input, complement rail of A | 1.468 |
-| B | input | data input, true rail of B | 3.436 |
-| B_N | input | data input, complement rail of B | 3.590 |
-| C | input | data input, true rail of C | 2.751 |
-| C_N | input | data input, complement rail of C | 2.687 |
-| CLK | input | clock, precharge while low and evaluate while high | 5.682 |
+| A | input | data input, true rail of A | 1.439 |
+| A_N | input | data input, complement rail of A | 1.463 |
+| B | input | data input, true rail of B | 2.786 |
+| B_N | input | data input, complement rail of B | 2.514 |
+| C | input | data input, true rail of C | 3.120 |
+| C_N | input | data input, complement rail of C | 2.964 |
+| CLK | input | clock, precharge while low and evaluate while high | 7.283 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 | Y_N | output | output, rises in evaluate and falls in precharge | n/a |
 
@@ -32,62 +32,62 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_xor3_dr_x1 tt | sky130_fd_sc_hd__xor3_1 tt (interpolated) | dom_xor3_dr_x1 ss | sky130_fd_sc_hd__xor3_1 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, Y rise (evaluate) | delay (ps) | 163.5 | no arc | 269.3 | no arc |
-| CLK rise, Y rise (evaluate) | transition (ps) | 62.52 | no arc | 89.22 | no arc |
-| A rise, Y rise | delay (ps) | 161.5 | 246.9 | 252.1 | 435.8 |
-| A rise, Y rise | transition (ps) | 62.77 | 63.87 | 89.21 | 106.0 |
-| A_N rise, Y rise | delay (ps) | 164.5 | 401.8 | 256.4 | 705.1 |
-| A_N rise, Y rise | transition (ps) | 62.53 | 67.76 | 89.80 | 113.2 |
-| B rise, Y rise | delay (ps) | 157.8 | 220.5 | 240.4 | 382.5 |
-| B rise, Y rise | transition (ps) | 62.84 | 63.14 | 89.76 | 107.7 |
-| B_N rise, Y rise | delay (ps) | 157.2 | 306.2 | 239.4 | 524.6 |
-| B_N rise, Y rise | transition (ps) | 63.21 | 67.84 | 89.95 | 113.4 |
-| C rise, Y rise | delay (ps) | 141.3 | 164.6 | 207.0 | 276.9 |
-| C rise, Y rise | transition (ps) | 62.61 | 65.79 | 88.92 | 110.0 |
-| C_N rise, Y rise | delay (ps) | 141.8 | 222.7 | 208.0 | 364.1 |
-| C_N rise, Y rise | transition (ps) | 62.51 | 61.90 | 89.07 | 102.1 |
-| CLK rise, Y_N rise (evaluate) | delay (ps) | 161.1 | no arc | 262.3 | no arc |
-| CLK rise, Y_N rise (evaluate) | transition (ps) | 62.74 | no arc | 89.48 | no arc |
-| A rise, Y_N rise | delay (ps) | 162.1 | 420.2 | 253.0 | 827.4 |
-| A rise, Y_N rise | transition (ps) | 62.91 | 74.75 | 89.73 | 123.3 |
-| A_N rise, Y_N rise | delay (ps) | 164.8 | 391.2 | 256.9 | 734.0 |
-| A_N rise, Y_N rise | transition (ps) | 62.80 | 77.33 | 89.47 | 115.9 |
-| B rise, Y_N rise | delay (ps) | 158.5 | 315.8 | 241.7 | 643.9 |
-| B rise, Y_N rise | transition (ps) | 62.94 | 74.44 | 89.88 | 122.9 |
-| B_N rise, Y_N rise | delay (ps) | 157.9 | 374.5 | 240.6 | 731.8 |
-| B_N rise, Y_N rise | transition (ps) | 63.06 | 74.53 | 89.61 | 123.9 |
-| C rise, Y_N rise | delay (ps) | 142.6 | 232.3 | 209.1 | 471.4 |
-| C rise, Y_N rise | transition (ps) | 62.54 | 68.06 | 89.02 | 121.0 |
-| C_N rise, Y_N rise | delay (ps) | 142.0 | 207.9 | 208.0 | 395.0 |
-| C_N rise, Y_N rise | transition (ps) | 62.78 | 58.40 | 89.20 | 114.6 |
-| CLK fall, Y fall (precharge) | delay (ps) | 363.9 | no arc | 521.8 | no arc |
-| CLK fall, Y fall (precharge) | transition (ps) | 74.04 | no arc | 112.4 | no arc |
-| CLK fall, Y_N fall (precharge) | delay (ps) | 365.0 | no arc | 523.9 | no arc |
-| CLK fall, Y_N fall (precharge) | transition (ps) | 74.42 | no arc | 112.6 | no arc |
-| CLK rise, Y rise (evaluate) | energy (fJ) | 10.81 | no arc | 9.430 | no arc |
-| A rise, Y rise | energy (fJ) | 14.85 | 54.16 | 12.71 | 44.93 |
-| A_N rise, Y rise | energy (fJ) | 16.35 | 54.16 | 13.68 | 44.93 |
-| B rise, Y rise | energy (fJ) | 15.82 | 49.83 | 13.13 | 41.00 |
-| B_N rise, Y rise | energy (fJ) | 15.91 | 49.83 | 13.19 | 41.00 |
-| C rise, Y rise | energy (fJ) | 16.28 | 30.37 | 13.27 | 24.61 |
-| C_N rise, Y rise | energy (fJ) | 15.80 | 30.37 | 12.88 | 24.61 |
-| CLK rise, Y_N rise (evaluate) | energy (fJ) | 11.85 | no arc | 10.22 | no arc |
-| A rise, Y_N rise | energy (fJ) | 15.05 | 35.16 | 12.86 | 30.24 |
-| A_N rise, Y_N rise | energy (fJ) | 16.16 | 35.16 | 13.56 | 30.24 |
-| B rise, Y_N rise | energy (fJ) | 16.05 | 19.87 | 13.32 | 16.51 |
-| B_N rise, Y_N rise | energy (fJ) | 15.79 | 19.87 | 13.11 | 16.51 |
-| C rise, Y_N rise | energy (fJ) | 15.21 | 6.346 | 12.39 | 5.681 |
-| C_N rise, Y_N rise | energy (fJ) | 14.37 | 6.346 | 11.72 | 5.681 |
-| CLK fall, Y fall (precharge) | energy (fJ) | 47.71 | no arc | 37.96 | no arc |
-| CLK fall, Y_N fall (precharge) | energy (fJ) | 47.95 | no arc | 38.23 | no arc |
-| cell | leakage (nW) | 0.9413 | 0.01522 | 5.310 | 19.50 |
-| pin A | capacitance (fF) | 1.469 | 2.441 | 1.462 | 2.472 |
-| pin A_N | capacitance (fF) | 1.468 | 2.441 | 1.433 | 2.472 |
-| pin B | capacitance (fF) | 3.436 | 5.280 | 3.357 | 5.369 |
-| pin B_N | capacitance (fF) | 3.590 | 5.280 | 3.646 | 5.369 |
-| pin C | capacitance (fF) | 2.751 | 3.485 | 2.767 | 3.454 |
-| pin C_N | capacitance (fF) | 2.687 | 3.485 | 2.654 | 3.454 |
-| pin CLK | capacitance (fF) | 5.682 | no pin | 5.571 | no pin |
+| CLK rise, Y rise (evaluate) | delay (ps) | 209.7 | no arc | 375.1 | no arc |
+| CLK rise, Y rise (evaluate) | transition (ps) | 74.61 | no arc | 113.4 | no arc |
+| A rise, Y rise | delay (ps) | 210.6 | 246.9 | 363.1 | 435.8 |
+| A rise, Y rise | transition (ps) | 74.65 | 63.87 | 113.3 | 106.0 |
+| A_N rise, Y rise | delay (ps) | 213.9 | 401.8 | 368.4 | 705.1 |
+| A_N rise, Y rise | transition (ps) | 74.73 | 67.76 | 113.2 | 113.2 |
+| B rise, Y rise | delay (ps) | 208.7 | 220.5 | 352.3 | 382.5 |
+| B rise, Y rise | transition (ps) | 74.51 | 63.14 | 113.1 | 107.7 |
+| B_N rise, Y rise | delay (ps) | 209.3 | 306.2 | 353.8 | 524.6 |
+| B_N rise, Y rise | transition (ps) | 74.86 | 67.84 | 112.4 | 113.4 |
+| C rise, Y rise | delay (ps) | 186.1 | 164.6 | 296.4 | 276.9 |
+| C rise, Y rise | transition (ps) | 74.56 | 65.79 | 112.3 | 110.0 |
+| C_N rise, Y rise | delay (ps) | 186.6 | 222.7 | 297.8 | 364.1 |
+| C_N rise, Y rise | transition (ps) | 74.26 | 61.90 | 112.9 | 102.1 |
+| CLK rise, Y_N rise (evaluate) | delay (ps) | 208.4 | no arc | 372.1 | no arc |
+| CLK rise, Y_N rise (evaluate) | transition (ps) | 74.55 | no arc | 112.4 | no arc |
+| A rise, Y_N rise | delay (ps) | 210.7 | 420.2 | 363.6 | 827.4 |
+| A rise, Y_N rise | transition (ps) | 74.28 | 74.75 | 112.9 | 123.3 |
+| A_N rise, Y_N rise | delay (ps) | 213.2 | 391.2 | 367.4 | 734.0 |
+| A_N rise, Y_N rise | transition (ps) | 74.45 | 77.33 | 112.8 | 115.9 |
+| B rise, Y_N rise | delay (ps) | 208.6 | 315.8 | 352.7 | 643.9 |
+| B rise, Y_N rise | transition (ps) | 74.73 | 74.44 | 113.0 | 122.9 |
+| B_N rise, Y_N rise | delay (ps) | 208.9 | 374.5 | 353.1 | 731.8 |
+| B_N rise, Y_N rise | transition (ps) | 74.25 | 74.53 | 112.7 | 123.9 |
+| C rise, Y_N rise | delay (ps) | 186.5 | 232.3 | 297.7 | 471.4 |
+| C rise, Y_N rise | transition (ps) | 73.79 | 68.06 | 112.0 | 121.0 |
+| C_N rise, Y_N rise | delay (ps) | 185.8 | 207.9 | 295.7 | 395.0 |
+| C_N rise, Y_N rise | transition (ps) | 73.97 | 58.40 | 112.3 | 114.6 |
+| CLK fall, Y fall (precharge) | delay (ps) | 243.2 | no arc | 346.3 | no arc |
+| CLK fall, Y fall (precharge) | transition (ps) | 59.93 | no arc | 94.80 | no arc |
+| CLK fall, Y_N fall (precharge) | delay (ps) | 242.3 | no arc | 344.7 | no arc |
+| CLK fall, Y_N fall (precharge) | transition (ps) | 59.91 | no arc | 94.60 | no arc |
+| CLK rise, Y rise (evaluate) | energy (fJ) | 21.08 | no arc | 21.52 | no arc |
+| A rise, Y rise | energy (fJ) | 28.98 | 54.16 | 27.53 | 44.93 |
+| A_N rise, Y rise | energy (fJ) | 29.07 | 54.16 | 27.68 | 44.93 |
+| B rise, Y rise | energy (fJ) | 28.93 | 49.83 | 27.10 | 41.00 |
+| B_N rise, Y rise | energy (fJ) | 29.11 | 49.83 | 27.29 | 41.00 |
+| C rise, Y rise | energy (fJ) | 28.37 | 30.37 | 25.21 | 24.61 |
+| C_N rise, Y rise | energy (fJ) | 27.39 | 30.37 | 24.47 | 24.61 |
+| CLK rise, Y_N rise (evaluate) | energy (fJ) | 21.03 | no arc | 21.48 | no arc |
+| A rise, Y_N rise | energy (fJ) | 29.08 | 35.16 | 27.65 | 30.24 |
+| A_N rise, Y_N rise | energy (fJ) | 28.92 | 35.16 | 27.59 | 30.24 |
+| B rise, Y_N rise | energy (fJ) | 28.95 | 19.87 | 27.17 | 16.51 |
+| B_N rise, Y_N rise | energy (fJ) | 29.04 | 19.87 | 27.22 | 16.51 |
+| C rise, Y_N rise | energy (fJ) | 28.36 | 6.346 | 25.27 | 5.681 |
+| C_N rise, Y_N rise | energy (fJ) | 27.29 | 6.346 | 24.35 | 5.681 |
+| CLK fall, Y fall (precharge) | energy (fJ) | 55.74 | no arc | 44.64 | no arc |
+| CLK fall, Y_N fall (precharge) | energy (fJ) | 55.57 | no arc | 44.66 | no arc |
+| cell | leakage (nW) | 0.9739 | 0.01522 | 5.563 | 19.50 |
+| pin A | capacitance (fF) | 1.439 | 2.441 | 1.416 | 2.472 |
+| pin A_N | capacitance (fF) | 1.463 | 2.441 | 1.412 | 2.472 |
+| pin B | capacitance (fF) | 2.786 | 5.280 | 2.820 | 5.369 |
+| pin B_N | capacitance (fF) | 2.514 | 5.280 | 2.519 | 5.369 |
+| pin C | capacitance (fF) | 3.120 | 3.485 | 3.086 | 3.454 |
+| pin C_N | capacitance (fF) | 2.964 | 3.485 | 2.934 | 3.454 |
+| pin CLK | capacitance (fF) | 7.283 | no pin | 7.090 | no pin |
 
 The dom_xor3_dr_x1 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__xor3_1 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. In the sky130_fd_sc_hd__xor3_1 columns the fall of X stands for the rise of Y_N, the fall of A for the rise of A_N, the fall of B for the rise of B_N and the fall of C for the rise of C_N. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -97,8 +97,8 @@ The Liberty tables of dom_xor3_dr_x1 hold 4 by 4 points, where the other cells h
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 435.0 | 585.7 |
-| evaluate (CLK high) | 204.1 | 322.7 |
+| precharge (CLK low) | 266.8 | 355.7 |
+| evaluate (CLK high) | 335.6 | 615.3 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

@@ -2,19 +2,19 @@
 
 # dom_xor3_dr_x2
 
-dom_xor3_dr_x2 is a footed domino gate with dual-rail inputs and a dynamic node, keeper and output stage for each of Y and Y_N, at drive x2. Its Liberty functions are Y = CLK&((A&B&C)|(A&B_N&C_N)|(A_N&B&C_N)|(A_N&B_N&C)) and Y_N = CLK&((A&B&C_N)|(A&B_N&C)|(A_N&B&C)|(A_N&B_N&C_N)). While CLK is low the dynamic nodes precharge and Y and Y_N are low. While CLK is high the gate evaluates, and each output rises once its function is true and stays high until CLK falls. Both rails of an input are low in precharge and at most one of them rises in evaluate. An input with both rails high is not legal. No input may fall while CLK is high, because an input that falls during evaluate corrupts a dynamic node. Each keeper is 0.42/0.255 um (W/L) for a keeper ratio of 0.35.
+dom_xor3_dr_x2 is a footed domino gate with dual-rail inputs and a dynamic node, keeper and output stage for each of Y and Y_N, at drive x2. Its Liberty functions are Y = CLK&((A&B&C)|(A&B_N&C_N)|(A_N&B&C_N)|(A_N&B_N&C)) and Y_N = CLK&((A&B&C_N)|(A&B_N&C)|(A_N&B&C)|(A_N&B_N&C_N)). While CLK is low the dynamic nodes precharge and Y and Y_N are low. While CLK is high the gate evaluates, and each output rises once its function is true and stays high until CLK falls. Both rails of an input are low in precharge and at most one of them rises in evaluate. An input with both rails high is not legal. No input may fall while CLK is high, because an input that falls during evaluate corrupts a dynamic node. Each keeper is 0.595/0.15 um (W/L) for a keeper ratio of 0.85. The evaluate length is 0.18 um (evaluate devices 0.84/0.18 um W/L). Secondary precharge pfets (MPRE_odd, MPRE_even, pfet_01v8 0.42/0.15 um, gate on CLK) precharge the internal nodes odd and even with the dynamic nodes.
 
 ## Pins
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input, true rail of A | 1.456 |
-| A_N | input | data input, complement rail of A | 1.456 |
-| B | input | data input, true rail of B | 3.387 |
-| B_N | input | data input, complement rail of B | 3.635 |
-| C | input | data input, true rail of C | 2.750 |
-| C_N | input | data input, complement rail of C | 2.664 |
-| CLK | input | clock, precharge while low and evaluate while high | 5.677 |
+| A | input | data input, true rail of A | 1.478 |
+| A_N | input | data input, complement rail of A | 1.437 |
+| B | input | data input, true rail of B | 2.832 |
+| B_N | input | data input, complement rail of B | 2.499 |
+| C | input | data input, true rail of C | 3.131 |
+| C_N | input | data input, complement rail of C | 2.978 |
+| CLK | input | clock, precharge while low and evaluate while high | 7.263 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 | Y_N | output | output, rises in evaluate and falls in precharge | n/a |
 
@@ -32,62 +32,62 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_xor3_dr_x2 tt | sky130_fd_sc_hd__xor3_2 tt (interpolated) | dom_xor3_dr_x2 ss | sky130_fd_sc_hd__xor3_2 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, Y rise (evaluate) | delay (ps) | 157.0 | no arc | 262.5 | no arc |
-| CLK rise, Y rise (evaluate) | transition (ps) | 44.81 | no arc | 67.26 | no arc |
-| A rise, Y rise | delay (ps) | 154.7 | 252.1 | 244.7 | 451.5 |
-| A rise, Y rise | transition (ps) | 44.73 | 49.52 | 67.05 | 84.19 |
-| A_N rise, Y rise | delay (ps) | 157.8 | 410.5 | 249.0 | 728.0 |
-| A_N rise, Y rise | transition (ps) | 44.97 | 54.09 | 67.34 | 92.28 |
-| B rise, Y rise | delay (ps) | 151.3 | 225.9 | 233.1 | 401.5 |
-| B rise, Y rise | transition (ps) | 45.24 | 48.91 | 67.16 | 85.82 |
-| B_N rise, Y rise | delay (ps) | 150.7 | 314.0 | 232.0 | 546.5 |
-| B_N rise, Y rise | transition (ps) | 45.33 | 53.95 | 67.27 | 92.65 |
-| C rise, Y rise | delay (ps) | 136.1 | 175.8 | 199.6 | 305.2 |
-| C rise, Y rise | transition (ps) | 44.59 | 52.38 | 66.91 | 91.00 |
-| C_N rise, Y rise | delay (ps) | 136.7 | 226.8 | 200.8 | 376.2 |
-| C_N rise, Y rise | transition (ps) | 44.64 | 48.10 | 66.59 | 81.17 |
-| CLK rise, Y_N rise (evaluate) | delay (ps) | 154.6 | no arc | 255.4 | no arc |
-| CLK rise, Y_N rise (evaluate) | transition (ps) | 44.91 | no arc | 67.40 | no arc |
-| A rise, Y_N rise | delay (ps) | 155.3 | 435.7 | 245.5 | 877.0 |
-| A rise, Y_N rise | transition (ps) | 45.01 | 75.63 | 67.33 | 118.4 |
-| A_N rise, Y_N rise | delay (ps) | 158.1 | 403.2 | 249.6 | 774.4 |
-| A_N rise, Y_N rise | transition (ps) | 45.02 | 76.94 | 67.24 | 107.7 |
-| B rise, Y_N rise | delay (ps) | 152.0 | 327.5 | 234.3 | 685.7 |
-| B rise, Y_N rise | transition (ps) | 45.48 | 75.60 | 67.64 | 116.5 |
-| B_N rise, Y_N rise | delay (ps) | 151.5 | 392.2 | 233.2 | 786.5 |
-| B_N rise, Y_N rise | transition (ps) | 45.32 | 75.87 | 67.47 | 118.2 |
-| C rise, Y_N rise | delay (ps) | 137.3 | 256.4 | 201.9 | 534.6 |
-| C rise, Y_N rise | transition (ps) | 44.53 | 71.34 | 66.76 | 116.9 |
-| C_N rise, Y_N rise | delay (ps) | 136.7 | 241.1 | 200.5 | 483.3 |
-| C_N rise, Y_N rise | transition (ps) | 44.68 | 61.93 | 66.95 | 112.6 |
-| CLK fall, Y fall (precharge) | delay (ps) | 373.1 | no arc | 538.0 | no arc |
-| CLK fall, Y fall (precharge) | transition (ps) | 63.97 | no arc | 91.29 | no arc |
-| CLK fall, Y_N fall (precharge) | delay (ps) | 374.0 | no arc | 539.7 | no arc |
-| CLK fall, Y_N fall (precharge) | transition (ps) | 64.16 | no arc | 91.75 | no arc |
-| CLK rise, Y rise (evaluate) | energy (fJ) | 15.19 | no arc | 12.88 | no arc |
-| A rise, Y rise | energy (fJ) | 19.17 | 58.39 | 16.11 | 48.30 |
-| A_N rise, Y rise | energy (fJ) | 20.67 | 58.39 | 17.08 | 48.30 |
-| B rise, Y rise | energy (fJ) | 20.16 | 54.03 | 16.53 | 44.41 |
-| B_N rise, Y rise | energy (fJ) | 20.26 | 54.03 | 16.58 | 44.41 |
-| C rise, Y rise | energy (fJ) | 20.66 | 34.58 | 16.67 | 27.97 |
-| C_N rise, Y rise | energy (fJ) | 20.22 | 34.58 | 16.30 | 27.97 |
-| CLK rise, Y_N rise (evaluate) | energy (fJ) | 16.21 | no arc | 13.64 | no arc |
-| A rise, Y_N rise | energy (fJ) | 19.39 | 37.72 | 16.27 | 31.74 |
-| A_N rise, Y_N rise | energy (fJ) | 20.50 | 37.72 | 16.96 | 31.74 |
-| B rise, Y_N rise | energy (fJ) | 20.40 | 22.29 | 16.71 | 17.98 |
-| B_N rise, Y_N rise | energy (fJ) | 20.14 | 22.29 | 16.52 | 17.98 |
-| C rise, Y_N rise | energy (fJ) | 19.61 | 8.452 | 15.80 | 6.915 |
-| C_N rise, Y_N rise | energy (fJ) | 18.76 | 8.452 | 15.13 | 6.915 |
-| CLK fall, Y fall (precharge) | energy (fJ) | 52.24 | no arc | 41.19 | no arc |
-| CLK fall, Y_N fall (precharge) | energy (fJ) | 52.31 | no arc | 41.42 | no arc |
-| cell | leakage (nW) | 1.875 | 0.01579 | 10.53 | 20.58 |
-| pin A | capacitance (fF) | 1.456 | 2.440 | 1.447 | 2.470 |
-| pin A_N | capacitance (fF) | 1.456 | 2.440 | 1.429 | 2.470 |
-| pin B | capacitance (fF) | 3.387 | 5.279 | 3.370 | 5.367 |
-| pin B_N | capacitance (fF) | 3.635 | 5.279 | 3.577 | 5.367 |
-| pin C | capacitance (fF) | 2.750 | 3.482 | 2.759 | 3.454 |
-| pin C_N | capacitance (fF) | 2.664 | 3.482 | 2.711 | 3.454 |
-| pin CLK | capacitance (fF) | 5.677 | no pin | 5.581 | no pin |
+| CLK rise, Y rise (evaluate) | delay (ps) | 194.8 | no arc | 345.1 | no arc |
+| CLK rise, Y rise (evaluate) | transition (ps) | 53.07 | no arc | 82.95 | no arc |
+| A rise, Y rise | delay (ps) | 195.3 | 252.1 | 332.8 | 451.5 |
+| A rise, Y rise | transition (ps) | 53.05 | 49.52 | 83.08 | 84.19 |
+| A_N rise, Y rise | delay (ps) | 198.6 | 410.5 | 337.9 | 728.0 |
+| A_N rise, Y rise | transition (ps) | 53.22 | 54.09 | 83.40 | 92.28 |
+| B rise, Y rise | delay (ps) | 193.1 | 225.9 | 322.1 | 401.5 |
+| B rise, Y rise | transition (ps) | 53.15 | 48.91 | 83.14 | 85.82 |
+| B_N rise, Y rise | delay (ps) | 193.7 | 314.0 | 323.2 | 546.5 |
+| B_N rise, Y rise | transition (ps) | 53.22 | 53.95 | 83.72 | 92.65 |
+| C rise, Y rise | delay (ps) | 169.7 | 175.8 | 266.1 | 305.2 |
+| C rise, Y rise | transition (ps) | 52.77 | 52.38 | 83.35 | 91.00 |
+| C_N rise, Y rise | delay (ps) | 170.4 | 226.8 | 267.8 | 376.2 |
+| C_N rise, Y rise | transition (ps) | 52.67 | 48.10 | 82.83 | 81.17 |
+| CLK rise, Y_N rise (evaluate) | delay (ps) | 193.8 | no arc | 341.9 | no arc |
+| CLK rise, Y_N rise (evaluate) | transition (ps) | 52.70 | no arc | 83.58 | no arc |
+| A rise, Y_N rise | delay (ps) | 195.5 | 435.7 | 333.2 | 877.0 |
+| A rise, Y_N rise | transition (ps) | 52.89 | 75.63 | 83.50 | 118.4 |
+| A_N rise, Y_N rise | delay (ps) | 198.0 | 403.2 | 336.9 | 774.4 |
+| A_N rise, Y_N rise | transition (ps) | 53.14 | 76.94 | 83.18 | 107.7 |
+| B rise, Y_N rise | delay (ps) | 193.0 | 327.5 | 322.1 | 685.7 |
+| B rise, Y_N rise | transition (ps) | 53.16 | 75.60 | 83.54 | 116.5 |
+| B_N rise, Y_N rise | delay (ps) | 193.5 | 392.2 | 322.5 | 786.5 |
+| B_N rise, Y_N rise | transition (ps) | 53.13 | 75.87 | 83.50 | 118.2 |
+| C rise, Y_N rise | delay (ps) | 170.3 | 256.4 | 267.7 | 534.6 |
+| C rise, Y_N rise | transition (ps) | 52.56 | 71.34 | 82.90 | 116.9 |
+| C_N rise, Y_N rise | delay (ps) | 169.5 | 241.1 | 265.7 | 483.3 |
+| C_N rise, Y_N rise | transition (ps) | 52.92 | 61.93 | 83.46 | 112.6 |
+| CLK fall, Y fall (precharge) | delay (ps) | 243.0 | no arc | 348.2 | no arc |
+| CLK fall, Y fall (precharge) | transition (ps) | 48.62 | no arc | 74.51 | no arc |
+| CLK fall, Y_N fall (precharge) | delay (ps) | 242.2 | no arc | 347.0 | no arc |
+| CLK fall, Y_N fall (precharge) | transition (ps) | 48.49 | no arc | 74.14 | no arc |
+| CLK rise, Y rise (evaluate) | energy (fJ) | 22.62 | no arc | 21.57 | no arc |
+| A rise, Y rise | energy (fJ) | 30.44 | 58.39 | 27.58 | 48.30 |
+| A_N rise, Y rise | energy (fJ) | 30.54 | 58.39 | 27.73 | 48.30 |
+| B rise, Y rise | energy (fJ) | 30.31 | 54.03 | 27.13 | 44.41 |
+| B_N rise, Y rise | energy (fJ) | 30.49 | 54.03 | 27.33 | 44.41 |
+| C rise, Y rise | energy (fJ) | 29.51 | 34.58 | 25.30 | 27.97 |
+| C_N rise, Y rise | energy (fJ) | 28.54 | 34.58 | 24.57 | 27.97 |
+| CLK rise, Y_N rise (evaluate) | energy (fJ) | 22.61 | no arc | 21.53 | no arc |
+| A rise, Y_N rise | energy (fJ) | 30.56 | 37.72 | 27.67 | 31.74 |
+| A_N rise, Y_N rise | energy (fJ) | 30.40 | 37.72 | 27.60 | 31.74 |
+| B rise, Y_N rise | energy (fJ) | 30.36 | 22.29 | 27.16 | 17.98 |
+| B_N rise, Y_N rise | energy (fJ) | 30.43 | 22.29 | 27.22 | 17.98 |
+| C rise, Y_N rise | energy (fJ) | 29.54 | 8.452 | 25.30 | 6.915 |
+| C_N rise, Y_N rise | energy (fJ) | 28.45 | 8.452 | 24.39 | 6.915 |
+| CLK fall, Y fall (precharge) | energy (fJ) | 59.68 | no arc | 47.77 | no arc |
+| CLK fall, Y_N fall (precharge) | energy (fJ) | 59.53 | no arc | 47.33 | no arc |
+| cell | leakage (nW) | 1.903 | 0.01579 | 10.76 | 20.58 |
+| pin A | capacitance (fF) | 1.478 | 2.440 | 1.417 | 2.470 |
+| pin A_N | capacitance (fF) | 1.437 | 2.440 | 1.424 | 2.470 |
+| pin B | capacitance (fF) | 2.832 | 5.279 | 2.835 | 5.367 |
+| pin B_N | capacitance (fF) | 2.499 | 5.279 | 2.533 | 5.367 |
+| pin C | capacitance (fF) | 3.131 | 3.482 | 3.106 | 3.454 |
+| pin C_N | capacitance (fF) | 2.978 | 3.482 | 2.938 | 3.454 |
+| pin CLK | capacitance (fF) | 7.263 | no pin | 7.138 | no pin |
 
 The dom_xor3_dr_x2 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__xor3_2 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. In the sky130_fd_sc_hd__xor3_2 columns the fall of X stands for the rise of Y_N, the fall of A for the rise of A_N, the fall of B for the rise of B_N and the fall of C for the rise of C_N. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -97,8 +97,8 @@ The Liberty tables of dom_xor3_dr_x2 hold 4 by 4 points, where the other cells h
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 500.6 | 668.4 |
-| evaluate (CLK high) | 212.0 | 379.9 |
+| precharge (CLK low) | 317.0 | 414.9 |
+| evaluate (CLK high) | 380.5 | 685.5 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

@@ -2,19 +2,19 @@
 
 # dom_xor3_dr_x4
 
-dom_xor3_dr_x4 is a footed domino gate with dual-rail inputs and a dynamic node, keeper and output stage for each of Y and Y_N, at drive x4. Its Liberty functions are Y = CLK&((A&B&C)|(A&B_N&C_N)|(A_N&B&C_N)|(A_N&B_N&C)) and Y_N = CLK&((A&B&C_N)|(A&B_N&C)|(A_N&B&C)|(A_N&B_N&C_N)). While CLK is low the dynamic nodes precharge and Y and Y_N are low. While CLK is high the gate evaluates, and each output rises once its function is true and stays high until CLK falls. Both rails of an input are low in precharge and at most one of them rises in evaluate. An input with both rails high is not legal. No input may fall while CLK is high, because an input that falls during evaluate corrupts a dynamic node. Each keeper is 0.42/0.255 um (W/L) for a keeper ratio of 0.35.
+dom_xor3_dr_x4 is a footed domino gate with dual-rail inputs and a dynamic node, keeper and output stage for each of Y and Y_N, at drive x4. Its Liberty functions are Y = CLK&((A&B&C)|(A&B_N&C_N)|(A_N&B&C_N)|(A_N&B_N&C)) and Y_N = CLK&((A&B&C_N)|(A&B_N&C)|(A_N&B&C)|(A_N&B_N&C_N)). While CLK is low the dynamic nodes precharge and Y and Y_N are low. While CLK is high the gate evaluates, and each output rises once its function is true and stays high until CLK falls. Both rails of an input are low in precharge and at most one of them rises in evaluate. An input with both rails high is not legal. No input may fall while CLK is high, because an input that falls during evaluate corrupts a dynamic node. Each keeper is 0.525/0.15 um (W/L) for a keeper ratio of 0.75. The evaluate length is 0.18 um (evaluate devices 0.84/0.18 um W/L). Secondary precharge pfets (MPRE_odd, MPRE_even, pfet_01v8 0.42/0.15 um, gate on CLK) precharge the internal nodes odd and even with the dynamic nodes.
 
 ## Pins
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input, true rail of A | 1.460 |
-| A_N | input | data input, complement rail of A | 1.450 |
-| B | input | data input, true rail of B | 3.729 |
-| B_N | input | data input, complement rail of B | 3.670 |
-| C | input | data input, true rail of C | 2.586 |
-| C_N | input | data input, complement rail of C | 2.385 |
-| CLK | input | clock, precharge while low and evaluate while high | 5.688 |
+| A | input | data input, true rail of A | 1.454 |
+| A_N | input | data input, complement rail of A | 1.444 |
+| B | input | data input, true rail of B | 2.898 |
+| B_N | input | data input, complement rail of B | 2.513 |
+| C | input | data input, true rail of C | 3.012 |
+| C_N | input | data input, complement rail of C | 2.938 |
+| CLK | input | clock, precharge while low and evaluate while high | 7.291 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 | Y_N | output | output, rises in evaluate and falls in precharge | n/a |
 
@@ -32,62 +32,62 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_xor3_dr_x4 tt | sky130_fd_sc_hd__xor3_4 tt (interpolated) | dom_xor3_dr_x4 ss | sky130_fd_sc_hd__xor3_4 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, Y rise (evaluate) | delay (ps) | 176.2 | no arc | 295.6 | no arc |
-| CLK rise, Y rise (evaluate) | transition (ps) | 42.39 | no arc | 65.98 | no arc |
-| A rise, Y rise | delay (ps) | 172.1 | 289.2 | 275.1 | 522.9 |
-| A rise, Y rise | transition (ps) | 42.37 | 50.45 | 66.28 | 88.71 |
-| A_N rise, Y rise | delay (ps) | 176.3 | 455.3 | 281.1 | 817.3 |
-| A_N rise, Y rise | transition (ps) | 42.29 | 55.85 | 66.06 | 99.60 |
-| B rise, Y rise | delay (ps) | 169.7 | 263.0 | 264.7 | 476.8 |
-| B rise, Y rise | transition (ps) | 42.47 | 50.00 | 66.30 | 89.13 |
-| B_N rise, Y rise | delay (ps) | 169.3 | 356.9 | 263.9 | 632.4 |
-| B_N rise, Y rise | transition (ps) | 42.36 | 55.96 | 66.45 | 99.54 |
-| C rise, Y rise | delay (ps) | 154.7 | 221.9 | 231.5 | 400.8 |
-| C rise, Y rise | transition (ps) | 42.16 | 55.68 | 66.40 | 98.78 |
-| C_N rise, Y rise | delay (ps) | 155.9 | 258.9 | 233.9 | 438.4 |
-| C_N rise, Y rise | transition (ps) | 42.06 | 49.69 | 66.13 | 86.68 |
-| CLK rise, Y_N rise (evaluate) | delay (ps) | 174.9 | no arc | 290.0 | no arc |
-| CLK rise, Y_N rise (evaluate) | transition (ps) | 42.18 | no arc | 66.47 | no arc |
-| A rise, Y_N rise | delay (ps) | 173.8 | 496.9 | 277.4 | 1027 |
-| A rise, Y_N rise | transition (ps) | 42.21 | 90.86 | 66.50 | 146.8 |
-| A_N rise, Y_N rise | delay (ps) | 176.8 | 456.6 | 282.0 | 897.2 |
-| A_N rise, Y_N rise | transition (ps) | 42.20 | 86.74 | 66.46 | 129.0 |
-| B rise, Y_N rise | delay (ps) | 170.2 | 380.2 | 265.6 | 816.2 |
-| B rise, Y_N rise | transition (ps) | 42.30 | 89.40 | 66.55 | 142.7 |
-| B_N rise, Y_N rise | delay (ps) | 169.9 | 455.0 | 264.8 | 939.3 |
-| B_N rise, Y_N rise | transition (ps) | 42.52 | 91.20 | 66.50 | 146.9 |
-| C rise, Y_N rise | delay (ps) | 155.9 | 328.8 | 233.9 | 706.2 |
-| C rise, Y_N rise | transition (ps) | 42.04 | 89.99 | 66.22 | 147.1 |
-| C_N rise, Y_N rise | delay (ps) | 155.6 | 321.1 | 233.3 | 671.4 |
-| C_N rise, Y_N rise | transition (ps) | 42.16 | 83.74 | 66.19 | 141.8 |
-| CLK fall, Y fall (precharge) | delay (ps) | 424.5 | no arc | 618.9 | no arc |
-| CLK fall, Y fall (precharge) | transition (ps) | 67.83 | no arc | 95.61 | no arc |
-| CLK fall, Y_N fall (precharge) | delay (ps) | 425.3 | no arc | 620.9 | no arc |
-| CLK fall, Y_N fall (precharge) | transition (ps) | 68.26 | no arc | 96.06 | no arc |
-| CLK rise, Y rise (evaluate) | energy (fJ) | 27.55 | no arc | 22.78 | no arc |
-| A rise, Y rise | energy (fJ) | 31.50 | 68.03 | 25.99 | 55.94 |
-| A_N rise, Y rise | energy (fJ) | 32.80 | 68.03 | 26.78 | 55.94 |
-| B rise, Y rise | energy (fJ) | 32.49 | 63.70 | 26.38 | 51.97 |
-| B_N rise, Y rise | energy (fJ) | 32.13 | 63.70 | 26.09 | 51.97 |
-| C rise, Y rise | energy (fJ) | 32.35 | 43.78 | 26.07 | 35.20 |
-| C_N rise, Y rise | energy (fJ) | 33.13 | 43.78 | 26.69 | 35.20 |
-| CLK rise, Y_N rise (evaluate) | energy (fJ) | 28.12 | no arc | 23.22 | no arc |
-| A rise, Y_N rise | energy (fJ) | 31.60 | 47.05 | 26.05 | 36.97 |
-| A_N rise, Y_N rise | energy (fJ) | 32.59 | 47.05 | 26.65 | 36.97 |
-| B rise, Y_N rise | energy (fJ) | 32.35 | 31.44 | 26.27 | 23.24 |
-| B_N rise, Y_N rise | energy (fJ) | 31.99 | 31.44 | 26.01 | 23.24 |
-| C rise, Y_N rise | energy (fJ) | 30.85 | 17.75 | 24.90 | 12.05 |
-| C_N rise, Y_N rise | energy (fJ) | 32.11 | 17.75 | 25.85 | 12.05 |
-| CLK fall, Y fall (precharge) | energy (fJ) | 64.51 | no arc | 49.76 | no arc |
-| CLK fall, Y_N fall (precharge) | energy (fJ) | 64.75 | no arc | 50.09 | no arc |
-| cell | leakage (nW) | 3.744 | 0.01667 | 20.98 | 22.60 |
-| pin A | capacitance (fF) | 1.460 | 2.422 | 1.425 | 2.453 |
-| pin A_N | capacitance (fF) | 1.450 | 2.422 | 1.424 | 2.453 |
-| pin B | capacitance (fF) | 3.729 | 5.275 | 3.627 | 5.362 |
-| pin B_N | capacitance (fF) | 3.670 | 5.275 | 3.603 | 5.362 |
-| pin C | capacitance (fF) | 2.586 | 3.465 | 2.606 | 3.430 |
-| pin C_N | capacitance (fF) | 2.385 | 3.465 | 2.411 | 3.430 |
-| pin CLK | capacitance (fF) | 5.688 | no pin | 5.574 | no pin |
+| CLK rise, Y rise (evaluate) | delay (ps) | 208.5 | no arc | 363.9 | no arc |
+| CLK rise, Y rise (evaluate) | transition (ps) | 47.60 | no arc | 78.20 | no arc |
+| A rise, Y rise | delay (ps) | 208.3 | 289.2 | 350.8 | 522.9 |
+| A rise, Y rise | transition (ps) | 47.68 | 50.45 | 77.53 | 88.71 |
+| A_N rise, Y rise | delay (ps) | 211.6 | 455.3 | 355.9 | 817.3 |
+| A_N rise, Y rise | transition (ps) | 47.93 | 55.85 | 78.06 | 99.60 |
+| B rise, Y rise | delay (ps) | 205.3 | 263.0 | 339.2 | 476.8 |
+| B rise, Y rise | transition (ps) | 48.05 | 50.00 | 77.90 | 89.13 |
+| B_N rise, Y rise | delay (ps) | 206.1 | 356.9 | 340.9 | 632.4 |
+| B_N rise, Y rise | transition (ps) | 47.75 | 55.96 | 77.35 | 99.54 |
+| C rise, Y rise | delay (ps) | 180.8 | 221.9 | 285.3 | 400.8 |
+| C rise, Y rise | transition (ps) | 47.61 | 55.68 | 78.02 | 98.78 |
+| C_N rise, Y rise | delay (ps) | 181.3 | 258.9 | 286.4 | 438.4 |
+| C_N rise, Y rise | transition (ps) | 47.82 | 49.69 | 78.00 | 86.68 |
+| CLK rise, Y_N rise (evaluate) | delay (ps) | 208.0 | no arc | 361.3 | no arc |
+| CLK rise, Y_N rise (evaluate) | transition (ps) | 47.51 | no arc | 77.26 | no arc |
+| A rise, Y_N rise | delay (ps) | 208.6 | 496.9 | 351.3 | 1027 |
+| A rise, Y_N rise | transition (ps) | 47.70 | 90.86 | 78.15 | 146.8 |
+| A_N rise, Y_N rise | delay (ps) | 211.0 | 456.6 | 354.8 | 897.2 |
+| A_N rise, Y_N rise | transition (ps) | 47.83 | 86.74 | 77.88 | 129.0 |
+| B rise, Y_N rise | delay (ps) | 205.2 | 380.2 | 339.4 | 816.2 |
+| B rise, Y_N rise | transition (ps) | 47.83 | 89.40 | 77.81 | 142.7 |
+| B_N rise, Y_N rise | delay (ps) | 205.8 | 455.0 | 340.3 | 939.3 |
+| B_N rise, Y_N rise | transition (ps) | 47.79 | 91.20 | 77.97 | 146.9 |
+| C rise, Y_N rise | delay (ps) | 181.4 | 328.8 | 286.6 | 706.2 |
+| C rise, Y_N rise | transition (ps) | 47.63 | 89.99 | 77.84 | 147.1 |
+| C_N rise, Y_N rise | delay (ps) | 180.3 | 321.1 | 284.4 | 671.4 |
+| C_N rise, Y_N rise | transition (ps) | 47.93 | 83.74 | 77.54 | 141.8 |
+| CLK fall, Y fall (precharge) | delay (ps) | 269.6 | no arc | 396.3 | no arc |
+| CLK fall, Y fall (precharge) | transition (ps) | 50.27 | no arc | 77.94 | no arc |
+| CLK fall, Y_N fall (precharge) | delay (ps) | 268.8 | no arc | 395.1 | no arc |
+| CLK fall, Y_N fall (precharge) | transition (ps) | 50.12 | no arc | 78.00 | no arc |
+| CLK rise, Y rise (evaluate) | energy (fJ) | 33.58 | no arc | 29.74 | no arc |
+| A rise, Y rise | energy (fJ) | 41.19 | 68.03 | 35.61 | 55.94 |
+| A_N rise, Y rise | energy (fJ) | 41.35 | 68.03 | 35.76 | 55.94 |
+| B rise, Y rise | energy (fJ) | 40.69 | 63.70 | 35.01 | 51.97 |
+| B_N rise, Y rise | energy (fJ) | 41.09 | 63.70 | 35.32 | 51.97 |
+| C rise, Y rise | energy (fJ) | 39.78 | 43.78 | 33.51 | 35.20 |
+| C_N rise, Y rise | energy (fJ) | 38.64 | 43.78 | 32.60 | 35.20 |
+| CLK rise, Y_N rise (evaluate) | energy (fJ) | 33.60 | no arc | 29.75 | no arc |
+| A rise, Y_N rise | energy (fJ) | 41.33 | 47.05 | 35.71 | 36.97 |
+| A_N rise, Y_N rise | energy (fJ) | 41.21 | 47.05 | 35.66 | 36.97 |
+| B rise, Y_N rise | energy (fJ) | 40.77 | 31.44 | 35.04 | 23.24 |
+| B_N rise, Y_N rise | energy (fJ) | 41.08 | 31.44 | 35.27 | 23.24 |
+| C rise, Y_N rise | energy (fJ) | 39.83 | 17.75 | 33.54 | 12.05 |
+| C_N rise, Y_N rise | energy (fJ) | 38.58 | 17.75 | 32.51 | 12.05 |
+| CLK fall, Y fall (precharge) | energy (fJ) | 70.18 | no arc | 55.62 | no arc |
+| CLK fall, Y_N fall (precharge) | energy (fJ) | 69.89 | no arc | 55.49 | no arc |
+| cell | leakage (nW) | 3.762 | 0.01667 | 21.14 | 22.60 |
+| pin A | capacitance (fF) | 1.454 | 2.422 | 1.423 | 2.453 |
+| pin A_N | capacitance (fF) | 1.444 | 2.422 | 1.428 | 2.453 |
+| pin B | capacitance (fF) | 2.898 | 5.275 | 2.891 | 5.362 |
+| pin B_N | capacitance (fF) | 2.513 | 5.275 | 2.523 | 5.362 |
+| pin C | capacitance (fF) | 3.012 | 3.465 | 2.985 | 3.430 |
+| pin C_N | capacitance (fF) | 2.938 | 3.465 | 2.902 | 3.430 |
+| pin CLK | capacitance (fF) | 7.291 | no pin | 7.184 | no pin |
 
 The dom_xor3_dr_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__xor3_4 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. In the sky130_fd_sc_hd__xor3_4 columns the fall of X stands for the rise of Y_N, the fall of A for the rise of A_N, the fall of B for the rise of B_N and the fall of C for the rise of C_N. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -97,8 +97,8 @@ The Liberty tables of dom_xor3_dr_x4 hold 4 by 4 points, where the other cells h
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 606.8 | 849.1 |
-| evaluate (CLK high) | 277.2 | 495.2 |
+| precharge (CLK low) | 400.6 | 560.9 |
+| evaluate (CLK high) | 445.8 | 794.0 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 
