@@ -8,10 +8,10 @@ cell dom_and2_x1 function and2 drive x1 keeper_ratio 0.4
 cell dom_and2_x2 function and2 drive x2 keeper_ratio 0.35
 cell dom_and2_x4 function and2 drive x4 keeper_ratio 0.4
 cell dom_ao21_x1 function ao21 drive x1 keeper_ratio 0.7 l_eval 0.18
-cell dom_ao21_x2 function ao21 drive x2 keeper_ratio 0.7 l_eval 0.18
+cell dom_ao21_x2 function ao21 drive x2 keeper_ratio 0.65 l_eval 0.18
 cell dom_ao21_x4 function ao21 drive x4 keeper_ratio 0.57 l_eval 0.18
-cell dom_maj3_x1 function maj3 drive x1 keeper_ratio 0.7 l_eval 0.18
-cell dom_maj3_x2 function maj3 drive x2 keeper_ratio 0.7 l_eval 0.18
+cell dom_maj3_x1 function maj3 drive x1 keeper_ratio 0.65 l_eval 0.18
+cell dom_maj3_x2 function maj3 drive x2 keeper_ratio 0.65 l_eval 0.18
 cell dom_maj3_x4 function maj3 drive x4 keeper_ratio 0.57 l_eval 0.18
 cell dom_xor3_dr_x1 function xor3 drive x1 keeper_ratio 0.9 l_eval 0.18 table 4
 cell dom_xor3_dr_x2 function xor3 drive x2 keeper_ratio 0.85 l_eval 0.18 table 4

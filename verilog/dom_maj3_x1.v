@@ -21,10 +21,10 @@ module dom_maj3_x1 (
     // Entries of diode_domino__tt_025C_1v80.lib at input slew 0.122474 ns and load 0.0034085 pF.
     // A data input only raises Y during evaluate, so it has a rising arc alone.
     specify
-        (CLK => Y) = (0.1730212, 0.2408086);  // CLK cell_rise, cell_fall
-        (posedge A => (Y +: A)) = 0.1727429;  // A cell_rise
-        (posedge B => (Y +: B)) = 0.1662136;  // B cell_rise
-        (posedge C => (Y +: C)) = 0.1581356;  // C cell_rise
+        (CLK => Y) = (0.1700732, 0.240333);  // CLK cell_rise, cell_fall
+        (posedge A => (Y +: A)) = 0.1694725;  // A cell_rise
+        (posedge B => (Y +: B)) = 0.1630922;  // B cell_rise
+        (posedge C => (Y +: C)) = 0.1542624;  // C cell_rise
     endspecify
 
 endmodule

@@ -582,6 +582,17 @@ proc layout::stage {stage output node} {
             [expr {$p_dynamic + $half_cut}] [lindex $p_mid_cut 1]]]
 }
 
+# Shapes that a script draws, taken back out of the cell's list, so that a
+# place can be tried and dropped
+proc layout::capture {script} {
+    variable shapes
+    set mark [llength $shapes]
+    uplevel 1 $script
+    set drawn [lrange $shapes $mark end]
+    set shapes [lrange $shapes 0 [expr {$mark - 1}]]
+    return $drawn
+}
+
 # UPPER PRECHARGE
 # A secondary precharge pfet above the chain stands on end: its diffusion
 # runs up from the drain to the source, and its gate is a horizontal CLK
@@ -590,28 +601,25 @@ proc layout::stage {stage output node} {
 # clear of the gates' pads. The source rises to VPWR on li. Returns the
 # shapes, without the bar, and the drain as a router terminal.
 proc layout::drop_pfet {x node width} {
-    variable shapes
     foreach name {pmos_bottom cut} {
         variable $name
     }
-    set mark [llength $shapes]
     set half [expr {$width / 2.0}]
     set half_cut [expr {$cut / 2.0}]
     lassign [drop_rows] drain_cut gate source_cut top
 
-    rect pdiff [expr {$x - $half}] $pmos_bottom [expr {$x + $half}] $top
-    rect pmos [expr {$x - $half}] [lindex $gate 0] [expr {$x + $half}] [lindex $gate 1]
-    foreach span [list $drain_cut $source_cut] net [list $node VPWR] {
-        rect pdc [expr {$x - $half_cut}] [lindex $span 0] [expr {$x + $half_cut}] [lindex $span 1]
-        rect li [expr {$x - $half_cut - 0.08}] [lindex $span 0] [expr {$x + $half_cut + 0.08}] [lindex $span 1] $net
-    }
-    rect li [expr {$x - $half_cut}] [lindex $source_cut 0] [expr {$x + $half_cut}] \
-        [expr {$template::pitch + $half_cut}] VPWR
-    rect mcon [expr {$x - $half_cut}] [expr {$template::pitch - $half_cut}] \
-        [expr {$x + $half_cut}] [expr {$template::pitch + $half_cut}]
-
-    set drawn [lrange $shapes $mark end]
-    set shapes [lrange $shapes 0 [expr {$mark - 1}]]
+    set drawn [capture {
+        rect pdiff [expr {$x - $half}] $pmos_bottom [expr {$x + $half}] $top
+        rect pmos [expr {$x - $half}] [lindex $gate 0] [expr {$x + $half}] [lindex $gate 1]
+        foreach span [list $drain_cut $source_cut] net [list $node VPWR] {
+            rect pdc [expr {$x - $half_cut}] [lindex $span 0] [expr {$x + $half_cut}] [lindex $span 1]
+            rect li [expr {$x - $half_cut - 0.08}] [lindex $span 0] [expr {$x + $half_cut + 0.08}] [lindex $span 1] $net
+        }
+        rect li [expr {$x - $half_cut}] [lindex $source_cut 0] [expr {$x + $half_cut}] \
+            [expr {$template::pitch + $half_cut}] VPWR
+        rect mcon [expr {$x - $half_cut}] [expr {$template::pitch - $half_cut}] \
+            [expr {$x + $half_cut}] [expr {$template::pitch + $half_cut}]
+    }]
     return [dict create shapes $drawn nodes [dict create $node [list $x 0 0 drop]]]
 }
 
@@ -628,13 +636,10 @@ proc layout::drop_rows {} {
 # The CLK bar from the first to the last x, past the outer pfets by the
 # poly end cap
 proc layout::drop_bar {from to} {
-    variable shapes
-    set mark [llength $shapes]
     lassign [drop_rows] - gate
-    rect poly [expr {min($from, $to)}] [lindex $gate 0] [expr {max($from, $to)}] [lindex $gate 1]
-    set drawn [lrange $shapes $mark end]
-    set shapes [lrange $shapes 0 [expr {$mark - 1}]]
-    return $drawn
+    return [capture {
+        rect poly [expr {min($from, $to)}] [lindex $gate 0] [expr {max($from, $to)}] [lindex $gate 1]
+    }]
 }
 
 # Places for the pfets of a cell with two stages: side by side in the
@@ -642,7 +647,6 @@ proc layout::drop_bar {from to} {
 # a CLK pad beside one of the stages, where no input's track has to pass
 # the pad. Both node orders and both pad sides are given.
 proc layout::break_places {nodes left right pads width} {
-    variable shapes
     set pitch [expr {$width + 0.27}]
     set clear 0.34
     set places {}
@@ -668,10 +672,7 @@ proc layout::break_places {nodes left right pads width} {
                 }
                 set half [expr {$width / 2.0 + 0.13}]
                 set ends [list [expr {[lindex $xs 0] - $half}] [expr {[lindex $xs end] + $half}] $pad_x]
-                set mark [llength $shapes]
-                poly_contact $pad_x $pad_cut CLK
-                set pad_shapes [lrange $shapes $mark end]
-                set shapes [lrange $shapes 0 [expr {$mark - 1}]]
+                set pad_shapes [capture {poly_contact $pad_x $pad_cut CLK}]
                 dict set place shapes [concat [dict get $place shapes] $pad_shapes \
                     [drop_bar [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]]
                 dict set place pads [list [list CLK $pad_x [expr {[lindex $pad_cut 0] - $layout::pad_end}] \
@@ -1072,10 +1073,9 @@ proc layout::draw {plan chain} {
         set pfet [drop_pfet $end_x [lindex $upper 0] $w_pre]
         lassign [drop_rows] - gate
         set bar [drop_bar [expr {$foot_x - $out_half}] [expr {$end_x + $w_pre / 2.0 + 0.13}]]
-        set mark [llength $shapes]
-        rect poly [expr {$foot_x - $out_half}] [expr {$foot_pad_top - 0.01}] [expr {$foot_x + $out_half}] [lindex $gate 1]
-        set foot_riser [lrange $shapes $mark end]
-        set shapes [lrange $shapes 0 [expr {$mark - 1}]]
+        set foot_riser [capture {
+            rect poly [expr {$foot_x - $out_half}] [expr {$foot_pad_top - 0.01}] [expr {$foot_x + $out_half}] [lindex $gate 1]
+        }]
         set places_tried [list [dict create shapes [concat [dict get $pfet shapes] $bar $foot_riser] \
             nodes [dict get $pfet nodes] pads {}]]
     }

@@ -2,16 +2,16 @@
 
 # dom_ao21_x2
 
-dom_ao21_x2 is a footed domino gate with a keeper, at drive x2. Its Liberty function is Y = CLK&((A1&A2)|B1). While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A1 and A2 and B1 must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.49/0.15 um (W/L) for a keeper ratio of 0.7. The evaluate length is 0.18 um (evaluate devices 0.84/0.18 um W/L). No internal node has a secondary precharge pfet.
+dom_ao21_x2 is a footed domino gate with a keeper, at drive x2. Its Liberty function is Y = CLK&((A1&A2)|B1). While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A1 and A2 and B1 must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.455/0.15 um (W/L) for a keeper ratio of 0.65. The evaluate length is 0.18 um (evaluate devices 0.84/0.18 um W/L). No internal node has a secondary precharge pfet.
 
 ## Pins
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A1 | input | data input of the evaluate stack | 0.9017 |
-| A2 | input | data input of the evaluate stack | 1.158 |
-| B1 | input | data input of the evaluate stack | 0.8574 |
-| CLK | input | clock, precharge while low and evaluate while high | 1.967 |
+| A1 | input | data input of the evaluate stack | 0.9052 |
+| A2 | input | data input of the evaluate stack | 1.160 |
+| B1 | input | data input of the evaluate stack | 0.8608 |
+| CLK | input | clock, precharge while low and evaluate while high | 1.980 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -28,35 +28,35 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_ao21_x2 tt | sky130_fd_sc_hd__a21o_2 tt (interpolated) | dom_ao21_x2 ss | sky130_fd_sc_hd__a21o_2 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 138.1 | no arc | 222.3 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 42.47 | no arc | 63.41 | no arc |
-| A1 rise, output rise | delay (ps) | 142.0 | 134.3 | 208.8 | 246.7 |
-| A1 rise, output rise | transition (ps) | 42.42 | 33.52 | 63.46 | 59.95 |
-| A2 rise, output rise | delay (ps) | 139.2 | 136.9 | 213.5 | 256.3 |
-| A2 rise, output rise | transition (ps) | 42.58 | 33.46 | 63.57 | 59.90 |
-| B1 rise, output rise | delay (ps) | 122.4 | 106.9 | 170.9 | 173.1 |
-| B1 rise, output rise | transition (ps) | 38.23 | 30.87 | 54.47 | 50.74 |
-| CLK fall, output fall (precharge) | delay (ps) | 287.8 | no arc | 411.9 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 52.94 | no arc | 77.22 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 135.5 | no arc | 216.3 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 41.67 | no arc | 61.78 | no arc |
+| A1 rise, output rise | delay (ps) | 138.8 | 134.3 | 202.5 | 246.7 |
+| A1 rise, output rise | transition (ps) | 41.67 | 33.52 | 61.80 | 59.95 |
+| A2 rise, output rise | delay (ps) | 136.2 | 136.9 | 207.2 | 256.3 |
+| A2 rise, output rise | transition (ps) | 41.91 | 33.46 | 61.69 | 59.90 |
+| B1 rise, output rise | delay (ps) | 120.3 | 106.9 | 167.5 | 173.1 |
+| B1 rise, output rise | transition (ps) | 37.84 | 30.87 | 53.67 | 50.74 |
+| CLK fall, output fall (precharge) | delay (ps) | 287.3 | no arc | 410.9 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 52.87 | no arc | 76.89 | no arc |
 | A1 fall, output fall | delay (ps) | no arc | 214.4 | no arc | 367.8 |
 | A1 fall, output fall | transition (ps) | no arc | 33.77 | no arc | 59.81 |
 | A2 fall, output fall | delay (ps) | no arc | 235.7 | no arc | 398.7 |
 | A2 fall, output fall | transition (ps) | no arc | 36.10 | no arc | 61.62 |
 | B1 fall, output fall | delay (ps) | no arc | 211.4 | no arc | 358.8 |
 | B1 fall, output fall | transition (ps) | no arc | 36.18 | no arc | 61.74 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 22.22 | no arc | 18.81 | no arc |
-| A1 rise, output rise | energy (fJ) | 25.34 | 22.13 | 20.41 | 18.39 |
-| A2 rise, output rise | energy (fJ) | 24.60 | 22.60 | 20.28 | 18.73 |
-| B1 rise, output rise | energy (fJ) | 24.21 | 17.81 | 18.95 | 15.11 |
-| CLK fall, output fall (precharge) | energy (fJ) | 33.77 | no arc | 26.62 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 21.24 | no arc | 17.78 | no arc |
+| A1 rise, output rise | energy (fJ) | 24.22 | 22.13 | 19.33 | 18.39 |
+| A2 rise, output rise | energy (fJ) | 23.53 | 22.60 | 19.21 | 18.73 |
+| B1 rise, output rise | energy (fJ) | 23.25 | 17.81 | 18.12 | 15.11 |
+| CLK fall, output fall (precharge) | energy (fJ) | 33.63 | no arc | 26.51 | no arc |
 | A1 fall, output fall | energy (fJ) | no arc | 9.119 | no arc | 8.242 |
 | A2 fall, output fall | energy (fJ) | no arc | 12.38 | no arc | 10.66 |
 | B1 fall, output fall | energy (fJ) | no arc | 11.73 | no arc | 9.145 |
-| cell | leakage (nW) | 0.7215 | 0.005102 | 4.122 | 6.081 |
-| pin A1 | capacitance (fF) | 0.9017 | 2.359 | 0.9038 | 2.382 |
-| pin A2 | capacitance (fF) | 1.158 | 2.315 | 1.148 | 2.336 |
-| pin B1 | capacitance (fF) | 0.8574 | 2.380 | 0.8573 | 2.403 |
-| pin CLK | capacitance (fF) | 1.967 | no pin | 1.914 | no pin |
+| cell | leakage (nW) | 0.7147 | 0.005102 | 4.065 | 6.081 |
+| pin A1 | capacitance (fF) | 0.9052 | 2.359 | 0.9024 | 2.382 |
+| pin A2 | capacitance (fF) | 1.160 | 2.315 | 1.150 | 2.336 |
+| pin B1 | capacitance (fF) | 0.8608 | 2.380 | 0.8676 | 2.403 |
+| pin CLK | capacitance (fF) | 1.980 | no pin | 1.911 | no pin |
 
 The dom_ao21_x2 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__a21o_2 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -64,8 +64,8 @@ The dom_ao21_x2 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 369.9 | 494.4 |
-| evaluate (CLK high) | 233.4 | 397.4 |
+| precharge (CLK low) | 369.4 | 494.5 |
+| evaluate (CLK high) | 219.5 | 371.2 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

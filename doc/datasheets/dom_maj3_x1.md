@@ -2,16 +2,16 @@
 
 # dom_maj3_x1
 
-dom_maj3_x1 is a footed domino gate with a keeper, at drive x1. Its Liberty function is Y = CLK&((A&B)|(A&C)|(B&C)). While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A and B and C must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.49/0.15 um (W/L) for a keeper ratio of 0.7. The evaluate length is 0.18 um (evaluate devices 0.84/0.18 um W/L). A secondary precharge pfet (MPRE_n2, pfet_01v8 0.42/0.15 um, gate on CLK) precharges the internal node n2 with the dynamic node.
+dom_maj3_x1 is a footed domino gate with a keeper, at drive x1. Its Liberty function is Y = CLK&((A&B)|(A&C)|(B&C)). While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A and B and C must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.455/0.15 um (W/L) for a keeper ratio of 0.65. The evaluate length is 0.18 um (evaluate devices 0.84/0.18 um W/L). A secondary precharge pfet (MPRE_n2, pfet_01v8 0.42/0.15 um, gate on CLK) precharges the internal node n2 with the dynamic node.
 
 ## Pins
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input of the evaluate stack | 2.074 |
-| B | input | data input of the evaluate stack | 2.314 |
-| C | input | data input of the evaluate stack | 0.9704 |
-| CLK | input | clock, precharge while low and evaluate while high | 3.488 |
+| A | input | data input of the evaluate stack | 2.073 |
+| B | input | data input of the evaluate stack | 2.320 |
+| C | input | data input of the evaluate stack | 0.9680 |
+| CLK | input | clock, precharge while low and evaluate while high | 3.503 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -28,35 +28,35 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_maj3_x1 tt | sky130_fd_sc_hd__maj3_1 tt (interpolated) | dom_maj3_x1 ss | sky130_fd_sc_hd__maj3_1 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 173.0 | no arc | 274.8 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 60.76 | no arc | 95.81 | no arc |
-| A rise, output rise | delay (ps) | 172.7 | 173.7 | 267.5 | 316.0 |
-| A rise, output rise | transition (ps) | 65.58 | 56.12 | 95.32 | 97.24 |
-| B rise, output rise | delay (ps) | 166.2 | 172.3 | 257.8 | 301.4 |
-| B rise, output rise | transition (ps) | 61.79 | 57.27 | 88.77 | 105.5 |
-| C rise, output rise | delay (ps) | 158.1 | 183.6 | 231.2 | 326.1 |
-| C rise, output rise | transition (ps) | 65.61 | 56.06 | 95.89 | 97.30 |
-| CLK fall, output fall (precharge) | delay (ps) | 240.8 | no arc | 344.5 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 58.40 | no arc | 92.08 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 170.1 | no arc | 267.6 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 60.03 | no arc | 93.60 | no arc |
+| A rise, output rise | delay (ps) | 169.5 | 173.7 | 260.5 | 316.0 |
+| A rise, output rise | transition (ps) | 64.45 | 56.12 | 93.12 | 97.24 |
+| B rise, output rise | delay (ps) | 163.1 | 172.3 | 250.9 | 301.4 |
+| B rise, output rise | transition (ps) | 60.82 | 57.27 | 86.84 | 105.5 |
+| C rise, output rise | delay (ps) | 154.3 | 183.6 | 223.7 | 326.1 |
+| C rise, output rise | transition (ps) | 64.93 | 56.06 | 93.31 | 97.30 |
+| CLK fall, output fall (precharge) | delay (ps) | 240.3 | no arc | 343.6 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 58.11 | no arc | 91.46 | no arc |
 | A fall, output fall | delay (ps) | no arc | 374.1 | no arc | 772.1 |
 | A fall, output fall | transition (ps) | no arc | 66.35 | no arc | 146.5 |
 | B fall, output fall | delay (ps) | no arc | 352.8 | no arc | 761.1 |
 | B fall, output fall | transition (ps) | no arc | 70.32 | no arc | 143.0 |
 | C fall, output fall | delay (ps) | no arc | 374.2 | no arc | 788.0 |
 | C fall, output fall | transition (ps) | no arc | 66.28 | no arc | 130.0 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 17.84 | no arc | 16.13 | no arc |
-| A rise, output rise | energy (fJ) | 21.62 | 16.98 | 18.32 | 13.82 |
-| B rise, output rise | energy (fJ) | 21.01 | 16.92 | 17.85 | 13.27 |
-| C rise, output rise | energy (fJ) | 22.64 | 17.89 | 18.31 | 14.61 |
-| CLK fall, output fall (precharge) | energy (fJ) | 46.07 | no arc | 37.06 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 16.75 | no arc | 14.89 | no arc |
+| A rise, output rise | energy (fJ) | 20.42 | 16.98 | 17.09 | 13.82 |
+| B rise, output rise | energy (fJ) | 19.89 | 16.92 | 16.67 | 13.27 |
+| C rise, output rise | energy (fJ) | 21.32 | 17.89 | 17.02 | 14.61 |
+| CLK fall, output fall (precharge) | energy (fJ) | 45.93 | no arc | 37.00 | no arc |
 | A fall, output fall | energy (fJ) | no arc | 9.291 | no arc | 6.541 |
 | B fall, output fall | energy (fJ) | no arc | 5.807 | no arc | 5.367 |
 | C fall, output fall | energy (fJ) | no arc | 8.552 | no arc | 7.291 |
-| cell | leakage (nW) | 0.4099 | 0.002090 | 2.398 | 3.674 |
-| pin A | capacitance (fF) | 2.074 | 2.745 | 2.050 | 2.632 |
-| pin B | capacitance (fF) | 2.314 | 2.538 | 2.336 | 2.445 |
-| pin C | capacitance (fF) | 0.9704 | 3.052 | 0.9553 | 2.959 |
-| pin CLK | capacitance (fF) | 3.488 | no pin | 3.440 | no pin |
+| cell | leakage (nW) | 0.4045 | 0.002090 | 2.352 | 3.674 |
+| pin A | capacitance (fF) | 2.073 | 2.745 | 2.067 | 2.632 |
+| pin B | capacitance (fF) | 2.320 | 2.538 | 2.328 | 2.445 |
+| pin C | capacitance (fF) | 0.9680 | 3.052 | 0.9618 | 2.959 |
+| pin CLK | capacitance (fF) | 3.503 | no pin | 3.443 | no pin |
 
 The dom_maj3_x1 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__maj3_1 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -64,8 +64,8 @@ The dom_maj3_x1 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 264.9 | 354.3 |
-| evaluate (CLK high) | 235.7 | 398.9 |
+| precharge (CLK low) | 264.9 | 353.7 |
+| evaluate (CLK high) | 224.6 | 377.1 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

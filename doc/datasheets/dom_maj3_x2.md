@@ -2,16 +2,16 @@
 
 # dom_maj3_x2
 
-dom_maj3_x2 is a footed domino gate with a keeper, at drive x2. Its Liberty function is Y = CLK&((A&B)|(A&C)|(B&C)). While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A and B and C must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.49/0.15 um (W/L) for a keeper ratio of 0.7. The evaluate length is 0.18 um (evaluate devices 0.84/0.18 um W/L). A secondary precharge pfet (MPRE_n2, pfet_01v8 0.42/0.15 um, gate on CLK) precharges the internal node n2 with the dynamic node.
+dom_maj3_x2 is a footed domino gate with a keeper, at drive x2. Its Liberty function is Y = CLK&((A&B)|(A&C)|(B&C)). While CLK is low the dynamic node precharges and Y is low. While CLK is high the gate evaluates, and Y rises once the function is true and stays high until CLK falls. A and B and C must not fall while CLK is high, because an input that falls during evaluate corrupts the dynamic node. The keeper is 0.455/0.15 um (W/L) for a keeper ratio of 0.65. The evaluate length is 0.18 um (evaluate devices 0.84/0.18 um W/L). A secondary precharge pfet (MPRE_n2, pfet_01v8 0.42/0.15 um, gate on CLK) precharges the internal node n2 with the dynamic node.
 
 ## Pins
 
 | pin | direction | description | capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | data input of the evaluate stack | 2.074 |
-| B | input | data input of the evaluate stack | 2.328 |
-| C | input | data input of the evaluate stack | 0.9726 |
-| CLK | input | clock, precharge while low and evaluate while high | 3.501 |
+| A | input | data input of the evaluate stack | 2.070 |
+| B | input | data input of the evaluate stack | 2.309 |
+| C | input | data input of the evaluate stack | 0.9739 |
+| CLK | input | clock, precharge while low and evaluate while high | 3.499 |
 | Y | output | output, rises in evaluate and falls in precharge | n/a |
 
 The supply pins are VPWR (primary power), VGND (primary ground) and VNB (p-well bias). Capacitance is given for the inputs only.
@@ -28,35 +28,35 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_maj3_x2 tt | sky130_fd_sc_hd__maj3_2 tt (interpolated) | dom_maj3_x2 ss | sky130_fd_sc_hd__maj3_2 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 165.7 | no arc | 262.2 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 42.78 | no arc | 65.41 | no arc |
-| A rise, output rise | delay (ps) | 162.9 | 194.0 | 253.4 | 368.1 |
-| A rise, output rise | transition (ps) | 47.13 | 43.01 | 71.64 | 78.79 |
-| B rise, output rise | delay (ps) | 158.4 | 188.0 | 248.1 | 330.4 |
-| B rise, output rise | transition (ps) | 43.53 | 43.71 | 65.41 | 84.96 |
-| C rise, output rise | delay (ps) | 148.1 | 204.8 | 216.2 | 385.5 |
-| C rise, output rise | transition (ps) | 47.32 | 43.06 | 72.52 | 79.13 |
-| CLK fall, output fall (precharge) | delay (ps) | 240.0 | no arc | 346.8 | no arc |
-| CLK fall, output fall (precharge) | transition (ps) | 48.33 | no arc | 73.50 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 163.1 | no arc | 256.2 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 42.00 | no arc | 63.84 | no arc |
+| A rise, output rise | delay (ps) | 160.1 | 194.0 | 247.3 | 368.1 |
+| A rise, output rise | transition (ps) | 46.27 | 43.01 | 69.89 | 78.79 |
+| B rise, output rise | delay (ps) | 155.7 | 188.0 | 242.0 | 330.4 |
+| B rise, output rise | transition (ps) | 42.95 | 43.71 | 63.99 | 84.96 |
+| C rise, output rise | delay (ps) | 144.9 | 204.8 | 209.8 | 385.5 |
+| C rise, output rise | transition (ps) | 46.54 | 43.06 | 70.77 | 79.13 |
+| CLK fall, output fall (precharge) | delay (ps) | 239.6 | no arc | 346.2 | no arc |
+| CLK fall, output fall (precharge) | transition (ps) | 48.14 | no arc | 73.24 | no arc |
 | A fall, output fall | delay (ps) | no arc | 329.7 | no arc | 644.9 |
 | A fall, output fall | transition (ps) | no arc | 51.72 | no arc | 107.4 |
 | B fall, output fall | delay (ps) | no arc | 314.2 | no arc | 622.2 |
 | B fall, output fall | transition (ps) | no arc | 54.22 | no arc | 105.8 |
 | C fall, output fall | delay (ps) | no arc | 325.8 | no arc | 634.2 |
 | C fall, output fall | transition (ps) | no arc | 51.86 | no arc | 95.50 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 21.46 | no arc | 18.26 | no arc |
-| A rise, output rise | energy (fJ) | 25.02 | 23.20 | 20.91 | 19.01 |
-| B rise, output rise | energy (fJ) | 24.61 | 23.22 | 20.71 | 18.08 |
-| C rise, output rise | energy (fJ) | 25.96 | 25.12 | 20.78 | 20.57 |
-| CLK fall, output fall (precharge) | energy (fJ) | 50.03 | no arc | 40.10 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 20.50 | no arc | 17.22 | no arc |
+| A rise, output rise | energy (fJ) | 23.97 | 23.20 | 19.83 | 19.01 |
+| B rise, output rise | energy (fJ) | 23.61 | 23.22 | 19.66 | 18.08 |
+| C rise, output rise | energy (fJ) | 24.78 | 25.12 | 19.63 | 20.57 |
+| CLK fall, output fall (precharge) | energy (fJ) | 49.90 | no arc | 39.97 | no arc |
 | A fall, output fall | energy (fJ) | no arc | 12.42 | no arc | 9.104 |
 | B fall, output fall | energy (fJ) | no arc | 8.020 | no arc | 7.270 |
 | C fall, output fall | energy (fJ) | no arc | 11.15 | no arc | 9.513 |
-| cell | leakage (nW) | 0.7883 | 0.003175 | 4.512 | 4.811 |
-| pin A | capacitance (fF) | 2.074 | 3.246 | 2.069 | 3.196 |
-| pin B | capacitance (fF) | 2.328 | 2.988 | 2.313 | 2.957 |
-| pin C | capacitance (fF) | 0.9726 | 3.718 | 0.9598 | 3.677 |
-| pin CLK | capacitance (fF) | 3.501 | no pin | 3.444 | no pin |
+| cell | leakage (nW) | 0.7829 | 0.003175 | 4.466 | 4.811 |
+| pin A | capacitance (fF) | 2.070 | 3.246 | 2.064 | 3.196 |
+| pin B | capacitance (fF) | 2.309 | 2.988 | 2.335 | 2.957 |
+| pin C | capacitance (fF) | 0.9739 | 3.718 | 0.9575 | 3.677 |
+| pin CLK | capacitance (fF) | 3.499 | no pin | 3.444 | no pin |
 
 The dom_maj3_x2 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib/diode_domino__ss_100C_1v60.lib, the committed copies of the Liberty files that char/ (the characteriser) writes. The sky130_fd_sc_hd__maj3_2 columns are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under libs.ref/sky130_fd_sc_hd/lib. An arc marked no arc does not exist in that cell, because the domino output falls only in precharge and the kit gate has no clock. Energies are the internal_power entries of each Liberty. A column marked interpolated is bilinear between the four nearest entries of its Liberty tables, because the slew or the load is not one of their points.
 
@@ -64,8 +64,8 @@ The dom_maj3_x2 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
-| precharge (CLK low) | 313.1 | 422.9 |
-| evaluate (CLK high) | 276.4 | 469.8 |
+| precharge (CLK low) | 312.6 | 423.1 |
+| evaluate (CLK high) | 262.9 | 443.4 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

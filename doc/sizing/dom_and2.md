@@ -32,19 +32,20 @@ The sweep changes only the keepers' W and L in a copy of each extracted netlist,
 
 | ratio | x1 keeper W/L (um) | x1 glitch at sf (%) | x1 contention at ss (ns) | x2 keeper W/L (um) | x2 glitch at sf (%) | x2 contention at ss (ns) | x4 keeper W/L (um) | x4 glitch at sf (%) | x4 contention at ss (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.3 | 0.42/0.25 | 8.62 | 0.296 | 0.42/0.25 | 8.10 | 0.312 | 0.505/0.15 | 9.15 | 0.291 |
-| 0.45 | 0.42/0.165 | 6.53 | 0.312 | 0.42/0.165 | 6.34 | 0.332 | 0.755/0.15 | 6.24 | 0.320 |
-| 0.6 | 0.505/0.15 | 5.02 | 0.347 | 0.505/0.15 | 4.95 | 0.367 | over room |  |  |
-| 0.75 | 0.63/0.15 | 3.93 | 0.402 | 0.63/0.15 | 3.89 | 0.421 | over room |  |  |
-| 0.9 | 0.755/0.15 | 3.23 | 0.495 | 0.755/0.15 | 3.20 | 0.506 | over room |  |  |
+| 0.3 | 0.42/0.25 | 8.66 | 0.293 | 0.42/0.25 | 8.15 | 0.309 | 0.505/0.15 | 9.16 | 0.290 |
+| 0.35 | 0.42/0.215 | 7.79 | 0.297 | 0.42/0.215 | 7.44 | 0.314 | 0.59/0.15 | 7.94 | 0.298 |
+| 0.4 | 0.42/0.185 | 7.00 | 0.303 | 0.42/0.185 | 6.76 | 0.322 | 0.67/0.15 | 7.02 | 0.308 |
+| 0.45 | 0.42/0.165 | 6.54 | 0.309 | 0.42/0.165 | 6.36 | 0.329 | 0.755/0.15 | 6.24 | 0.319 |
+| 0.6 | 0.505/0.15 | 5.03 | 0.344 | 0.505/0.15 | 4.95 | 0.364 | over room |  |  |
+| 0.75 | 0.63/0.15 | 3.93 | 0.399 | 0.63/0.15 | 3.89 | 0.418 | over room |  |  |
 
 With VGND at 0.3 V the window is wide at every drive. The first sizing took contention with VGND at 0.6 V, where a schematic sweep gave 0.80 to 0.91 ns at ratio 0.3 and the ratio was held there (keeper 0.42/0.25 at x1 and x2). Its schematic sweep deck and its runs on the first extracted cells are in the history of `doc/sizing/`, and this note replaces them.
 
 ## Runs
 
 ```
-tclsh doc/sizing/cases.tcl -function and2 -ratios "0.3 0.45 0.6 0.75 0.9" -rows glitch contention -jobs 2
+tclsh doc/sizing/cases.tcl -function and2 -ratios "0.3 0.35 0.4 0.45 0.6 0.75" -rows glitch contention -jobs 2
 tclsh doc/sizing/cases.tcl -function and2 -chosen library -deck -jobs 2
 ```
 
-The second run wrote `doc/sizing/dom_and2_cases.sp`, which holds every case of the chosen cells in one deck with the placeholders `PDK_ROOT`, `EXTRACTED` and `CORNER`. Its sessions took 11 s for glitch and contention and 37 to 87 s for sharing, one thread each, with other runs on the machine. These are design-note runs, not the sign-off benches, which are still to be written.
+The second run wrote `doc/sizing/dom_and2_cases.sp`, which holds every case of the chosen cells in one deck with the placeholders `PDK_ROOT`, `EXTRACTED` and `CORNER`. Its sessions took 20 to 30 s for glitch and contention and 124 to 192 s for sharing, one thread each, with up to twenty other sessions on the eight cores. These are design-note runs, not the sign-off benches, which are still to be written.

@@ -32,9 +32,15 @@ The ratio is the weakest of the swept ones that leaves at least 2.5 points of gl
 
 Each figure is the worst over both outputs and every vector. Glitch is taken at sf and contention at ss with VGND at 0.3 V. Sharing is taken on every legal pair in all three sequences at ss, and in the late sequence at tt and sf (see Runs).
 
-RESULTS
+| drive | keeper W/L (um), ratio | glitch at sf (%) | vector | margin | sharing at tt (%) | at ss (%) | at sf (%) | worst pair | contention at ss, VGND 0.3 V (ns) | vector | margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| x1 | 0.63/0.15, 0.9 | 7.40 | Y_N, 010 | 2.60 | 1.47 | 1.28 | 1.45 | Y, 01x to 11x late | 0.734 | Y, 010 | 0.266 |
+| x2 | 0.595/0.15, 0.85 | 7.44 | Y_N, 010 | 2.56 | 1.30 | 1.16 | 1.28 | Y, 01x to 11x late | 0.704 | Y, 010 | 0.296 |
+| x4 | 0.525/0.15, 0.75 | 7.26 | Y_N, 010 | 2.74 | 1.10 | 1.01 | 1.08 | Y, 010 to 11x late | 0.764 | Y, 010 | 0.236 |
 
-SUMMARY
+Every drive passes all three rows with more than 1 point of droop margin and 0.1 ns of contention margin. Contention has the least margin, 0.236 ns at x4. The two outputs are within 0.2 points or 2 ps of each other on every row.
+
+The worst glitch vectors at sf hold one rail of every pair high and pulse the other rails, so they leave several single-device leaks open at once, as in the first sizing. The slowest contention vector is 010 on Y (A_N, B and C_N high, through `n_an`, `odd` and C_N), three devices above the two-finger foot, now that `odd` must itself be pulled down. With `odd` and `even` precharged, a discharged A-level node can take charge from `dynamic` only together with the precharged B-level node above it, and no pair droops either node by more than 1.0 to 1.5 % at any corner, against 21.54 to 36.10 % without the pfets in the first sizing. The worst pair listed (01x then 11x, raised late) leaves C on neither rail, so Y's node has no conducting path below it in the second cycle, and its droop is coupling from the inputs that rise late rather than charge sharing.
 
 ## Secondary precharge of odd and even
 
@@ -67,4 +73,4 @@ tclsh doc/sizing/cases.tcl -function xor3 -chosen library -rows sharing -corners
 tclsh doc/sizing/cases.tcl -function xor3 -chosen library -rows contention -precharge -jobs 1
 ```
 
-Glitch and contention run with a largest time step of 2 ps. Sharing is screened with a largest step of 10 ps, and every case that comes within 0.5 points of the worst droop of its output runs again at 2 ps, whose figure replaces the screened one. At tt and sf only the late sequence was run, which was the worst sequence at every drive and corner of the first sizing and at ss here, to keep the run to about an hour on three sessions. The rise and set sequences at tt and sf were not run. The last command removes both pfets from copies of the netlists, for their cost. These are design-note runs, not the sign-off benches.
+Glitch and contention run with a largest time step of 2 ps. Sharing is screened with a largest step of 10 ps, and every case that comes within 0.5 points of the worst droop of its output runs again at 2 ps, whose figure replaces the screened one. At tt and sf only the late sequence was run, which was the worst sequence at every drive and corner of the first sizing and at ss here. The rise and set sequences at tt and sf were not run. The sharing runs took 80 min at ss and 68 min at tt and sf, three sessions each, with up to twenty other sessions on the eight cores. The last command removes both pfets from copies of the netlists, for their cost. These are design-note runs, not the sign-off benches.
