@@ -173,6 +173,8 @@ With no Liberty at sf the characterisation runs at two corners where it ran at t
 
 dom_xor3_dr still takes 70 % of the time, its constraint sessions 96 s of the 128 that the constraints take.
 
+After the 0.3 V keeper sizing (stronger keepers, secondary precharge pfets on dom_xor3_dr and dom_maj3_x4, 14 coarse offsets in the constraint sweep), the clean-clone CI run of 070ef42 on 8 cores took 162 s and 1,225 s of CPU for extraction and characterisation (20.4 core-minutes, 0.4 over the budget), and 354 s and 29.5 core-minutes in all. The sessions were not timed one by one in that run.
+
 ## Old and new characterisation
 
 The old characteriser (ca7b71c: 21 ns blocks for dom_xor3_dr, gear, trtol 0.15, largest step 0.1 ns) and the new one were run on dom_maj3_x1 and dom_xor3_dr_x1 at tt and their Liberty compared by `tclsh char/compare.tcl OLD.lib NEW.lib dom_maj3_x1 dom_xor3_dr_x1`, at the table points that both hold (dom_xor3_dr_x1 now has 16 of its 25). The new file's fall constraint tables (18) have nothing to be compared with.
