@@ -2,11 +2,11 @@ namespace eval corners {
     variable keys {name process vdd temp}
 }
 
-# The [[corner]] tables of a TOML file, each as a dict of name, process,
-# vdd and temp. Lines of other tables are passed over; a corner line that
-# does not parse, a missing key or a second corner of one name is an error.
-proc corners::read {path} {
-    variable keys
+# The [[corner]] tables of a TOML file in file order, each as a dict of its
+# first line number and its entries, as {number key value} with the value
+# as written. Lines of other tables are passed over; a corner line that does
+# not parse is an error.
+proc corners::tables {path} {
     if {![file isfile $path]} {
         error "corners: no file $path"
     }
@@ -14,34 +14,48 @@ proc corners::read {path} {
     set lines [split [::read $in] \n]
     close $in
 
-    set corners {}
+    set tables {}
     set current ""
     set number 0
-    foreach line $lines {
+    foreach line [concat $lines {{[end]}}] {
         incr number
         set text [string trim [regsub {#.*$} $line ""]]
         if {$text eq ""} continue
         if {[string index $text 0] eq "\["} {
             if {$current ne ""} {
-                lappend corners [finish $path $current]
+                lappend tables $current
             }
-            set current [expr {$text eq "\[\[corner\]\]" ? [dict create line $number] : ""}]
+            set current [expr {$text eq "\[\[corner\]\]" ? [dict create line $number entries {}] : ""}]
             continue
         }
         if {$current eq ""} continue
         if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $text -> key value]} {
             error "corners: $path line $number does not parse: $line"
         }
-        if {$key ni $keys} continue
-        if {[regexp {^"([^"]*)"$} $value -> string]} {
-            set value $string
-        } elseif {![string is double -strict $value]} {
-            error "corners: $path line $number: $key is neither a string nor a number: $value"
-        }
-        dict set current $key $value
+        dict lappend current entries [list $number $key $value]
     }
-    if {$current ne ""} {
-        lappend corners [finish $path $current]
+    return $tables
+}
+
+# The [[corner]] tables of a limits file, each as a dict of name, process,
+# vdd and temp. A value that is neither a string nor a number, a missing
+# key or a second corner of one name is an error.
+proc corners::read {path} {
+    variable keys
+    set corners {}
+    foreach table [tables $path] {
+        set corner [dict create line [dict get $table line]]
+        foreach entry [dict get $table entries] {
+            lassign $entry number key value
+            if {$key ni $keys} continue
+            if {[regexp {^"([^"]*)"$} $value -> string]} {
+                set value $string
+            } elseif {![string is double -strict $value]} {
+                error "corners: $path line $number: $key is neither a string nor a number: $value"
+            }
+            dict set corner $key $value
+        }
+        lappend corners [finish $path $corner]
     }
 
     if {![llength $corners]} {
@@ -80,36 +94,23 @@ proc corners::finish {path corner} {
 # file order. A corner without a name, or a configuration with no such
 # corner, is an error.
 proc corners::libraries {path} {
-    if {![file isfile $path]} {
-        error "corners: no file $path"
-    }
-    set in [open $path]
-    set lines [split [::read $in] \n]
-    close $in
-
     set names {}
-    set current ""
-    set number 0
-    foreach line [concat $lines {{[end]}}] {
-        incr number
-        set text [string trim [regsub {#.*$} $line ""]]
-        if {[string index $text 0] eq "\["} {
-            if {$current ne ""} {
-                if {![dict exists $current name]} {
-                    error "corners: $path, corner at line [dict get $current line] has no name"
-                }
-                if {[dict get $current lib]} {
-                    lappend names [dict get $current name]
-                }
+    foreach table [tables $path] {
+        set name ""
+        set lib 0
+        foreach entry [dict get $table entries] {
+            lassign $entry number key value
+            if {$key eq "name" && [regexp {^"([^"]+)"$} $value -> string]} {
+                set name $string
+            } elseif {$key eq "lib"} {
+                set lib 1
             }
-            set current [expr {$text eq "\[\[corner\]\]" ? [dict create line $number lib 0] : ""}]
-            continue
         }
-        if {$current eq "" || $text eq ""} continue
-        if {[regexp {^name\s*=\s*"([^"]+)"$} $text -> name]} {
-            dict set current name $name
-        } elseif {[regexp {^lib\s*=} $text]} {
-            dict set current lib 1
+        if {$name eq ""} {
+            error "corners: $path, corner at line [dict get $table line] has no name"
+        }
+        if {$lib} {
+            lappend names $name
         }
     }
     if {![llength $names]} {

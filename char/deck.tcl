@@ -236,14 +236,7 @@ proc deck::discharges {definition} {
     set dynamic [dict values [dict get $graph outputs]]
     set inputs [dict get $definition inputs]
     set precharged [expr {[dict exists $definition precharge] ? [dict get $definition precharge] : {}}]
-    set internal {}
-    foreach device $devices {
-        foreach node [lrange $device 1 2] {
-            if {$node ni $dynamic && $node ne "foot" && $node ni $precharged && $node ni $internal} {
-                lappend internal $node
-            }
-        }
-    }
+    set internal [lmap node [network::internal $graph] {expr {$node in $precharged ? [continue] : $node}}]
 
     set reaches {}
     foreach state [cells::states $inputs] {

@@ -167,14 +167,7 @@ proc cells::plan {name params} {
     }
     dict set plan foot_fingers [expr {$stages == 2 ? max(2, [dict get $plan eval_fingers]) : [dict get $plan eval_fingers]}]
     set nodes [expr {[dict exists $definition precharge] ? [dict get $definition precharge] : {}}]
-    set internal {}
-    foreach device [dict get $plan network devices] {
-        foreach node [lrange $device 1 2] {
-            if {$node ne $network::foot && $node ni [dict values [dict get $plan network outputs]] && $node ni $internal} {
-                lappend internal $node
-            }
-        }
-    }
+    set internal [network::internal [dict get $plan network]]
     foreach node $nodes {
         if {$node ni $internal} {
             error "$name: secondary precharge on '$node', which is not an internal node of the evaluate network ([join $internal {, }])"

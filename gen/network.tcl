@@ -257,6 +257,22 @@ proc network::compare {inputs first second} {
 
 # Schematic instance names: M<input>, then M<input>_2 and so on for the
 # second and later devices on one input
+# Nodes of the network other than the dynamic nodes and the foot, in the
+# order the devices first name them
+proc network::internal {graph} {
+    variable foot
+    set dynamic [dict values [dict get $graph outputs]]
+    set internal {}
+    foreach device [dict get $graph devices] {
+        foreach node [lrange $device 1 2] {
+            if {$node ne $foot && $node ni $dynamic && $node ni $internal} {
+                lappend internal $node
+            }
+        }
+    }
+    return $internal
+}
+
 proc network::names {graph} {
     set names {}
     set seen [dict create]

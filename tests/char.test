@@ -106,6 +106,10 @@ test corners-2.3 {a corner with no name fails} -body {
     corners::libraries [case config_unnamed.toml]
 } -returnCodes error -match glob -result {corners: *config_unnamed.toml, corner at line 1 has no name}
 
+test corners-2.5 {a configuration corner line that does not parse fails} -body {
+    corners::libraries [case config_garbled.toml]
+} -returnCodes error -match glob -result {*line 3 does not parse: lib \["lib/a.lib"\]}
+
 test corners-2.4 {a missing configuration fails} -body {
     corners::libraries [case no_such.toml]
 } -returnCodes error -match glob -result {corners: no file *no_such.toml}

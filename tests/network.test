@@ -217,4 +217,8 @@ test network-4.6 {a function whose second output disagrees is refused on a legal
     set message
 } -match glob -result {function xor3: network gives Y_N = *, which differs from * at CLK=1 A=0 A_N=1 B=1 B_N=0 C=1 C_N=0}
 
+test network-3.1 {the internal nodes leave out the dynamic nodes and the foot} -body {
+    list [network::internal [cells::network maj3]] [network::internal [cells::network xor3]]
+} -result {{n1 n2} {n_a n_an odd even}}
+
 cleanupTests
