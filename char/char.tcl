@@ -78,6 +78,8 @@ proc char::spiceinit {folder} {
 # RUNS
 # Decks run in parallel, one ngspice thread each, up to the job count. A
 # deck that ngspice stops on leaves a log that results::parse refuses.
+# ngspice's messages go to a file of their own (NAME.err): written to the
+# same file, an unbuffered note could land inside a buffered value line.
 proc char::run {decks jobs} {
     variable running
     variable failures
@@ -105,7 +107,9 @@ proc char::start {deck} {
     set log [file rootname $deck].log
     # The shell keeps the pipe open until ngspice exits, so the end of the
     # pipe marks the end of the run and close never waits on a live job.
-    set command [list env OMP_NUM_THREADS=1 sh -c "cd [list $folder] && ngspice -b [list [file tail $deck]] > [list [file tail $log]] 2>&1"]
+    set err [file rootname $deck].err
+    set command [list env OMP_NUM_THREADS=1 sh -c \
+        "cd [list $folder] && ngspice -b [list [file tail $deck]] > [list [file tail $log]] 2> [list [file tail $err]]"]
     set channel [open |$command r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list char::finish $channel $deck]
@@ -216,7 +220,8 @@ proc char::main {argv} {
             file mkdir $folder
             spiceinit $folder
             set deck [file join $folder $name.sp]
-            foreach old [glob -nocomplain [file rootname $deck].log [file rootname $deck].slew*.log] {
+            foreach old [glob -nocomplain [file rootname $deck].log [file rootname $deck].slew*.log \
+                    [file rootname $deck].err [file rootname $deck].slew*.err] {
                 file delete -force $old
             }
             set info [deck::write $name $definition [dict get $params drive] $corner $netlist \
@@ -228,7 +233,7 @@ proc char::main {argv} {
 
             # Fall constraints of the data inputs, in a session of their own
             set constraint_deck [file join $folder $name.constraints.sp]
-            file delete -force [file rootname $constraint_deck].log
+            file delete -force [file rootname $constraint_deck].log [file rootname $constraint_deck].err
             set plan [constraints::write $name $definition [dict get $params drive] $corner $netlist \
                 [dict get $models [dict get $corner process]] $constraint_deck]
             dict set constraint_plans $name [dict get $corner name] $plan
@@ -254,14 +259,16 @@ proc char::main {argv} {
             set values [dict create]
             foreach part [dict get $info parts] {
                 lassign $part deck expected
-                set values [dict merge $values [results::parse [file rootname $deck].log $expected]]
+                set values [dict merge $values [results::parse [file rootname $deck].log $expected \
+                    [file rootname $deck].err]]
             }
             set size [generate::check_size [file join $build lef $name.lef]]
             set area [expr {[lindex $size 0] * [lindex $size 1]}]
             set cell [figures $name [dict get $plans $name] $info $values $area]
             set plan [dict get $constraint_plans $name $corner_name]
             dict set cell constraints [constraints::values $plan \
-                [results::parse [file rootname [dict get $plan path]].log [dict get $plan measures]]]
+                [results::parse [file rootname [dict get $plan path]].log [dict get $plan measures] \
+                    [file rootname [dict get $plan path]].err]]
             lappend cells $cell
         }
         set path [file join $build lib ${liberty::library}__$corner_name.lib]

@@ -2,8 +2,10 @@ namespace eval results {}
 
 # Every "name = value" line of an ngspice log. The log must end its deck
 # (the control block echoes "deck done"), carry no error line, and give
-# each expected name exactly once as a number.
-proc results::parse {path expected} {
+# each expected name exactly once as a number. messages names the file of
+# ngspice's own messages where they were kept apart, which must exist and
+# carry no error line either.
+proc results::parse {path expected {messages ""}} {
     if {![file isfile $path]} {
         error "no ngspice log $path"
     }
@@ -11,9 +13,21 @@ proc results::parse {path expected} {
     set text [read $in]
     close $in
 
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y} $line]} {
-            error "$path: ngspice reports: [string trim $line]"
+    # ngspice's own messages, when they were written to a file of their own
+    set checked [list $path $text]
+    if {$messages ne ""} {
+        if {![file isfile $messages]} {
+            error "no ngspice message file $messages"
+        }
+        set in [open $messages]
+        lappend checked $messages [read $in]
+        close $in
+    }
+    foreach {file content} $checked {
+        foreach line [split $content \n] {
+            if {[regexp -nocase {^\s*(error|fatal)\y} $line]} {
+                error "$file: ngspice reports: [string trim $line]"
+            }
         }
     }
     if {![regexp -line {^deck done$} $text]} {

@@ -672,6 +672,18 @@ test parse-1.7 {a missing log is an error} -body {
     results::parse [case no_such.log] $names
 } -returnCodes error -match glob -result {no ngspice log *no_such.log}
 
+test parse-1.9 {notes in the message file pass with a whole log} -body {
+    dict get [results::parse [case char_good.out] $names [case ngspice_notes.err]] d_e1_p1
+} -result 1.5e-10
+
+test parse-1.10 {an error line in the message file is an error} -body {
+    results::parse [case char_good.out] $names [case ngspice_error.err]
+} -returnCodes error -match glob -result {*ngspice_error.err: ngspice reports: Error: singular matrix*}
+
+test parse-1.11 {a message file that is missing is an error} -body {
+    results::parse [case char_good.out] $names [case no_such.err]
+} -returnCodes error -match glob -result {no ngspice message file *no_such.err}
+
 # WORST AND GREATEST
 test greatest-1.1 {the greater value last} -body {
     results::greatest {1.0 3.0}

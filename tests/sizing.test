@@ -462,6 +462,19 @@ test parse-1.5 {a contention delay that fails is kept as failed} -body {
     dict get [sizing::parse [case sizing_no_evaluation.out] $expected $optional] delay_contention_x1_r0p3_11
 } -result failed
 
+test parse-1.10 {a failed contention delay reported in the message file is kept as failed} -body {
+    dict get [sizing::parse [case sizing_no_evaluation_split.out] $expected $optional \
+        [case sizing_no_evaluation_split.err]] delay_contention_x1_r0p3_11
+} -result failed
+
+test parse-1.11 {an error line in the message file fails} -body {
+    sizing::parse [case sizing_good.out] $expected $optional [case ngspice_error.err]
+} -returnCodes error -match glob -result {*ngspice reports: Error: singular matrix*}
+
+test parse-1.12 {a message file that is missing fails} -body {
+    sizing::parse [case sizing_good.out] $expected $optional [case no_such.err]
+} -returnCodes error -match glob -result {no ngspice message file *no_such.err}
+
 test parse-1.6 {a failed contention delay is recorded as no evaluation} -body {
     set values [sizing::parse [case sizing_no_evaluation.out] $expected $optional]
     set deck [dict create corner ss_100C_1v60 cases [list \

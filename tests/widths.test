@@ -122,9 +122,13 @@ proc currents {} {
     set out [open [file join $folder .spiceinit] w]
     puts $out "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $out
-    set log [exec sh -c "cd [list $folder] && ngspice -b currents.sp 2>&1"]
-    if {![regexp -line {^deck done$} $log]} {
-        error "ngspice did not finish the current deck:\n$log"
+    # Messages to a file of their own, so that none lands inside a value line
+    set log [exec sh -c "cd [list $folder] && ngspice -b currents.sp 2> currents.err"]
+    set in [open [file join $folder currents.err]]
+    set messages [read $in]
+    close $in
+    if {![regexp -line {^deck done$} $log] || [regexp -line -nocase {^\s*(error|fatal)\y} $messages]} {
+        error "ngspice did not finish the current deck:\n$log\n$messages"
     }
     set values {}
     foreach {whole name value} [regexp -all -inline -line {^(i\(v\w+\))\s+=\s+(\S+)$} $log] {

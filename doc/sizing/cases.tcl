@@ -707,16 +707,27 @@ proc sizing::write {path text} {
 # finite number. A measure of the optional list may fail instead (ngspice
 # prints "Error: measure NAME ..."), and is then returned as "failed". Any
 # other error line, a missing value or a log that stops early is an error.
-proc sizing::parse {path expected {optional {}}} {
+# messages names the file of ngspice's own messages where they were kept
+# apart from the log, as char::run keeps them; it must exist.
+proc sizing::parse {path expected {optional {}} {messages ""}} {
     if {![file isfile $path]} {
         error "no ngspice log $path"
     }
     set in [open $path]
     set text [read $in]
     close $in
+    set all $text
+    if {$messages ne ""} {
+        if {![file isfile $messages]} {
+            error "no ngspice message file $messages"
+        }
+        set in [open $messages]
+        append all \n [read $in]
+        close $in
+    }
 
     set values [dict create]
-    foreach line [split $text \n] {
+    foreach line [split $all \n] {
         if {[regexp -nocase {^\s*error:\s*measure\s+(\S+)\s} $line -> name] && $name in $optional} {
             if {[dict exists $values $name]} {
                 error "$path: $name is given twice"
@@ -1075,7 +1086,8 @@ proc sizing::run_decks {decks out limits models jobs template} {
     char::run [lmap entry $order {lindex $entry 1}] $jobs
 
     dict for {path run} $runs {
-        set values [parse [file rootname $path].log [dict get $run measures] [dict get $run optional]]
+        set values [parse [file rootname $path].log [dict get $run measures] [dict get $run optional] \
+            [file rootname $path].err]
         dict set runs $path figures [figures $run $values [dict get $run vdd]]
         dict set runs $path time [dict get $char::times $path]
     }
