@@ -1,6 +1,6 @@
 # Characterisation
 
-Each cell is characterised on the netlist that `signoff extract` writes (`build/extracted/CELL.spice`), at the corners to which `signoff/domino.toml` gives a Liberty file: tt_025C_1v80 and ss_100C_1v60. The third corner of the specification, sf_125C_1v95, exists for the noise rows of the benches and has no Liberty, so it is not characterised and sign-off notes it as a corner with no lib. `char/char.tcl` writes the sessions, runs them in parallel up to the core count with one ngspice thread each, and writes one Liberty file per corner from their logs.
+Each cell is characterised on the netlist that `signoff extract` writes (`build/extracted/CELL.spice`), at the corners to which `signoff/domino.toml` gives a Liberty file: tt_025C_1v80 and ss_100C_1v60. The third corner of the specification, sf_125C_1v95, exists for the noise rows of the benches and has no Liberty, so it is not characterised and sign-off notes it as a corner with no lib. `char/char.tcl` writes the sessions, runs them in parallel up to the core count with one ngspice thread each, and writes one Liberty file per corner from their logs. ngspice's own messages go to a second file beside each log (`NAME.err`), and an error line in either fails the run. Written to one file, an unbuffered gmin-stepping note once landed inside a leakage value (clean-clone CI of d524b24), and the reader refused the garbled number.
 
 ## Models
 
