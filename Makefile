@@ -4,6 +4,7 @@ SHELL := /bin/bash
 BUILD := build
 PLACEMENTS := $(wildcard tile/*.place)
 LEAF_CELLS := $(shell awk '$$1 == "cell" {print $$2}' library.tcl)
+FOOTER_CELLS := $(shell awk '$$1 == "footer" {print $$2}' library.tcl)
 
 # Each recipe line of a timed step reports its wall time and the user and
 # system time of every process it ran, so that core-minutes can be read off
@@ -33,17 +34,21 @@ cell:
 	fi
 
 # Liberty at every corner of the locked specification and the Verilog
-# models, from the layouts already in build/
+# models, from the layouts already in build/. The footer columns are
+# extracted as well, for the switch bench's own tests.
 characterisation:
-	signoff extract signoff/domino.toml $(LEAF_CELLS)
+	signoff extract signoff/domino.toml $(LEAF_CELLS) $(FOOTER_CELLS)
 	tclsh char/char.tcl -build $(BUILD)
 	tclsh gen/verilog.tcl -lib $(BUILD)/lib -out $(BUILD)/verilog
 
-# Copies the rebuilt views into the committed ones and writes the datasheets
+# Copies the rebuilt views into the committed ones and writes the
+# datasheets. A footer's page quotes the switch bench's figures, so the
+# bench is run first.
 views: all
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
+	signoff sim signoff/domino.toml switch
 	tclsh gen/datasheet.tcl -build $(BUILD)
 
 test:

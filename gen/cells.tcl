@@ -2,6 +2,7 @@ source [file join [file dirname [file normalize [info script]]] network.tcl]
 
 namespace eval cells {
     variable library [dict create]
+    variable footers [dict create]
 
     # FUNCTIONS
     # Each evaluate network is a series-parallel expression ("&" in series,
@@ -91,9 +92,22 @@ proc cell {name args} {
     dict set cells::library $name $args
 }
 
+# One footer line of library.tcl, read by gen/footers.tcl
+proc footer {name args} {
+    if {[llength $args] % 2} {
+        error "$name: fields must come in name and value pairs"
+    }
+    if {[dict exists $cells::footers $name] || [dict exists $cells::library $name]} {
+        error "$name: cell is listed twice"
+    }
+    dict set cells::footers $name $args
+}
+
 proc cells::load {path} {
     variable library
+    variable footers
     set library [dict create]
+    set footers [dict create]
     source $path
     return $library
 }

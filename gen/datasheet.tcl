@@ -2,7 +2,9 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root gen generate.tcl]
+source [file join $root gen footers.tcl]
 source [file join $root gen libread.tcl]
+source [file join $root benches switch.tcl]
 source [file join $root char deck.tcl]
 
 namespace eval datasheet {
@@ -519,12 +521,202 @@ proc datasheet::page {name params build lib} {
     return "[join $page \n]\n"
 }
 
+# FOOTER COLUMNS
+# Figures of the switch bench: rows of the specification first, then the
+# figures that only describe the wake
+namespace eval datasheet {
+    variable switch_figures {
+        bounce_mv        {bounce, the largest step (mV)}
+        bounce_wait_mv   {bounce, WAIT_N step (mV)}
+        bounce_sleep_mv  {bounce, SLEEP_N step (mV)}
+        bounce_bypass_mv {bounce, BYPASS step (mV)}
+        active_vgnd_v    {VGND_V with BYPASS high, clocked at 250 MHz (V)}
+        active_vgnd_board_v {the same against the board ground (V)}
+        diode_vgnd_v     {VGND_V on the diode before BYPASS rises (V)}
+        wake_time_ns     {wake time from SLEEP_N (ns)}
+        sleep_gated_na   {sleep current behind the switch (nA)}
+        sleep_ungated_na {sleep current on the true ground (nA)}
+        leak_ratio_pct   {sleep current ratio (%)}
+    }
+    variable footer_corners {tt_025C_1v80 ss_100C_1v60 sf_125C_1v95}
+}
+
+# "name = number" lines that a run printed, every one a number
+proc datasheet::printed_figures {path} {
+    if {![file isfile $path]} {
+        error "no bench output $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "$path: $name is not a number: '$value'"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# Largest value of each switch row in the locked specification
+proc datasheet::switch_limits {} {
+    set path [file join $::root signoff domino.limits.toml]
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set limits [dict create]
+    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
+        set start [lindex $block 1]
+        set rest [string range $text $start end]
+        set end [string first {[[} $rest 2]
+        set body [expr {$end < 0 ? $rest : [string range $rest 0 $end]}]
+        if {[regexp {figure\s*=\s*"switch\.([a-z_]+)"} $body -> figure]
+                && [regexp {\nmax\s*=\s*([0-9.]+)} $body -> max]} {
+            dict set limits $figure $max
+        }
+    }
+    return $limits
+}
+
+# A parameter of the bench deck, as written
+proc datasheet::deck_parameter {deck name} {
+    set in [open $deck]
+    set text [read $in]
+    close $in
+    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)" $text -> value]} {
+        error "$deck: no .param $name"
+    }
+    return $value
+}
+
+# A time of the deck, such as 20n or 500p, in ns
+proc datasheet::deck_ns {value} {
+    set scale {f 1e-6 p 1e-3 n 1 u 1e3}
+    if {![regexp {^([0-9.]+)([fpnu])$} $value -> number unit] || ![string is double -strict $number]} {
+        error "cannot read the time '$value' of the bench deck"
+    }
+    return [trim [format %.3f [expr {$number * [dict get $scale $unit]}]]]
+}
+
+proc datasheet::footer_page {name params build run} {
+    variable switch_figures
+    variable footer_corners
+    set plan [footers::plan $name $params]
+    set bits [dict get $plan bits]
+    set multiple [dict get $params wait_multiple]
+
+    # SOURCES
+    set lef [file join $build lef $name.lef]
+    if {![file isfile $lef]} {
+        error "no LEF abstract $lef"
+    }
+    lassign [generate::check_size $lef $bits] width height
+    # The deck prints its figures into run.log and the post script adds
+    # the largest step bounce in post.log.
+    set figures [dict create]
+    foreach corner $footer_corners {
+        set log [file join $run $corner run.log]
+        if {![file isfile $log]} {
+            error "no bench output $log"
+        }
+        set in [open $log]
+        set text [read $in]
+        close $in
+        if {[catch {switch_bench::parse $text} printed]} {
+            error "$log: $printed"
+        }
+        set post [printed_figures [file join $run $corner post.log]]
+        if {![dict exists $post bounce_mv]} {
+            error "[file join $run $corner post.log]: no bounce_mv"
+        }
+        dict set printed bounce_mv [dict get $post bounce_mv]
+        foreach figure [dict keys $switch_figures] {
+            dict set figures $corner $figure [dict get $printed $figure]
+        }
+    }
+    set limits [switch_limits]
+    foreach figure {bounce_mv active_vgnd_v leak_ratio_pct} {
+        if {![dict exists $limits $figure]} {
+            error "the specification has no limit on switch.$figure"
+        }
+    }
+    set deck [file join $::root benches switch.sp]
+    set delay [deck_ns [deck_parameter $deck bypass_delay]]
+    set edge [deck_ns [deck_parameter $deck bypass_edge]]
+    set wait [trim [format %.3f [expr {[deck_ns [deck_parameter $deck t_sleep]] - [deck_ns [deck_parameter $deck t_wait]]}]]]
+    set control_edge [deck_ns [deck_parameter $deck control_edge]]
+
+    # TEXT
+    lappend page "*Generated by gen/datasheet.tcl from library.tcl, the LEF abstract and the switch bench's run. Do not edit.*"
+    lappend page "" "# $name" ""
+    lappend page "$name is the diode-based trimode footer of the ground-bounce paper (section II) with a bypass N3 across its diode, at wait multiple $multiple.\
+        It is a column [expr {$bits == 1 ? "one bit row" : "$bits bit rows"}] tall, placed on the left of a macro's rows,\
+        and switches their virtual ground VGND_V to the true ground VGND.\
+        It has no logic, so it has no Liberty, and its Verilog model holds only its ports."
+    lappend page "" "## Devices" ""
+    lappend page "| device | kind | from | to | gate | W/L (um) | fingers |" "|---|---|---|---|---|---|---|"
+    set rows {
+        N1 {nfet_01v8 VGND_V VMID SLEEP_N}
+        N2 {nfet_01v8_lvt VMID VGND {VMID (diode)}}
+        C1 {{nfet_01v8 gate capacitor} VMID VGND {source, drain and body on VGND}}
+        P1 {{pfet_01v8_hvt, n-well on VBP} VGND_V VGND WAIT_N}
+        N3 {nfet_01v8 VMID VGND BYPASS}
+    }
+    foreach {device row} $rows {
+        lassign $row kind from to gate
+        set sizes [dict get $plan devices $device]
+        set total [trim [format %.3f [expr {[dict get $sizes W] * [dict get $sizes m]}]]]
+        lappend page "| $device | $kind | $from | $to | $gate | $total/[trim [dict get $sizes L]] | [dict get $sizes m] |"
+    }
+    lappend page "" "C1's gate sits on VMID, so its W/L gives its gate area. P1 is the wait multiple times 1.0 um."
+    lappend page "" "## Modes" ""
+    lappend page "| mode | SLEEP_N | WAIT_N | BYPASS | VGND_V |" "|---|---|---|---|---|"
+    lappend page "| sleep | 0 | 1 | 0 | floats up towards VPWR |"
+    lappend page "| wait | 0 | 0 | 0 | pulled down through P1 |"
+    lappend page "| active on the diode | 1 | 1 | 0 | one diode drop above VGND |"
+    lappend page "| active | 1 | 1 | 1 | near VGND, through N1 and N3 |"
+    lappend page "" "The wake runs sleep, wait, active on the diode and active, with CLK held low until BYPASS is high.\
+        Sleep entry lowers BYPASS first.\
+        The bench waits $wait ns in wait, and BYPASS rises $delay ns after SLEEP_N over a $edge ns edge."
+    lappend page "" "SLEEP_N and WAIT_N must rise over no less than $control_edge ns, as the bench drives them.\
+        N1's gate charge reaches the true ground through its channel and body as SLEEP_N rises,\
+        and with faster edges it sets the bounce of the SLEEP_N step, more than the charge that VGND_V gives up."
+    lappend page "" "## Pins" ""
+    lappend page "| pin | direction | layer | description |" "|---|---|---|---|"
+    lappend page "| SLEEP_N | input | li, bottom left | sleep device N1, low in sleep and wait |"
+    lappend page "| WAIT_N | input | li, top left | wait pfet P1, low in wait |"
+    lappend page "| BYPASS | input | li, bottom left | bypass N3 across the diode, high in active mode |"
+    lappend page "| VGND_V | inout | met1 rails | virtual ground of the rows, on their VGND rails |"
+    lappend page "| VGND | inout | met2 straps | true ground, on the rows' VNB straps |"
+    lappend page "| VPWR | inout | met1 rails | passes through to the rows, reaches no device |"
+    lappend page "| VBP | inout | li, n-well tap | P1's n-well, at VPWR unless biased |"
+    lappend page "" "## Layout" ""
+    lappend page "!\[$name layout\]($name.png)" ""
+    lappend page "The column is [trim $width] um wide and [trim $height] um tall ([figure [expr {$width * $height}]] um2), as its LEF abstract gives."
+    lappend page "" "## Switch bench" ""
+    lappend page "Figures of the switch bench, as its last `signoff sim signoff/domino.toml switch` run printed them, on the extracted switch with the adder's twelve x1 leaf cells (four times two dom_maj3_x1 and one dom_xor3_dr_x1) behind it and the specification's ground pin model (0.5 ohm, 10 nH, 2 pF)."
+    lappend page "" "VGND_V is taken against the chip ground, which carries the cells' VNB,\
+        because the chip ground rings on the pin model while the cells are clocked.\
+        The ratio of sleep currents compares the cells behind the switch with the same cells on the true ground, CLK low."
+    lappend page "" "| figure | limit | [join $footer_corners { | }] |" "|---|---|---|---|---|"
+    foreach {figure words} $switch_figures {
+        set limit [expr {[dict exists $limits $figure] ? "at most [dict get $limits $figure]" : ""}]
+        set values [lmap corner $footer_corners {figure [dict get $figures $corner $figure]}]
+        lappend page "| $words | $limit | [join $values { | }] |"
+    }
+    return "[join $page \n]\n"
+}
+
 proc datasheet::main {argv} {
     set library [file join $::root library.tcl]
     set build [file join $::root build]
     set lib [file join $::root lib]
     set out [file join $::root doc datasheets]
     set pictures 1
+    set switch_run [file join $::root build signoff domino.sim.switch spec switch]
     set names {}
     while {[llength $argv]} {
         set argv [lassign $argv word]
@@ -534,22 +726,31 @@ proc datasheet::main {argv} {
             -lib       { set argv [lassign $argv lib] }
             -out       { set argv [lassign $argv out] }
             -nopicture { set pictures 0 }
+            -switch    { set argv [lassign $argv switch_run] }
             default  {
                 if {[string index $word 0] eq "-"} {
-                    error "unknown option $word (-build DIR, -lib DIR, -out DIR, -library FILE, -nopicture)"
+                    error "unknown option $word (-build DIR, -lib DIR, -out DIR, -library FILE, -switch DIR, -nopicture)"
                 }
                 lappend names $word
             }
         }
     }
     set cells [cells::load $library]
+    set footers $cells::footers
     if {![llength $names]} {
-        set names [dict keys $cells]
+        set names [concat [dict keys $cells] [dict keys $footers]]
     }
 
     # Every page is made before anything is written
     set pages {}
     foreach name $names {
+        if {[dict exists $footers $name]} {
+            if {[catch {footer_page $name [dict get $footers $name] $build $switch_run} text]} {
+                error "$name: $text"
+            }
+            lappend pages $name $text
+            continue
+        }
         if {![dict exists $cells $name]} {
             error "$name: not in $library"
         }

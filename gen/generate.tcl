@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root gen template.tcl]
 source [file join $root gen cells.tcl]
+source [file join $root gen footers.tcl]
 source [file join $root gen schematic.tcl]
 
 namespace eval generate {}
@@ -23,16 +24,20 @@ proc generate::magicrc {} {
     return $path
 }
 
-# A LEF abstract must be one bit pitch tall and whole columns wide
-proc generate::check_size {path} {
+# A LEF abstract must be one bit pitch tall, or bits pitches for a
+# footer column, and whole columns wide
+proc generate::check_size {path {bits 1}} {
     set in [open $path]
     set text [read $in]
     close $in
     if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
         error "$path: no SIZE line"
     }
-    if {abs($height - $template::pitch) > 1e-6} {
-        error "$path: height $height um is not the bit pitch $template::pitch um"
+    if {abs($height - $bits * $template::pitch) > 1e-6} {
+        if {$bits == 1} {
+            error "$path: height $height um is not the bit pitch $template::pitch um"
+        }
+        error "$path: height $height um is not $bits bit pitches of $template::pitch um"
     }
     if {[catch {template::columns $width} message]} {
         error "$path: $message"
@@ -53,13 +58,28 @@ proc generate::run_magic {script log} {
 # Schematic, layout, GDS and LEF of one cell
 proc generate::cell {name params build} {
     set plan [cells::plan $name $params]
+    schematic::netlist [cells::template $name $params] $name [cells::devices $plan] \
+        [file join [folders $build] schematic]
+    draw $name domino.tcl "layout::domino [list $plan]" 1 $build
+}
 
+# Schematic, layout, GDS and LEF of one footer column
+proc generate::footer_cell {name params build} {
+    set plan [footers::plan $name $params]
+    schematic::netlist [dict get $plan template] $name [footers::devices $plan] \
+        [file join [folders $build] schematic]
+    draw $name footer.tcl "footer::column [list $plan]" [dict get $plan bits] $build
+}
+
+proc generate::folders {build} {
     foreach folder {schematic magic mag gds lef} {
         file mkdir [file join $build $folder]
     }
-    schematic::netlist [cells::template $name $params] $name [cells::devices $plan] \
-        [file join $build schematic]
+    return $build
+}
 
+# Runs one layout procedure in Magic and writes the cell's views
+proc generate::draw {name procedures geometry bits build} {
     set job [file join $build magic $name.tcl]
     set mag [file join $build mag $name]
     set gds [file join $build gds $name.gds]
@@ -67,9 +87,9 @@ proc generate::cell {name params build} {
     set out [open $job w]
     puts $out "source [list [file join $::root gen template.tcl]]"
     puts $out "source [list [file join $::root gen network.tcl]]"
-    puts $out "source [list [file join $::root gen layout domino.tcl]]"
+    puts $out "source [list [file join $::root gen layout $procedures]]"
     puts $out "source [list [file join $::root gen layout magic.tcl]]"
-    puts $out "magic_paint $name \[layout::domino [list $plan]\]"
+    puts $out "magic_paint $name \[$geometry\]"
     puts $out "magic_write $name [list $mag] [list $gds] [list $lef]"
     puts $out "quit -noprompt"
     close $out
@@ -83,7 +103,7 @@ proc generate::cell {name params build} {
             error "$name: magic wrote no $path"
         }
     }
-    check_size $lef
+    check_size $lef $bits
     stamp_lef $lef
 }
 
@@ -111,20 +131,32 @@ proc generate::main {argv} {
         }
     }
     set cells [cells::load $library]
+    set footers [footers::all $library]
     if {![llength $names]} {
-        set names [dict keys $cells]
+        set names [concat [dict keys $cells] [dict keys $footers]]
     }
 
     # Every parameter set is checked before any view is written.
     magicrc
     foreach name $names {
-        if {![dict exists $cells $name]} {
+        if {[dict exists $cells $name]} {
+            cells::plan $name [dict get $cells $name]
+        } elseif {[dict exists $footers $name]} {
+            footers::plan $name [dict get $footers $name]
+        } else {
             error "$name: not in $library"
         }
-        cells::plan $name [dict get $cells $name]
     }
+    # Wait multiples that the library does not hold are drawn for the
+    # study, apart from the library's views.
     foreach name $names {
-        cell $name [dict get $cells $name] $build
+        if {[dict exists $cells $name]} {
+            cell $name [dict get $cells $name] $build
+        } elseif {[dict exists $cells::footers $name]} {
+            footer_cell $name [dict get $footers $name] $build
+        } else {
+            footer_cell $name [dict get $footers $name] [file join $build study]
+        }
         puts "generated $name"
     }
 }

@@ -2,7 +2,7 @@
 
 diode-domino is a SKY130 library of footed domino gates with keepers, and of the diode-based footer switches of the ground-bounce paper. The cells are pitch-matched into bit slices, and the slices are tiled into a power-gated 4-bit ripple adder macro. It is meant for designers who tape out power-gated datapaths on multi-project shuttles and measure their wake-up ground bounce and standby leakage.
 
-Every cell comes from one Tcl generator. A line of `library.tcl` (function, drive, keeper ratio) becomes an xschem schematic, a Magic layout and a LEF abstract. The characteriser in `char/` turns the extracted layout into Liberty at the typical and slow corners, and the generator then writes a Verilog model and a one-page datasheet.
+Every cell comes from one Tcl generator. A line of `library.tcl` (function, drive, keeper ratio, or for a footer switch its widths, wait multiple and bits) becomes an xschem schematic, a Magic layout and a LEF abstract. The characteriser in `char/` turns the extracted layout into Liberty at the typical and slow corners, and the generator then writes a Verilog model and a one-page datasheet.
 
 ## Status
 
@@ -27,6 +27,8 @@ Sizes are the LEF abstracts in `lef/`. The 12-track bit pitch and the cell's own
 
 One bit of the planned adder takes two dom_maj3_x1 (the carry on both rails) and one dom_xor3_dr_x1, 88.21 um2, where sky130_fd_sc_hd__fa_1 takes 20.02 um2.
 
+The footer switch sw_trimode_m15 is the diode-based trimode footer of the ground-bounce paper (section II) with a bypass N3 across its diode, at wait multiple 15. It is a column four bit rows tall (16.56 x 16.32 um, 270.3 um2) that abuts the rows of a 4-bit macro on their left with no routing: VGND_V on met1 at the rows' VGND rails and the true ground VGND on met2 at their VNB straps. It holds N1 and N2 at 50 um, N3 at 30 um, C1 at 10/2 um and P1 at 15 um. It passes DRC, LVS, extraction and the LEF check, and its switch bench (`benches/switch.sp`), with the adder's twelve x1 leaf cells behind it, meets the bounce, active VGND_V and sleep current rows at all three corners. SLEEP_N and WAIT_N must rise over no less than 1 ns. The column is described in `doc/footer.md`, its sizing in `doc/sizing/sw_trimode.md`, and its figures in its datasheet. The generator also draws the other wait multiples (1, 3, 6, 9 and 13) into `build/study/` for the study.
+
 ## Timing a design with the cells
 
 A domino input may rise while CLK is high but must not fall then, so every data input of every cell carries a hold_falling and a setup_rising check of its falling edge against CLK. OpenSTA takes the hold_falling check against the CLK fall before the launching edge, which passes an input launched by the rising CLK edge that falls early in evaluate. A design that uses the cells must therefore carry this line in its SDC, with clk replaced by the clock on the cells' CLK pins:
@@ -44,16 +46,17 @@ The `-rise_from` must stay, because without it the check of inputs launched by t
 |---|---|---|
 | LEF abstract | `lef/` | Magic, through `gen/generate.tcl` and `tile/tile.tcl` |
 | Liberty at tt_025C_1v80 and ss_100C_1v60 | `lib/` | `char/char.tcl` on `build/extracted/CELL.spice` |
-| Verilog model with specify | `verilog/` | `gen/verilog.tcl` from the typical Liberty; the array's model from `tile/tile.tcl` |
-| datasheet and layout picture | `doc/datasheets/` | `gen/datasheet.tcl` and `gen/render.py` (KLayout) |
+| Verilog model with specify | `verilog/` | `gen/verilog.tcl` from the typical Liberty; the array's model from `tile/tile.tcl`; the footer's model, ports only, from `library.tcl` |
+| datasheet and layout picture | `doc/datasheets/` | `gen/datasheet.tcl` and `gen/render.py` (KLayout); a footer's page takes its figures from the last `signoff sim signoff/domino.toml switch` run |
 
-The committed views are copies of the ones in `build/`, and sign-off's rebuilt check holds LEF, Liberty and Verilog equal to a fresh build. Liberty tables hold 5 slews by 5 loads, except dom_xor3_dr's, which hold 4 by 4 to keep characterisation within its budget. How the cells are characterised, and what that costs, is in `doc/characterisation.md`. `make test` prints the wall, user and system time of every stage.
+The committed views are copies of the ones in `build/`, and sign-off's rebuilt check holds LEF, Liberty and Verilog equal to a fresh build. The footer has no Liberty, because it has no logic. Liberty tables hold 5 slews by 5 loads, except dom_xor3_dr's, which hold 4 by 4 to keep characterisation within its budget. How the cells are characterised, and what that costs, is in `doc/characterisation.md`. `make test` prints the wall, user and system time of every stage.
 
 ## Build and test
 
 ```
 make                      # every cell and view into build/
 make cell CELL=dom_ao21_x2
+make cell CELL=sw_trimode_m15
 make views                # copy the rebuilt views into lef/, lib/ and verilog/, and write the datasheets
 make test                 # make, the own tests, signoff run, then signoff/pending
 ```

@@ -1,6 +1,6 @@
 # Domino cell layout
 
-Every domino cell is drawn by one procedure, `layout::domino` in `gen/layout/domino.tcl`, from the cell's plan. The plan carries the device sizes and the evaluate network as a graph of devices (input, upper node, lower node), which `gen/network.tcl` reads from the function table in `gen/cells.tcl`. No cell has a case of its own.
+Every domino cell is drawn by one procedure, `layout::domino` in `gen/layout/domino.tcl`, from the cell's plan. The drawing primitives (rectangles, labels, contacts, via stacks and the spacing check between nets) are in `gen/layout/draw.tcl`, which the footer columns of `gen/layout/footer.tcl` share. The plan carries the device sizes and the evaluate network as a graph of devices (input, upper node, lower node), which `gen/network.tcl` reads from the function table in `gen/cells.tcl`. No cell has a case of its own.
 
 ## Floor plan
 
