@@ -140,6 +140,12 @@ The wake time is the SLEEP_N to BYPASS delay and about 2 ns more, because VGND_V
 
 Before the sizing, the first drawn column (sw_trimode_m6 with N1 and N2 at 20 um, N3 at 10 um and P1 at 6 um) gave active_vgnd_v of 0.306 V at tt, 0.262 V at ss and 0.381 V at sf in the bench with the chosen edges and delay, and its stand-in agreed with it to within 0.01 V.
 
+## Wire resistance
+
+The sign-off extraction of the switch, as of the leaf cells, is Magic's capacitance extraction (signoff's `parasitics = "c"`), so the bench holds no resistance of the column's wiring. We ran the bench once on a resistive extraction of sw_trimode_m15 (the same configuration with `parasitics = "rc"` on the switch alone). It read active_vgnd_v of 0.259 V at tt, 0.210 V at ss and 0.313 V at sf, over the limit at sf, with the bounce lower at every corner (12.5, 9.4 and 10.8 mV) and the leakage unchanged.
+
+That netlist is not a fair model of the column. Magic's resistance extraction ties the nfets' bodies to VGND through resistors of 0.3 to 1000 Mohm, and it lumps each device's drain and source at one point, so that the current of a 12.5 um finger reaches its li stripe at that point and runs along it (N1's first drain finger reaches the VGND_V port through 96 and 106 ohm). The drawn stripes take their current through contacts spread over the whole finger and a met1 strap in every bit row. With every body tied to VGND by hand, the same netlist read 0.245 V at tt and 0.300 V at sf, which we take as an upper bound on what the wiring adds. A hand estimate of the drawn path (met1 straps, mcon and licon arrays, the VMID tracks and the VGND straps in parallel over the bit rows) gives about 2 ohm. The devices themselves take 88 ohm at sf (2 mA forced into VGND_V of the capacitance extraction with SLEEP_N and BYPASS high reads 0.175 V), so the wiring would add about 2 % to the 0.212 V peak, against 88 mV of margin.
+
 ## The chip ground while clocked
 
 While the cells are clocked the chip ground rings at about 1 GHz, and in an early run at tt (N1 at 20 um) it reached 0.37 V of amplitude by the eighth cycle. The fourth harmonic of the 250 MHz clock falls on the resonance of the 10 nH with the 2 pF and the cells' capacitance, and nothing on chip damps it. VGND_V against the board ground therefore reaches 0.41 V at tt and 0.46 V at sf with the chosen sizes, of which the drop across the switch is 0.17 V and 0.22 V. The bench judges VGND_V against the chip ground, the cells' VNB, which is the quantity that the contention row's 0.3 V stands for, and prints the board figure beside it.
