@@ -110,11 +110,10 @@ proc footers::variants {name params} {
     return $variants
 }
 
-# Every footer cell that the library's lines make
-proc footers::all {library} {
-    cells::load $library
+# Every footer cell that the library's footer lines make
+proc footers::all {lines} {
     set all [dict create]
-    dict for {name params} $cells::footers {
+    dict for {name params} $lines {
         set all [dict merge $all [variants $name $params]]
     }
     return $all

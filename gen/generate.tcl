@@ -131,7 +131,7 @@ proc generate::main {argv} {
         }
     }
     set cells [cells::load $library]
-    set footers [footers::all $library]
+    set footers [footers::all $cells::footers]
     if {![llength $names]} {
         set names [concat [dict keys $cells] [dict keys $footers]]
     }

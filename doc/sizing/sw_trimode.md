@@ -144,7 +144,7 @@ Before the sizing, the first drawn column (sw_trimode_m6 with N1 and N2 at 20 um
 
 The sign-off extraction of the switch, as of the leaf cells, is Magic's capacitance extraction (signoff's `parasitics = "c"`), so the bench holds no resistance of the column's wiring. We ran the bench once on a resistive extraction of sw_trimode_m15 (the same configuration with `parasitics = "rc"` on the switch alone). It read active_vgnd_v of 0.259 V at tt, 0.210 V at ss and 0.313 V at sf, over the limit at sf, with the bounce lower at every corner (12.5, 9.4 and 10.8 mV) and the leakage unchanged.
 
-That netlist is not a fair model of the column. Magic's resistance extraction ties the nfets' bodies to VGND through resistors of 0.3 to 1000 Mohm, and it lumps each device's drain and source at one point, so that the current of a 12.5 um finger reaches its li stripe at that point and runs along it (N1's first drain finger reaches the VGND_V port through 96 and 106 ohm). The drawn stripes take their current through contacts spread over the whole finger and a met1 strap in every bit row. With every body tied to VGND by hand, the same netlist read 0.245 V at tt and 0.300 V at sf, which we take as an upper bound on what the wiring adds. A hand estimate of the drawn path (met1 straps, mcon and licon arrays, the VMID tracks and the VGND straps in parallel over the bit rows) gives about 2 ohm. The devices themselves take 88 ohm at sf (2 mA forced into VGND_V of the capacitance extraction with SLEEP_N and BYPASS high reads 0.175 V), so the wiring would add about 2 % to the 0.212 V peak, against 88 mV of margin.
+That netlist is not a fair model of the column. Magic's resistance extraction ties the nfets' bodies to VGND through resistors of 0.3 to 1000 Mohm, and it lumps each device's drain and source at one point, so that the current of a 12.5 um finger reaches its li stripe at that point and runs along it (N1's first drain finger reaches the VGND_V port through 96 and 106 ohm). The drawn stripes take their current through contacts spread over the whole finger and a met1 strap in every bit row. With every device's body moved onto the VGND port in a copy of that netlist, it read 0.245 V at tt and 0.300 V at sf. The lumping makes these figures overstate what the wiring adds. A hand estimate of the drawn path (met1 straps, mcon and licon arrays, the VMID tracks and the VGND straps in parallel over the bit rows) gives about 2 ohm. The devices themselves take 88 ohm at sf (2 mA forced into VGND_V of the capacitance extraction with SLEEP_N and BYPASS high reads 0.175 V), so the wiring would add about 2 % to the 0.212 V peak, against 88 mV of margin.
 
 ## The chip ground while clocked
 
