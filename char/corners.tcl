@@ -2,11 +2,12 @@ namespace eval corners {
     variable keys {name process vdd temp}
 }
 
-# The [[corner]] tables of a TOML file in file order, each as a dict of its
-# first line number and its entries, as {number key value} with the value
-# as written. Lines of other tables are passed over; a corner line that does
-# not parse is an error.
-proc corners::tables {path} {
+# The [[corner]] tables of a TOML file (or the tables of another array
+# name) in file order, each as a dict of its first line number and its
+# entries, as {number key value} with the value as written. Lines of other
+# tables are passed over; a line of a wanted table that does not parse is an
+# error.
+proc corners::tables {path {name corner}} {
     if {![file isfile $path]} {
         error "corners: no file $path"
     }
@@ -25,7 +26,7 @@ proc corners::tables {path} {
             if {$current ne ""} {
                 lappend tables $current
             }
-            set current [expr {$text eq "\[\[corner\]\]" ? [dict create line $number entries {}] : ""}]
+            set current [expr {$text eq "\[\[$name\]\]" ? [dict create line $number entries {}] : ""}]
             continue
         }
         if {$current eq ""} continue

@@ -6,6 +6,7 @@ source [file join $root gen footers.tcl]
 source [file join $root gen libread.tcl]
 source [file join $root benches switch.tcl]
 source [file join $root char deck.tcl]
+source [file join $root char corners.tcl]
 
 namespace eval datasheet {
     variable corners {tt_025C_1v80 ss_100C_1v60}
@@ -563,19 +564,16 @@ proc datasheet::printed_figures {path} {
 
 # Largest value of each switch row in the locked specification
 proc datasheet::switch_limits {} {
-    set path [file join $::root signoff domino.limits.toml]
-    set in [open $path]
-    set text [read $in]
-    close $in
     set limits [dict create]
-    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
-        set start [lindex $block 1]
-        set rest [string range $text $start end]
-        set end [string first {[[} $rest 2]
-        set body [expr {$end < 0 ? $rest : [string range $rest 0 $end]}]
-        if {[regexp {figure\s*=\s*"switch\.([a-z_]+)"} $body -> figure]
-                && [regexp {\nmax\s*=\s*([0-9.]+)} $body -> max]} {
-            dict set limits $figure $max
+    foreach table [corners::tables [file join $::root signoff domino.limits.toml] spec] {
+        set entries [dict create]
+        foreach entry [dict get $table entries] {
+            lassign $entry number key value
+            dict set entries $key $value
+        }
+        if {[dict exists $entries figure] && [dict exists $entries max]
+                && [regexp {^"switch\.([a-z_]+)"$} [dict get $entries figure] -> figure]} {
+            dict set limits $figure [dict get $entries max]
         }
     }
     return $limits
