@@ -1,19 +1,43 @@
 source [file join [file dirname [file normalize [info script]]] cells.tcl]
 
 namespace eval footers {
+    # Each kind: its schematic template, its fields, and its devices as
+    # name, width and length, in um, over the fields and the multiple
     variable kinds {
-        trimode {template sw_trimode}
+        trimode {
+            template sw_trimode
+            required {kind w_switch wait_multiple w_c1 l_c1 w_bypass bits}
+            devices {
+                N1 {w_switch} {l_sleep}
+                N2 {w_switch} {l_diode}
+                C1 {w_c1} {l_c1}
+                P1 {wait 1.0} {l_wait}
+                N3 {w_bypass} {l_bypass}
+            }
+        }
+        ulp {
+            template sw_ulp
+            required {kind w_switch w_diode wait_multiple w_c1 l_c1 w_bypass bits}
+            devices {
+                N1 {w_switch} {l_sleep}
+                P2 {w_diode} {l_diode_p}
+                N2 {w_diode} {l_diode}
+                C1 {w_c1} {l_c1}
+                P1 {wait 0.5} {l_wait}
+                P3 {wait 0.5} {l_wait}
+                N3 {w_bypass} {l_bypass}
+            }
+        }
     }
-    variable required {kind w_switch wait_multiple w_c1 l_c1 w_bypass bits}
-    variable widths {w_switch w_c1 l_c1 w_bypass}
+    variable widths {w_switch w_diode w_c1 l_c1 w_bypass}
     variable multiples {1 3 6 9 13 15}   ;# wait multiples of the ground-bounce paper's sweeps
-    variable wait_unit 1.0               ;# P1 width for each multiple, um
 
     # FIXED DEVICE LENGTHS
-    variable l_sleep  0.5
-    variable l_diode  0.15
-    variable l_wait   0.15
-    variable l_bypass 0.15
+    variable l_sleep   0.5
+    variable l_diode   0.15
+    variable l_diode_p 0.35              ;# least length of a pfet_01v8_lvt
+    variable l_wait    0.15
+    variable l_bypass  0.15
 
     # Diffusion stays this far from the column's top and bottom edges, where
     # the gate bars and their li tracks run
@@ -24,12 +48,18 @@ namespace eval footers {
 # the cell and the field
 proc footers::plan {name params} {
     variable kinds
-    variable required
     variable widths
     variable multiples
-    variable wait_unit
     variable zone
 
+    if {![dict exists $params kind]} {
+        error "$name: missing field 'kind'"
+    }
+    set kind [dict get $params kind]
+    if {![dict exists $kinds $kind]} {
+        error "$name: unknown kind '$kind' (field 'kind' takes [join [dict keys $kinds] {, }])"
+    }
+    set required [dict get $kinds $kind required]
     foreach field [dict keys $params] {
         if {$field ni $required} {
             error "$name: unknown field '$field'"
@@ -40,11 +70,8 @@ proc footers::plan {name params} {
             error "$name: missing field '$field'"
         }
     }
-    set kind [dict get $params kind]
-    if {![dict exists $kinds $kind]} {
-        error "$name: unknown kind '$kind' (field 'kind' takes [join [dict keys $kinds] {, }])"
-    }
     foreach field $widths {
+        if {$field ni $required} continue
         set value [dict get $params $field]
         if {![string is double -strict $value] || $value <= 0} {
             error "$name: field '$field' is not a positive width: '$value'"
@@ -67,12 +94,17 @@ proc footers::plan {name params} {
     set room [expr {$height - 2 * $zone}]
     set plan [dict create name $name kind $kind template $template bits $bits \
         height $height diffusion [list $zone [expr {$height - $zone}]]]
-    foreach {device width length} [list \
-            N1 [dict get $params w_switch] $footers::l_sleep \
-            N2 [dict get $params w_switch] $footers::l_diode \
-            C1 [dict get $params w_c1] [dict get $params l_c1] \
-            P1 [expr {$multiple * $wait_unit}] $footers::l_wait \
-            N3 [dict get $params w_bypass] $footers::l_bypass] {
+    foreach {device width length} [dict get $kinds $kind devices] {
+        if {[lindex $width 0] eq "wait"} {
+            set width [expr {$multiple * [lindex $width 1]}]
+        } else {
+            set width [dict get $params $width]
+        }
+        if {[dict exists $params $length]} {
+            set length [dict get $params $length]
+        } else {
+            set length [set footers::$length]
+        }
         dict set plan devices $device [fingers $name $device $width $length $room]
     }
     return $plan

@@ -63,7 +63,7 @@ test footer-1.10 {an unknown field} -body {
 
 test footer-1.11 {an unknown kind} -body {
     plan_with sw_trimode_m6 {kind triode}
-} -returnCodes error -result {sw_trimode_m6: unknown kind 'triode' (field 'kind' takes trimode)}
+} -returnCodes error -result {sw_trimode_m6: unknown kind 'triode' (field 'kind' takes trimode, ulp)}
 
 test footer-1.12 {a width under the least width} -body {
     plan_with sw_trimode_m6 {w_bypass 0.4}
