@@ -1,11 +1,13 @@
 source [file join [file dirname [file normalize [info script]]] cells.tcl]
 
 namespace eval footers {
-    # Each kind: its schematic template, its fields, and its devices as
+    # Each kind: its schematic template, its ports in the template's order,
+    # its fields, and its devices as
     # name, width and length, in um, over the fields and the multiple
     variable kinds {
         trimode {
             template sw_trimode
+            ports {VGND_V VGND VPWR VBP SLEEP_N WAIT_N BYPASS}
             required {kind w_switch wait_multiple w_c1 l_c1 w_bypass bits}
             devices {
                 N1 {w_switch} {l_sleep}
@@ -17,6 +19,7 @@ namespace eval footers {
         }
         ulp {
             template sw_ulp
+            ports {VGND_V VGND VPWR VBP SLEEP_N WAIT1_N WAIT2_N BYPASS}
             required {kind w_switch w_diode wait_multiple w_c1 l_c1 w_bypass bits}
             devices {
                 N1 {w_switch} {l_sleep}
@@ -93,6 +96,7 @@ proc footers::plan {name params} {
     set height [expr {$bits * $template::pitch}]
     set room [expr {$height - 2 * $zone}]
     set plan [dict create name $name kind $kind template $template bits $bits \
+        ports [dict get $kinds $kind ports] \
         height $height diffusion [list $zone [expr {$height - $zone}]]]
     foreach {device width length} [dict get $kinds $kind devices] {
         if {[lindex $width 0] eq "wait"} {

@@ -58,13 +58,15 @@ proc verilog::footer_model {name params} {
     append text "`celldefine\n"
     append text "module $name (\n"
     append text "`ifdef USE_POWER_PINS\n"
-    foreach pin {VGND_V VGND VPWR VBP} {
+    foreach pin [lrange [dict get $plan ports] 0 3] {
         append text "    inout  $pin,\n"
     }
     append text "`endif\n"
-    append text "    input  SLEEP_N,\n"
-    append text "    input  WAIT_N,\n"
-    append text "    input  BYPASS\n"
+    set controls [lrange [dict get $plan ports] 4 end]
+    foreach pin [lrange $controls 0 end-1] {
+        append text "    input  $pin,\n"
+    }
+    append text "    input  [lindex $controls end]\n"
     append text ");\n"
     append text "endmodule\n"
     append text "`endcelldefine\n"

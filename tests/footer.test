@@ -15,9 +15,11 @@ proc scratch {} {
 }
 
 set good {kind trimode w_switch 20 wait_multiple 6 w_c1 10 l_c1 2 w_bypass 10 bits 4}
+set good_ulp {kind ulp w_switch 20 w_diode 20 wait_multiple 6 w_c1 10 l_c1 2 w_bypass 10 bits 4}
 
 proc plan_with {name changes} {
-    return [footers::plan $name [dict merge $::good $changes]]
+    set base [expr {[string match sw_ulp_* $name] ? $::good_ulp : $::good}]
+    return [footers::plan $name [dict merge $base $changes]]
 }
 
 # PARAMETER SETS
@@ -174,6 +176,8 @@ test footer-3.4 {the column is four bit pitches tall and whole columns wide} -bo
 set variants {
     sw_trimode_m1  {wait_multiple 1}
     sw_trimode_m15 {wait_multiple 15}
+    sw_ulp_m1      {wait_multiple 1}
+    sw_ulp_m15     {wait_multiple 15 w_switch 50 w_diode 50 w_bypass 30}
 }
 
 proc drc_and_extract {variants} {
@@ -218,7 +222,8 @@ proc extracted {folder name} {
 }
 
 proc expected {plan} {
-    set models {N1 nfet_01v8 N2 nfet_01v8_lvt C1 nfet_01v8 P1 pfet_01v8_hvt N3 nfet_01v8}
+    set models {N1 nfet_01v8 N2 nfet_01v8_lvt C1 nfet_01v8 P1 pfet_01v8_hvt N3 nfet_01v8
+        P2 pfet_01v8_lvt P3 pfet_01v8_hvt}
     set devices {}
     dict for {device sizes} [footers::devices $plan] {
         for {set i 0} {$i < [dict get $sizes m]} {incr i} {

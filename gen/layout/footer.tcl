@@ -6,33 +6,57 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # the zones, and in every bit row it takes a met1 strap: onto the VGND_V
 # rail, a via onto the row's VGND strap, or a via onto the row's VMID track.
 namespace eval footer {
-    # DEVICES, LEFT TO RIGHT
+    # KINDS
+    # order runs left to right: devices, {tap NET} (a tap stripe, "rise" if
+    # it climbs into its net's tie), {well NET} where an n-well opens and
+    # {end} where it closes. The column opens in the VBP well.
     # Each device: its Magic type, diffusion, the net of even and of odd
-    # stripes, its gate net, and the zone of its gate bar
-    variable devices {
-        P1 {type pmoshvt diff pdiff contact pdc even VGND odd VGND_V gate WAIT_N zone top}
-        C1 {type nmos    diff ndiff contact ndc even VGND odd VGND   gate VMID   zone top}
-        N2 {type nmoslvt diff ndiff contact ndc even VGND odd VMID   gate VMID   zone top}
-        N3 {type nmos    diff ndiff contact ndc even VGND odd VMID   gate BYPASS zone bottom}
-        N1 {type nmos    diff ndiff contact ndc even VGND_V odd VMID gate SLEEP_N zone bottom}
+    # stripes, its gate net, the zone of its gate bar and the bar's heights
+    # from the zone's edge.
+    # pins: li gate tracks from the left edge, as zone and heights.
+    # ties: li bars in the top zone that join a net's gate pads to the
+    # stripes that rise into them, the devices whose stripes of that net rise.
+    variable kinds {
+        trimode {
+            order {{tap VBP} P1 {end} {tap VGND} C1 N2 N3 N1}
+            devices {
+                P1 {type pmoshvt diff pdiff contact pdc even VGND odd VGND_V gate WAIT_N zone top bar {0.17 0.50}}
+                C1 {type nmos diff ndiff contact ndc even VGND odd VGND gate VMID zone top bar {0.52 0.85}}
+                N2 {type nmoslvt diff ndiff contact ndc even VGND odd VMID gate VMID zone top bar {0.52 0.85}}
+                N3 {type nmos diff ndiff contact ndc even VGND odd VMID gate BYPASS zone bottom bar {0.52 0.85}}
+                N1 {type nmos diff ndiff contact ndc even VGND_V odd VMID gate SLEEP_N zone bottom bar {0.17 0.50}}
+            }
+            pins {SLEEP_N {bottom 0.17 0.34} BYPASS {bottom 0.52 0.69} WAIT_N {top 0.17 0.34}}
+            ties {VMID {0.52 0.85 N2}}
+        }
+        ulp {
+            order {{tap VBP} P1 P3 {end} {tap VGND rise} {well VMID} P2 {tap VMID rise} {end} N2 C1 N3 N1}
+            devices {
+                P1 {type pmoshvt diff pdiff contact pdc even VGND odd VGND_V gate WAIT1_N zone top bar {0.52 0.85}}
+                P3 {type pmoshvt diff pdiff contact pdc even VGND odd VGND_V gate WAIT2_N zone top bar {0.17 0.50}}
+                P2 {type pmoslvt diff pdiff contact pdc even VMID odd MID gate VGND zone top bar {0.52 0.85}}
+                N2 {type nmoslvt diff ndiff contact ndc even VGND odd MID gate VMID zone top bar {0.52 0.85}}
+                C1 {type nmos diff ndiff contact ndc even VGND odd VGND gate VMID zone top bar {0.52 0.85}}
+                N3 {type nmos diff ndiff contact ndc even VGND odd VMID gate BYPASS zone bottom bar {0.52 0.85}}
+                N1 {type nmos diff ndiff contact ndc even VGND_V odd VMID gate SLEEP_N zone bottom bar {0.17 0.50}}
+            }
+            pins {SLEEP_N {bottom 0.17 0.34} BYPASS {bottom 0.52 0.69} WAIT2_N {top 0.17 0.34} WAIT1_N {top 0.52 0.69}}
+            ties {VGND {0.52 0.85} VMID {0.52 0.85}}
+        }
     }
-
-    # GATE ZONES
-    # li tracks and poly bars, as heights from the zone's own edge. The
-    # VMID bar is as tall as the gate pads that it joins, so that no notch
-    # is left between a pad and a drain stripe.
-    variable tracks {SLEEP_N {0.17 0.34} BYPASS {0.52 0.69} WAIT_N {0.17 0.34} VMID {0.52 0.85}}
-    variable bars   {N1 {0.17 0.50} N3 {0.52 0.85} P1 {0.17 0.50} N2 {0.52 0.85} C1 {0.52 0.85}}
 
     # SPACINGS ALONG THE COLUMN
     variable edge_tap   0.30    ;# n-tap from the left edge, inside the well
     variable tap_width  0.27
-    variable well_over  0.20    ;# n-well past the wait pfet's diffusion
+    variable well_over  0.20    ;# n-well past a diffusion or tap inside it
     variable tap_gap    0.40    ;# taps from wells and diffusions
+    variable well_space 1.27    ;# n-wells at different potentials
     variable device_gap 0.80
     variable right_gap  0.23    ;# p-tap from the right edge, clear of the next cell's well
     variable row_clear  0.38    ;# met1 from a rail's centre
-    variable vmid_track 1.32    ;# VMID met2 track from the row's VGND_V edge
+
+    # MET2 TRACKS OF INNER NETS, FROM THE ROW'S VGND_V EDGE
+    variable inner_tracks {VMID 1.32 MID 1.96}
 }
 
 # Pitch of the stripes of a device of gate length L
@@ -57,9 +81,12 @@ proc footer::rows {bits} {
             set vpwr $bottom
             set sign -1
         }
-        lappend rows [dict create bottom $bottom top $top vgnd_v $vgnd_v vpwr $vpwr \
-            vnb [expr {$vgnd_v + $sign * $template::vnb_centre}] \
-            vmid [expr {$vgnd_v + $sign * $footer::vmid_track}]]
+        set edges [dict create bottom $bottom top $top vgnd_v $vgnd_v vpwr $vpwr \
+            VGND [expr {$vgnd_v + $sign * $template::vnb_centre}]]
+        foreach {net height} $footer::inner_tracks {
+            dict set edges $net [expr {$vgnd_v + $sign * $height}]
+        }
+        lappend rows $edges
     }
     return $rows
 }
@@ -92,14 +119,14 @@ proc footer::place {spec sizes left} {
 }
 
 proc footer::column {plan} {
-    variable devices
-    variable tracks
-    variable bars
-    foreach name {edge_tap tap_width well_over tap_gap device_gap right_gap row_clear} {
+    variable kinds
+    foreach name {edge_tap tap_width well_over tap_gap well_space device_gap right_gap row_clear inner_tracks} {
         variable $name
     }
     set layout::shapes {}
     set layout::labels {}
+    set kind [dict get $kinds [dict get $plan kind]]
+    set devices [dict get $kind devices]
     set height [dict get $plan height]
     set bits [dict get $plan bits]
     lassign [dict get $plan diffusion] low high
@@ -108,30 +135,55 @@ proc footer::column {plan} {
     set li_high [expr {$high + $layout::li_end}]
 
     # PLACEMENT
-    set ntap [expr {$edge_tap + $tap_width / 2.0}]
-    set x [expr {$edge_tap + $tap_width + $tap_gap}]
+    # The gap before each item depends on what stands left of it.
+    set x 0.0
+    set previous start
     set placed [dict create]
-    foreach {device spec} $devices {
-        set sizes [dict get $plan devices $device]
-        dict set placed $device [place $spec $sizes $x]
-        set x [expr {[dict get $placed $device right] + $device_gap}]
-        if {$device eq "P1"} {
-            set well_right [template::snap [expr {[dict get $placed P1 right] + $well_over}]]
-            set ptap_left [expr {$well_right + $tap_gap}]
-            set x [expr {$ptap_left + $tap_width + $tap_gap}]
+    set taps {}
+    set wells [list [list VBP 0.0]]
+    foreach item [dict get $kind order] {
+        set what [lindex $item 0]
+        if {[dict exists $devices $what]} {
+            set gaps [dict create start 0 tap $tap_gap device $device_gap well $well_over end $tap_gap]
+            set x [expr {$x + [dict get $gaps $previous]}]
+            dict set placed $what [place [dict get $devices $what] [dict get $plan devices $what] $x]
+            set x [dict get $placed $what right]
+            set previous device
+            continue
+        }
+        switch -- $what {
+            tap {
+                set x [expr {$x + ($previous eq "start" ? $edge_tap : ($previous eq "well" ? $well_over : $tap_gap))}]
+                lappend taps [list [expr {$x + $tap_width / 2.0}] [lindex $item 1] [expr {"rise" in $item}]]
+                set x [expr {$x + $tap_width}]
+                set previous tap
+            }
+            well {
+                set closed [lindex $wells end 2]
+                set x [template::snap [expr {max($x + $tap_gap, $closed + $well_space)}]]
+                lappend wells [list [lindex $item 1] $x]
+                set previous well
+            }
+            end {
+                set x [template::snap [expr {$x + $well_over}]]
+                lset wells end [list {*}[lindex $wells end] $x]
+                set previous end
+            }
+            default {
+                error "[dict get $plan name]: unknown item '$item' in the column's order"
+            }
         }
     }
-    set ptaps [list [expr {$ptap_left + $tap_width / 2.0}]]
-    set last [expr {[dict get $placed N1 right] + $tap_gap}]
+    set last [expr {$x + $tap_gap}]
     set width [expr {ceil(($last + $tap_width + $right_gap) / $template::column - 1e-9) * $template::column}]
     set width [template::snap $width]
-    lappend ptaps [expr {$width - $right_gap - $tap_width / 2.0}]
+    lappend taps [list [expr {$width - $right_gap - $tap_width / 2.0}] VGND 0]
 
     # DIFFUSION AND GATES
     # Bottom-gated devices sit at the bottom of the room between the zones,
     # top-gated ones at its top, so that their fingers stay short.
     set stripes {}
-    foreach {device spec} $devices {
+    dict for {device spec} $devices {
         set sizes [dict get $plan devices $device]
         set place [dict get $placed $device]
         set finger [dict get $sizes W]
@@ -144,7 +196,7 @@ proc footer::column {plan} {
             set d_high $high
         }
         layout::rect [dict get $spec diff] [dict get $place left] $d_low [dict get $place right] $d_high
-        lassign [dict get $bars $device] bar_near bar_far
+        lassign [dict get $spec bar] bar_near bar_far
         if {[dict get $spec zone] eq "bottom"} {
             set bar [list $bar_near $bar_far]
         } else {
@@ -178,64 +230,99 @@ proc footer::column {plan} {
             [expr {[lindex $gates end] + $half_cut}]]
     }
 
-    # TAPS
-    layout::rect nwell 0 0 $well_right $height
-    layout::rect nsd [expr {$ntap - $tap_width / 2.0}] $low [expr {$ntap + $tap_width / 2.0}] $high
-    layout::rect nsc [expr {$ntap - $half_cut}] [expr {$low + 0.12}] [expr {$ntap + $half_cut}] [expr {$high - 0.12}]
-    layout::rect li [expr {$ntap - $half_cut}] $li_low [expr {$ntap + $half_cut}] $li_high VBP
-    foreach x $ptaps {
-        layout::rect psd [expr {$x - $tap_width / 2.0}] $low [expr {$x + $tap_width / 2.0}] $high
-        layout::rect psc [expr {$x - $half_cut}] [expr {$low + 0.12}] [expr {$x + $half_cut}] [expr {$high - 0.12}]
-        lappend stripes [list $x VGND tap]
+    # WELLS AND TAPS
+    # The VBP tap is the well's pin and takes no straps. Every other tap is
+    # a stripe of its net.
+    foreach well $wells {
+        lassign $well net left right
+        layout::rect nwell $left 0 $right $height
+    }
+    set risers {}
+    foreach tap $taps {
+        lassign $tap x net rises
+        set well [expr {$net ne "VGND"}]
+        layout::rect [expr {$well ? "nsd" : "psd"}] [expr {$x - $tap_width / 2.0}] $low [expr {$x + $tap_width / 2.0}] $high
+        layout::rect [expr {$well ? "nsc" : "psc"}] [expr {$x - $half_cut}] [expr {$low + 0.12}] [expr {$x + $half_cut}] [expr {$high - 0.12}]
+        if {$net eq "VBP"} {
+            set vbp_tap $x
+            layout::rect li [expr {$x - $half_cut}] $li_low [expr {$x + $half_cut}] $li_high VBP
+            continue
+        }
+        lappend stripes [list $x $net tap]
+        if {$rises} {
+            lappend risers [list $x $net]
+        }
+    }
+
+    # TIES
+    # A top-zone li bar joins the gate pads of its net. Stripes of that net
+    # rise into it from the devices named, and from the taps marked rise.
+    set ties [dict create]
+    dict for {net tie} [dict get $kind ties] {
+        lassign $tie near far
+        set bar [list [expr {$height - $far}] [expr {$height - $near}]]
+        set edges {}
+        foreach device [lrange $tie 2 end] {
+            foreach stripe [dict get $placed $device stripes] {
+                if {[lindex $stripe 1] eq $net} {
+                    lappend risers [list [lindex $stripe 0] $net]
+                }
+            }
+        }
+        dict for {device spec} $devices {
+            if {[dict get $spec gate] eq $net && [dict get $spec zone] eq "top"} {
+                lappend edges {*}[dict get $placed $device gate_span]
+            }
+        }
+        foreach riser $risers {
+            lassign $riser x riser_net
+            if {$riser_net eq $net} {
+                lappend edges [expr {$x - $half_cut}] [expr {$x + $half_cut}]
+            }
+        }
+        dict set ties $net [list [tcl::mathfunc::min {*}$edges] [tcl::mathfunc::max {*}$edges] {*}$bar]
     }
 
     # STRIPES
-    # N2's drain stripes rise past the zone's edge into the VMID bar, which
-    # ties the diode's gate to its drain.
-    set vmid_bar [list [expr {$height - [lindex [dict get $tracks VMID] 1]}] \
-        [expr {$height - [lindex [dict get $tracks VMID] 0]}]]
     set rows [rows $bits]
     set rails [rails $bits]
-    set vmid_ends {}
+    set ends [dict create]
     foreach stripe $stripes {
         lassign $stripe x net device
         set top $li_high
-        if {$device eq "N2" && $net eq "VMID"} {
-            set top [lindex $vmid_bar 1]
+        if {[list $x $net] in $risers} {
+            set top [lindex [dict get $ties $net] 3]
         }
         layout::rect li [expr {$x - $half_cut}] $li_low [expr {$x + $half_cut}] $top $net
-        if {$net eq "VMID"} {
-            lappend vmid_ends $x
-        }
+        dict lappend ends $net $x
         foreach row $rows {
             strap $row $x $net $li_low $li_high
         }
     }
 
-    # GATE TRACKS AND THE VMID BAR
+    # GATE TRACKS AND TIES
     set right_of [dict create]
-    foreach {device spec} $devices {
+    dict for {device spec} $devices {
         dict set right_of [dict get $spec gate] [lindex [dict get $placed $device gate_span] 1]
     }
-    foreach net {SLEEP_N BYPASS} {
-        lassign [dict get $tracks $net] y1 y2
+    dict for {net pin} [dict get $kind pins] {
+        lassign [pin_span $pin $height] y1 y2
         layout::rect li 0 $y1 [dict get $right_of $net] $y2 $net
     }
-    lassign [dict get $tracks WAIT_N] y1 y2
-    layout::rect li 0 [expr {$height - $y2}] [dict get $right_of WAIT_N] [expr {$height - $y1}] WAIT_N
-    set vmid_left [lindex [dict get $placed C1 gate_span] 0]
-    set n2_drains [lmap stripe [dict get $placed N2 stripes] {
-        expr {[lindex $stripe 1] eq "VMID" ? [lindex $stripe 0] + $half_cut : [continue]}
-    }]
-    set vmid_right [tcl::mathfunc::max [lindex [dict get $placed N2 gate_span] 1] {*}$n2_drains]
-    layout::rect li $vmid_left [lindex $vmid_bar 0] $vmid_right [lindex $vmid_bar 1] VMID
+    dict for {net tie} $ties {
+        lassign $tie x1 x2 y1 y2
+        layout::rect li $x1 $y1 $x2 $y2 $net
+    }
 
-    # VMID TRACKS
-    set vmid_from [expr {[tcl::mathfunc::min {*}$vmid_ends] - 0.16}]
-    set vmid_to [expr {[tcl::mathfunc::max {*}$vmid_ends] + 0.16}]
-    foreach row $rows {
-        set y [dict get $row vmid]
-        layout::rect met2 $vmid_from [expr {$y - 0.24}] $vmid_to [expr {$y + 0.24}] VMID
+    # INNER NET TRACKS
+    foreach {net offset} $inner_tracks {
+        if {![dict exists $ends $net]} continue
+        set from [expr {[tcl::mathfunc::min {*}[dict get $ends $net]] - 0.16}]
+        set to [expr {[tcl::mathfunc::max {*}[dict get $ends $net]] + 0.16}]
+        foreach row $rows {
+            set y [dict get $row $net]
+            layout::rect met2 $from [expr {$y - 0.24}] $to [expr {$y + 0.24}] $net
+        }
     }
 
     # RAILS AND STRAPS
@@ -246,7 +333,7 @@ proc footer::column {plan} {
     }
     set strap [expr {$template::vnb_width / 2.0}]
     foreach row $rows {
-        set y [dict get $row vnb]
+        set y [dict get $row VGND]
         layout::rect met2 0 [expr {$y - $strap}] $width [expr {$y + $strap}] VGND
     }
 
@@ -256,7 +343,10 @@ proc footer::column {plan} {
     }
 
     # PINS AND LABELS
-    set ports {VGND_V 1 VGND 2 VPWR 3 VBP 4 SLEEP_N 5 WAIT_N 6 BYPASS 7}
+    set ports [dict create]
+    foreach port [dict get $plan ports] {
+        dict set ports $port [expr {[dict size $ports] + 1}]
+    }
     foreach item $rails {
         lassign $item net y
         set class [expr {$net eq "VPWR" ? "power" : "ground"}]
@@ -264,22 +354,36 @@ proc footer::column {plan} {
             [list [dict get $ports $net] inout $class]
     }
     foreach row $rows {
-        set y [dict get $row vnb]
+        set y [dict get $row VGND]
         layout::label VGND met2 0 [expr {$y - $strap}] $width [expr {$y + $strap}] \
             [list [dict get $ports VGND] inout ground]
     }
-    layout::label VBP li [expr {$ntap - $half_cut}] $li_low [expr {$ntap + $half_cut}] $li_high \
+    layout::label VBP li [expr {$vbp_tap - $half_cut}] $li_low [expr {$vbp_tap + $half_cut}] $li_high \
         [list [dict get $ports VBP] inout power]
-    foreach net {SLEEP_N BYPASS} {
-        lassign [dict get $tracks $net] y1 y2
+    dict for {net pin} [dict get $kind pins] {
+        lassign [pin_span $pin $height] y1 y2
         layout::label $net li 0 $y1 0.17 $y2 [list [dict get $ports $net] input signal]
     }
-    lassign [dict get $tracks WAIT_N] y1 y2
-    layout::label WAIT_N li 0 [expr {$height - $y2}] 0.17 [expr {$height - $y1}] \
-        [list [dict get $ports WAIT_N] input signal]
-    layout::label VMID li $vmid_left [lindex $vmid_bar 0] [expr {$vmid_left + 0.17}] [lindex $vmid_bar 1]
+    if {[dict exists $ties VMID]} {
+        lassign [dict get $ties VMID] x1 x2 y1 y2
+        layout::label VMID li $x1 $y1 [expr {$x1 + 0.17}] $y2
+    }
+    if {[dict exists $ends MID]} {
+        set y [dict get [lindex $rows 0] MID]
+        set x [tcl::mathfunc::min {*}[dict get $ends MID]]
+        layout::label MID met2 [expr {$x - 0.13}] [expr {$y - 0.24}] [expr {$x + 0.13}] [expr {$y + 0.24}]
+    }
 
     return [dict create width $width height $height shapes $layout::shapes labels $layout::labels]
+}
+
+# Heights of a gate track, from its zone's edge
+proc footer::pin_span {pin height} {
+    lassign $pin zone near far
+    if {$zone eq "bottom"} {
+        return [list $near $far]
+    }
+    return [list [expr {$height - $far}] [expr {$height - $near}]]
 }
 
 # The met1 strap of one stripe in one row: onto the VGND_V rail, or clear
@@ -315,9 +419,8 @@ proc footer::strap {row x net li_low li_high} {
     }
     layout::rect mcon [expr {$x - $half_cut}] $cut_low [expr {$x + $half_cut}] $cut_high
     layout::rect met1 [expr {$x - $half_cut - 0.03}] $strap_low [expr {$x + $half_cut + 0.03}] $strap_high $net
-    set via [dict create VGND vnb VMID vmid]
-    if {[dict exists $via $net]} {
-        set y [dict get $row [dict get $via $net]]
+    if {$net ne "VGND_V"} {
+        set y [dict get $row $net]
         layout::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
         layout::rect met1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}] $net
     }
