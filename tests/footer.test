@@ -71,6 +71,52 @@ test footer-1.12 {a width under the least width} -body {
     plan_with sw_trimode_m6 {w_bypass 0.4}
 } -returnCodes error -result {sw_trimode_m6: N3 is 0.4 um wide, under the least width 0.42 um}
 
+test footer-1.13 {a ULP line without the diode width} -body {
+    footers::plan sw_ulp_m6 [dict remove $good_ulp w_diode]
+} -returnCodes error -result {sw_ulp_m6: missing field 'w_diode'}
+
+test footer-1.14 {a garbled diode width} -body {
+    plan_with sw_ulp_m6 {w_diode 2u0}
+} -returnCodes error -result {sw_ulp_m6: field 'w_diode' is not a positive width: '2u0'}
+
+test footer-1.15 {a diode width of zero} -body {
+    plan_with sw_ulp_m6 {w_diode 0}
+} -returnCodes error -result {sw_ulp_m6: field 'w_diode' is not a positive width: '0'}
+
+test footer-1.16 {a diode just under the least width} -body {
+    plan_with sw_ulp_m6 {w_diode 0.41}
+} -returnCodes error -result {sw_ulp_m6: P2 is 0.41 um wide, under the least width 0.42 um}
+
+test footer-1.17 {a diode at the least width} -body {
+    dict get [plan_with sw_ulp_m6 {w_diode 0.42}] devices N2
+} -result {W 0.42 L 0.15 m 1}
+
+test footer-1.18 {a trimode line does not take the diode width} -body {
+    plan_with sw_trimode_m6 {w_diode 20}
+} -returnCodes error -result {sw_trimode_m6: unknown field 'w_diode'}
+
+test footer-1.19 {a ULP name on a trimode line} -body {
+    plan_with sw_ulp_m6 {kind trimode w_diode 20}
+} -returnCodes error -result {sw_ulp_m6: unknown field 'w_diode'}
+
+test footer-1.20 {the ULP diode's pfet takes the least lvt pfet length} -body {
+    dict get [plan_with sw_ulp_m6 {}] devices P2
+} -result {W 10.0 L 0.35 m 2}
+
+test footer-1.21 {each ULP wait pfet is the multiple times 0.5 um} -body {
+    lmap multiple {1 15} {
+        set plan [plan_with sw_ulp_m$multiple [list wait_multiple $multiple]]
+        lmap device {P1 P3} {
+            set sizes [dict get $plan devices $device]
+            expr {[dict get $sizes W] * [dict get $sizes m]}
+        }
+    }
+} -result {{0.5 0.5} {7.5 7.5}}
+
+test footer-1.22 {ULP ports in the template's order} -body {
+    dict get [plan_with sw_ulp_m6 {}] ports
+} -result {VGND_V VGND VPWR VBP SLEEP_N WAIT1_N WAIT2_N BYPASS}
+
 # A finger is as tall as the column leaves between its gate zones
 test footer-2.1 {a width that just fills the room is one finger} -body {
     set room [expr {4 * $template::pitch - 2 * $footers::zone}]
@@ -149,27 +195,47 @@ set sheet_name [lindex [dict keys $cells::footers] 0]
 set sheet_params [dict get $cells::footers $sheet_name]
 set leaf [layout::domino [cells::plan dom_maj3_x1 [dict get $cells::library dom_maj3_x1]]]
 
-test footer-3.1 {VGND_V rails at the heights of the bit rows' VGND rails} -body {
-    set width [dict get $column width]
-    expr {[edge_heights [rects $column met1 VGND_V] $width] eq [row_heights $leaf met1 VGND]
-        ? "equal" : [list [edge_heights [rects $column met1 VGND_V] $width] [row_heights $leaf met1 VGND]]}
-} -result equal
+set columns [list sw_trimode_m6 $column sw_ulp_m6 [footer::column [plan_with sw_ulp_m6 {}]]]
 
-test footer-3.2 {VGND straps at the heights of the bit rows' VNB straps} -body {
-    set width [dict get $column width]
-    expr {[edge_heights [rects $column met2 VGND] $width] eq [row_heights $leaf met2 VNB]
-        ? "equal" : [list [edge_heights [rects $column met2 VGND] $width] [row_heights $leaf met2 VNB]]}
-} -result equal
+dict for {name geometry} $columns {
+    set width [dict get $geometry width]
 
-test footer-3.3 {VPWR rails at the heights of the bit rows' VPWR rails} -body {
-    set width [dict get $column width]
-    expr {[edge_heights [rects $column met1 VPWR] $width] eq [row_heights $leaf met1 VPWR]
-        ? "equal" : [list [edge_heights [rects $column met1 VPWR] $width] [row_heights $leaf met1 VPWR]]}
-} -result equal
+    test footer-3.1.$name {VGND_V rails at the heights of the bit rows' VGND rails} -body {
+        expr {[edge_heights [rects $geometry met1 VGND_V] $width] eq [row_heights $leaf met1 VGND]
+            ? "equal" : [list [edge_heights [rects $geometry met1 VGND_V] $width] [row_heights $leaf met1 VGND]]}
+    } -result equal
 
-test footer-3.4 {the column is four bit pitches tall and whole columns wide} -body {
-    list [dict get $column height] [expr {[template::columns [dict get $column width]] > 0}]
-} -result {16.32 1}
+    test footer-3.2.$name {VGND straps at the heights of the bit rows' VNB straps} -body {
+        expr {[edge_heights [rects $geometry met2 VGND] $width] eq [row_heights $leaf met2 VNB]
+            ? "equal" : [list [edge_heights [rects $geometry met2 VGND] $width] [row_heights $leaf met2 VNB]]}
+    } -result equal
+
+    test footer-3.3.$name {VPWR rails at the heights of the bit rows' VPWR rails} -body {
+        expr {[edge_heights [rects $geometry met1 VPWR] $width] eq [row_heights $leaf met1 VPWR]
+            ? "equal" : [list [edge_heights [rects $geometry met1 VPWR] $width] [row_heights $leaf met1 VPWR]]}
+    } -result equal
+
+    test footer-3.4.$name {the column is four bit pitches tall and whole columns wide} -body {
+        list [dict get $geometry height] [expr {[template::columns $width] > 0}]
+    } -result {16.32 1}
+}
+
+# The VMID well sits at another potential than the VBP well
+proc wells {geometry} {
+    set found {}
+    foreach shape [dict get $geometry shapes] {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer eq "nwell"} {
+            lappend found [list $x1 $x2]
+        }
+    }
+    return [lsort -real -index 0 $found]
+}
+
+test footer-3.5 {the ULP column's two wells keep the n-well spacing} -body {
+    lassign [wells [dict get $columns sw_ulp_m6]] vbp vmid
+    expr {[lindex $vmid 0] - [lindex $vbp 1] >= 1.27 - 1e-9}
+} -result 1
 
 # DRC AND DEVICES
 # One Magic session paints each variant, runs its full DRC and extracts it
@@ -258,11 +324,14 @@ test footer-6.2 {a column LEF one pitch short is refused} -body {
 # The built column beside four built dom_maj3_x1 rows, N and FS in turn,
 # flattened: Magic's full DRC, and one node for the rows' VGND and N1's
 # drain, and one for every body and the column's VGND
-proc abut {leaf} {
+proc abut {leaf {column ""}} {
+    if {$column eq ""} {
+        set column $::sheet_name
+    }
     set folder [scratch]
     set gds [file join $folder abut.gds]
     exec klayout -zz -r [file join $::root tests abut_column.py] \
-        -rd column=[file join $::root build gds $::sheet_name.gds] \
+        -rd column=[file join $::root build gds $column.gds] \
         -rd leaf=[file join $::root build gds $leaf.gds] \
         -rd bits=4 -rd bit_pitch=$template::pitch -rd out=$gds 2>@1
     set script [file join $folder drc.tcl]
@@ -299,7 +368,8 @@ test footer-8.1 {the column beside four rows is clean in Magic's full DRC} -body
     set abut_count
 } -result 0
 
-test footer-8.2 {the rows' output nfets return on the node of N1's drain, all bodies on one node} -body {
+
+proc return_nodes {abut_netlist} {
     set rows {}
     set drains {}
     set bodies {}
@@ -315,7 +385,23 @@ test footer-8.2 {the rows' output nfets return on the node of N1's drain, all bo
     }
     list [llength $rows] [expr {[llength $drains] > 0}] [llength [lsort -unique [concat $rows $drains]]] \
         [llength [lsort -unique $bodies]]
+}
+
+test footer-8.2 {the rows' output nfets return on the node of N1's drain, all bodies on one node} -body {
+    return_nodes $abut_netlist
 } -result {4 1 1 1}
+
+set ulp_name [lindex [lsearch -all -inline [dict keys $cells::footers] sw_ulp_*] 0]
+lassign [abut dom_maj3_x1 $ulp_name] ulp_abut_count ulp_abut_netlist
+
+test footer-8.3 {the ULP column beside four rows is clean in Magic's full DRC} -body {
+    set ulp_abut_count
+} -result 0
+
+test footer-8.4 {beside the ULP column too, the output nfets return on N1's drain node} -body {
+    return_nodes $ulp_abut_netlist
+} -result {4 1 1 1}
+
 
 # DATASHEET
 # tests/cases/footer_sheet_run holds a run log and a post script's output
