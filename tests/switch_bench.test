@@ -26,85 +26,199 @@ proc slurp {path} {
     return $text
 }
 
-# A run log with the step bounces set as given
-proc log_with {wait sleep bypass} {
+# A run log with the step bounces of one switch set as given
+proc log_with {kind values} {
     set text [slurp [case switch_good.out]]
-    regsub {bounce_wait_mv = \S+} $text "bounce_wait_mv = $wait" text
-    regsub {bounce_sleep_mv = \S+} $text "bounce_sleep_mv = $sleep" text
-    regsub {bounce_bypass_mv = \S+} $text "bounce_bypass_mv = $bypass" text
+    foreach step [dict get $switch_bench::steps $kind] value $values {
+        if {![regsub -line "^${kind}_bounce_${step}_mv = \\S+\$" $text "${kind}_bounce_${step}_mv = $value" text]} {
+            error "no ${kind}_bounce_${step}_mv in the case"
+        }
+    }
     return $text
 }
 
-# PARSER
-test parse-1.1 {a full run log gives every figure once, ngspice's own lines left out} -body {
-    set figures [switch_bench::parse [slurp [case switch_good.out]]]
-    list [dict size $figures] [dict get $figures leak_ratio_pct] [dict get $figures active_vgnd_v] \
-        [dict get $figures wake_time_ns]
-} -result {10 1.77654 0.217368 41.5487}
+# The good run log with the nth line that matches a pattern replaced
+proc good_with {pattern replacement {nth 0}} {
+    set lines [split [slurp [case switch_good.out]] \n]
+    set found [lsearch -all -regexp $lines $pattern]
+    if {[llength $found] <= $nth} {
+        error "the case has no line $nth matching $pattern"
+    }
+    return [join [lreplace $lines [lindex $found $nth] [lindex $found $nth] {*}$replacement] \n]
+}
 
-test parse-1.2 {a missing figure fails} -body {
+proc run_post {log} {
+    set dir [scratch]
+    if {$log ne ""} {
+        set channel [open [file join $dir run.log] w]
+        puts -nonewline $channel $log
+        close $channel
+    }
+    set ::env(SIGNOFF_DIR) $dir
+    set code [catch {exec tclsh [file join $::root benches switch.tcl]} message]
+    unset ::env(SIGNOFF_DIR)
+    file delete -force $dir
+    return [list $code $message]
+}
+
+# PARSER
+test parse-1.1 {a full run log gives every figure of both switches once, ngspice's own lines left out} -body {
+    set figures [switch_bench::parse [slurp [case switch_good.out]]]
+    list [dict keys $figures] [dict size [dict get $figures trimode]] [dict size [dict get $figures ulp]] \
+        [dict get $figures trimode leak_ratio_pct] [dict get $figures ulp leak_ratio_pct] \
+        [dict get $figures trimode active_vgnd_v] [dict get $figures ulp active_vgnd_v] \
+        [dict get $figures ulp ulp_wake_time_ns]
+} -result {{trimode ulp} 10 11 0.116205 0.115809 0.169731 0.173369 41.9995}
+
+test parse-1.2 {a missing figure of the second switch fails} -body {
     switch_bench::parse [slurp [case switch_missing.out]]
-} -returnCodes error -result {figure wake_time_ns missing}
+} -returnCodes error -result {figure ulp_wake_time_ns of ulp missing}
 
 test parse-1.3 {a figure printed twice fails} -body {
     switch_bench::parse [slurp [case switch_doubled.out]]
-} -returnCodes error -result {figure bounce_sleep_mv printed twice}
+} -returnCodes error -result {figure ulp_bounce_sleep_mv of ulp printed twice}
 
 test parse-1.4 {a value that is not a number fails} -body {
     switch_bench::parse [slurp [case switch_garbled.out]]
-} -returnCodes error -result {garbled figure line "wake_time_ns = unfinished"}
+} -returnCodes error -result {garbled figure line "ulp_wake_time_ns = unfinished"}
 
 test parse-1.5 {a figure line run together by echo fails} -body {
     switch_bench::parse [slurp [case switch_joined.out]]
-} -returnCodes error -result {garbled figure line "active_vgnd_v=0.217368"}
+} -returnCodes error -result {garbled figure line "active_vgnd_v=0.173369"}
 
 test parse-1.6 {nan is not a number} -body {
-    switch_bench::parse [string map {{leak_ratio_pct = 1.77654} {leak_ratio_pct = nan}} \
-        [slurp [case switch_good.out]]]
+    switch_bench::parse [good_with {^leak_ratio_pct = } {{leak_ratio_pct = nan}} 1]
 } -returnCodes error -result {garbled figure line "leak_ratio_pct = nan"}
 
+test parse-1.7 {a judged figure missing from the second switch's lines fails} -body {
+    switch_bench::parse [good_with {^leak_ratio_pct = } {} 1]
+} -returnCodes error -result {figure leak_ratio_pct of ulp missing}
+
+test parse-1.8 {a judged figure missing from the first switch's lines fails} -body {
+    switch_bench::parse [good_with {^active_vgnd_v = } {} 0]
+} -returnCodes error -result {figure active_vgnd_v of trimode missing}
+
+test parse-1.9 {a judged figure printed twice in one switch's lines fails} -body {
+    switch_bench::parse [good_with {^active_vgnd_v = } {{active_vgnd_v = 0.1} {active_vgnd_v = 0.2}} 0]
+} -returnCodes error -result {figure active_vgnd_v of trimode printed twice}
+
+test parse-1.10 {without the second switch's own lines, its judged figures fall to the first and fail} -body {
+    set lines [split [slurp [case switch_good.out]] \n]
+    switch_bench::parse [join [lsearch -all -inline -not -regexp $lines {(^switch ulp$)|(^ulp_)}] \n]
+} -returnCodes error -result {figure leak_ratio_pct of trimode printed twice}
+
+test parse-1.11 {a log with every line of the second switch gone fails} -body {
+    set lines [split [slurp [case switch_good.out]] \n]
+    set kept {}
+    set kind ""
+    foreach line $lines {
+        regexp {^switch (\S+)$} $line -> kind
+        if {$kind ne "ulp"} {
+            lappend kept $line
+        }
+    }
+    switch_bench::parse [join $kept \n]
+} -returnCodes error -result {no lines of switch ulp}
+
+test parse-1.12 {a figure of one switch in the lines of the other fails} -body {
+    switch_bench::parse [good_with {^trimode_diode_vgnd_v = } {{ulp_diode_vgnd_v = 0.3}}]
+} -returnCodes error -result {figure ulp_diode_vgnd_v printed in the lines of trimode}
+
+test parse-1.13 {a figure before the lines of any switch fails} -body {
+    switch_bench::parse [good_with {^gmin = } {{gmin = 1E-15} {leak_ratio_pct = 0.1}}]
+} -returnCodes error -result {figure leak_ratio_pct printed before the lines of any switch}
+
+test parse-1.14 {the lines of an unknown switch fail} -body {
+    switch_bench::parse [good_with {^switch ulp$} {{switch header}}]
+} -returnCodes error -result {lines of an unexpected switch "header"}
+
+test parse-1.15 {a run without the bench's gmin fails} -body {
+    switch_bench::parse [good_with {^gmin = } {}]
+} -returnCodes error -result {figure gmin missing}
+
+test parse-1.16 {a run at the default gmin fails} -body {
+    switch_bench::parse [good_with {^gmin = } {{gmin = 1E-12}}]
+} -returnCodes error -result {the deck ran at gmin 1E-12, above 1e-15}
+
+test parse-1.17 {a run at a lower gmin passes} -body {
+    dict get [switch_bench::parse [good_with {^gmin = } {{gmin = 1E-16}}]] ulp leak_ratio_pct
+} -result 0.115809
+
+test parse-1.18 {one switch's run parses for that switch alone, and a run of both does not} -body {
+    set lines [split [slurp [case switch_good.out]] \n]
+    set kept {}
+    set kind ""
+    foreach line $lines {
+        regexp {^switch (\S+)$} $line -> kind
+        if {$kind ne "trimode"} {
+            lappend kept $line
+        }
+    }
+    list [dict keys [switch_bench::parse [join $kept \n] ulp]] \
+        [catch {switch_bench::parse [slurp [case switch_good.out]] ulp} message] $message
+} -result {ulp 1 {lines of an unexpected switch "trimode"}}
+
 # BOUNCE PICK
-test pick-1.1 {the WAIT step is picked when it is largest} -body {
-    switch_bench::worst_bounce [switch_bench::parse [log_with 31.5 12.25 8.5]]
-} -result {bounce_wait_mv 31.5}
+# Each step of each switch is picked when it is largest, whichever place it
+# has among the steps
+foreach {kind values expected} {
+    trimode {31.5 12.25 8.5}        {trimode_bounce_wait_mv 31.5}
+    trimode {20.5 27.25 3.5}        {trimode_bounce_sleep_mv 27.25}
+    trimode {2.5 12.25 18.5}        {trimode_bounce_bypass_mv 18.5}
+    ulp     {31.5 12.25 8.5 3.0}    {ulp_bounce_wait1_mv 31.5}
+    ulp     {12.25 31.5 8.5 3.0}    {ulp_bounce_wait2_mv 31.5}
+    ulp     {3.0 12.25 31.5 8.5}    {ulp_bounce_sleep_mv 31.5}
+    ulp     {3.0 12.25 8.5 31.5}    {ulp_bounce_bypass_mv 31.5}
+} {
+    test pick-1.[incr pick] "$expected is picked from $values" -body {
+        switch_bench::worst_bounce [switch_bench::parse [log_with $kind $values]] $kind
+    } -result $expected
+}
 
-test pick-1.2 {the SLEEP_N step is picked over a WAIT step second and a BYPASS step last} -body {
-    switch_bench::worst_bounce [switch_bench::parse [log_with 20.5 27.25 3.5]]
-} -result {bounce_sleep_mv 27.25}
+test pick-2.1 {steps compare as numbers, so 1.1e+01 beats 10.0 and 9.875} -body {
+    switch_bench::worst_bounce [switch_bench::parse [log_with trimode {9.875 10.0 1.1e+01}]] trimode
+} -result {trimode_bounce_bypass_mv 1.1e+01}
 
-test pick-1.3 {steps compare as numbers, so 1.1e+01 beats 10.0 and 9.875} -body {
-    switch_bench::worst_bounce [switch_bench::parse [log_with 9.875 10.0 1.1e+01]]
-} -result {bounce_bypass_mv 1.1e+01}
+test pick-2.2 {each switch's pick is its own, the larger bounce on the first switch} -body {
+    set text [log_with trimode {2.0 44.0 3.0}]
+    set figures [switch_bench::parse $text]
+    list [switch_bench::worst_bounce $figures trimode] [switch_bench::worst_bounce $figures ulp]
+} -result {{trimode_bounce_sleep_mv 44.0} {ulp_bounce_bypass_mv 21.7899}}
+
+test pick-2.3 {each switch's pick is its own, the larger bounce on the second switch} -body {
+    set figures [switch_bench::parse [log_with ulp {1.0 44.0 2.0 3.0}]]
+    list [switch_bench::worst_bounce $figures trimode] [switch_bench::worst_bounce $figures ulp]
+} -result {{trimode_bounce_bypass_mv 20.1592} {ulp_bounce_wait2_mv 44.0}}
 
 # POST SCRIPT
-test post-1.1 {the post script prints the largest step bounce} -body {
-    set dir [scratch]
-    file copy -force [case switch_good.out] [file join $dir run.log]
-    set env(SIGNOFF_DIR) $dir
-    exec tclsh [file join $root benches switch.tcl]
-} -cleanup {
-    unset env(SIGNOFF_DIR)
-    file delete -force $dir
-} -result {bounce_mv = 26.4547}
+test post-1.1 {the post script prints the largest step bounce of each switch in its own lines} -body {
+    run_post [slurp [case switch_good.out]]
+} -result {0 {switch trimode
+largest step trimode_bounce_bypass_mv
+bounce_mv = 20.1592
+switch ulp
+largest step ulp_bounce_bypass_mv
+bounce_mv = 21.7899}}
 
-test post-1.2 {the post script exits non-zero on a missing figure} -body {
-    set dir [scratch]
-    file copy -force [case switch_missing.out] [file join $dir run.log]
-    set env(SIGNOFF_DIR) $dir
-    list [catch {exec tclsh [file join $root benches switch.tcl]} message] $message
-} -cleanup {
-    unset env(SIGNOFF_DIR)
-    file delete -force $dir
-} -result {1 {switch post: figure wake_time_ns missing}}
+test post-1.2 {the post script exits non-zero on a missing figure of the second switch} -body {
+    run_post [slurp [case switch_missing.out]]
+} -result {1 {switch post: figure ulp_wake_time_ns of ulp missing}}
 
 test post-1.3 {the post script exits non-zero without a run log} -body {
-    set dir [scratch]
-    set env(SIGNOFF_DIR) $dir
-    catch {exec tclsh [file join $root benches switch.tcl]}
-} -cleanup {
-    unset env(SIGNOFF_DIR)
-    file delete -force $dir
+    lindex [run_post ""] 0
 } -result 1
+
+test post-1.4 {the post script's output reads back as each switch's bounce} -body {
+    switch_bench::parse_post [lindex [run_post [log_with ulp {1.0 44.0 2.0 3.0}]] 1]
+} -result {trimode {bounce_mv 20.1592} ulp {bounce_mv 44.0}}
+
+test post-1.5 {a post output without the second switch's bounce fails} -body {
+    switch_bench::parse_post "switch trimode\nbounce_mv = 20.2\nswitch ulp\n"
+} -returnCodes error -result {figure bounce_mv of ulp missing}
+
+test post-1.6 {a post output with one bounce printed twice fails} -body {
+    switch_bench::parse_post "switch trimode\nbounce_mv = 20.2\nbounce_mv = 20.2\nswitch ulp\nbounce_mv = 21.0\n"
+} -returnCodes error -result {figure bounce_mv of trimode printed twice}
 
 # SIMULATIONS
 # Both decks run on the extracted netlists at the typical corner. A missing

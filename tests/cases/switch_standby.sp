@@ -57,6 +57,10 @@ Cgated_sum_n3 gated_sum_n3 chip_ground {cload}
 * VGND_V starts well below the level it floats to in sleep
 .ic v(vgnd_v) = 1.1
 
+* The sleep current is a few picoamperes at tt, under what the default gmin
+* would carry across the floating junctions
+.option gmin=1e-15
+
 .control
 set noaskquit
 set num_threads=1
