@@ -5,6 +5,7 @@ source [file join $root gen template.tcl]
 source [file join $root gen schematic.tcl]
 source [file join $root char char.tcl]
 source [file join $root char corners.tcl]
+source [file join $root benches switch.tcl]
 
 namespace eval sweep {}
 
@@ -45,14 +46,54 @@ proc sweep::stand_in {name n1 n3 c1_width c1_length multiple folder} {
     return $path
 }
 
-# Header, cells and bench body, as signoff puts them together
-proc sweep::deck {folder corner switch name parameters} {
+# The bench with one switch. The other switches' lines all carry their kind,
+# as a word of their node, source or vector names, and go with their
+# continuation lines, and the loop over the switches keeps only this one.
+proc sweep::single {text kind} {
+    variable ::switch_bench::steps
+    set others [lsearch -all -inline -not -exact [dict keys $steps] $kind]
+    set lines {}
+    set keep 1
+    foreach line [split $text "\n"] {
+        if {[regexp {^(\s*)foreach kind } $line -> indent]} {
+            lappend lines "${indent}foreach kind $kind"
+            continue
+        }
+        if {[string index $line 0] ne "+"} {
+            set keep 1
+            foreach other $others {
+                if {[regexp "(^|\[^A-Za-z\])${other}(\[^A-Za-z\]|\$)" $line]} {
+                    set keep 0
+                }
+            }
+        }
+        if {$keep} {
+            lappend lines $line
+        }
+    }
+    return [join $lines "\n"]
+}
+
+# Header, cells and bench body, as signoff puts them together. Switches is a
+# dict of each kind's netlist and cell name, and a kind left out of it has
+# its lines taken out of the bench. A parameter gmin replaces the deck's
+# option.
+proc sweep::deck {folder corner switches parameters} {
     variable ::root
     set lines [split [slurp [file join $root benches switch.sp]] "\n"]
     set body [join [lrange $lines 1 end] "\n"]
-    regsub -all {sw_trimode_m[0-9]+} $body $name body
+    if {[dict size $switches] == 1} {
+        set body [single $body [dict keys $switches]]
+    }
+    dict for {kind switch} $switches {
+        regsub -all "sw_${kind}_m\[0-9\]+" $body [lindex $switch 1] body
+    }
     dict for {parameter value} $parameters {
-        if {![regsub "\n\\.param $parameter = \[^ \n\]+" $body "\n.param $parameter = $value" body]} {
+        if {$parameter eq "gmin"} {
+            if {![regsub "\n\\.option gmin=\[^ \n\]+" $body "\n.option gmin=$value" body]} {
+                error "the bench has no .option gmin"
+            }
+        } elseif {![regsub "\n\\.param $parameter = \[^ \n\]+" $body "\n.param $parameter = $value" body]} {
             error "the bench has no .param $parameter"
         }
     }
@@ -72,12 +113,42 @@ proc sweep::deck {folder corner switch name parameters} {
     foreach cell {dom_maj3_x1 dom_xor3_dr_x1} {
         append text ".include [file join $root build extracted $cell.spice]\n"
     }
-    append text ".include $switch\n$body"
-    spill [file join $folder deck.sp] $text
+    dict for {kind switch} $switches {
+        append text ".include [lindex $switch 0]\n"
+    }
+    spill [file join $folder deck.sp] "$text$body"
+}
+
+# Runs the deck of a folder and prints each switch's figures and its largest
+# step bounce
+proc sweep::run {folder kinds} {
+    set start [clock milliseconds]
+    if {[catch {exec sh -c "cd $folder && OMP_NUM_THREADS=1 ngspice -b deck.sp > run.log 2> run.err"} message]} {
+        error "ngspice failed in $folder: $message"
+    }
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set figures [switch_bench::parse [slurp [file join $folder run.log]] $kinds]
+    foreach kind $kinds {
+        dict for {figure value} [dict get $figures $kind] {
+            puts "$figure = $value"
+        }
+        lassign [switch_bench::worst_bounce $figures $kind] step value
+        puts "bounce_mv = $value ($step)"
+    }
+    puts "seconds = $seconds"
+}
+
+# An extracted switch from build/extracted
+proc sweep::extracted {name} {
+    variable ::root
+    set path [file join $root build extracted $name.spice]
+    if {![file isfile $path]} {
+        error "no extracted netlist $path"
+    }
+    return $path
 }
 
 proc sweep::main {arguments} {
-    variable ::root
     if {[llength $arguments] < 7 || [llength $arguments] % 2 == 0} {
         error "usage: FOLDER CORNER N1|extracted N3 C1_W C1_L MULTIPLE ?PARAMETER VALUE ...? (widths in um)"
     }
@@ -87,28 +158,12 @@ proc sweep::main {arguments} {
     set folder [file normalize $folder]
     set name sw_trimode_m$multiple
     if {$n1 eq "extracted"} {
-        set switch [file join $root build extracted $name.spice]
-        if {![file isfile $switch]} {
-            error "no extracted netlist $switch"
-        }
+        set switch [extracted $name]
     } else {
         set switch [stand_in $name $n1 $n3 $c1_width $c1_length $multiple $folder]
     }
-    deck $folder $corner $switch $name $parameters
-
-    set start [clock milliseconds]
-    if {[catch {exec sh -c "cd $folder && OMP_NUM_THREADS=1 ngspice -b deck.sp > run.log 2> run.err"} message]} {
-        error "ngspice failed in $folder: $message"
-    }
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-
-    source [file join $root benches switch.tcl]
-    set figures [switch_bench::parse [slurp [file join $folder run.log]]]
-    dict for {figure value} $figures {
-        puts "$figure = $value"
-    }
-    puts "bounce_mv = [lindex [switch_bench::worst_bounce $figures] 1]"
-    puts "seconds = $seconds"
+    deck $folder $corner [dict create trimode [list $switch $name]] $parameters
+    run $folder trimode
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
