@@ -523,23 +523,79 @@ proc datasheet::page {name params build lib} {
 }
 
 # FOOTER COLUMNS
-# Figures of the switch bench: rows of the specification first, then the
-# figures that only describe the wake
+# Rows of the switch bench: rows of the specification first, then the
+# figures that only describe the wake. A step that a switch does not take
+# leaves its cell empty.
 namespace eval datasheet {
     variable switch_figures {
-        bounce_mv        {bounce, the largest step (mV)}
-        bounce_wait_mv   {bounce, WAIT_N step (mV)}
-        bounce_sleep_mv  {bounce, SLEEP_N step (mV)}
-        bounce_bypass_mv {bounce, BYPASS step (mV)}
-        active_vgnd_v    {VGND_V with BYPASS high, clocked at 250 MHz (V)}
+        bounce_mv           {bounce, the largest step (mV)}
+        bounce_wait_mv      {bounce, WAIT_N step (mV)}
+        bounce_wait1_mv     {bounce, WAIT1_N step (mV)}
+        bounce_wait2_mv     {bounce, WAIT2_N step (mV)}
+        bounce_sleep_mv     {bounce, SLEEP_N step (mV)}
+        bounce_bypass_mv    {bounce, BYPASS step (mV)}
+        active_vgnd_v       {VGND_V with BYPASS high, clocked at 250 MHz (V)}
         active_vgnd_board_v {the same against the board ground (V)}
-        diode_vgnd_v     {VGND_V on the diode before BYPASS rises (V)}
-        wake_time_ns     {wake time from SLEEP_N (ns)}
-        sleep_gated_na   {sleep current behind the switch (nA)}
-        sleep_ungated_na {sleep current on the true ground (nA)}
-        leak_ratio_pct   {sleep current ratio (%)}
+        diode_vgnd_v        {VGND_V on the diode before BYPASS rises (V)}
+        wake_time_ns        {wake time from SLEEP_N (ns)}
+        sleep_gated_na      {sleep current behind the switch (nA)}
+        sleep_ungated_na    {sleep current on the true ground (nA)}
+        leak_ratio_pct      {sleep current ratio (%)}
     }
     variable footer_corners {tt_025C_1v80 ss_100C_1v60 sf_125C_1v95}
+
+    # Each kind's words: what it is, its devices as {kind from to gate}, a
+    # note on them, its wait pins, its modes and its wait pins' well
+    variable footer_kinds {
+        trimode {
+            summary {the diode-based trimode footer of the ground-bounce paper (section II) with a bypass N3 across its diode}
+            devices {
+                N1 {nfet_01v8 VGND_V VMID SLEEP_N}
+                N2 {nfet_01v8_lvt VMID VGND {VMID (diode)}}
+                C1 {{nfet_01v8 gate capacitor} VMID VGND {source, drain and body on VGND}}
+                P1 {{pfet_01v8_hvt, n-well on VBP} VGND_V VGND WAIT_N}
+                N3 {nfet_01v8 VMID VGND BYPASS}
+            }
+            note {C1's gate sits on VMID, so its W/L gives its gate area. P1 is the wait multiple times 1.0 um.}
+            waits {WAIT_N}
+            modes {
+                sleep {0 1 0 {floats up towards VPWR}}
+                wait {0 0 0 {pulled down through P1}}
+                {active on the diode} {1 1 0 {one diode drop above VGND}}
+                active {1 1 1 {near VGND, through N1 and N3}}
+            }
+            pins {
+                WAIT_N {li, top left} {wait pfet P1, low in wait}
+            }
+            well {P1's n-well, at VPWR unless biased}
+        }
+        ulp {
+            summary {the ULP-diode footer of the ground-bounce paper (section III.A), with two parallel wait pfets and a bypass N3 across its diode}
+            devices {
+                N1 {nfet_01v8 VGND_V VMID SLEEP_N}
+                P2 {{pfet_01v8_lvt, n-well on VMID} VMID MID VGND}
+                N2 {nfet_01v8_lvt MID VGND VMID}
+                C1 {{nfet_01v8 gate capacitor} VMID VGND {source, drain and body on VGND}}
+                P1 {{pfet_01v8_hvt, n-well on VBP} VGND_V VGND WAIT1_N}
+                P3 {{pfet_01v8_hvt, n-well on VBP} VGND_V VGND WAIT2_N}
+                N3 {nfet_01v8 VMID VGND BYPASS}
+            }
+            note {P2 and N2 are the ULP diode from VMID to VGND, each gate on the other terminal, so that in sleep both see a gate voltage that turns them further off. C1's gate sits on VMID, so its W/L gives its gate area. P1 and P3 are each the wait multiple times 0.5 um.}
+            waits {WAIT1_N WAIT2_N}
+            modes {
+                sleep {0 1 1 0 {floats up towards VPWR}}
+                {wait, first step} {0 0 1 0 {pulled down through P1}}
+                wait {0 0 0 0 {pulled down through P1 and P3}}
+                {active on the diode} {1 1 1 0 {one diode drop above VGND}}
+                active {1 1 1 1 {near VGND, through N1 and N3}}
+            }
+            pins {
+                WAIT1_N {li, top left} {wait pfet P1, low in wait}
+                WAIT2_N {li, top left} {wait pfet P3, falls after WAIT1_N in wait}
+            }
+            well {P1's and P3's n-well, at VPWR unless biased}
+        }
+    }
 }
 
 # "name = number" lines that a run printed, every one a number
@@ -590,6 +646,21 @@ proc datasheet::deck_parameter {deck name} {
     return $value
 }
 
+# The switch cell of each kind in the bench deck, in the deck's order
+proc datasheet::deck_switches {deck} {
+    set in [open $deck]
+    set text [read $in]
+    close $in
+    set switches [dict create]
+    foreach {line kind cell} [regexp -all -inline -line {^Xswitch_([a-z]+)\s.*\s(\S+)\s*$} $text] {
+        dict set switches $kind $cell
+    }
+    if {[dict keys $switches] ne [dict keys $switch_bench::steps]} {
+        error "$deck: switches [dict keys $switches], where the bench prints [dict keys $switch_bench::steps]"
+    }
+    return $switches
+}
+
 # A time of the deck, such as 20n or 500p, in ns
 proc datasheet::deck_ns {value} {
     set scale {f 1e-6 p 1e-3 n 1 u 1e3}
@@ -599,11 +670,54 @@ proc datasheet::deck_ns {value} {
     return [trim [format %.3f [expr {$number * [dict get $scale $unit]}]]]
 }
 
+# Each corner's figures of each switch, from the bench's run log and the
+# post script's largest step bounce, under the row names of switch_figures
+proc datasheet::switch_run {run} {
+    variable footer_corners
+    variable switch_figures
+    set figures [dict create]
+    foreach corner $footer_corners {
+        set log [file join $run $corner run.log]
+        set post [file join $run $corner post.log]
+        foreach path [list $log $post] {
+            if {![file isfile $path]} {
+                error "no bench output $path"
+            }
+        }
+        set in [open $log]
+        set text [read $in]
+        close $in
+        if {[catch {switch_bench::parse $text} printed]} {
+            error "$log: $printed"
+        }
+        set in [open $post]
+        set text [read $in]
+        close $in
+        if {[catch {switch_bench::parse_post $text} largest]} {
+            error "$post: $largest"
+        }
+        dict for {kind values} $printed {
+            set values [dict merge $values [dict get $largest $kind]]
+            foreach row [dict keys $switch_figures] {
+                foreach name [list $row ${kind}_$row] {
+                    if {[dict exists $values $name]} {
+                        dict set figures $corner $kind $row [dict get $values $name]
+                    }
+                }
+            }
+        }
+    }
+    return $figures
+}
+
 proc datasheet::footer_page {name params build run} {
     variable switch_figures
     variable footer_corners
+    variable footer_kinds
     set plan [footers::plan $name $params]
     set bits [dict get $plan bits]
+    set kind [dict get $plan kind]
+    set words [dict get $footer_kinds $kind]
     set multiple [dict get $params wait_multiple]
 
     # SOURCES
@@ -612,29 +726,7 @@ proc datasheet::footer_page {name params build run} {
         error "no LEF abstract $lef"
     }
     lassign [generate::check_size $lef $bits] width height
-    # The deck prints its figures into run.log and the post script adds
-    # the largest step bounce in post.log.
-    set figures [dict create]
-    foreach corner $footer_corners {
-        set log [file join $run $corner run.log]
-        if {![file isfile $log]} {
-            error "no bench output $log"
-        }
-        set in [open $log]
-        set text [read $in]
-        close $in
-        if {[catch {switch_bench::parse $text} printed]} {
-            error "$log: $printed"
-        }
-        set post [printed_figures [file join $run $corner post.log]]
-        if {![dict exists $post bounce_mv]} {
-            error "[file join $run $corner post.log]: no bounce_mv"
-        }
-        dict set printed bounce_mv [dict get $post bounce_mv]
-        foreach figure [dict keys $switch_figures] {
-            dict set figures $corner $figure [dict get $printed $figure]
-        }
-    }
+    set figures [switch_run $run]
     set limits [switch_limits]
     foreach figure {bounce_mv active_vgnd_v leak_ratio_pct} {
         if {![dict exists $limits $figure]} {
@@ -642,70 +734,109 @@ proc datasheet::footer_page {name params build run} {
         }
     }
     set deck [file join $::root benches switch.sp]
+    set switches [deck_switches $deck]
     set delay [deck_ns [deck_parameter $deck bypass_delay]]
     set edge [deck_ns [deck_parameter $deck bypass_edge]]
     set wait [trim [format %.3f [expr {[deck_ns [deck_parameter $deck t_sleep]] - [deck_ns [deck_parameter $deck t_wait]]}]]]
+    set wait_delay [deck_ns [deck_parameter $deck wait_delay]]
     set control_edge [deck_ns [deck_parameter $deck control_edge]]
 
     # TEXT
     lappend page "*Generated by gen/datasheet.tcl from library.tcl, the LEF abstract and the switch bench's run. Do not edit.*"
     lappend page "" "# $name" ""
-    lappend page "$name is the diode-based trimode footer of the ground-bounce paper (section II) with a bypass N3 across its diode, at wait multiple $multiple.\
+    lappend page "$name is [dict get $words summary], at wait multiple $multiple.\
         It is a column [expr {$bits == 1 ? "one bit row" : "$bits bit rows"}] tall, placed on the left of a macro's rows,\
         and switches their virtual ground VGND_V to the true ground VGND.\
         It has no logic, so it has no Liberty, and its Verilog model holds only its ports."
     lappend page "" "## Devices" ""
     lappend page "| device | kind | from | to | gate | W/L (um) | fingers |" "|---|---|---|---|---|---|---|"
-    set rows {
-        N1 {nfet_01v8 VGND_V VMID SLEEP_N}
-        N2 {nfet_01v8_lvt VMID VGND {VMID (diode)}}
-        C1 {{nfet_01v8 gate capacitor} VMID VGND {source, drain and body on VGND}}
-        P1 {{pfet_01v8_hvt, n-well on VBP} VGND_V VGND WAIT_N}
-        N3 {nfet_01v8 VMID VGND BYPASS}
-    }
-    foreach {device row} $rows {
-        lassign $row kind from to gate
+    foreach {device row} [dict get $words devices] {
+        lassign $row device_kind from to gate
         set sizes [dict get $plan devices $device]
         set total [trim [format %.3f [expr {[dict get $sizes W] * [dict get $sizes m]}]]]
-        lappend page "| $device | $kind | $from | $to | $gate | $total/[trim [dict get $sizes L]] | [dict get $sizes m] |"
+        lappend page "| $device | $device_kind | $from | $to | $gate | $total/[trim [dict get $sizes L]] | [dict get $sizes m] |"
     }
-    lappend page "" "C1's gate sits on VMID, so its W/L gives its gate area. P1 is the wait multiple times 1.0 um."
+    lappend page "" [dict get $words note]
+    set waits [dict get $words waits]
     lappend page "" "## Modes" ""
-    lappend page "| mode | SLEEP_N | WAIT_N | BYPASS | VGND_V |" "|---|---|---|---|---|"
-    lappend page "| sleep | 0 | 1 | 0 | floats up towards VPWR |"
-    lappend page "| wait | 0 | 0 | 0 | pulled down through P1 |"
-    lappend page "| active on the diode | 1 | 1 | 0 | one diode drop above VGND |"
-    lappend page "| active | 1 | 1 | 1 | near VGND, through N1 and N3 |"
+    lappend page "| mode | SLEEP_N | [join $waits { | }] | BYPASS | VGND_V |" \
+        "|[string repeat ---| [expr {[llength $waits] + 4}]]"
+    foreach {mode row} [dict get $words modes] {
+        lappend page "| $mode | [join $row { | }] |"
+    }
     lappend page "" "The wake runs sleep, wait, active on the diode and active, with CLK held low until BYPASS is high.\
-        Sleep entry lowers BYPASS first.\
-        The bench waits $wait ns in wait, and BYPASS rises $delay ns after SLEEP_N over a $edge ns edge."
-    lappend page "" "SLEEP_N and WAIT_N must rise over no less than $control_edge ns, as the bench drives them.\
-        N1's gate charge reaches the true ground through its channel and body as SLEEP_N rises,\
+        Sleep entry lowers BYPASS first."
+    lappend page "" "## Driver requirements" ""
+    lappend page "The switch bench drives the pins as below, and the bench's figures hold for a driver that does no worse." ""
+    lappend page "| requirement | value |" "|---|---|"
+    set pins [concat SLEEP_N $waits]
+    lappend page "| [join [lrange $pins 0 end-1] {, }] and [lindex $pins end] edges, 0 to VDD | no faster than $control_edge ns |"
+    lappend page "| time in wait, from [lindex $waits 0] falling to SLEEP_N rising | $wait ns |"
+    if {[llength $waits] > 1} {
+        lappend page "| [lindex $waits 0] falling to [lindex $waits 1] falling | $wait_delay ns |"
+    }
+    lappend page "| SLEEP_N rising to BYPASS rising | $delay ns |"
+    lappend page "| BYPASS edge, 0 to VDD | $edge ns |"
+    lappend page "" "N1's gate charge reaches the true ground through its channel and body as SLEEP_N rises,\
         and with faster edges it sets the bounce of the SLEEP_N step, more than the charge that VGND_V gives up."
     lappend page "" "## Pins" ""
     lappend page "| pin | direction | layer | description |" "|---|---|---|---|"
     lappend page "| SLEEP_N | input | li, bottom left | sleep device N1, low in sleep and wait |"
-    lappend page "| WAIT_N | input | li, top left | wait pfet P1, low in wait |"
+    foreach {pin layer description} [dict get $words pins] {
+        lappend page "| $pin | input | $layer | $description |"
+    }
     lappend page "| BYPASS | input | li, bottom left | bypass N3 across the diode, high in active mode |"
     lappend page "| VGND_V | inout | met1 rails | virtual ground of the rows, on their VGND rails |"
     lappend page "| VGND | inout | met2 straps | true ground, on the rows' VNB straps |"
     lappend page "| VPWR | inout | met1 rails | passes through to the rows, reaches no device |"
-    lappend page "| VBP | inout | li, n-well tap | P1's n-well, at VPWR unless biased |"
+    lappend page "| VBP | inout | li, n-well tap | [dict get $words well] |"
     lappend page "" "## Layout" ""
     lappend page "!\[$name layout\]($name.png)" ""
     lappend page "The column is [trim $width] um wide and [trim $height] um tall ([figure [expr {$width * $height}]] um2), as its LEF abstract gives."
     lappend page "" "## Switch bench" ""
-    lappend page "Figures of the switch bench, as its last `signoff sim signoff/domino.toml switch` run printed them, on the extracted switch with the adder's twelve x1 leaf cells (four times two dom_maj3_x1 and one dom_xor3_dr_x1) behind it and the specification's ground pin model (0.5 ohm, 10 nH, 2 pF)."
+    lappend page "Figures of the switch bench, as its last `signoff sim signoff/domino.toml switch` run printed them.\
+        The bench judges [join [dict values $switches] { and }] alike, each extracted switch with its own set of the adder's twelve x1 leaf cells\
+        (four times two dom_maj3_x1 and one dom_xor3_dr_x1) behind it, its own reference set on the true ground,\
+        and its own ground pin model (0.5 ohm, 10 nH, 2 pF), so that neither sees the other's bounce.\
+        Both columns are given on every footer's page for comparison."
     lappend page "" "VGND_V is taken against the chip ground, which carries the cells' VNB,\
         because the chip ground rings on the pin model while the cells are clocked.\
-        The ratio of sleep currents compares the cells behind the switch with the same cells on the true ground, CLK low."
-    lappend page "" "| figure | limit | [join $footer_corners { | }] |" "|---|---|---|---|---|"
-    foreach {figure words} $switch_figures {
-        set limit [expr {[dict exists $limits $figure] ? "at most [dict get $limits $figure]" : ""}]
-        set values [lmap corner $footer_corners {figure [dict get $figures $corner $figure]}]
-        lappend page "| $words | $limit | [join $values { | }] |"
+        The ratio of sleep currents compares the cells behind the switch with the same cells on the true ground, CLK low.\
+        Sleep currents are taken with gmin at [deck_option $deck gmin]."
+    foreach corner $footer_corners {
+        lappend page "" "### $corner" ""
+        lappend page "| figure | limit | [join [dict values $switches] { | }] |" \
+            "|[string repeat ---| [expr {[dict size $switches] + 2}]]"
+        foreach {row row_words} $switch_figures {
+            set values {}
+            foreach switch_kind [dict keys $switches] {
+                if {[dict exists $figures $corner $switch_kind $row]} {
+                    lappend values [figure [dict get $figures $corner $switch_kind $row]]
+                } elseif {[regexp {^bounce_(.+)_mv$} $row -> step] && $step ni [dict get $switch_bench::steps $switch_kind]} {
+                    lappend values ""
+                } else {
+                    error "no $row of $switch_kind at $corner"
+                }
+            }
+            if {[join $values ""] eq ""} {
+                continue
+            }
+            set limit [expr {[dict exists $limits $row] ? "at most [dict get $limits $row]" : ""}]
+            lappend page "| $row_words | $limit | [join $values { | }] |"
+        }
     }
     return "[join $page \n]\n"
+}
+
+# An option of the bench deck, as written
+proc datasheet::deck_option {deck name} {
+    set in [open $deck]
+    set text [read $in]
+    close $in
+    if {![regexp -line "^\\.option\\s+$name\\s*=\\s*(\\S+)" $text -> value]} {
+        error "$deck: no .option $name"
+    }
+    return $value
 }
 
 proc datasheet::main {argv} {

@@ -193,6 +193,8 @@ set column [footer::column [footers::plan sw_trimode_m6 $good]]
 cells::load [file join $root library.tcl]
 set sheet_name [lindex [dict keys $cells::footers] 0]
 set sheet_params [dict get $cells::footers $sheet_name]
+set ulp_name [lindex [dict keys $cells::footers] 1]
+set ulp_params [dict get $cells::footers $ulp_name]
 set leaf [layout::domino [cells::plan dom_maj3_x1 [dict get $cells::library dom_maj3_x1]]]
 
 set columns [list sw_trimode_m6 $column sw_ulp_m6 [footer::column [plan_with sw_ulp_m6 {}]]]
@@ -421,56 +423,109 @@ proc copy_run {} {
     return $folder
 }
 
-proc sheet_row {page words} {
+# A row of one corner's table, its limit and its switches' values
+proc sheet_row {page corner words} {
+    set inside 0
     foreach line [split $page \n] {
-        if {[string match "| $words |*" $line]} {
+        if {[string match "### *" $line]} {
+            set inside [expr {$line eq "### $corner"}]
+        }
+        if {$inside && [string match "| $words |*" $line]} {
             return [lrange [lmap cell [split $line |] {string trim $cell}] 2 end-1]
         }
     }
-    error "no row '$words'"
+    error "no row '$words' at $corner"
 }
 
-proc edit {path pattern replacement} {
+# Replaces the nth line of a file that matches a pattern
+proc edit {path pattern replacement {nth 0}} {
     set in [open $path]
-    set text [read $in]
+    set lines [split [read $in] \n]
     close $in
+    set found [lsearch -all -regexp $lines $pattern]
+    if {[llength $found] <= $nth} {
+        error "$path has no line $nth matching $pattern"
+    }
+    set index [lindex $found $nth]
     set out [open $path w]
-    puts -nonewline $out [regsub -line $pattern $text $replacement]
+    puts -nonewline $out [join [lreplace $lines $index $index {*}$replacement] \n]
     close $out
 }
 
-test footer-7.1 {each corner's figures land in its own column} -body {
+test footer-7.1 {each corner's figures land in its own table, each switch in its own column} -body {
     set page [datasheet::footer_page $sheet_name $sheet_params [file join $root build] [copy_run]]
-    list [sheet_row $page {bounce, the largest step (mV)}] [sheet_row $page {sleep current ratio (%)}] \
-        [sheet_row $page {VGND_V on the diode before BYPASS rises (V)}]
-} -result {{{at most 50} 31.50 32.50 33.50} {{at most 10} 1.500 2.500 3.500} {{} 0.3100 0.3200 0.3300}}
+    lmap corner $datasheet::footer_corners {
+        list [sheet_row $page $corner {bounce, the largest step (mV)}] [sheet_row $page $corner {sleep current ratio (%)}] \
+            [sheet_row $page $corner {VGND_V on the diode before BYPASS rises (V)}]
+    }
+} -result {{{{at most 50} 31.50 41.50} {{at most 10} 1.500 1.250} {{} 0.3100 0.4100}} {{{at most 50} 32.50 42.50} {{at most 10} 2.500 2.250} {{} 0.3200 0.4200}} {{{at most 50} 33.50 43.50} {{at most 10} 3.500 3.250} {{} 0.3300 0.4300}}}
 
-test footer-7.2 {a missing figure fails} -body {
+test footer-7.2 {a step that a switch does not take leaves its cell empty} -body {
+    set page [datasheet::footer_page $sheet_name $sheet_params [file join $root build] [copy_run]]
+    list [sheet_row $page ss_100C_1v60 {bounce, WAIT_N step (mV)}] [sheet_row $page ss_100C_1v60 {bounce, WAIT1_N step (mV)}] \
+        [sheet_row $page ss_100C_1v60 {bounce, WAIT2_N step (mV)}] [sheet_row $page ss_100C_1v60 {bounce, SLEEP_N step (mV)}]
+} -result {{{} 5.500 {}} {{} {} 42.50} {{} {} 4.500} {{} 32.50 16.50}}
+
+test footer-7.3 {both footers' pages hold the same bench tables} -body {
+    set run [copy_run]
+    set trimode [datasheet::footer_page $sheet_name $sheet_params [file join $root build] $run]
+    set ulp [datasheet::footer_page $ulp_name $ulp_params [file join $root build] $run]
+    expr {[string range $trimode [string first "## Switch bench" $trimode] end]
+        eq [string range $ulp [string first "## Switch bench" $ulp] end]}
+} -result 1
+
+test footer-7.4 {a missing figure of the second switch fails} -body {
     set folder [copy_run]
-    edit [file join $folder ss_100C_1v60 run.log] {^wake_time_ns = .*$} ""
+    edit [file join $folder ss_100C_1v60 run.log] {^ulp_wake_time_ns = } {}
     datasheet::footer_page $sheet_name $sheet_params [file join $root build] $folder
-} -returnCodes error -match glob -result {*ss_100C_1v60/run.log: figure wake_time_ns missing}
+} -returnCodes error -match glob -result {*ss_100C_1v60/run.log: figure ulp_wake_time_ns of ulp missing}
 
-test footer-7.3 {a garbled figure fails} -body {
+test footer-7.5 {a missing judged figure of the second switch fails} -body {
     set folder [copy_run]
-    edit [file join $folder tt_025C_1v80 run.log] {^diode_vgnd_v = .*$} "diode_vgnd_v = 0.3.1"
-    datasheet::footer_page $sheet_name $sheet_params [file join $root build] $folder
-} -returnCodes error -match glob -result {*tt_025C_1v80/run.log: garbled figure line "diode_vgnd_v = 0.3.1"}
+    edit [file join $folder sf_125C_1v95 run.log] {^active_vgnd_v = } {} 1
+    datasheet::footer_page $ulp_name $ulp_params [file join $root build] $folder
+} -returnCodes error -match glob -result {*sf_125C_1v95/run.log: figure active_vgnd_v of ulp missing}
 
-test footer-7.4 {a missing corner fails} -body {
+test footer-7.6 {a garbled figure fails} -body {
+    set folder [copy_run]
+    edit [file join $folder tt_025C_1v80 run.log] {^trimode_diode_vgnd_v = } {{trimode_diode_vgnd_v = 0.3.1}}
+    datasheet::footer_page $sheet_name $sheet_params [file join $root build] $folder
+} -returnCodes error -match glob -result {*tt_025C_1v80/run.log: garbled figure line "trimode_diode_vgnd_v = 0.3.1"}
+
+test footer-7.7 {a missing corner fails} -body {
     set folder [copy_run]
     file delete -force [file join $folder sf_125C_1v95]
     datasheet::footer_page $sheet_name $sheet_params [file join $root build] $folder
 } -returnCodes error -match glob -result {no bench output *sf_125C_1v95/run.log}
 
-test footer-7.6 {a post script output with no bounce fails} -body {
+test footer-7.8 {a post script output with no bounce of the second switch fails} -body {
     set folder [copy_run]
-    edit [file join $folder tt_025C_1v80 post.log] {^bounce_mv = .*$} ""
+    edit [file join $folder tt_025C_1v80 post.log] {^bounce_mv = } {} 1
     datasheet::footer_page $sheet_name $sheet_params [file join $root build] $folder
-} -returnCodes error -match glob -result {*tt_025C_1v80/post.log: no bounce_mv}
+} -returnCodes error -match glob -result {*tt_025C_1v80/post.log: figure bounce_mv of ulp missing}
 
-test footer-7.5 {the limits are the locked specification's} -body {
+test footer-7.9 {the limits are the locked specification's} -body {
     datasheet::switch_limits
 } -result {bounce_mv 50 active_vgnd_v 0.3 leak_ratio_pct 10}
+
+test footer-7.10 {the driver requirements are the deck's parameters} -body {
+    set deck [file join $root benches switch.sp]
+    set page [datasheet::footer_page $ulp_name $ulp_params [file join $root build] [copy_run]]
+    set rows {}
+    foreach line [split $page \n] {
+        if {[regexp {^\| (SLEEP_N, WAIT1_N and WAIT2_N edges|WAIT1_N falling to WAIT2_N falling|SLEEP_N rising to BYPASS rising)[^|]* \| (.*) \|$} $line -> name value]} {
+            lappend rows $value
+        }
+    }
+    list $rows [datasheet::deck_ns [datasheet::deck_parameter $deck control_edge]] \
+        [datasheet::deck_ns [datasheet::deck_parameter $deck wait_delay]] \
+        [datasheet::deck_ns [datasheet::deck_parameter $deck bypass_delay]]
+} -match glob -result {{{no faster than * ns} {* ns} {* ns}} * * *}
+
+test footer-7.11 {the ULP page lists its own devices and wait pins} -body {
+    set page [datasheet::footer_page $ulp_name $ulp_params [file join $root build] [copy_run]]
+    list [regexp -all -line {^\| (N1|P2|N2|C1|P1|P3|N3) \|} $page] [regexp -line {^\| mode \| SLEEP_N \| WAIT1_N \| WAIT2_N \| BYPASS \| VGND_V \|$} $page] \
+        [regexp -line {^\| WAIT2_N \| input \|} $page] [regexp -line {^\| WAIT_N \|} $page]
+} -result {7 1 1 0}
 
 cleanupTests
