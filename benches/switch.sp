@@ -1,9 +1,11 @@
 * switch bench: sw_trimode and sw_ulp, each behind the adder's twelve x1 leaf cells on its own ground pin model, wake and clock
 
 * WAKE SEQUENCE
-.param t_wait = 10n           ; WAIT_N and WAIT1_N fall
+* The operating point is the sleep state, so the wake starts after a short
+* quiet time. A start 8 ns later gave the same figures to six digits.
+.param t_wait = 2n            ; WAIT_N and WAIT1_N fall
 .param wait_delay = 2n        ; WAIT1_N to WAIT2_N
-.param t_sleep = 15n          ; SLEEP_N and every WAIT pin rise
+.param t_sleep = 7n           ; SLEEP_N and every WAIT pin rise
 .param control_edge = 1n      ; SLEEP_N and WAIT edges
 .param bypass_delay = 40n     ; SLEEP_N to BYPASS
 .param bypass_edge = 4n

@@ -3,7 +3,8 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches switch.tcl]
-source [file join $root gen cells.tcl]
+source [file join $root gen template.tcl]
+source [file join $root gen footers.tcl]
 source [file join $root char char.tcl]
 source [file join $root char corners.tcl]
 set cases [file join $root tests cases]
@@ -224,7 +225,14 @@ test post-1.6 {a post output with one bounce printed twice fails} -body {
 # Both decks run on the extracted netlists at the typical corner. A missing
 # netlist fails the test.
 cells::load [file join $root library.tcl]
-set switch_cell [lindex [dict keys $cells::footers] 0]
+set footer_lines $cells::footers
+set switch_cell [lindex [dict keys $footer_lines] 0]
+set ulp_cell ""
+dict for {name params} $footer_lines {
+    if {[dict get $params kind] eq "ulp"} {
+        set ulp_cell $name
+    }
+}
 
 # The FET models of the typical section of the kit's combined library, as
 # the characteriser loads them, and the corner's temperature and supply
@@ -238,17 +246,23 @@ proc header {} {
     error "no corner tt_025C_1v80 in the limits file"
 }
 
-proc simulate {deck} {
+# A case deck with its header and the extracted netlists, the switch cell
+# and any other placeholders filled in. A deck with no switch cell takes no
+# netlists.
+proc simulate {deck switch_cell {fills {}}} {
+    set text [string map [concat [list SWITCH_CELL $switch_cell] $fills] [slurp [case $deck]]]
     set netlists {}
-    foreach cell [list dom_maj3_x1 dom_xor3_dr_x1 $::switch_cell] {
-        set path [file join $::root build extracted $cell.spice]
-        if {![file isfile $path]} {
-            error "no extracted netlist $path"
+    if {$switch_cell ne ""} {
+        foreach cell [list dom_maj3_x1 dom_xor3_dr_x1 $switch_cell] {
+            set path [file join $::root build extracted $cell.spice]
+            if {![file isfile $path]} {
+                error "no extracted netlist $path"
+            }
+            lappend netlists $path
         }
-        lappend netlists $path
     }
     set dir [scratch]
-    set lines [split [string map [list SWITCH_CELL $::switch_cell] [slurp [case $deck]]] "\n"]
+    set lines [split $text "\n"]
     set text "[lindex $lines 0]\n[header]"
     foreach path $netlists {
         append text ".include $path\n"
@@ -301,7 +315,7 @@ proc columns {path} {
 test hand-1.1 {the first SLEEP_N peak is the charge into the chip ground over 2 pF} -setup {
     unset -nocomplain dir
 } -body {
-    set dir [simulate switch_peak.sp]
+    set dir [simulate switch_peak.sp $switch_cell]
     lassign [columns [file join $dir peak.txt]] times values
     set start 15e-9
     set end [expr {$start + 0.3e-9}]
@@ -349,12 +363,14 @@ test hand-1.1 {the first SLEEP_N peak is the charge into the chip ground over 2 
 } -match glob -result {1 1 *}
 
 # The transient starts with VGND_V 0.25 V below its sleep level and lets it
-# float up for 2 ms. Its end current must meet the operating point's within
-# 20 %, which a factor of 2 would not.
+# float up for 200 ms. Its end current must meet the operating point's within
+# 20 %, which a factor of 2 would not. The sleep current is about 5 pA at tt
+# with gmin at 1e-15, so VGND_V floats up a hundred times slower than it did
+# at the default gmin, and a 2 ms run ended 23 % above the operating point.
 test standby-1.1 {the sleep current of the operating point is the end of a long transient} -setup {
     unset -nocomplain dir
 } -body {
-    set dir [simulate switch_standby.sp]
+    set dir [simulate switch_standby.sp $switch_cell]
     set log [slurp [file join $dir run.log]]
     set op [echoed $log op_current_na]
     set end [echoed $log end_current_na]
@@ -365,6 +381,50 @@ test standby-1.1 {the sleep current of the operating point is the end of a long 
 } -cleanup {
     if {[info exists dir]} {
         file delete -force $dir
+    }
+} -match glob -result {1 1 *}
+
+# The ULP diode's reverse current in the sleep operating point behind the
+# cells, summed over P2's fingers in the extracted switch, against the pair
+# P2 and N2 alone at the library line's sizes with VMID held at the same
+# level. The two must agree within 30 %, so a factor of 2 either way fails.
+test reverse-1.1 {the ULP diode's reverse current in the switch is that of its pair alone} -setup {
+    unset -nocomplain dir pair_dir
+} -body {
+    if {$ulp_cell eq ""} {
+        error "no ulp footer in library.tcl"
+    }
+    set netlist [slurp [file join $root build extracted $ulp_cell.spice]]
+    set fingers {}
+    foreach {line name} [regexp -all -inline -line {^(X\S+) .*sky130_fd_pr__pfet_01v8_lvt } $netlist] {
+        lappend fingers "@m.xswitch.[string tolower $name].msky130_fd_pr__pfet_01v8_lvt\[id\]"
+    }
+    set plan [footers::plan $ulp_cell [dict get $footer_lines $ulp_cell]]
+    set p2 [dict get $plan devices P2]
+    set n2 [dict get $plan devices N2]
+    if {[llength $fingers] != [dict get $p2 m]} {
+        error "[llength $fingers] fingers of P2 extracted, where the plan has [dict get $p2 m]"
+    }
+    set dir [simulate switch_reverse.sp $ulp_cell [list DIODE_CURRENT [join $fingers " + "]]]
+    set log [slurp [file join $dir run.log]]
+    set level [echoed $log sleep_vmid_v]
+    set diode [echoed $log diode_pa]
+
+    set fills [list VMID_LEVEL $level]
+    foreach {device sizes} [list P2 $p2 N2 $n2] {
+        foreach key {W L m} {
+            lappend fills ${device}_[string toupper $key] [dict get $sizes $key]
+        }
+    }
+    set pair_dir [simulate switch_diode_pair.sp "" $fills]
+    set pair [echoed [slurp [file join $pair_dir run.log]] pair_pa]
+    list [expr {abs($diode / $pair - 1) < 0.3}] [expr {$level > 0}] \
+        [format {VMID %.4g V, in the switch %.4g pA, the pair alone %.4g pA} $level $diode $pair]
+} -cleanup {
+    foreach name {dir pair_dir} {
+        if {[info exists $name]} {
+            file delete -force [set $name]
+        }
     }
 } -match glob -result {1 1 *}
 

@@ -69,7 +69,7 @@ let op_current_na = -1e9 * i(vpwr_gated)
 let op_vgnd_v = v(vgnd_v)
 echo "op_current_na = $&op_current_na"
 echo op_vgnd_v "=" $&op_vgnd_v
-tran 1u 2m 0 20u
+tran 10u 200m 0 2m
 let count = length(time)
 let last = count - 1
 let end_current_na = -1e9 * i(vpwr_gated)[last]
