@@ -7,9 +7,14 @@ source [file join $root gen footers.tcl]
 # The template's LVS netlist carries no junction areas, so each finger gets
 # its share of the drawn stripes: a device of m fingers lies on m + 1
 # stripes 0.29 um wide with shared diffusion, the outer ones on its source.
-proc sweep::ulp_stand_in {name params folder} {
+# Devices named in omitted are left out.
+proc sweep::plan_stand_in {name params folder {omitted {}}} {
     set plan [footers::plan $name $params]
-    set path [schematic::netlist sw_ulp $name [footers::devices $plan] $folder]
+    set devices [footers::devices $plan]
+    foreach device $omitted {
+        dict set devices $device {omit 1}
+    }
+    set path [schematic::netlist [dict get $plan template] $name $devices $folder]
     set lines {}
     foreach line [split [slurp $path] "\n"] {
         if {[regexp {^X\S+ .* W=(\S+) nf=1 m=(\d+)} $line -> width count]} {
@@ -39,7 +44,7 @@ proc sweep::ulp_main {arguments} {
     } else {
         set params [list kind ulp w_switch $w_switch w_diode $w_diode wait_multiple $multiple \
             w_c1 $w_c1 l_c1 $l_c1 w_bypass $w_bypass bits 4]
-        set switch [ulp_stand_in $name $params $folder]
+        set switch [plan_stand_in $name $params $folder]
     }
     deck $folder $corner [dict create ulp [list $switch $name]] $parameters
     run $folder ulp

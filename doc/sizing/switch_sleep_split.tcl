@@ -1,15 +1,17 @@
 #!/usr/bin/env tclsh
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here sw_trimode_sweep.tcl]
+source [file join $here sw_ulp_sweep.tcl]
 
 # Where each switch's sleep current goes. The gated cells are the bench's,
 # with inputs and CLK as in its operating point, but their VNB, the switch's
 # VGND and the wait pfets' well VBP each sit on a zero-volt source of their
 # own, so that the current into the substrate under the cells, the current
 # out of the switch and the well current are read apart. Each switch is the
-# extracted library cell that the bench names.
-proc sweep::split_deck {folder corner gmin} {
+# library cell that the bench names: extracted, or as a stand-in from its
+# library line, or as that stand-in without its bypass N3, which is the
+# paper's circuit.
+proc sweep::split_deck {folder corner gmin form} {
     variable ::root
     set bench [slurp [file join $root benches switch.sp]]
     if {![regexp {\n(\.subckt leaf_cells .*?\n\.ends)\n} $bench -> cells]} {
@@ -36,8 +38,15 @@ proc sweep::split_deck {folder corner gmin} {
     foreach cell [concat dom_maj3_x1 dom_xor3_dr_x1] {
         append text ".include [file join $root build extracted $cell.spice]\n"
     }
+    cells::load [file join $root library.tcl]
     dict for {kind cell} $switches {
-        append text ".include [extracted $cell]\n"
+        switch -- $form {
+            extracted { set path [extracted $cell] }
+            stand_in  { set path [plan_stand_in $cell [dict get $cells::footers $cell] $folder] }
+            no_bypass { set path [plan_stand_in $cell [dict get $cells::footers $cell] $folder N3] }
+            default   { error "unknown form $form (extracted, stand_in or no_bypass)" }
+        }
+        append text ".include $path\n"
     }
     append text "$cells\n\nVhigh high 0 {vdd}\n"
     set report {}
@@ -58,6 +67,7 @@ proc sweep::split_deck {folder corner gmin} {
             "let switch_pa = 1e12 * i(vswitch_$kind)" \
             "let substrate_pa = 1e12 * i(vsubstrate_$kind)" \
             "let reference_pa = -1e12 * i(vref_$kind)" \
+            "let leak_ratio_pct = 100 * (cells_pa + well_pa) / reference_pa" \
             "let vgnd_v = v(vgnd_v_$kind)" \
             "let vmid = v(xswitch_$kind.vmid)" \
             "echo {$kind}_cells_pa = \$&cells_pa" \
@@ -65,6 +75,7 @@ proc sweep::split_deck {folder corner gmin} {
             "echo {$kind}_switch_pa = \$&switch_pa" \
             "echo {$kind}_substrate_pa = \$&substrate_pa" \
             "echo {$kind}_reference_pa = \$&reference_pa" \
+            "echo {$kind}_leak_ratio_pct = \$&leak_ratio_pct" \
             "echo {$kind}_sleep_vgnd_v \"=\" \$&vgnd_v" \
             "echo {$kind}_sleep_vmid_v \"=\" \$&vmid"
     }
@@ -73,13 +84,13 @@ proc sweep::split_deck {folder corner gmin} {
 }
 
 proc sweep::split_main {arguments} {
-    if {[llength $arguments] != 3} {
-        error "usage: FOLDER CORNER GMIN"
+    if {[llength $arguments] != 4} {
+        error "usage: FOLDER CORNER GMIN extracted|stand_in|no_bypass"
     }
-    lassign $arguments folder corner gmin
+    lassign $arguments folder corner gmin form
     file mkdir $folder
     set folder [file normalize $folder]
-    split_deck $folder $corner $gmin
+    split_deck $folder $corner $gmin $form
     if {[catch {exec sh -c "cd $folder && OMP_NUM_THREADS=1 ngspice -b deck.sp > run.log 2> run.err"} message]} {
         error "ngspice failed in $folder: $message"
     }
