@@ -25,9 +25,20 @@ C1's gate sits on VMID, so its W/L gives its gate area. P1 is the wait multiple 
 | active on the diode | 1 | 1 | 0 | one diode drop above VGND |
 | active | 1 | 1 | 1 | near VGND, through N1 and N3 |
 
-The wake runs sleep, wait, active on the diode and active, with CLK held low until BYPASS is high. Sleep entry lowers BYPASS first. The bench waits 5 ns in wait, and BYPASS rises 40 ns after SLEEP_N over a 4 ns edge.
+The wake runs sleep, wait, active on the diode and active, with CLK held low until BYPASS is high. Sleep entry lowers BYPASS first.
 
-SLEEP_N and WAIT_N must rise over no less than 1 ns, as the bench drives them. N1's gate charge reaches the true ground through its channel and body as SLEEP_N rises, and with faster edges it sets the bounce of the SLEEP_N step, more than the charge that VGND_V gives up.
+## Driver requirements
+
+The switch bench drives the pins as below, and the bench's figures hold for a driver that does no worse.
+
+| requirement | value |
+|---|---|
+| SLEEP_N and WAIT_N edges, 0 to VDD | no faster than 1 ns |
+| time in wait, from WAIT_N falling to SLEEP_N rising | 5 ns |
+| SLEEP_N rising to BYPASS rising | 40 ns |
+| BYPASS edge, 0 to VDD | 4 ns |
+
+N1's gate charge reaches the true ground through its channel and body as SLEEP_N rises, and with faster edges it sets the bounce of the SLEEP_N step, more than the charge that VGND_V gives up.
 
 ## Pins
 
@@ -49,20 +60,60 @@ The column is 16.56 um wide and 16.32 um tall (270.3 um2), as its LEF abstract g
 
 ## Switch bench
 
-Figures of the switch bench, as its last `signoff sim signoff/domino.toml switch` run printed them, on the extracted switch with the adder's twelve x1 leaf cells (four times two dom_maj3_x1 and one dom_xor3_dr_x1) behind it and the specification's ground pin model (0.5 ohm, 10 nH, 2 pF).
+Figures of the switch bench, as its last `signoff sim signoff/domino.toml switch` run printed them. The bench judges sw_trimode_m15 and sw_ulp_m15 alike, each extracted switch with its own set of the adder's twelve x1 leaf cells (four times two dom_maj3_x1 and one dom_xor3_dr_x1) behind it, its own reference set on the true ground, and its own ground pin model (0.5 ohm, 10 nH, 2 pF), so that neither sees the other's bounce. Both columns are given on every footer's page for comparison.
 
-VGND_V is taken against the chip ground, which carries the cells' VNB, because the chip ground rings on the pin model while the cells are clocked. The ratio of sleep currents compares the cells behind the switch with the same cells on the true ground, CLK low.
+VGND_V is taken against the chip ground, which carries the cells' VNB, because the chip ground rings on the pin model while the cells are clocked. The ratio of sleep currents compares the cells behind the switch with the same cells on the true ground, CLK low. Sleep currents are taken with gmin at 1e-15.
 
-| figure | limit | tt_025C_1v80 | ss_100C_1v60 | sf_125C_1v95 |
-|---|---|---|---|---|
-| bounce, the largest step (mV) | at most 50 | 20.17 | 16.81 | 26.14 |
-| bounce, WAIT_N step (mV) |  | 3.313 | 2.007 | 4.713 |
-| bounce, SLEEP_N step (mV) |  | 18.62 | 8.346 | 26.14 |
-| bounce, BYPASS step (mV) |  | 20.17 | 16.81 | 12.08 |
-| VGND_V with BYPASS high, clocked at 250 MHz (V) | at most 0.3 | 0.1647 | 0.1467 | 0.2123 |
-| the same against the board ground (V) |  | 0.3816 | 0.2568 | 0.4312 |
-| VGND_V on the diode before BYPASS rises (V) |  | 0.3774 | 0.3411 | 0.2172 |
-| wake time from SLEEP_N (ns) |  | 42.00 | 42.21 | 41.57 |
-| sleep current behind the switch (nA) |  | 0.3717 | 0.7467 | 3.606 |
-| sleep current on the true ground (nA) |  | 4.828 | 28.90 | 185.3 |
-| sleep current ratio (%) | at most 10 | 7.699 | 2.584 | 1.946 |
+### tt_025C_1v80
+
+| figure | limit | sw_trimode_m15 | sw_ulp_m15 |
+|---|---|---|---|
+| bounce, the largest step (mV) | at most 50 | 20.16 | 21.75 |
+| bounce, WAIT_N step (mV) |  | 4.195 |  |
+| bounce, WAIT1_N step (mV) |  |  | 3.903 |
+| bounce, WAIT2_N step (mV) |  |  | 3.738 |
+| bounce, SLEEP_N step (mV) |  | 18.86 | 14.26 |
+| bounce, BYPASS step (mV) |  | 20.16 | 21.75 |
+| VGND_V with BYPASS high, clocked at 250 MHz (V) | at most 0.3 | 0.1697 | 0.1672 |
+| the same against the board ground (V) |  | 0.3818 | 0.3721 |
+| VGND_V on the diode before BYPASS rises (V) |  | 0.3775 | 0.3827 |
+| wake time from SLEEP_N (ns) |  | 42.00 | 42.03 |
+| sleep current behind the switch (nA) |  | 0.005242 | 0.005236 |
+| sleep current on the true ground (nA) |  | 4.511 | 4.511 |
+| sleep current ratio (%) | at most 10 | 0.1162 | 0.1161 |
+
+### ss_100C_1v60
+
+| figure | limit | sw_trimode_m15 | sw_ulp_m15 |
+|---|---|---|---|
+| bounce, the largest step (mV) | at most 50 | 16.81 | 16.96 |
+| bounce, WAIT_N step (mV) |  | 2.051 |  |
+| bounce, WAIT1_N step (mV) |  |  | 1.668 |
+| bounce, WAIT2_N step (mV) |  |  | 1.513 |
+| bounce, SLEEP_N step (mV) |  | 8.325 | 8.621 |
+| bounce, BYPASS step (mV) |  | 16.81 | 16.96 |
+| VGND_V with BYPASS high, clocked at 250 MHz (V) | at most 0.3 | 0.1476 | 0.1454 |
+| the same against the board ground (V) |  | 0.2568 | 0.2517 |
+| VGND_V on the diode before BYPASS rises (V) |  | 0.3411 | 0.3478 |
+| wake time from SLEEP_N (ns) |  | 42.21 | 42.24 |
+| sleep current behind the switch (nA) |  | 0.4141 | 0.4137 |
+| sleep current on the true ground (nA) |  | 28.61 | 28.61 |
+| sleep current ratio (%) | at most 10 | 1.447 | 1.446 |
+
+### sf_125C_1v95
+
+| figure | limit | sw_trimode_m15 | sw_ulp_m15 |
+|---|---|---|---|
+| bounce, the largest step (mV) | at most 50 | 26.14 | 19.09 |
+| bounce, WAIT_N step (mV) |  | 4.722 |  |
+| bounce, WAIT1_N step (mV) |  |  | 4.976 |
+| bounce, WAIT2_N step (mV) |  |  | 5.217 |
+| bounce, SLEEP_N step (mV) |  | 26.14 | 19.09 |
+| bounce, BYPASS step (mV) |  | 12.07 | 14.39 |
+| VGND_V with BYPASS high, clocked at 250 MHz (V) | at most 0.3 | 0.2125 | 0.2098 |
+| the same against the board ground (V) |  | 0.4312 | 0.4201 |
+| VGND_V on the diode before BYPASS rises (V) |  | 0.2172 | 0.2268 |
+| wake time from SLEEP_N (ns) |  | 41.57 | 41.60 |
+| sleep current behind the switch (nA) |  | 3.180 | 3.144 |
+| sleep current on the true ground (nA) |  | 184.9 | 184.9 |
+| sleep current ratio (%) | at most 10 | 1.720 | 1.700 |
