@@ -21,32 +21,36 @@ Every device is under 60 um, so each fits the 16.32 um column in a few fingers. 
 
 The switch carries the twelve x1 leaf cells of the adder, four times two dom_maj3_x1 and one dom_xor3_dr_x1, between VPWR and VGND_V, with their VNB on the chip ground. Every dom_maj3 has A, B and C high and every dom_xor3_dr has A, B_N and C_N high, so each Y evaluates on every cycle. Each output is loaded with 5 fF to the chip ground. A carry output drives the next bit's dom_maj3 C pin (0.97 fF in the typical Liberty) and a dom_xor3_dr C or C_N pin (3.0 to 3.1 fF), and a sum output drives a restore_x1 input, so 5 fF stands for about 4 fF of pins and 1 fF of wire. The load's other plate is on the chip ground, where the receiving devices' bodies and the wires' substrate lie.
 
-The chip ground reaches the board ground through 0.5 ohm and 10 nH, with 2 pF from the chip ground to the board. VPWR is an ideal source. A second set of twelve cells with VGND on the chip ground, its own VPWR source and CLK held low gives the reference for the leakage ratio.
+The chip ground reaches the board ground through 0.5 ohm and 10 nH, with 2 pF from the chip ground to the board. VPWR is an ideal source. A second set of twelve cells with VGND on the chip ground, its own VPWR source and CLK held low gives the reference for the leakage ratio. The same deck holds sw_ulp with its own two sets of cells and its own pin model and chip ground, so that neither switch sees the other's bounce (see the sw_ulp note). The deck runs with gmin at 1e-15.
 
 | time (ns) | event |
 |---|---|
 | 0 | operating point in sleep (SLEEP_N 0, WAIT_N 1, BYPASS 0, CLK 0, VBP at VPWR) |
-| 10 | WAIT_N falls (wait) |
-| 15 | SLEEP_N and WAIT_N rise together (active on the diode) |
-| 55 | BYPASS starts to rise |
-| 64 | first rising CLK edge, the second 4 ns cycle boundary after BYPASS is high |
-| 64 to 96 | eight cycles at 250 MHz |
+| 2 | WAIT_N falls (wait) |
+| 7 | SLEEP_N and WAIT_N rise together (active on the diode) |
+| 47 | BYPASS starts to rise |
+| 56 | first rising CLK edge, the second 4 ns cycle boundary after BYPASS is high |
+| 56 to 88 | eight cycles at 250 MHz |
+
+The sweep points below and the first results ran with every time 8 ns later, which gives the same figures to six digits.
 
 | figure | definition |
 |---|---|
-| bounce_wait_mv, bounce_sleep_mv, bounce_bypass_mv | largest \|v(chip ground)\| from the step's edge to the next step (the BYPASS window ends at the first CLK edge) |
+| trimode_bounce_wait_mv, trimode_bounce_sleep_mv, trimode_bounce_bypass_mv | largest \|v(chip ground)\| from the step's edge to the next step (the BYPASS window ends at the first CLK edge) |
 | bounce_mv | largest of the three, picked by the post script |
 | active_vgnd_v | highest VGND_V above the chip ground while clocked |
-| active_vgnd_board_v | highest VGND_V above the board ground while clocked, printed for reference |
-| diode_vgnd_v | VGND_V above the chip ground at the last sample before BYPASS rises |
-| wake_time_ns | from SLEEP_N rising to the last time VGND_V falls through the active level plus a tenth of its step, where the active level is VGND_V just before the first CLK edge (BYPASS high, CLK still low) and the step runs from the level at SLEEP_N rising to it |
+| trimode_active_vgnd_board_v | highest VGND_V above the board ground while clocked, printed for reference |
+| trimode_diode_vgnd_v | VGND_V above the chip ground at the last sample before BYPASS rises |
+| trimode_wake_time_ns | from SLEEP_N rising to the last time VGND_V falls through the active level plus a tenth of its step, where the active level is VGND_V just before the first CLK edge (BYPASS high, CLK still low) and the step runs from the level at SLEEP_N rising to it |
 | leak_ratio_pct | operating-point current from VPWR of the gated set over that of the reference set |
+
+bounce_mv, active_vgnd_v and leak_ratio_pct are printed for sw_trimode in the block of lines headed `switch trimode`, and again for sw_ulp in its own block. The sweep points below were run before the figures took the kind in their names.
 
 The VGND_V levels are taken against the chip ground because the chip ground rings while the cells are clocked (see below).
 
 ## How each size was chosen
 
-The sweep points ran on a stand-in switch netlisted from the schematic template, with the junction areas of four fingers added to each device, and on the extracted leaf cells. `doc/sizing/sw_trimode_sweep.tcl` runs one point. The points were run with an earlier form of it that read the corner headers signoff writes, and that form reproduced the first point it was checked on (multiple 15 at tt, 22.44 mV against 22.45 mV). The committed form loads the corner's section of the kit's combined library with `.lib` instead, so that it needs no signoff run folder. At ss the reference set's sleep current then reads 27.7 nA where signoff's header gives 28.9 nA (multiple 1, extracted), so figures of the committed form can differ from signoff's by a few percent. Most points are at sf, where the bounce and active rows are worst. The leakage figure is that of the row's corner, and the row is worst at tt. "edge" is the SLEEP_N and WAIT_N edge. The points with a 20 ns delay and 100 ps edges ran four clock cycles, the others eight.
+The sweep points ran on a stand-in switch netlisted from the schematic template, with the junction areas of four fingers added to each device, and on the extracted leaf cells. `doc/sizing/sw_trimode_sweep.tcl` runs one point. The points were run with an earlier form of it that read the corner headers signoff writes, and that form reproduced the first point it was checked on (multiple 15 at tt, 22.44 mV against 22.45 mV). The committed form loads the corner's section of the kit's combined library with `.lib` instead, so that it needs no signoff run folder. At ss the reference set's sleep current then reads 27.7 nA where signoff's header gives 28.9 nA (multiple 1, extracted), so figures of the committed form can differ from signoff's by a few percent. It now cuts the sw_ulp lines out of the two-switch bench, so that a point runs the sw_trimode part of the bench as signoff runs it, and at tt it gave the figures of signoff's one-switch run to within 0.01 %. Its command line is unchanged. Every point in the table below ran at ngspice's default gmin of 1e-12, so its leakage ratios are those of the simulator and not the circuit (see the leakage ratio below). The bounce and VGND_V figures hardly move with gmin: on the extracted m15 at 1e-15, the SLEEP_N step at sf and every active VGND_V stayed within 0.01 mV and 5 mV, and the WAIT step at tt grew the most, from 3.31 to 4.20 mV, because VGND_V floats higher in sleep. Most points are at sf, where the bounce and active rows are worst. The leakage figure is that of the row's corner, and the row is worst at tt. "edge" is the SLEEP_N and WAIT_N edge. The points with a 20 ns delay and 100 ps edges ran four clock cycles, the others eight.
 
 | N1 (um) | N3 (um) | C1 W/L (um) | edge (ns) | delay (ns) | BYPASS edge (ns) | corner | bounce_mv | active_vgnd_v | leak_ratio_pct |
 |---|---|---|---|---|---|---|---|---|---|
@@ -78,11 +82,15 @@ The sweep points ran on a stand-in switch netlisted from the schematic template,
 | 45 | 30 | 10/2 | 1 | 40 | 4 | sf | 24.7 | 0.233 | 1.70 |
 | 50 | 30 | 10/2 | 1 | 40 | 4 | sf | 27.6 | 0.218 | 1.78 |
 
-All points have wait multiple 6. Operating points alone at tt (N3 40 um, C1 5/1) gave a leakage ratio of 7.52 % with N1 at 10 um, 7.54 % at 20 um and 7.57 % at 45 um, and 7.54 % with multiple 15 at N1 20 um.
+All points have wait multiple 6. Operating points alone at tt (N3 40 um, C1 5/1, default gmin) gave a leakage ratio of 7.52 % with N1 at 10 um, 7.54 % at 20 um and 7.57 % at 45 um, and 7.54 % with multiple 15 at N1 20 um.
 
 ### Leakage ratio
 
-The ratio hardly depends on the switch. At tt the gated set draws 0.36 nA whatever N1 is, and in the operating point of the first drawn column (sw_trimode_m6, N1 at 20 um) only 3.7 pA of its 0.365 nA passes the switch. The rest flows from VPWR to the cells' VNB inside the cells, with VGND_V floated to 1.35 V. The reference set draws 4.8 nA at tt and 185 nA at sf, so tt is the worst corner, at 7.5 to 7.6 % against the 10 % limit. No switch size buys more margin there, and a larger margin must come from the cells.
+The sizing ran at ngspice's default gmin of 1e-12, where the gated set drew 0.36 nA at tt whatever N1 was, and only 3.7 pA of it passed the switch. That 0.36 nA was almost all gmin across the floating junctions, and the ratio of 7.5 to 7.6 % at tt described the simulator. With gmin at 1e-15 the extracted m15 behind its cells draws 5.24 pA at tt against 4.51 nA for the reference set, a ratio of 0.116 %. The ratio is now worst at sf (1.72 %), and every corner has more than 80 % of margin.
+
+`doc/sizing/switch_sleep_split.tcl` puts the cells' VNB, the switch's VGND and the wait pfet's well VBP each on a source of its own in the sleep operating point. At tt, 3.73 pA of the 5.24 pA flows from VGND_V through the switch (71 %), 1.03 pA is P1's well current (20 %) and 0.48 pA is the cells' own leakage into the substrate (9 %). The current through the switch is thus the same 3.7 pA that the old runs found, and most of the gated current now passes the switch. At ss and sf the cells' own substrate leakage is 48 % and 43 % of the gated current (199 of 414 pA and 1373 of 3180 pA), which no switch can gate. In sleep VMID sits only 3.6 mV above VGND at tt, so N2 is barely biased and N1 sets the current through the switch (see the sw_ulp note, which compares the two footers).
+
+The same script at gmin 1e-16 moved the gated current by 0.1 % at ss and less at sf. At tt it moved by 6.8 % (5.24 to 4.89 pA, ratio 0.116 to 0.108 %), all of it in the cells' substrate current (0.48 to 0.14 pA), while the current through the switch moved by 0.2 %. At 1e-17 the ratio read 0.1076 %, within 1 % of 1e-16, so the tt figure at 1e-15 still reads about 7 % high.
 
 ### N1, the switch width
 
@@ -123,18 +131,15 @@ Multiple 15 has the least, so the library holds sw_trimode_m15. The spread from 
 
 ## Results
 
-The drawn sw_trimode_m15 and sw_trimode_m1, at the chosen sizes, extracted by `signoff extract` and run in the bench as committed by `signoff sim signoff/domino.toml switch` (for multiple 1, a copy of the configuration that lists the study's sw_trimode_m1 and a copy of the deck naming it). Margins are against the limits.
+The drawn sw_trimode_m15, at the chosen sizes, extracted by `signoff extract` and run in the two-switch bench as committed by `signoff sim signoff/domino.toml switch`, with gmin at 1e-15. Margins are against the limits.
 
-| multiple | corner | WAIT step (mV) | SLEEP_N step (mV) | BYPASS step (mV) | bounce_mv, margin | active_vgnd_v (V), margin | leak_ratio_pct, margin | diode_vgnd_v (V) | wake_time_ns | active_vgnd_board_v (V) |
+| corner | WAIT step (mV) | SLEEP_N step (mV) | BYPASS step (mV) | bounce_mv, margin | active_vgnd_v (V), margin | leak_ratio_pct, margin | sleep current (pA) | diode_vgnd_v (V) | wake_time_ns | active_vgnd_board_v (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 15 | tt | 3.31 | 18.6 | 20.2 | 20.2, 60 % | 0.165, 45 % | 7.70, 23 % | 0.377 | 42.0 | 0.382 |
-| 15 | ss | 2.01 | 8.35 | 16.8 | 16.8, 66 % | 0.147, 51 % | 2.58, 74 % | 0.341 | 42.2 | 0.257 |
-| 15 | sf | 4.71 | 26.1 | 12.1 | 26.1, 48 % | 0.212, 29 % | 1.95, 81 % | 0.217 | 41.6 | 0.431 |
-| 1 | tt | 0.82 | 16.5 | 20.5 | 20.5, 59 % | 0.166, 45 % | 7.67, 23 % | 0.377 | 42.0 | 0.394 |
-| 1 | ss | 0.32 | 7.79 | 17.0 | 17.0, 66 % | 0.148, 51 % | 2.52, 75 % | 0.341 | 42.2 | 0.265 |
-| 1 | sf | 1.76 | 32.1 | 10.0 | 32.1, 36 % | 0.213, 29 % | 1.88, 81 % | 0.216 | 41.5 | 0.449 |
+| tt | 4.20 | 18.9 | 20.2 | 20.2, 60 % | 0.170, 43 % | 0.116, 99 % | 5.24 | 0.378 | 42.0 | 0.382 |
+| ss | 2.05 | 8.33 | 16.8 | 16.8, 66 % | 0.148, 51 % | 1.45, 86 % | 414 | 0.341 | 42.2 | 0.257 |
+| sf | 4.72 | 26.1 | 12.1 | 26.1, 48 % | 0.213, 29 % | 1.72, 83 % | 3180 | 0.217 | 41.6 | 0.431 |
 
-The extracted m15 agrees with the stand-in of the sweeps to within 0.01 V on VGND_V and 2.3 mV on the bounce (stand-in at tt: 22.4 mV, 0.168 V, 7.59 %; at sf: 26.4 mV, 0.217 V, 1.78 %). The extracted multiples keep the order of the pick, 26.1 mV at sf for 15 against 32.1 mV for 1. One bench run took 78 s of wall time for the three corners side by side (3.6 core-minutes) on m15.
+At the default gmin the same column had read leak ratios of 7.70, 2.58 and 1.95 %, and bounce and VGND_V figures within 0.9 mV and 5 mV of these. The extracted m15 agrees with the stand-in of the sweeps to within 0.01 V on VGND_V and 2.3 mV on the bounce (stand-in at tt: 22.4 mV, 0.168 V; at sf: 26.4 mV, 0.217 V; both at the default gmin). The extracted sw_trimode_m1, run at the default gmin in a copy of the configuration that listed the study's cell, kept the order of the pick: 32.1 mV at sf against 26.1 mV for 15. The three corners of the two-switch bench take 13.1 core-minutes, where the bench with sw_trimode alone took 5.2 (see the sw_ulp note).
 
 The wake time is the SLEEP_N to BYPASS delay and about 2 ns more, because VGND_V on the diode stays well above a tenth of its step and the wake ends only on the BYPASS ramp.
 
@@ -152,4 +157,4 @@ While the cells are clocked the chip ground rings at about 1 GHz, and in an earl
 
 ## Checks of the bench
 
-`tests/switch_bench.test` runs two decks on the extracted netlists at tt, with the library's switch. In the first, with 100 ps edges, the first SLEEP_N peak is compared with the charge that the switch delivers to the chip ground up to the peak, less what the inductor has carried, over 2 pF. On sw_trimode_m15 the peak is 72.6 mV and the charge gives 74.3 mV. The charge that VGND_V has given up by then would account for -0.8 mV, so the first peak is not VGND_V's discharge. In the second, the operating-point sleep current (0.3717 nA) is compared with the end of a 2 ms transient that starts with VGND_V 0.25 V below its sleep level (0.3726 nA).
+`tests/switch_bench.test` runs two decks on the extracted netlists at tt, with the library's switch. In the first, with 100 ps edges, the first SLEEP_N peak is compared with the charge that the switch delivers to the chip ground up to the peak, less what the inductor has carried, over 2 pF. On sw_trimode_m15 the peak is 72.6 mV and the charge gives 74.3 mV. The charge that VGND_V has given up by then would account for -0.8 mV, so the first peak is not VGND_V's discharge. In the second, with gmin at 1e-15, the operating-point sleep current (5.24 pA) is compared with the end of a 200 ms transient that starts with VGND_V 0.25 V below its sleep level (5.14 pA). At the true sleep current VGND_V floats up a hundred times slower than it did at the default gmin, and the 2 ms transient of the old test ended 23 % above the operating point.

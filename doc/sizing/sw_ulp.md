@@ -148,7 +148,7 @@ The extracted sw_ulp_m15 agrees with its stand-in to within 0.85 mV on the bounc
 
 The paper reports, for its 90 nm circuits, 70.4 % less standby leakage and 10.38 % less ground bounce for the ULP-diode design than for the diode-based trimode one. These are compared here, never used as pass marks. Our sw_ulp_m15 draws 0.1 % less sleep current than sw_trimode_m15 at tt and ss and 1.1 % less at sf. Its largest step bounce is 7.9 % higher at tt, 0.8 % higher at ss and 27 % lower at sf, and its worst over the corners (21.7 mV) is 17 % under sw_trimode's (26.1 mV).
 
-The bounce difference is in the SLEEP_N step at sf, 19.1 mV against 26.1 mV. At tt and ss the BYPASS step is the largest for both, and sw_ulp's is up to 1.5 mV larger, with VGND_V 5 to 10 mV higher on the ULP diode before BYPASS rises. We have not traced the SLEEP_N difference to a device.
+The bounce difference is in the SLEEP_N step at sf, 19.1 mV against 26.1 mV. At tt and ss the BYPASS step is the largest for both, and sw_ulp's is up to 1.6 mV larger, with VGND_V 5 to 10 mV higher on the ULP diode before BYPASS rises. We have not traced the SLEEP_N difference to a device.
 
 The leakage difference the paper reports does not appear, for the reasons in the next section. The paper also reached its lowest leakage with reverse body bias on the wait pfets (VBP above the supply), and our bench holds VBP at VPWR.
 
