@@ -159,6 +159,25 @@ test parse-1.18 {one switch's run parses for that switch alone, and a run of bot
         [catch {switch_bench::parse [slurp [case switch_good.out]] ulp} message] $message
 } -result {ulp 1 {lines of an unexpected switch "trimode"}}
 
+# Every figure of each switch, missing, printed twice or not a number, fails
+foreach kind {trimode ulp} {
+    foreach name [switch_bench::names $kind] {
+        set nth [expr {$name in $switch_bench::judged && $kind eq "ulp" ? 1 : 0}]
+        set pattern "^$name = "
+        test parse-2.$kind.$name.missing "a missing $name of $kind fails" -body {
+            switch_bench::parse [good_with $pattern {} $nth]
+        } -returnCodes error -result "figure $name of $kind missing"
+
+        test parse-2.$kind.$name.doubled "$name of $kind printed twice fails" -body {
+            switch_bench::parse [good_with $pattern [list "$name = 1.0" "$name = 1.0"] $nth]
+        } -returnCodes error -result "figure $name of $kind printed twice"
+
+        test parse-2.$kind.$name.nan "$name of $kind as nan fails" -body {
+            switch_bench::parse [good_with $pattern [list "$name = nan"] $nth]
+        } -returnCodes error -result "garbled figure line \"$name = nan\""
+    }
+}
+
 # BOUNCE PICK
 # Each step of each switch is picked when it is largest, whichever place it
 # has among the steps
