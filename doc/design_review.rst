@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the library was read by three reviewers before any design work, a second reading added five cases, and a third reading of the changed plan added four. This table keeps each finding with the run or test that covers it. Where that run belongs to a part of the library that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan of the library was read by three reviewers before any design work. A second reading added five cases and the review after the first cells four more, a third reading of the changed plan added four, and the reading before the adder macros added the sleep current case N1. This table keeps each finding with the run or test that covers it. Where that run belongs to a part of the library that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -79,7 +79,7 @@ First review
 Second reading
 --------------
 
-These cases came from reading the plan and the specification. Each was checked against dom_and2 where the cell serves, and the runs are named in the row.
+These cases came from reading the plan and the specification. Each was checked against dom_and2 where the cell serves, and the runs are named in the row. L1 to L4 came from one reviewer, who read the plan's changes after the first cells landed against the requirements, with short ngspice runs on the combined models, the extracted dom_and2 cells and stand-ins built from their devices.
 
 .. list-table::
    :header-rows: 1
@@ -109,6 +109,22 @@ These cases came from reading the plan and the specification. Each was checked a
      - A low output at 0.6 V leaves 50 mV to the kit's inverter threshold at ss, and no cell restores it.
      - The first release adds a restoring output cell on true ground whose input threshold sits above the peak output low at every corner, and adder_errors is counted at its outputs too.
      - Held for the plan. Not built yet: the cell and the macros.
+   * - L1
+     - The first restore stage, an inverter on the true ground with a raised trip point, sits low in sleep with its input floated above 1.2 V and its pull-up barely off. Ten of them drew 302 nA at tt, 6,600 % of the ungated macro's leakage, and leak_ratio failed at every corner.
+     - restore_x1 is a NAND of the row output and an enable on the true ground, which holds its output high in sleep and trips at least 0.25 V above the active VGND_V bound at every corner. Its enable is BYPASS (K1).
+     - Held for the plan. Not built yet: restore_x1, the macros, the standby bench and the adder bench (pending rows library:restore_x1, review:restoring_output, review:restore_enable and domino:spec:leak_ratio).
+   * - L2
+     - A dom_ao21 stand-in at ss with VGND at 0.6 V and a 0.84/0.15 keeper evaluated in 0.92 ns with every input true and never with A1 = A2 = 1, B1 = 0, so a contention row taken with all inputs true passes a keeper that stops the cell.
+     - As S3. Every keeper is set against its cell's slowest minimal vector, and no evaluation is a failure.
+     - ``tests/sizing.test`` checks the minimal vectors that the sizing cases derive from each function (vectors-1.5: dom_ao21 through A1 and A2 alone and through B1 alone; vectors-1.7: dom_maj3 through each pair; rails-1.4 and 1.5: dom_xor3_dr on four vectors an output), that contention raises VGND to the locked 0.3 V (deck-1.8) and that no evaluation is worse than any delay (worst-1.4). The dom_ao21 sizing note finds its slowest vector at 110, the three-deep path (0.372 to 0.399 ns at ss), and the dom_maj3 note at 101 (0.432 to 0.477 ns). Not built yet: the contention bench (pending rows bench:contention, review:contention_paths and domino:spec:contention_delay).
+   * - L3
+     - On the extracted dom_and2_x1 at sf a 0.42/0.75 keeper drooped 4.5 % when every input pulsed from low and 14.5 % with B high and A pulsing, so the first glitch row saw a third of the droop.
+     - As S2. The glitch case of each legal vector that leaves an output low holds its high inputs at VPWR and pulses its low ones.
+     - ``tests/sizing.test`` checks the glitch vectors of each function (vectors-1.1, 1.4 and 1.6, rails-1.3) and that a case holds its high inputs and pulses its low ones (deck-1.4: dom_and2 on 01, A pulsed and B at VPWR; rails-1.10: dom_xor3_dr, complement rails included). In the dom_and2 sizing note the worst glitch at sf is that vector at every drive (7.00 to 7.44 %). Not built yet: the glitch bench (pending rows bench:glitch, review:glitch_vectors and domino:spec:glitch_droop).
+   * - L4
+     - dom_xor3_dr's 10-device tree has three terminals (the foot, Y and Y_N) and Y's half reduces to a K4, so no series-parallel expression draws it. The nearest series-parallel form has 20 devices against the template's 10, and LVS would fail at every drive.
+     - The function table holds each network as a device graph with one or more dynamic nodes, series-parallel expressions are a shorthand for single-output cells, and the Euler path runs on the graph.
+     - ``tests/network.test`` checks that both outputs of the xor3 graph derive their written sums of products on every legal state (network-4.1), that a second output that disagrees is refused (network-4.6), that the tree alone has exactly two odd nodes, ``n_a`` and ``n_an`` (network-4.3, where the reviewer had counted four), and that every chain with a foot at each end holds each of the 10 devices once with one diffusion break (network-4.4 and 4.5). That break is where the layout cuts the tree's unbroken walk to hang a foot and a stage on each half. Signoff's LVS of dom_xor3_dr at x1, x2 and x4 compares the drawn graph with the schematic.
 
 Third reading
 -------------
@@ -144,3 +160,23 @@ The sizing notes of the twelve cells showed that no keeper meets both the glitch
      - high
      - The budget gives leaf characterisation 20 core-minutes and macro characterisation 15. dom_xor3_dr's decks are cut first, and its tables go to 4 by 4 points if the projection stays above budget.
      - ``make test`` prints the wall, user and system time of every stage. Leaf characterisation took 16.5 to 20.1 core-minutes in four clean-clone CI runs of this change on 8 cores (95 before), one of them 0.1 over its budget, with no Liberty at sf, shorter phases, FET models only, trap with looser tolerances and 4 by 4 tables for dom_xor3_dr, and the whole CI run 24.5 to 29.1 core-minutes (doc/characterisation.md, Where the time goes). Not built yet: the macro characterisation and the adder bench.
+
+Reading before the macros
+-------------------------
+
+Before the adder macros were built, one reviewer attacked the macros, restore_x1, the wake, standby and adder benches and their budget lines. It wired the extracted leaf cells as the adder behind the extracted sw_trimode_m15 and checked the gmin case on the landed switch bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - The switch bench's operating point in sleep at tt, rerun with only gmin changed, gave a leak ratio of 7.70 % at ngspice's default of 1e-12, 0.116 % at 1e-15 and 0.108 % at 1e-16 (ss 2.69, 1.51 and 1.51 %, sf 1.95, 1.72 and 1.72 %). gmin across every floating junction carried about sixty times the true sleep current at tt, so the landed figure described the simulator and not the circuit.
+     - high
+     - Every bench that measures a sleep current (switch, standby and the study) runs with gmin at 1e-15 and shows that 1e-16 moves its figure by no more than a few percent.
+     - The switch bench with gmin at 1e-15, and its 1e-16 comparison recorded in the sw_trimode and sw_ulp sizing notes. Not built yet: the standby bench and the study's leakage table (pending rows bench:standby, domino:spec:leak_ratio and study:sweeps).
