@@ -220,6 +220,14 @@ proc datasheet::value {path cell source} {
     error "unknown figure source $source"
 }
 
+# A setup_rising or hold_falling check of an input's fall against CLK, in
+# Liberty units, at the slew and load of the timing table
+proc datasheet::input_constraint {path cell pin type} {
+    variable clock
+    set table [libread::timing_table $path $cell $pin $clock fall_constraint $type]
+    return [dict get [libread::point $table $libread::quote_slew $libread::quote_load] value]
+}
+
 # SDC line for one instance. It moves the hold check of paths launched by
 # the rising clock edge to the clock fall that ends their evaluate phase.
 # Paths launched by the fall keep their own check.
@@ -401,6 +409,23 @@ proc datasheet::page {name params build lib} {
         lappend widths "| $label | [join $numbers { | }] |"
     }
 
+    # INPUT CONSTRAINTS
+    set constraint_headings {}
+    foreach corner $corners {
+        set short [lindex [split $corner _] 0]
+        lappend constraint_headings "$short setup_rising (ps)" "$short hold_falling (ps)"
+    }
+    set constraint_rows {}
+    foreach input $inputs {
+        set numbers {}
+        foreach corner $corners {
+            foreach type {setup_rising hold_falling} {
+                lappend numbers [figure [expr {1000 * [input_constraint $ours($corner) $name $input $type]}]]
+            }
+        }
+        lappend constraint_rows "| $input | [join $numbers { | }] |"
+    }
+
     # TEXT
     set corner_text {}
     set our_files {}
@@ -510,6 +535,14 @@ proc datasheet::page {name params build lib} {
     lappend page "The widths are read at the same input slew as the timing table ($slew ns),\
         and as in the kit a width is never less than the full swing time of the $clock ramp (slew / 0.6)." ""
     lappend page "## Input hold" ""
+    lappend page "Each data input carries a setup_rising and a hold_falling check of its fall against $clock,\
+        read from the same Liberty files as the timing table.\
+        A negative setup lets the input fall that long after the $clock rise,\
+        and the hold is the time after the $clock fall before which it must not fall.\
+        Each check is one value, taken with $clock and the input at the middle slew ($slew ns),\
+        and it does not hold at every slew." ""
+    lappend page "| input | [join $constraint_headings { | }] |" "|---|[string repeat ---| [llength $constraint_headings]]"
+    lappend page {*}$constraint_rows ""
     lappend page "A design that uses $name must carry this line in its SDC for each instance,\
         with INSTANCE replaced by the instance name and CLOCK by the clock on its $clock pin." ""
     lappend page "```" [hold_line $inputs CLOCK INSTANCE] "```" ""

@@ -598,6 +598,41 @@ test datasheet-5.3 {a page without the section fails the reader} -body {
     hold_block "# dom_and2_x1\n\n## Clock\n"
 } -returnCodes error -result {no Input hold section}
 
+# Lines of the Input hold section that come before its code block
+proc hold_text {text} {
+    set lines [split $text \n]
+    set start [lsearch -exact $lines "## Input hold"]
+    set open [lsearch -exact -start $start $lines "```"]
+    if {$start < 0 || $open < 0} {
+        error "no Input hold section with a code block"
+    }
+    return [join [lrange $lines $start $open] \n]
+}
+
+test datasheet-5.4 {each input's setup and hold at both corners, in ps, beside the SDC line} -body {
+    set text [hold_text [read_text [write_page [lib_folder]]]]
+    list [table_heading $text "input |"] [table_rows $text "input |"]
+} -result {{input {tt setup_rising (ps)} {tt hold_falling (ps)} {ss setup_rising (ps)} {ss hold_falling (ps)}} {{A -38.00 25.70 -79.50 25.60} {B -25.70 19.60 -52.10 23.10}}}
+
+test datasheet-5.5 {a missing setup_rising check fails and writes no page} -body {
+    set lib [lib_folder {} {{timing_type : setup_rising;} {timing_type : setup_falling;}}]
+    set out [file join [scratch] pages]
+    set code [catch {datasheet::main [list -build [build_folder] -lib $lib -out $out -nopicture dom_and2_x1]} message]
+    list $code $message [file exists $out]
+} -match glob -result {1 {dom_and2_x1: *diode_domino__ss_100C_1v60.lib: cell dom_and2_x1 pin A has no setup_rising timing group from CLK} 0}
+
+test datasheet-5.6 {a hold_falling check without its value fails} -body {
+    write_page [lib_folder {{fall_constraint (scalar) { values ("0.0196000"); }} {}}]
+} -returnCodes error -match glob -result {dom_and2_x1: *diode_domino__tt_025C_1v80.lib: cell dom_and2_x1 pin B hold_falling timing from CLK has no fall_constraint table}
+
+test datasheet-5.7 {a garbled constraint value fails} -body {
+    write_page [lib_folder {{values ("0.0257000")} {values ("0.02S7000")}}]
+} -returnCodes error -match glob -result {dom_and2_x1: *diode_domino__tt_025C_1v80.lib: cell dom_and2_x1 pin A hold_falling timing from CLK fall_constraint: non-numeric entry '0.02S7000'}
+
+test datasheet-5.8 {the dual-rail page gives the checks of every rail} -body {
+    table_rows [read_text [xor3_page [xor3_libs]]] "input |"
+} -result {{A -40.00 20.00 -40.00 20.00} {A_N -40.00 20.00 -40.00 20.00} {B -40.00 20.00 -40.00 20.00} {B_N -40.00 20.00 -40.00 20.00} {C -40.00 20.00 -40.00 20.00} {C_N -40.00 20.00 -40.00 20.00}}
+
 # PICTURE
 # Width and the first pixel's colour of a PNG; the first pixel of the first
 # row is stored unfiltered whatever the row's filter.

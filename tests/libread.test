@@ -163,7 +163,7 @@ test libread-2.12 {a file cut short inside a cell} -body {
     set text [read $in]
     close $in
     libread::area [scratch_file cut.lib [string range $text 0 [string first {pin ("Y")} $text]-1]] $cell
-} -returnCodes error -match glob -result {*cut.lib: 22 opening and 20 closing braces}
+} -returnCodes error -match glob -result {*cut.lib: 30 opening and 28 closing braces}
 
 test libread-2.13 {a cell closed by the library's brace} -body {
     set text "library (open) \{\n cell (c) \{\n area : 1.0;\n\}\n"

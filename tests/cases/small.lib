@@ -55,6 +55,16 @@ library ("diode_domino__tt_025C_1v80") {
                 timing_type : "hold_falling";
                 rise_constraint ("hold_2x2") { values("0.0100000, 0.0200000", "0.0300000, 0.0400000"); }
             }
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                fall_constraint (scalar) { values ("-0.0380000"); }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_falling;
+                fall_constraint (scalar) { values ("0.0257000"); }
+            }
         }
         pin ("B") {
             direction : "input";
@@ -63,6 +73,16 @@ library ("diode_domino__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "hold_falling";
                 rise_constraint ("hold_2x2") { values("0.0100000, 0.0200000", "0.0300000, 0.0400000"); }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                fall_constraint (scalar) { values ("-0.0257000"); }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_falling;
+                fall_constraint (scalar) { values ("0.0196000"); }
             }
         }
         pin ("CLK") {

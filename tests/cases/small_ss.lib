@@ -55,6 +55,16 @@ library ("diode_domino__ss_100C_1v60") {
                 timing_type : "hold_falling";
                 rise_constraint ("hold_2x2") { values("0.0100000, 0.0200000", "0.0300000, 0.0400000"); }
             }
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                fall_constraint (scalar) { values ("-0.0795000"); }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_falling;
+                fall_constraint (scalar) { values ("0.0256000"); }
+            }
         }
         pin ("B") {
             direction : "input";
@@ -63,6 +73,16 @@ library ("diode_domino__ss_100C_1v60") {
                 related_pin : "CLK";
                 timing_type : "hold_falling";
                 rise_constraint ("hold_2x2") { values("0.0100000, 0.0200000", "0.0300000, 0.0400000"); }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                fall_constraint (scalar) { values ("-0.0521000"); }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_falling;
+                fall_constraint (scalar) { values ("0.0231000"); }
             }
         }
         pin ("CLK") {
