@@ -104,6 +104,17 @@ The widths are read at the same input slew as the timing table (0.122474 ns), an
 
 ## Input hold
 
+Each data input carries a setup_rising and a hold_falling check of its fall against CLK, read from the same Liberty files as the timing table. A negative setup lets the input fall that long after the CLK rise, and the hold is the time after the CLK fall before which it must not fall. Each check is one value, taken with CLK and the input at the middle slew (0.122474 ns), and it does not hold at every slew.
+
+| input | tt setup_rising (ps) | tt hold_falling (ps) | ss setup_rising (ps) | ss hold_falling (ps) |
+|---|---|---|---|---|
+| A | -72.64 | 4.757 | -119.4 | -2.626 |
+| A_N | -72.91 | 4.376 | -119.9 | -3.737 |
+| B | -85.36 | 5.497 | -137.3 | -5.645 |
+| B_N | -84.55 | 3.074 | -136.6 | -7.009 |
+| C | -100.2 | 8.514 | -163.4 | 1.248 |
+| C_N | -100.0 | 9.077 | -162.9 | 0.3275 |
+
 A design that uses dom_xor3_dr_x1 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
 
 ```

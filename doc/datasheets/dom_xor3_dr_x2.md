@@ -104,6 +104,17 @@ The widths are read at the same input slew as the timing table (0.122474 ns), an
 
 ## Input hold
 
+Each data input carries a setup_rising and a hold_falling check of its fall against CLK, read from the same Liberty files as the timing table. A negative setup lets the input fall that long after the CLK rise, and the hold is the time after the CLK fall before which it must not fall. Each check is one value, taken with CLK and the input at the middle slew (0.122474 ns), and it does not hold at every slew.
+
+| input | tt setup_rising (ps) | tt hold_falling (ps) | ss setup_rising (ps) | ss hold_falling (ps) |
+|---|---|---|---|---|
+| A | -74.18 | 3.707 | -121.1 | -4.430 |
+| A_N | -74.38 | 3.758 | -121.6 | -4.426 |
+| B | -87.52 | 6.205 | -139.4 | -4.561 |
+| B_N | -86.47 | 4.443 | -138.6 | -7.512 |
+| C | -102.9 | 9.580 | -166.8 | 2.919 |
+| C_N | -102.7 | 10.49 | -166.9 | 2.339 |
+
 A design that uses dom_xor3_dr_x2 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
 
 ```
