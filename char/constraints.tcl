@@ -5,6 +5,7 @@ namespace eval constraints {
     variable step   0.06      ;# between coarse offsets
     variable count  14        ;# coarse offsets
     variable fine   2         ;# offsets inside each bracket
+    variable rounds 4         ;# bisection rounds over the coarse offsets
     variable settle 0.5       ;# evaluate time after the latest fall
     variable charge 0.4       ;# least precharge before CLK rises
     variable gap    0.05      ;# least time the input stays high
@@ -136,18 +137,83 @@ proc constraints::points {edges vdd linesVar} {
     return $points
 }
 
+# BISECTION
+# Grid index that a round probes inside an interval of grid indices from
+# low to high, where -1 and the count stand for the ends past the grid. An
+# interval already closed to one step is probed at the end that the grid
+# holds, and that minimum is dropped.
+proc constraints::probe {low high} {
+    if {$high - $low > 1} {
+        return [expr {($low + $high) / 2}]
+    }
+    return [expr {$low < 0 ? $high : $low}]
+}
+
+# Each round at least halves an interval, rounding up, so the rounds close
+# the count plus one steps of the grid, both ends past it included, when
+# 2 ** rounds is no less than that
+proc constraints::check_rounds {count rounds} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "the coarse grid needs a whole number of offsets, not '$count'"
+    }
+    if {![string is integer -strict $rounds] || $rounds < 1} {
+        error "the bisection needs a whole number of rounds, not '$rounds'"
+    }
+    if {2 ** $rounds < $count + 1} {
+        error "$rounds rounds of bisection do not close a grid of $count offsets"
+    }
+}
+
+# Control lines that set the probe of one interval (c0_s, the droop
+# crossing of case 0) for a round, by the rule of constraints::probe, and
+# print its offset in s
+proc constraints::bisect {name round low step} {
+    return [list \
+        "let ${name}open = (${name}hi - ${name}lo) gt 1" \
+        "let ${name}i$round = ${name}open * floor((${name}lo + ${name}hi) / 2) + (1 - ${name}open) * (${name}lo + (${name}lo lt 0))" \
+        [format "let %so%d = %.6g + %si%d * %.6g" $name $round [expr {$low * 1e-9}] $name $round [expr {$step * 1e-9}]] \
+        "print ${name}o$round"]
+}
+
+# Control lines that move one end of an interval to the probe of a round:
+# the lower end where the minimum is still above the level, the upper end
+# where it is not. open is 1, or the vector that is 0 once the interval is
+# closed.
+proc constraints::narrow {name round minimum level open} {
+    set above [format "(%s gt %.6g)" $minimum $level]
+    return [list \
+        "let ${name}lo = ${name}lo + $open * $above * (${name}i$round - ${name}lo)" \
+        "let ${name}hi = ${name}hi + $open * (1 - $above) * (${name}i$round - ${name}hi)"]
+}
+
+# A transient starts a plot of its own, in which the vectors of the plot
+# before are not found, so an interval crosses each transient in variables.
+# Returns the lines that keep it and the lines that restore it.
+proc constraints::carry {name round} {
+    set kept {}
+    set restored {}
+    foreach vector [list lo hi open i$round] {
+        lappend kept "set $name$vector = \$&$name$vector"
+        lappend restored "let $name$vector = \$$name$vector"
+    }
+    return [list $kept $restored]
+}
+
 # DECK
 # One session for one cell at one corner, with one copy of the cell at the
-# drive's middle load and the cases one after another. The coarse transient
-# sweeps a fixed grid of offsets, the fine one places points inside the two
-# brackets that the coarse minima give each case. models is a list of SPICE
-# lines.
+# drive's middle load and the cases one after another. The offsets of the
+# coarse grid are bisected for the two crossings of each case, one
+# transient a round: the first round probes the middle of the grid for both
+# crossings and holds the reference evaluations, and each later round one
+# offset for each crossing. The fine transient then places points inside
+# the two brackets. models is a list of SPICE lines.
 proc constraints::write {cell definition drive corner netlist models path} {
     variable slew
     variable droop
     variable evaluated
     variable fine
     variable step
+    variable rounds
     variable max_step
 
     set inputs [dict get $definition inputs]
@@ -161,26 +227,28 @@ proc constraints::write {cell definition drive corner netlist models path} {
     set load [lindex $axes 1 2]
     set cases [cases $definition]
     set offsets [offsets]
+    set count [llength $offsets]
+    check_rounds $count $rounds
     set ramp [expr {$slew / 0.6}]
     set above [expr {(1.0 - $droop) * $vdd}]
     set below [expr {$evaluated * $vdd}]
+    set middle [probe -1 $count]
+    set low [lindex $offsets 0]
+    set high [lindex $offsets end]
 
-    set blocks {}
+    # BLOCKS
+    set first {}
     set refined {}
     for {set number 0} {$number < [llength $cases]} {incr number} {
-        foreach offset [concat $offsets {{}}] {
-            lappend blocks [list $number $offset]
-        }
+        lappend first [list $number [lindex $offsets $middle]] [list $number {}]
         foreach kind {s t} {
             for {set point 1} {$point <= $fine} {incr point} {
                 lappend refined [list $number c${number}_$kind$point]
             }
         }
     }
-    set coarse [timeline $definition $cases $blocks [lindex $offsets 0] [lindex $offsets end]]
-    set low [expr {[lindex $offsets 0] - $step}]
-    set high [expr {[lindex $offsets end] + $step}]
-    set refine [timeline $definition $cases $refined $low $high]
+    set timeline [timeline $definition $cases $first $low $high]
+    set refine [timeline $definition $cases $refined [expr {$low - $step}] [expr {$high + $step}]]
 
     set lines {}
     lappend lines "$cell input fall constraints at [dict get $corner name]"
@@ -194,7 +262,7 @@ proc constraints::write {cell definition drive corner netlist models path} {
     foreach pin [concat CLK $inputs] {
         set node in_[string tolower $pin]
         dict set connections $pin $node
-        set points [points [dict get $coarse edges $pin] $vdd lines]
+        set points [points [dict get $timeline edges $pin] $vdd lines]
         lappend lines "v$node $node 0 pwl([join $points])"
     }
     foreach output $outputs {
@@ -206,11 +274,11 @@ proc constraints::write {cell definition drive corner netlist models path} {
     }
     lappend lines ""
 
-    # COARSE TRANSIENT
+    # FIRST ROUND
     set measures {}
     lappend lines ".control"
-    lappend lines "tran 1p [format %.6gn [dict get $coarse end]] 0 [format %.6gn $max_step]"
-    foreach block $blocks window [dict get $coarse windows] {
+    lappend lines "tran 1p [format %.6gn [dict get $timeline end]] 0 [format %.6gn $max_step]"
+    foreach block $first window [dict get $timeline windows] {
         lassign $block number offset
         lassign $window rise fall
         set node x0.[dict get $nodes [dict get [lindex $cases $number] output]]
@@ -220,25 +288,71 @@ proc constraints::write {cell definition drive corner netlist models path} {
                 $number [expr {$vdd / 2.0}] $from $node $below $from]
             lappend measures c${number}_ref
         } else {
-            set index [lsearch -exact $offsets $offset]
             set to [format %.6gn [expr {$fall - $ramp / 2}]]
-            lappend lines "meas tran c${number}_m$index min v($node) from=$from to=$to"
-            lappend measures c${number}_m$index
+            lappend lines "meas tran c${number}_m1 min v($node) from=$from to=$to"
+            lappend measures c${number}_m1
+        }
+    }
+    for {set number 0} {$number < [llength $cases]} {incr number} {
+        foreach kind {s t} level [list $above $below] {
+            set name c${number}_$kind
+            lappend lines "let ${name}lo = -1" "let ${name}hi = $count" "let ${name}i1 = $middle"
+            lappend lines {*}[narrow $name 1 c${number}_m1 $level 1]
+        }
+    }
+
+    # LATER ROUNDS
+    # Each interval is bisected in the control block, and the offset of each
+    # probe is printed so that the reader can follow the bisection
+    for {set round 2} {$round <= $rounds} {incr round} {
+        set blocks {}
+        set kept {}
+        set restored {}
+        for {set number 0} {$number < [llength $cases]} {incr number} {
+            foreach kind {s t} {
+                set name c${number}_$kind
+                lappend lines {*}[bisect $name $round $low $step]
+                lappend measures ${name}o$round
+                lappend blocks [list $number ${name}o$round]
+                lassign [carry $name $round] keep restore
+                lappend kept {*}$keep
+                lappend restored {*}$restore
+            }
+        }
+        lappend lines {*}$kept
+        set probes [timeline $definition $cases $blocks $low $high]
+        foreach pin [concat CLK $inputs] {
+            set points [points [dict get $probes edges $pin] $vdd lines]
+            lappend lines "alter @vin_[string tolower $pin]\[pwl\] = \[ [join $points] \]"
+        }
+        lappend lines "tran 1p [format %.6gn [dict get $probes end]] 0 [format %.6gn $max_step]"
+        foreach block $blocks window [dict get $probes windows] {
+            lassign $block number vector
+            lassign $window rise fall
+            set node x0.[dict get $nodes [dict get [lindex $cases $number] output]]
+            set name [string range $vector 0 end-[string length o$round]]
+            set from [format %.6gn [expr {$rise - $ramp / 2}]]
+            set to [format %.6gn [expr {$fall - $ramp / 2}]]
+            lappend lines "meas tran ${name}m$round min v($node) from=$from to=$to"
+            lappend measures ${name}m$round
+        }
+        lappend lines {*}$restored
+        for {set number 0} {$number < [llength $cases]} {incr number} {
+            foreach kind {s t} level [list $above $below] {
+                set name c${number}_$kind
+                lappend lines {*}[narrow $name $round ${name}m$round $level ${name}open]
+            }
         }
     }
 
     # BRACKETS
-    # The minima fall as the offset grows, so the count of coarse minima
-    # above a level is the index of the first offset past its crossing
+    # The upper end of each closed interval is the index of the first
+    # offset past the crossing
     for {set number 0} {$number < [llength $cases]} {incr number} {
-        foreach {kind level} [list s $above t $below] {
-            set terms {}
-            for {set index 0} {$index < [llength $offsets]} {incr index} {
-                lappend terms [format "(c%d_m%d gt %.6g)" $number $index $level]
-            }
-            lappend lines "let c${number}_${kind}n = [join $terms { + }]"
+        foreach kind {s t} {
+            lappend lines "let c${number}_${kind}n = c${number}_${kind}hi"
             for {set point 1} {$point <= $fine} {incr point} {
-                set base [expr {([lindex $offsets 0] - $step + $point * $step / ($fine + 1.0)) * 1e-9}]
+                set base [expr {($low - $step + $point * $step / ($fine + 1.0)) * 1e-9}]
                 lappend lines [format "let c%d_%s%d = %.6g + c%d_%sn * %.6g" \
                     $number $kind $point $base $number $kind [expr {$step * 1e-9}]]
                 lappend lines "print c${number}_$kind$point"
@@ -274,7 +388,7 @@ proc constraints::write {cell definition drive corner netlist models path} {
     puts $out [join $lines \n]
     close $out
     return [dict create cell $cell corner [dict get $corner name] path $path vdd $vdd \
-        cases $cases offsets $offsets step $step fine $fine measures $measures]
+        cases $cases offsets $offsets step $step fine $fine rounds $rounds measures $measures]
 }
 
 # VALUES
@@ -283,14 +397,14 @@ proc constraints::values {plan values} {
     return [worst [crossings $plan $values]]
 }
 
-# Each case with its setup, hold and reference time, in ns, from the coarse
-# and fine minima. Offsets count from CLK rising to the input falling. The
-# setup is the offset at which the node droops by the noise limit, negated.
-# The hold is the last offset at which the node still reaches the evaluated
-# level, counted from CLK falling after the reference evaluation's CLK to
-# node time. That time is left without the Liberty width's floor of a full
-# CLK ramp, because a fast clock's least width comes close to it and the
-# value is one number for every slew.
+# Each case with its setup, hold and reference time, in ns, from the probes
+# of the bisection and the fine minima. Offsets count from CLK rising to the
+# input falling. The setup is the offset at which the node droops by the
+# noise limit, negated. The hold is the last offset at which the node still
+# reaches the evaluated level, counted from CLK falling after the reference
+# evaluation's CLK to node time. That time is left without the Liberty
+# width's floor of a full CLK ramp, because a fast clock's least width
+# comes close to it and the value is one number for every slew.
 proc constraints::crossings {plan values} {
     variable droop
     variable evaluated
@@ -298,40 +412,71 @@ proc constraints::crossings {plan values} {
     set vdd [dict get $plan vdd]
     set step [dict get $plan step]
     set fine [dict get $plan fine]
+    set rounds [dict get $plan rounds]
     set offsets [dict get $plan offsets]
+    set count [llength $offsets]
+    check_rounds $count $rounds
     set where "[dict get $plan cell] at [dict get $plan corner]"
+    set levels [dict create s [expr {(1.0 - $droop) * $vdd}] t [expr {$evaluated * $vdd}]]
     set cases {}
     set number 0
     foreach case [dict get $plan cases] {
         set name c$number
         set label "$where, input [dict get $case input] to [dict get $case output]"
-        set points {}
-        set index 0
-        foreach offset $offsets {
-            lappend points [list $offset [number $values ${name}_m$index $label]]
-            incr index
+
+        # Each bisection again from its minima, checking the printed probes
+        set probed [dict create]
+        set ends [dict create]
+        dict for {kind level} $levels {
+            set low -1
+            set high $count
+            set points {}
+            for {set round 1} {$round <= $rounds} {incr round} {
+                set index [probe $low $high]
+                if {$round == 1} {
+                    set minimum [number $values ${name}_m1 $label]
+                } else {
+                    set offset [expr {[number $values ${name}_${kind}o$round $label] * 1e9}]
+                    set expected [lindex $offsets $index]
+                    if {abs($offset - $expected) > 1e-6} {
+                        error [format "%s: probe %s%d is at %.6g ns where the bisection gives %.6g ns" \
+                            $label $kind $round $offset $expected]
+                    }
+                    set minimum [number $values ${name}_${kind}m$round $label]
+                }
+                if {$high - $low <= 1} continue
+                lappend points [list [lindex $offsets $index] $minimum]
+                if {$minimum > $level} {
+                    set low $index
+                } else {
+                    set high $index
+                }
+            }
+            dict set probed $kind $points
+            dict set ends $kind $high
         }
-        set coarse $points
+
+        # Fine minima, at the offsets that the brackets give
+        set refined {}
         set index 0
-        foreach kind {s t} level [list [expr {(1.0 - $droop) * $vdd}] [expr {$evaluated * $vdd}]] {
-            set above [llength [lmap point $coarse {expr {[lindex $point 1] > $level ? 1 : [continue]}}]]
+        dict for {kind level} $levels {
             for {set point 1} {$point <= $fine} {incr point} {
                 set offset [expr {[number $values ${name}_$kind$point $label] * 1e9}]
-                set expected [expr {[lindex $offsets 0] + ($above - 1 + $point / ($fine + 1.0)) * $step}]
+                set expected [expr {[lindex $offsets 0] + ([dict get $ends $kind] - 1 + $point / ($fine + 1.0)) * $step}]
                 if {abs($offset - $expected) > 1e-6} {
                     error [format "%s: fine offset %s%d is %.6g ns where the coarse minima give %.6g ns" \
                         $label $kind $point $offset $expected]
                 }
-                lappend points [list $offset [number $values ${name}_f$index $label]]
+                lappend refined [list $offset [number $values ${name}_f$index $label]]
                 incr index
             }
         }
-        set points [lsort -real -index 0 $points]
+
         set reference [expr {[number $values ${name}_ref $label] * 1e9}]
-        set crossing_s [crossing $points [expr {(1.0 - $droop) * $vdd}] $step \
-            "$label: the droop of [expr {$droop * 100}] % of VDD"]
-        set crossing_t [crossing $points [expr {$evaluated * $vdd}] $step \
-            "$label: the node at [expr {$evaluated * 100}] % of VDD"]
+        set crossing_s [crossing [lsort -real -index 0 [concat [dict get $probed s] $refined]] \
+            [dict get $levels s] $step "$label: the droop of [expr {$droop * 100}] % of VDD"]
+        set crossing_t [crossing [lsort -real -index 0 [concat [dict get $probed t] $refined]] \
+            [dict get $levels t] $step "$label: the node at [expr {$evaluated * 100}] % of VDD"]
         lappend cases [dict merge $case [dict create setup [expr {-$crossing_s}] \
             hold [expr {$crossing_t - $reference}] reference $reference]]
         incr number
