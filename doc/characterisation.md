@@ -61,7 +61,7 @@ Sign-off simulates delays, transitions, capacitance, leakage and energy again. I
 
 ## Input constraints
 
-A domino input may rise during evaluate but must not fall then, because a falling input can stop a partly discharged dynamic node. `char/constraints.tcl` writes one session a cell and corner with one copy of the cell at its drive's middle load. For each input and each side state in which that input alone turns an output true, the input falls at a series of offsets from the CLK rise (a coarse sweep of 14 offsets from -0.03 ns to 0.75 ns, then two points in each bracket), and the lowest level of the dynamic node while CLK is high is measured. The sweep reached 0.51 ns until the stronger keepers of the 0.3 V sizing, when dom_xor3_dr_x4 at ss no longer finished its evaluation inside it. The worst side state of each input is kept.
+A domino input may rise during evaluate but must not fall then, because a falling input can stop a partly discharged dynamic node. `char/constraints.tcl` writes one session a cell and corner with one copy of the cell at its drive's middle load. For each input and each side state in which that input alone turns an output true, the input falls at a series of offsets from the CLK rise, and the lowest level of the dynamic node while CLK is high is measured. The offsets come from a grid of 14, from -0.03 ns to 0.75 ns in steps of 60 ps, which is bisected for each of the two crossings below, then two points are placed inside each bracket. The grid reached 0.51 ns until the stronger keepers of the 0.3 V sizing, when dom_xor3_dr_x4 at ss no longer finished its evaluation inside it. The worst side state of each input is kept.
 
 - setup_rising is the negative of the offset at which the node droops by 10 % of VDD, the noise limit.
 - hold_falling is the last offset at which the node still reaches 10 % of VDD, less the time from CLK to the node at 10 % with the input held. It is the time after the CLK fall, with CLK high for the least evaluate width, before which the input must not fall.
@@ -175,6 +175,102 @@ dom_xor3_dr still takes 70 % of the time, its constraint sessions 96 s of the 12
 
 After the 0.3 V keeper sizing (stronger keepers, secondary precharge pfets on dom_xor3_dr and dom_maj3_x4, 14 coarse offsets in the constraint sweep), the clean-clone CI run of 070ef42 on 8 cores took 162 s and 1,225 s of CPU for extraction and characterisation (20.4 core-minutes, 0.4 over the budget), and 354 s and 29.5 core-minutes in all. The sessions were not timed one by one in that run.
 
+## Bisecting the constraint sweep
+
+The constraint sessions simulated every case at all 14 offsets of the coarse grid, 19 evaluations with the reference and the four fine points, although only the offsets on either side of each crossing enter the result. The session now bisects the grid for each of the two crossings instead:
+
+- The first transient holds the middle offset of the grid (0.33 ns) for both crossings of every case, and the reference evaluations.
+- Each of three more transients holds one offset for each crossing, which the control block takes from the minima of the transient before. The ends of each interval cross from one transient to the next as control variables, because a transient starts a plot of its own in which the vectors of the last one are not found.
+- The fine transient is unchanged. It places the same two points in the same bracket, and the crossing is still interpolated between the same offsets.
+
+A case thus takes 12 evaluations where it took 19. Four rounds close the 15 intervals between the 14 offsets and the two ends past them, and the deck writer refuses a grid that its rounds do not close (`constraints::check_rounds`). The control block prints the offset of every probe, and the reader bisects again from the logged minima and refuses a probe or a fine point that its own bisection does not give. `tests/constraints.test` runs the control lines in ngspice on minima that cross before each offset of the grid in turn and compares the result with the reader's.
+
+### Candidates
+
+We ran four versions of the dom_xor3_dr_x1 session at tt side by side at 4 jobs for their CPU, and each version at tt and ss for its values. The changes are those of the cell's Liberty values against the full sweep.
+
+| change | CPU at tt (s) | largest setup change (ps) | largest hold change (ps) |
+|---|---|---|---|
+| none, the full sweep | 18.4 | | |
+| settling margin of 0.25 ns in place of 0.5 ns | 17.1 | 0.55 (C at ss) | 2.72 (B at ss) |
+| 7 coarse offsets 120 ps apart | 11.2 | 4.42 (A_N at tt) | 9.89 (C at tt) |
+| bisection of the 14 offsets | 12.2 | 0.46 (C at ss) | 2.96 (B at ss) |
+
+A transient spends about 100 time points on each evaluation, nearly all of them at the edges, so a shorter margin saves little. A coarser grid places the fine points 40 ps apart and moves the setups by several ps. Two more candidates were judged without a run. The mirrored Y and Y_N cases of an input are not equal: in the full sweep of dom_xor3_dr_x1 at tt, the worst hold of B is 5.50 ps on Y_N and 3.69 ps on Y, so taking Y_N's cases from Y would move it by 1.8 ps. One session a cell and corner already holds the sweeps of every input.
+
+### CPU
+
+Every constraint session of 91e2ff6 (full sweep) and of 5471465 (bisection) was run again on its own under `/usr/bin/time`, the two versions of a session one after the other, in two batches at 4 jobs while other work loaded the machine (load average 5.6 to 6.8). The table gives the mean user and system time of the two batches.
+
+| cell | tt, full sweep (s) | tt, bisection (s) | ss, full sweep (s) | ss, bisection (s) |
+|---|---|---|---|---|
+| dom_xor3_dr_x1 | 20.0 | 13.5 | 21.1 | 12.8 |
+| dom_xor3_dr_x2 | 23.5 | 13.9 | 23.0 | 14.5 |
+| dom_xor3_dr_x4 | 30.9 | 17.1 | 27.2 | 18.5 |
+| dom_xor3_dr, all three | 74.5 | 44.5 | 71.3 | 45.7 |
+| all twelve cells | 94.8 | 57.4 | 88.6 | 58.5 |
+
+The dom_xor3_dr sessions fell from 146 s to 90 s at the two corners, and all constraint sessions from 183 s to 116 s, a saving of 1.1 core-minutes. The same sessions took 96 s and 128 s in the run of the table above, before the 0.3 V sizing widened the grid to 14 offsets.
+
+The three steps of `make characterisation` were timed as the Makefile's `timed` macro times them, with `-jobs 4` given to `char/char.tcl`, and with the load average of the shared machine at the start and end of each run:
+
+| version | load at start, end | wall (s) | user + system (s) | core-minutes |
+|---|---|---|---|---|
+| 91e2ff6 | 0.8, 8.7 | 429 | 1,385 | 23.1 |
+| 91e2ff6, in a scratch copy | 5.1, 7.3 | 348 | 1,355 | 22.6 |
+| 5471465, from its working tree before the commit | 1.7, 12.6 | 396 | 1,242 | 20.7 |
+| 5471465 | 3.3, 5.3 | 249 | 969 | 16.1 |
+| 5471465 | 7.1, 6.0 | 278 | 1,084 | 18.1 |
+
+The first and the last run of the bisection wrote identical Liberty files. The runs of one version differ by up to 270 s of CPU with the load, far more than the 67 s that the bisection saves, so the session table is the measure of the cut. Against the 18 core-minutes of the budget, the runs with the bisection took 16.1 to 20.7.
+
+### Values
+
+`tclsh char/compare.tcl` on the Liberty of the two versions, all twelve cells at tt and at ss, finds every delay, slew, pulse width, capacitance, energy and leakage unchanged (0.00 of its limit). Every setup_rising value agrees within 0.5 ps, the largest change 0.46 ps (dom_and2_x1 A at ss, -81.03 to -81.50 ps). Of the 42 hold_falling values at each corner, 13 at tt and 21 at ss moved by more than 0.5 ps, the largest by 2.96 ps (dom_xor3_dr_x1 B at ss).
+
+The reference evaluation and the hold crossing are resolved only to a few ps at the session's settings (gear, trtol 7, reltol 1e-3, largest step 0.2 ns), and a change in the order of the evaluations moves them. We therefore ran every constraint session of both versions again with reltol 1e-4, trtol 1 and a largest step of 20 ps (1,317 s of CPU). There the bisection and the full sweep agree within 0.37 ps on every setup and within 0.5 ps on every hold but one (dom_maj3_x2 B at ss, 9.38 against 8.69 ps), so the bisection measures what the sweep measured. The holds that moved, in ps:
+
+| corner | cell | pin | full sweep | bisection | full sweep, tight | bisection, tight |
+|---|---|---|---|---|---|---|
+| tt | dom_and2_x2 | A | 24.95 | 24.45 | 25.37 | 25.41 |
+| tt | dom_ao21_x4 | A2 | 14.21 | 13.16 | 15.03 | 15.03 |
+| tt | dom_maj3_x1 | C | 20.02 | 19.40 | 21.35 | 21.33 |
+| tt | dom_maj3_x2 | A | 15.87 | 16.99 | 17.49 | 17.51 |
+| tt | dom_maj3_x4 | C | 15.24 | 16.35 | 17.74 | 17.89 |
+| tt | dom_xor3_dr_x1 | B_N | 3.07 | 4.28 | 5.14 | 5.15 |
+| tt | dom_xor3_dr_x2 | A | 3.71 | 4.67 | 5.56 | 5.54 |
+| tt | dom_xor3_dr_x2 | B_N | 4.44 | 3.35 | 5.04 | 5.04 |
+| tt | dom_xor3_dr_x4 | A | 4.72 | 5.49 | 7.85 | 7.83 |
+| tt | dom_xor3_dr_x4 | A_N | 6.68 | 5.85 | 7.80 | 7.79 |
+| tt | dom_xor3_dr_x4 | B | 6.66 | 7.81 | 8.91 | 8.93 |
+| tt | dom_xor3_dr_x4 | B_N | 4.31 | 3.66 | 6.93 | 6.95 |
+| tt | dom_xor3_dr_x4 | C | 10.34 | 10.94 | 12.27 | 12.07 |
+| ss | dom_and2_x1 | A | 21.14 | 22.35 | 22.10 | 22.10 |
+| ss | dom_and2_x2 | A | 21.39 | 22.47 | 23.80 | 23.84 |
+| ss | dom_and2_x4 | A | 22.74 | 23.41 | 23.51 | 23.56 |
+| ss | dom_ao21_x1 | A2 | 13.07 | 13.91 | 15.38 | 15.40 |
+| ss | dom_ao21_x2 | A1 | 16.20 | 15.31 | 17.35 | 17.36 |
+| ss | dom_ao21_x2 | A2 | 15.24 | 16.52 | 16.88 | 16.82 |
+| ss | dom_ao21_x2 | B1 | 30.69 | 29.65 | 30.97 | 31.00 |
+| ss | dom_maj3_x1 | B | 5.75 | 6.89 | 8.74 | 8.77 |
+| ss | dom_maj3_x1 | C | 12.23 | 14.45 | 15.82 | 15.81 |
+| ss | dom_maj3_x2 | A | 11.20 | 10.67 | 12.34 | 11.96 |
+| ss | dom_maj3_x2 | B | 7.01 | 5.89 | 9.38 | 8.69 |
+| ss | dom_maj3_x2 | C | 13.82 | 14.56 | 17.53 | 17.58 |
+| ss | dom_maj3_x4 | B | 9.25 | 8.32 | 10.49 | 10.41 |
+| ss | dom_xor3_dr_x1 | A | -2.63 | -1.99 | 2.34 | 2.32 |
+| ss | dom_xor3_dr_x1 | A_N | -3.74 | -1.12 | 2.06 | 2.05 |
+| ss | dom_xor3_dr_x1 | B | -5.64 | -2.68 | 1.97 | 1.95 |
+| ss | dom_xor3_dr_x2 | A | -4.43 | -3.42 | 1.43 | 1.21 |
+| ss | dom_xor3_dr_x2 | A_N | -4.43 | -4.95 | 1.02 | 1.07 |
+| ss | dom_xor3_dr_x2 | C | 2.92 | 2.03 | 7.38 | 7.13 |
+| ss | dom_xor3_dr_x4 | A_N | -5.93 | -7.32 | -1.30 | -1.33 |
+| ss | dom_xor3_dr_x4 | B_N | -12.75 | -9.82 | -4.57 | -4.46 |
+
+At the session's settings, both versions fall short of the tight runs on the hold, the full sweep by 1.0 ps on average at tt and 3.2 ps at ss and by up to 8.2 ps (dom_xor3_dr_x4 B_N at ss), the bisection by 1.0 and 2.8 ps and by up to 6.4 ps (dom_xor3_dr_x1 B_N at ss). The moves in the table go both ways against the tight runs. The bisection is nearer its tight value than the full sweep in 20 of the 34 and farther in 14, and it lies below the tight value in all but dom_and2_x1 A at ss (0.25 ps above), as the full sweep does in all 34. The setups of both versions are within 1.7 ps of the tight runs.
+
+A hold that is short errs on the unsafe side. The tight settings cost about four times the CPU of the session, so they are not taken here, and the error stays open (see Not characterised yet).
+
 ## Old and new characterisation
 
 The old characteriser (ca7b71c: 21 ns blocks for dom_xor3_dr, gear, trtol 0.15, largest step 0.1 ns) and the new one were run on dom_maj3_x1 and dom_xor3_dr_x1 at tt and their Liberty compared by `tclsh char/compare.tcl OLD.lib NEW.lib dom_maj3_x1 dom_xor3_dr_x1`, at the table points that both hold (dom_xor3_dr_x1 now has 16 of its 25). The new file's fall constraint tables (18) have nothing to be compared with.
@@ -203,4 +299,5 @@ The old energies are not the better ones: each is cut off at a phase end that th
 ## Not characterised yet
 
 - A table of the input constraints over the CLK and data slews (see Input constraints).
+- Hold values at settings that resolve them. At the session's settings, hold_falling is up to 8 ps short of a run with reltol 1e-4, trtol 1 and a largest step of 20 ps (see Bisecting the constraint sweep).
 - Input pin energies depend on what the internal nodes held before the edge. The closing phase takes them with every other input low. Both are small beside the 35 fJ of a clock cycle with Y switching, and sign-off passed them.
