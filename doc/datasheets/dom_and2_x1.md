@@ -67,8 +67,8 @@ Each data input carries a setup_rising and a hold_falling check of its fall agai
 
 | input | tt setup_rising (ps) | tt hold_falling (ps) | ss setup_rising (ps) | ss hold_falling (ps) |
 |---|---|---|---|---|
-| A | -39.97 | 23.75 | -81.03 | 21.14 |
-| B | -25.67 | 19.56 | -64.42 | 20.29 |
+| A | -40.01 | 23.79 | -81.50 | 22.35 |
+| B | -25.67 | 19.86 | -64.42 | 20.48 |
 
 A design that uses dom_and2_x1 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
 

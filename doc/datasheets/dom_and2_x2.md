@@ -67,8 +67,8 @@ Each data input carries a setup_rising and a hold_falling check of its fall agai
 
 | input | tt setup_rising (ps) | tt hold_falling (ps) | ss setup_rising (ps) | ss hold_falling (ps) |
 |---|---|---|---|---|
-| A | -43.93 | 24.95 | -86.52 | 21.39 |
-| B | -30.75 | 19.10 | -70.37 | 19.84 |
+| A | -43.93 | 24.45 | -86.25 | 22.47 |
+| B | -30.65 | 19.47 | -70.37 | 20.26 |
 
 A design that uses dom_and2_x2 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
 

@@ -67,8 +67,8 @@ Each data input carries a setup_rising and a hold_falling check of its fall agai
 
 | input | tt setup_rising (ps) | tt hold_falling (ps) | ss setup_rising (ps) | ss hold_falling (ps) |
 |---|---|---|---|---|
-| A | -44.71 | 24.02 | -86.88 | 22.74 |
-| B | -31.37 | 19.38 | -71.03 | 19.68 |
+| A | -44.71 | 23.97 | -86.91 | 23.41 |
+| B | -31.36 | 19.41 | -71.02 | 19.58 |
 
 A design that uses dom_and2_x4 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
 

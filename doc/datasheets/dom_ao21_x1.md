@@ -75,9 +75,9 @@ Each data input carries a setup_rising and a hold_falling check of its fall agai
 
 | input | tt setup_rising (ps) | tt hold_falling (ps) | ss setup_rising (ps) | ss hold_falling (ps) |
 |---|---|---|---|---|
-| A1 | -56.79 | 21.92 | -98.24 | 14.64 |
-| A2 | -41.31 | 14.07 | -79.83 | 13.07 |
-| B1 | -38.51 | 34.00 | -76.03 | 31.23 |
+| A1 | -56.79 | 21.96 | -98.41 | 14.79 |
+| A2 | -41.31 | 13.82 | -80.27 | 13.91 |
+| B1 | -38.44 | 33.88 | -76.02 | 31.09 |
 
 A design that uses dom_ao21_x1 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
 

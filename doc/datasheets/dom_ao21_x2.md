@@ -75,9 +75,9 @@ Each data input carries a setup_rising and a hold_falling check of its fall agai
 
 | input | tt setup_rising (ps) | tt hold_falling (ps) | ss setup_rising (ps) | ss hold_falling (ps) |
 |---|---|---|---|---|
-| A1 | -60.34 | 20.69 | -102.2 | 16.20 |
-| A2 | -44.88 | 14.45 | -84.29 | 15.24 |
-| B1 | -41.95 | 31.28 | -80.21 | 30.69 |
+| A1 | -60.34 | 20.89 | -102.1 | 15.31 |
+| A2 | -44.88 | 14.15 | -84.74 | 16.52 |
+| B1 | -41.86 | 31.54 | -80.24 | 29.65 |
 
 A design that uses dom_ao21_x2 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
 

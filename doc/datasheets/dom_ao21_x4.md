@@ -75,9 +75,9 @@ Each data input carries a setup_rising and a hold_falling check of its fall agai
 
 | input | tt setup_rising (ps) | tt hold_falling (ps) | ss setup_rising (ps) | ss hold_falling (ps) |
 |---|---|---|---|---|
-| A1 | -56.93 | 16.48 | -99.10 | 14.26 |
-| A2 | -41.15 | 14.21 | -80.54 | 13.64 |
-| B1 | -38.10 | 33.75 | -76.79 | 33.06 |
+| A1 | -56.93 | 16.32 | -99.06 | 14.60 |
+| A2 | -41.15 | 13.16 | -80.64 | 13.63 |
+| B1 | -38.03 | 33.64 | -76.80 | 32.64 |
 
 A design that uses dom_ao21_x4 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
 

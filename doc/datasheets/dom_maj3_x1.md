@@ -75,9 +75,9 @@ Each data input carries a setup_rising and a hold_falling check of its fall agai
 
 | input | tt setup_rising (ps) | tt hold_falling (ps) | ss setup_rising (ps) | ss hold_falling (ps) |
 |---|---|---|---|---|
-| A | -71.67 | 18.51 | -116.4 | 10.63 |
-| B | -74.61 | 11.54 | -119.9 | 5.750 |
-| C | -85.14 | 20.02 | -136.2 | 12.23 |
+| A | -71.66 | 18.41 | -116.4 | 11.08 |
+| B | -74.64 | 11.68 | -119.9 | 6.888 |
+| C | -85.21 | 19.40 | -136.1 | 14.45 |
 
 A design that uses dom_maj3_x1 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
 

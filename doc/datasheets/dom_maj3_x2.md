@@ -75,9 +75,9 @@ Each data input carries a setup_rising and a hold_falling check of its fall agai
 
 | input | tt setup_rising (ps) | tt hold_falling (ps) | ss setup_rising (ps) | ss hold_falling (ps) |
 |---|---|---|---|---|
-| A | -74.26 | 15.87 | -119.4 | 11.20 |
-| B | -77.15 | 10.90 | -123.4 | 7.012 |
-| C | -90.08 | 18.53 | -140.9 | 13.82 |
+| A | -74.24 | 16.99 | -119.4 | 10.67 |
+| B | -77.17 | 10.44 | -123.4 | 5.890 |
+| C | -89.77 | 18.61 | -140.8 | 14.56 |
 
 A design that uses dom_maj3_x2 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
 

@@ -75,9 +75,9 @@ Each data input carries a setup_rising and a hold_falling check of its fall agai
 
 | input | tt setup_rising (ps) | tt hold_falling (ps) | ss setup_rising (ps) | ss hold_falling (ps) |
 |---|---|---|---|---|
-| A | -62.93 | 12.99 | -107.2 | 7.440 |
-| B | -69.09 | 10.62 | -114.5 | 9.247 |
-| C | -76.88 | 15.24 | -125.7 | 13.92 |
+| A | -62.93 | 13.00 | -107.2 | 7.512 |
+| B | -69.09 | 10.66 | -114.5 | 8.319 |
+| C | -76.65 | 16.35 | -125.7 | 13.83 |
 
 A design that uses dom_maj3_x4 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
 

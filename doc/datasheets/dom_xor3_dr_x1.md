@@ -108,12 +108,12 @@ Each data input carries a setup_rising and a hold_falling check of its fall agai
 
 | input | tt setup_rising (ps) | tt hold_falling (ps) | ss setup_rising (ps) | ss hold_falling (ps) |
 |---|---|---|---|---|
-| A | -72.64 | 4.757 | -119.4 | -2.626 |
-| A_N | -72.91 | 4.376 | -119.9 | -3.737 |
-| B | -85.36 | 5.497 | -137.3 | -5.645 |
-| B_N | -84.55 | 3.074 | -136.6 | -7.009 |
-| C | -100.2 | 8.514 | -163.4 | 1.248 |
-| C_N | -100.0 | 9.077 | -162.9 | 0.3275 |
+| A | -72.64 | 4.841 | -119.4 | -1.989 |
+| A_N | -72.85 | 4.113 | -119.9 | -1.118 |
+| B | -85.49 | 5.211 | -137.4 | -2.683 |
+| B_N | -84.72 | 4.283 | -136.5 | -7.241 |
+| C | -99.90 | 8.910 | -162.9 | 1.121 |
+| C_N | -100.0 | 9.484 | -162.8 | 0.09476 |
 
 A design that uses dom_xor3_dr_x1 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
 

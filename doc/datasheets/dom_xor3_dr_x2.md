@@ -108,12 +108,12 @@ Each data input carries a setup_rising and a hold_falling check of its fall agai
 
 | input | tt setup_rising (ps) | tt hold_falling (ps) | ss setup_rising (ps) | ss hold_falling (ps) |
 |---|---|---|---|---|
-| A | -74.18 | 3.707 | -121.1 | -4.430 |
-| A_N | -74.38 | 3.758 | -121.6 | -4.426 |
-| B | -87.52 | 6.205 | -139.4 | -4.561 |
-| B_N | -86.47 | 4.443 | -138.6 | -7.512 |
-| C | -102.9 | 9.580 | -166.8 | 2.919 |
-| C_N | -102.7 | 10.49 | -166.9 | 2.339 |
+| A | -74.24 | 4.674 | -121.1 | -3.420 |
+| A_N | -74.38 | 4.136 | -121.6 | -4.951 |
+| B | -87.59 | 5.915 | -139.0 | -4.782 |
+| B_N | -86.89 | 3.347 | -138.9 | -7.164 |
+| C | -102.9 | 9.853 | -166.6 | 2.027 |
+| C_N | -102.6 | 10.57 | -166.9 | 1.878 |
 
 A design that uses dom_xor3_dr_x2 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
 

@@ -108,12 +108,12 @@ Each data input carries a setup_rising and a hold_falling check of its fall agai
 
 | input | tt setup_rising (ps) | tt hold_falling (ps) | ss setup_rising (ps) | ss hold_falling (ps) |
 |---|---|---|---|---|
-| A | -77.15 | 4.725 | -125.4 | -4.750 |
-| A_N | -77.41 | 6.680 | -126.0 | -5.932 |
-| B | -92.14 | 6.661 | -144.3 | -4.529 |
-| B_N | -90.91 | 4.307 | -143.5 | -12.75 |
-| C | -108.0 | 10.34 | -173.9 | 2.595 |
-| C_N | -108.3 | 10.59 | -173.9 | 3.158 |
+| A | -77.24 | 5.495 | -125.4 | -5.062 |
+| A_N | -77.44 | 5.846 | -126.0 | -7.319 |
+| B | -92.02 | 7.813 | -144.0 | -4.471 |
+| B_N | -90.89 | 3.660 | -143.1 | -9.823 |
+| C | -107.9 | 10.94 | -173.9 | 2.553 |
+| C_N | -108.2 | 10.34 | -173.9 | 3.408 |
 
 A design that uses dom_xor3_dr_x4 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
 
