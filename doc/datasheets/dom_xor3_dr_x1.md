@@ -104,6 +104,17 @@ The widths are read at the same input slew as the timing table (0.122474 ns), an
 
 ## Input hold
 
+Each data input carries a setup_rising and a hold_falling check of its fall against CLK, read from the same Liberty files as the timing table. A negative setup lets the input fall that long after the CLK rise, and the hold is the time after the CLK fall before which it must not fall. Each check is one value, taken with CLK and the input at the middle slew (0.122474 ns), and it does not hold at every slew.
+
+| input | tt setup_rising (ps) | tt hold_falling (ps) | ss setup_rising (ps) | ss hold_falling (ps) |
+|---|---|---|---|---|
+| A | -72.64 | 4.841 | -119.4 | -1.989 |
+| A_N | -72.85 | 4.113 | -119.9 | -1.118 |
+| B | -85.49 | 5.211 | -137.4 | -2.683 |
+| B_N | -84.72 | 4.283 | -136.5 | -7.241 |
+| C | -99.90 | 8.910 | -162.9 | 1.121 |
+| C_N | -100.0 | 9.484 | -162.8 | 0.09476 |
+
 A design that uses dom_xor3_dr_x1 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
 
 ```

@@ -104,6 +104,17 @@ The widths are read at the same input slew as the timing table (0.122474 ns), an
 
 ## Input hold
 
+Each data input carries a setup_rising and a hold_falling check of its fall against CLK, read from the same Liberty files as the timing table. A negative setup lets the input fall that long after the CLK rise, and the hold is the time after the CLK fall before which it must not fall. Each check is one value, taken with CLK and the input at the middle slew (0.122474 ns), and it does not hold at every slew.
+
+| input | tt setup_rising (ps) | tt hold_falling (ps) | ss setup_rising (ps) | ss hold_falling (ps) |
+|---|---|---|---|---|
+| A | -74.24 | 4.674 | -121.1 | -3.420 |
+| A_N | -74.38 | 4.136 | -121.6 | -4.951 |
+| B | -87.59 | 5.915 | -139.0 | -4.782 |
+| B_N | -86.89 | 3.347 | -138.9 | -7.164 |
+| C | -102.9 | 9.853 | -166.6 | 2.027 |
+| C_N | -102.6 | 10.57 | -166.9 | 1.878 |
+
 A design that uses dom_xor3_dr_x2 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
 
 ```

@@ -104,6 +104,17 @@ The widths are read at the same input slew as the timing table (0.122474 ns), an
 
 ## Input hold
 
+Each data input carries a setup_rising and a hold_falling check of its fall against CLK, read from the same Liberty files as the timing table. A negative setup lets the input fall that long after the CLK rise, and the hold is the time after the CLK fall before which it must not fall. Each check is one value, taken with CLK and the input at the middle slew (0.122474 ns), and it does not hold at every slew.
+
+| input | tt setup_rising (ps) | tt hold_falling (ps) | ss setup_rising (ps) | ss hold_falling (ps) |
+|---|---|---|---|---|
+| A | -77.24 | 5.495 | -125.4 | -5.062 |
+| A_N | -77.44 | 5.846 | -126.0 | -7.319 |
+| B | -92.02 | 7.813 | -144.0 | -4.471 |
+| B_N | -90.89 | 3.660 | -143.1 | -9.823 |
+| C | -107.9 | 10.94 | -173.9 | 2.553 |
+| C_N | -108.2 | 10.34 | -173.9 | 3.408 |
+
 A design that uses dom_xor3_dr_x4 must carry this line in its SDC for each instance, with INSTANCE replaced by the instance name and CLOCK by the clock on its CLK pin.
 
 ```
