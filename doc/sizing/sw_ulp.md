@@ -93,6 +93,8 @@ The paper's section III.A keeps C1 on the intermediate node: as N1 turns on, C1 
 
 The wait steps are small, 4 to 5 mV at sf against 19 mV for the SLEEP_N step, and the one wait pfet of 7.5 um gives about the same peak as both together (4.28 mV with a 3 ns delay against 4.14 mV with none). The delay moves the SLEEP_N step by under 0.7 mV (18.8 to 19.4 mV), through the phase of the ringing that the wait steps leave on the pin model. We take 2 ns, the least delay at which the first pfet's own peak lies in its own window: it comes after the 1 ns edge and within one period of the pin model's ringing (0.89 ns), and with a 1 ns delay it fell in the WAIT2 window and the WAIT1 figure read 3.03 mV. A longer delay only shortens the time that both pfets pull VGND_V down before SLEEP_N, since the wait lasts 5 ns in all.
 
+The length of the wait matters more than the delay. In a run of the bench that left SLEEP_N at its old time while the wait began 8 ns earlier, so that the wait lasted 13 ns, the SLEEP_N step at sf fell from 26.1 to 20.5 mV for sw_trimode and from 19.1 to 14.7 mV for sw_ulp, because more of the wait step's ringing had died away before SLEEP_N rose. Both switches keep the 5 ns wait of the sw_trimode sizing, which neither sizing swept.
+
 ## Wait multiple
 
 The multiple is the one with the least worst-corner bounce_mv, an exact tie going to the smaller multiple, from the paper's list. Every multiple was run at all three corners with the chosen sizes on the stand-in.
@@ -194,4 +196,4 @@ At ss and sf gmin 1e-15 is converged. At tt it still carries about 0.35 pA, all 
 
 ## Cost of the bench
 
-Two switches with their own cells and reference sets double the devices of the bench. On an otherwise idle machine the three corners of `signoff sim signoff/domino.toml switch` took 13.1 core-minutes, where the one-switch bench took 5.2. ngspice spends about 35 s a corner reading the netlist and expanding its subcircuits and parameters, against 16 s before, and the transient takes 2.2 times as long. The wake now starts 2 ns after the operating point instead of 10 ns, which cut 8 ns of 96 from the transient and left every figure the same to six digits. A largest step of 20 ps in place of 10 ps halved the run at sf, but it moved the figures by up to 8 % and stopped with "Timestep too small" at the last time point at tt and ss, so the bench keeps 10 ps. ngspice's device bypass (`.option bypass=1`) saved nothing at sf and moved the BYPASS step there from 12.1 to 17.0 mV.
+Two switches with their own cells and reference sets double the devices of the bench. On an otherwise idle machine the three corners of `signoff sim signoff/domino.toml switch` took 13.1 core-minutes, where the one-switch bench took 5.2. ngspice spends about 35 s a corner reading the netlist and expanding its subcircuits and parameters, against 16 s before, and the transient takes 2.2 times as long. The wake now starts 2 ns after the operating point instead of 10 ns, which cut 8 ns of 96 from the transient and left every figure the same to six digits. A largest step of 25 ps saved 21 % at tt and moved the BYPASS steps by up to 3.7 %. A largest step of 20 ps in place of 10 ps halved the run at sf, but it moved the figures by up to 8 % and stopped with "Timestep too small" at the last time point at tt and ss, so the bench keeps 10 ps. ngspice's device bypass (`.option bypass=1`) saved nothing at sf and moved the BYPASS step there from 12.1 to 17.0 mV.
