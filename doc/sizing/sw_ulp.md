@@ -196,4 +196,4 @@ At ss and sf gmin 1e-15 is converged. At tt it still carries about 0.35 pA, all 
 
 ## Cost of the bench
 
-Two switches with their own cells and reference sets double the devices of the bench. On an otherwise idle machine the three corners of `signoff sim signoff/domino.toml switch` took 13.1 core-minutes, where the one-switch bench took 5.2. ngspice spends about 35 s a corner reading the netlist and expanding its subcircuits and parameters, against 16 s before, and the transient takes 2.2 times as long. The wake now starts 2 ns after the operating point instead of 10 ns, which cut 8 ns of 96 from the transient and left every figure the same to six digits. A largest step of 25 ps saved 21 % at tt and moved the BYPASS steps by up to 3.7 %. A largest step of 20 ps in place of 10 ps halved the run at sf, but it moved the figures by up to 8 % and stopped with "Timestep too small" at the last time point at tt and ss, so the bench keeps 10 ps. ngspice's device bypass (`.option bypass=1`) saved nothing at sf and moved the BYPASS step there from 12.1 to 17.0 mV.
+Two switches with their own cells and reference sets double the devices of the bench. On an otherwise idle machine the three corners of `signoff sim signoff/domino.toml switch` took 13.1 core-minutes, where the one-switch bench took 5.2. ngspice spends about 35 s a corner reading the netlist and expanding its subcircuits and parameters, against 16 s before, and the transient takes 2.2 times as long. The wake now starts 2 ns after the operating point instead of 10 ns, which cut 8 ns of 96 from the transient and left every figure the same to six digits. A largest step of 25 ps in place of 10 ps moved the BYPASS steps at tt by up to 3.7 %. One of 20 ps halved the run at sf, against a 10 ps run beside it, but it moved the figures by up to 8 % and stopped with "Timestep too small" at the last time point at tt and ss, so the bench keeps 10 ps. ngspice's device bypass (`.option bypass=1`) saved nothing at sf and moved the BYPASS step there from 12.1 to 17.0 mV.
