@@ -27,7 +27,19 @@ Sizes are the LEF abstracts in `lef/`. The 12-track bit pitch and the cell's own
 
 One bit of the planned adder takes two dom_maj3_x1 (the carry on both rails) and one dom_xor3_dr_x1, 88.21 um2, where sky130_fd_sc_hd__fa_1 takes 20.02 um2.
 
-The footer switch sw_trimode_m15 is the diode-based trimode footer of the ground-bounce paper (section II) with a bypass N3 across its diode, at wait multiple 15. It is a column four bit rows tall (16.56 x 16.32 um, 270.3 um2) that abuts the rows of a 4-bit macro on their left with no routing: VGND_V on met1 at the rows' VGND rails and the true ground VGND on met2 at their VNB straps. It holds N1 and N2 at 50 um, N3 at 30 um, C1 at 10/2 um and P1 at 15 um. It passes DRC, LVS, extraction and the LEF check, and its switch bench (`benches/switch.sp`), with the adder's twelve x1 leaf cells behind it, meets the bounce, active VGND_V and sleep current rows at all three corners. SLEEP_N and WAIT_N must rise over no less than 1 ns. The column is described in `doc/footer.md`, its sizing in `doc/sizing/sw_trimode.md`, and its figures in its datasheet. The generator also draws the other wait multiples (1, 3, 6, 9 and 13) into `build/study/` for the study.
+The footer switch sw_trimode_m15 is the diode-based trimode footer of the ground-bounce paper (section II) with a bypass N3 across its diode, at wait multiple 15. It is a column four bit rows tall (16.56 x 16.32 um, 270.3 um2) that abuts the rows of a 4-bit macro on their left with no routing: VGND_V on met1 at the rows' VGND rails and the true ground VGND on met2 at their VNB straps. It holds N1 and N2 at 50 um, N3 at 30 um, C1 at 10/2 um and P1 at 15 um.
+
+The footer switch sw_ulp_m15 is the paper's ULP-diode footer with two parallel wait pfets (section III.A), with the same bypass, at wait multiple 15. Its diode is a pfet_01v8_lvt (0.35 um long, in its own n-well on VMID) and an nfet_01v8_lvt in series, each gate on the other terminal. It holds N1 at 50 um, the diode pair at 50 um, N3 at 30 um, C1 at 10/2 um and the wait pfets P1 and P3 at 7.5 um each, on WAIT1_N and WAIT2_N. It is drawn by the same footer procedure with the same edges, so it abuts the same four rows, and it is 22.08 x 16.32 um (360.3 um2), wider than sw_trimode_m15 by the second wait pfet and by the diode's pfet in its own well, which keeps 1.27 um from the wait pfets' well.
+
+Both columns pass DRC, LVS, extraction and the LEF check. One switch bench (`benches/switch.sp`) judges them alike, each with the adder's twelve x1 leaf cells behind it, its own reference set and its own ground pin model, at gmin 1e-15. SLEEP_N and the WAIT pins must rise over no less than 1 ns, WAIT2_N follows WAIT1_N by 2 ns, and BYPASS rises 40 ns after SLEEP_N. Figures of the run on the extracted columns (doc/sizing/sw_ulp.md, Results):
+
+| row (limit) | corner | sw_trimode_m15 | sw_ulp_m15 |
+|---|---|---|---|
+| switch_bounce (50 mV) | tt / ss / sf | 20.2 / 16.8 / 26.1 | 21.7 / 17.0 / 19.1 |
+| switch_active_vgnd (0.3 V) | tt / ss / sf | 0.170 / 0.148 / 0.213 | 0.167 / 0.145 / 0.210 |
+| switch_leak_ratio (10 %) | tt / ss / sf | 0.116 / 1.45 / 1.72 | 0.116 / 1.45 / 1.70 |
+
+In sleep both switches pass the same current, N1's off current, because the node below N1 sits only a few millivolts above VGND and neither diode is reverse biased. The paper's 70.4 % lower leakage for the ULP diode therefore does not appear in SKY130, as the sizing note explains. The columns are described in `doc/footer.md`, their sizing in `doc/sizing/sw_trimode.md` and `doc/sizing/sw_ulp.md`, and their figures in their datasheets. The generator also draws the other wait multiples (1, 3, 6, 9 and 13) of both kinds into `build/study/` for the study.
 
 ## Timing a design with the cells
 
@@ -46,10 +58,10 @@ The `-rise_from` must stay, because without it the check of inputs launched by t
 |---|---|---|
 | LEF abstract | `lef/` | Magic, through `gen/generate.tcl` and `tile/tile.tcl` |
 | Liberty at tt_025C_1v80 and ss_100C_1v60 | `lib/` | `char/char.tcl` on `build/extracted/CELL.spice` |
-| Verilog model with specify | `verilog/` | `gen/verilog.tcl` from the typical Liberty; the array's model from `tile/tile.tcl`; the footer's model, ports only, from `library.tcl` |
+| Verilog model with specify | `verilog/` | `gen/verilog.tcl` from the typical Liberty; the array's model from `tile/tile.tcl`; the footers' models, ports only, from `library.tcl` |
 | datasheet and layout picture | `doc/datasheets/` | `gen/datasheet.tcl` and `gen/render.py` (KLayout); a footer's page takes its figures from the last `signoff sim signoff/domino.toml switch` run |
 
-The committed views are copies of the ones in `build/`, and sign-off's rebuilt check holds LEF, Liberty and Verilog equal to a fresh build. The footer has no Liberty, because it has no logic. Liberty tables hold 5 slews by 5 loads, except dom_xor3_dr's, which hold 4 by 4 to keep characterisation within its budget. How the cells are characterised, and what that costs, is in `doc/characterisation.md`. `make test` prints the wall, user and system time of every stage.
+The committed views are copies of the ones in `build/`, and sign-off's rebuilt check holds LEF, Liberty and Verilog equal to a fresh build. The footers have no Liberty, because they have no logic. Liberty tables hold 5 slews by 5 loads, except dom_xor3_dr's, which hold 4 by 4 to keep characterisation within its budget. How the cells are characterised, and what that costs, is in `doc/characterisation.md`. `make test` prints the wall, user and system time of every stage.
 
 ## Build and test
 
@@ -57,6 +69,7 @@ The committed views are copies of the ones in `build/`, and sign-off's rebuilt c
 make                      # every cell and view into build/
 make cell CELL=dom_ao21_x2
 make cell CELL=sw_trimode_m15
+make cell CELL=sw_ulp_m15
 make views                # copy the rebuilt views into lef/, lib/ and verilog/, and write the datasheets
 make test                 # make, the own tests, signoff run, then signoff/pending
 ```
