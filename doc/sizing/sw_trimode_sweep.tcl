@@ -74,6 +74,17 @@ proc sweep::single {text kind} {
     return [join $lines "\n"]
 }
 
+# The corner's process, temperature and supply, from the locked limits file
+proc sweep::corner {name} {
+    variable ::root
+    foreach entry [corners::read [file join $root signoff domino.limits.toml]] {
+        if {[dict get $entry name] eq $name} {
+            return $entry
+        }
+    }
+    error "no corner $name in the limits file"
+}
+
 # Header, cells and bench body, as signoff puts them together. Switches is a
 # dict of each kind's netlist and cell name, and a kind left out of it has
 # its lines taken out of the bench. A parameter gmin replaces the deck's
@@ -97,17 +108,7 @@ proc sweep::deck {folder corner switches parameters} {
             error "the bench has no .param $parameter"
         }
     }
-    # The corner's section of the kit's combined library, its temperature
-    # and supply, from the locked limits file
-    set found ""
-    foreach entry [corners::read [file join $root signoff domino.limits.toml]] {
-        if {[dict get $entry name] eq $corner} {
-            set found $entry
-        }
-    }
-    if {$found eq ""} {
-        error "no corner $corner in the limits file"
-    }
+    set found [corner $corner]
     set text "[lindex $lines 0]\n.lib [char::models] [dict get $found process]\n"
     append text ".temp [dict get $found temp]\n.param vdd=[dict get $found vdd]\n"
     foreach cell {dom_maj3_x1 dom_xor3_dr_x1} {

@@ -21,15 +21,7 @@ proc sweep::split_deck {folder corner gmin form} {
     foreach {line kind cell} [regexp -all -inline -line {^Xswitch_([a-z]+)\s.*\s(\S+)\s*$} $bench] {
         dict set switches $kind $cell
     }
-    set found ""
-    foreach entry [corners::read [file join $root signoff domino.limits.toml]] {
-        if {[dict get $entry name] eq $corner} {
-            set found $entry
-        }
-    }
-    if {$found eq ""} {
-        error "no corner $corner in the limits file"
-    }
+    set found [corner $corner]
 
     set text "* sleep current of each switch, split at the cells' VNB, the switch's VGND and VBP\n"
     append text ".lib [char::models] [dict get $found process]\n"
