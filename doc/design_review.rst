@@ -179,4 +179,4 @@ Before the adder macros were built, one reviewer attacked the macros, restore_x1
      - The switch bench's operating point in sleep at tt, rerun with only gmin changed, gave a leak ratio of 7.70 % at ngspice's default of 1e-12, 0.116 % at 1e-15 and 0.108 % at 1e-16 (ss 2.69, 1.51 and 1.51 %, sf 1.95, 1.72 and 1.72 %). gmin across every floating junction carried about sixty times the true sleep current at tt, so the landed figure described the simulator and not the circuit.
      - high
      - Every bench that measures a sleep current (switch, standby and the study) runs with gmin at 1e-15 and shows that 1e-16 moves its figure by no more than a few percent.
-     - The switch bench with gmin at 1e-15, and its 1e-16 comparison recorded in the sw_trimode and sw_ulp sizing notes. Not built yet: the standby bench and the study's leakage table (pending rows bench:standby, domino:spec:leak_ratio and study:sweeps).
+     - The switch bench runs at gmin 1e-15, prints the gmin in force, and its post script fails a run above 1e-15 (``tests/switch_bench.test``). The 1e-16 comparison in the sw_trimode and sw_ulp sizing notes moved the sleep figures by 0.1 % or less at ss and sf and by 6.8 % at tt, all of it in the cells' substrate current, so the tt leak ratio at 1e-15 reads about 7 % high (0.116 % against 0.108 %), more than a few percent but far inside the 10 % limit. Not built yet: the standby bench and the study's leakage table (pending rows bench:standby, domino:spec:leak_ratio and study:sweeps).
