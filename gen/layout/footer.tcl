@@ -120,7 +120,7 @@ proc footer::place {spec sizes left} {
 
 proc footer::column {plan} {
     variable kinds
-    foreach name {edge_tap tap_width well_over tap_gap well_space device_gap right_gap row_clear inner_tracks} {
+    foreach name {edge_tap tap_width well_over tap_gap well_space device_gap right_gap inner_tracks} {
         variable $name
     }
     set layout::shapes {}
@@ -141,11 +141,12 @@ proc footer::column {plan} {
     set placed [dict create]
     set taps {}
     set wells [list [list VBP 0.0]]
+    set device_gaps [dict create start 0 tap $tap_gap device $device_gap well $well_over end $tap_gap]
+    set tap_gaps [dict create start $edge_tap tap $tap_gap device $tap_gap well $well_over end $tap_gap]
     foreach item [dict get $kind order] {
         set what [lindex $item 0]
         if {[dict exists $devices $what]} {
-            set gaps [dict create start 0 tap $tap_gap device $device_gap well $well_over end $tap_gap]
-            set x [expr {$x + [dict get $gaps $previous]}]
+            set x [expr {$x + [dict get $device_gaps $previous]}]
             dict set placed $what [place [dict get $devices $what] [dict get $plan devices $what] $x]
             set x [dict get $placed $what right]
             set previous device
@@ -153,7 +154,7 @@ proc footer::column {plan} {
         }
         switch -- $what {
             tap {
-                set x [expr {$x + ($previous eq "start" ? $edge_tap : ($previous eq "well" ? $well_over : $tap_gap))}]
+                set x [expr {$x + [dict get $tap_gaps $previous]}]
                 lappend taps [list [expr {$x + $tap_width / 2.0}] [lindex $item 1] [expr {"rise" in $item}]]
                 set x [expr {$x + $tap_width}]
                 set previous tap
