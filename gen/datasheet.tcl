@@ -668,15 +668,19 @@ proc datasheet::switch_limits {} {
     return $limits
 }
 
-# A parameter of the bench deck, as written
-proc datasheet::deck_parameter {deck name} {
+# A .param or .option of the bench deck, as written
+proc datasheet::deck_setting {deck keyword name} {
     set in [open $deck]
     set text [read $in]
     close $in
-    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)" $text -> value]} {
-        error "$deck: no .param $name"
+    if {![regexp -line "^\\.$keyword\\s+$name\\s*=\\s*(\\S+)" $text -> value]} {
+        error "$deck: no .$keyword $name"
     }
     return $value
+}
+
+proc datasheet::deck_parameter {deck name} {
+    return [deck_setting $deck param $name]
 }
 
 # The switch cell of each kind in the bench deck, in the deck's order
@@ -835,7 +839,7 @@ proc datasheet::footer_page {name params build run} {
     lappend page "" "VGND_V is taken against the chip ground, which carries the cells' VNB,\
         because the chip ground rings on the pin model while the cells are clocked.\
         The ratio of sleep currents compares the cells behind the switch with the same cells on the true ground, CLK low.\
-        Sleep currents are taken with gmin at [deck_option $deck gmin]."
+        Sleep currents are taken with gmin at [deck_setting $deck option gmin]."
     foreach corner $footer_corners {
         lappend page "" "### $corner" ""
         lappend page "| figure | limit | [join [dict values $switches] { | }] |" \
@@ -859,17 +863,6 @@ proc datasheet::footer_page {name params build run} {
         }
     }
     return "[join $page \n]\n"
-}
-
-# An option of the bench deck, as written
-proc datasheet::deck_option {deck name} {
-    set in [open $deck]
-    set text [read $in]
-    close $in
-    if {![regexp -line "^\\.option\\s+$name\\s*=\\s*(\\S+)" $text -> value]} {
-        error "$deck: no .option $name"
-    }
-    return $value
 }
 
 proc datasheet::main {argv} {

@@ -46,7 +46,7 @@ sw_ulp prints ulp_bounce_wait1_mv, ulp_bounce_wait2_mv, ulp_bounce_sleep_mv and 
 The points ran on stand-ins netlisted from the schematic template with the library plan's fingers (`schematic::netlist sw_ulp` on `footers::devices`), each finger given its share of the junction areas of the drawn stripes, with the extracted leaf cells. `doc/sizing/sw_ulp_sweep.tcl` runs one point on the sw_ulp lines of the bench alone, for example:
 
 ```
-tclsh doc/sizing/sw_ulp_sweep.tcl /tmp/point sf_125C_1v95 50 50 10 2 30 15 wait_delay 2n
+tclsh doc/sizing/sw_ulp_sweep.tcl build/point sf_125C_1v95 50 50 10 2 30 15 wait_delay 2n
 ```
 
 with the arguments w_switch, w_diode, C1 W and L, w_bypass and the multiple, then any .param of the bench and its value. It loads the corner's section of the kit's combined library with `.lib`, as the trimode script does, so its reference current at ss reads 27.4 nA where signoff's header gives 28.6 nA.
