@@ -613,7 +613,7 @@ namespace eval datasheet {
                 P3 {{pfet_01v8_hvt, n-well on VBP} VGND_V VGND WAIT2_N}
                 N3 {nfet_01v8 VMID VGND BYPASS}
             }
-            note {P2 and N2 are the ULP diode from VMID to VGND, each gate on the other terminal, so that in sleep both see a gate voltage that turns them further off. C1's gate sits on VMID, so its W/L gives its gate area. P1 and P3 are each the wait multiple times 0.5 um.}
+            note {P2 and N2 are the ULP diode from VMID to VGND, each gate on the other terminal, so that in reverse bias both see a gate voltage that turns them further off. In sleep VMID sits only a few millivolts above VGND, so the diode is not reverse biased there, and N1's off current sets the sleep current. C1's gate sits on VMID, so its W/L gives its gate area. P1 and P3 are each the wait multiple times 0.5 um.}
             waits {WAIT1_N WAIT2_N}
             modes {
                 sleep {0 1 1 0 {floats up towards VPWR}}

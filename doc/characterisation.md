@@ -222,7 +222,7 @@ The three steps of `make characterisation` were timed as the Makefile's `timed` 
 | 5471465 | 3.3, 5.3 | 249 | 969 | 16.1 |
 | 5471465 | 7.1, 6.0 | 278 | 1,084 | 18.1 |
 
-The first and the last run of the bisection wrote identical Liberty files. The runs of one version differ by up to 270 s of CPU with the load, far more than the 67 s that the bisection saves, so the session table is the measure of the cut. Against the 18 core-minutes of the budget, the runs with the bisection took 16.1 to 20.7. In the two clean-clone CI runs of the change that brought sw_ulp (1d47f7f and 2d36dc5, 8 cores, nothing else running), extraction and characterisation took 1,241 and 1,239 s of CPU, 20.7 and 20.6 core-minutes, so the line is still over and stands in `signoff/pending`.
+The first and the last run of the bisection wrote identical Liberty files. The runs of one version differ by up to 270 s of CPU with the load, far more than the 67 s that the bisection saves, so the session table is the measure of the cut. Against the 18 core-minutes of the budget, the runs with the bisection took 16.1 to 20.7. In three clean-clone CI runs of the change that brought sw_ulp (1d47f7f, 2d36dc5 and d848f85, 8 cores), extraction and characterisation took 1,241, 1,239 and 1,434 s of CPU, 20.7, 20.6 and 23.9 core-minutes, so the line is still over and stands in `signoff/pending`.
 
 ### Values
 

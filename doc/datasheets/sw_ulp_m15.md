@@ -16,7 +16,7 @@ sw_ulp_m15 is the ULP-diode footer of the ground-bounce paper (section III.A), w
 | P3 | pfet_01v8_hvt, n-well on VBP | VGND_V | VGND | WAIT2_N | 7.5/0.15 | 1 |
 | N3 | nfet_01v8 | VMID | VGND | BYPASS | 30/0.15 | 3 |
 
-P2 and N2 are the ULP diode from VMID to VGND, each gate on the other terminal, so that in sleep both see a gate voltage that turns them further off. C1's gate sits on VMID, so its W/L gives its gate area. P1 and P3 are each the wait multiple times 0.5 um.
+P2 and N2 are the ULP diode from VMID to VGND, each gate on the other terminal, so that in reverse bias both see a gate voltage that turns them further off. In sleep VMID sits only a few millivolts above VGND, so the diode is not reverse biased there, and N1's off current sets the sleep current. C1's gate sits on VMID, so its W/L gives its gate area. P1 and P3 are each the wait multiple times 0.5 um.
 
 ## Modes
 
