@@ -68,7 +68,7 @@ A domino input may rise during evaluate but must not fall then, because a fallin
 
 Both are scalars taken with CLK and the input at the middle slew (0.122474 ns). A second simulation checked dom_and2_x1 input A: a bisection over separate transients of one evaluation each (12 steps, `reltol=1e-4`) gave a setup of -37.9 ps and a hold of 21.0 ps at tt (-79.2 and 22.9 ps at ss), where the characteriser gave -38.0 and 25.7 ps (-79.5 and 25.6 ps). The hold comes out up to 5 ps larger because the characteriser interpolates linearly on the steep part of the curve, which errs on the safe side.
 
-The scalars do not hold at every slew. On dom_and2_x1 input A at tt the setup is -14, -38 and +20 ps at slews of 0.01, 0.122 and 0.651 ns, so the scalar is not safe for a slow input, and this stays open in `signoff/pending` (review:input_hold_to_clk_fall) until a table over the CLK and data slews is characterised.
+The scalars do not hold at every slew. On dom_and2_x1 input A at tt the setup is -14, -38 and +20 ps at slews of 0.01, 0.122 and 0.651 ns, so the scalar is safe neither for a slow input nor for a fast one, and this stays open in `signoff/pending` (review:input_hold_to_clk_fall) until a table over the CLK and data slews is characterised.
 
 ## Timing a design with the cells
 
