@@ -138,6 +138,36 @@ proc logic_states::label {definition state} {
     return [join $characters ""]
 }
 
+# Pin levels of a label, the inverse of label
+proc logic_states::state {definition label} {
+    set rails [dict get $definition rails]
+    set complements [lmap pair $rails {lindex $pair 1}]
+    set columns [lmap input [dict get $definition inputs] {expr {$input in $complements ? [continue] : $input}}]
+    if {[string length $label] != [llength $columns]} {
+        error "state '$label' does not give one character for each of [join $columns { }]"
+    }
+    set state [dict create]
+    foreach input $columns character [split $label ""] {
+        set pair [lsearch -inline -exact -index 0 $rails $input]
+        switch -- $character {
+            1 { set levels {1 0} }
+            0 { set levels {0 1} }
+            x {
+                if {$pair eq ""} {
+                    error "state '$label': $input has no complement rail to be low with it"
+                }
+                set levels {0 0}
+            }
+            default { error "state '$label': '$character' is not 0, 1 or x" }
+        }
+        dict set state $input [lindex $levels 0]
+        if {$pair ne ""} {
+            dict set state [lindex $pair 1] [lindex $levels 1]
+        }
+    }
+    return $state
+}
+
 # Input states that the deck holds with CLK high, every pin at a rail and
 # still, before the stop time, as label -> held time in s. A state with
 # both rails of a pair high is listed too, so that the caller sees it.

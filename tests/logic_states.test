@@ -133,4 +133,16 @@ test garbled-1.10 {a missing deck fails} -body {
     logic_states::driven [file join [scratch] none.sp] xor3
 } -returnCodes error -match glob -result {no deck */none.sp}
 
+test labels-1.1 {every legal xor3 label reads back from its pin levels} -body {
+    set definition [cells::definition xor3]
+    set wrong {}
+    foreach label [logic_states::legal xor3] {
+        set back [logic_states::label $definition [logic_states::state $definition $label]]
+        if {$back ne $label} {
+            lappend wrong "$label -> $back"
+        }
+    }
+    list [llength [logic_states::legal xor3]] $wrong
+} -result {27 {}}
+
 cleanupTests

@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char char.tcl]
+source [file join $root tests logic_states.tcl]
 
 namespace eval truth_table {
     variable clock CLK
@@ -14,37 +15,6 @@ namespace eval truth_table {
 }
 
 # STATES
-# Pin levels of a label: one character an input, a rail pair as 1 (true
-# rail high), 0 (complement high) or x (both low)
-proc truth_table::state {definition label} {
-    set rails [dict get $definition rails]
-    set complements [lmap pair $rails {lindex $pair 1}]
-    set columns [lmap input [dict get $definition inputs] {expr {$input in $complements ? [continue] : $input}}]
-    if {[string length $label] != [llength $columns]} {
-        error "state '$label' does not give one character for each of [join $columns { }]"
-    }
-    set state [dict create]
-    foreach input $columns character [split $label ""] {
-        set pair [lsearch -inline -exact -index 0 $rails $input]
-        switch -- $character {
-            1 { set levels {1 0} }
-            0 { set levels {0 1} }
-            x {
-                if {$pair eq ""} {
-                    error "state '$label': $input has no complement rail to be low with it"
-                }
-                set levels {0 0}
-            }
-            default { error "state '$label': '$character' is not 0, 1 or x" }
-        }
-        dict set state $input [lindex $levels 0]
-        if {$pair ne ""} {
-            dict set state [lindex $pair 1] [lindex $levels 1]
-        }
-    }
-    return $state
-}
-
 # Level of each output in evaluate
 proc truth_table::expected {definition state} {
     variable clock
@@ -78,7 +48,7 @@ proc truth_table::deck {cell definition labels corner netlist models} {
     set measures {}
     set index 0
     foreach label $labels {
-        set state [state $definition $label]
+        set state [logic_states::state $definition $label]
         if {![cells::legal $definition $state]} {
             error "state '$label' is not legal"
         }
@@ -144,7 +114,7 @@ proc truth_table::judge {definition labels vdd values} {
     set misses {}
     set index 0
     foreach label $labels {
-        set expected [expected $definition [state $definition $label]]
+        set expected [expected $definition [logic_states::state $definition $label]]
         dict for {output level} $expected {
             set node [string tolower $output]
             foreach {phase want} [list pre 0 eval $level] {

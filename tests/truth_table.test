@@ -113,24 +113,24 @@ test judge-1.2 {an output between the rails and an output high in precharge are 
 } -result {{110 Y in precharge: 0.500 V, between the rails} {110 Y_N in evaluate: 1.500 V, between the rails}}
 
 test judge-1.3 {the expected levels come from the function} -body {
-    lmap label {110 111 xxx 0x1} {truth_table::expected $xor3 [truth_table::state $xor3 $label]}
+    lmap label {110 111 xxx 0x1} {truth_table::expected $xor3 [logic_states::state $xor3 $label]}
 } -result {{Y 0 Y_N 1} {Y 1 Y_N 0} {Y 0 Y_N 0} {Y 0 Y_N 0}}
 
 # STATES
 test state-1.1 {a label gives both rails of each pair} -body {
-    truth_table::state $xor3 1x0
+    logic_states::state $xor3 1x0
 } -result {A 1 A_N 0 B 0 B_N 0 C 0 C_N 1}
 
 test state-1.2 {a label of the wrong length fails} -body {
-    truth_table::state $xor3 11
+    logic_states::state $xor3 11
 } -returnCodes error -result {state '11' does not give one character for each of A B C}
 
 test state-1.3 {a label with another character fails} -body {
-    truth_table::state $xor3 1z0
+    logic_states::state $xor3 1z0
 } -returnCodes error -result {state '1z0': 'z' is not 0, 1 or x}
 
 test state-1.4 {x on a single-rail input fails} -body {
-    truth_table::state [cells::definition and2] x1
+    logic_states::state [cells::definition and2] x1
 } -returnCodes error -result {state 'x1': A has no complement rail to be low with it}
 
 test state-1.5 {the deck holds one cycle a state with the inputs set in precharge} -body {
