@@ -631,26 +631,6 @@ namespace eval datasheet {
     }
 }
 
-# "name = number" lines that a run printed, every one a number
-proc datasheet::printed_figures {path} {
-    if {![file isfile $path]} {
-        error "no bench output $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                error "$path: $name is not a number: '$value'"
-            }
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
-
 # Largest value of each switch row in the locked specification
 proc datasheet::switch_limits {} {
     set limits [dict create]
