@@ -813,8 +813,10 @@ proc datasheet::footer_page {name params build run} {
     lappend page "" "## Switch bench" ""
     lappend page "Figures of the switch bench, as its last `signoff sim signoff/domino.toml switch` run printed them.\
         The bench judges [join [dict values $switches] { and }] alike, each extracted switch with its own set of the adder's twelve x1 leaf cells\
-        (four times two dom_maj3_x1 and one dom_xor3_dr_x1) behind it, its own reference set on the true ground,\
+        (four times two dom_maj3_x1 and one dom_xor3_dr_x1) behind it, its own reference set,\
         and its own ground pin model (0.5 ohm, 10 nH, 2 pF), so that neither sees the other's bounce.\
+        The reference set's VGND and VNB share the chip ground of the switch, and its capacitance to VPWR lowers the bounce figures.\
+        A macro behind the switch has no such cells on its ground pin.\
         Both columns are given on every footer's page for comparison."
     lappend page "" "VGND_V is taken against the chip ground, which carries the cells' VNB,\
         because the chip ground rings on the pin model while the cells are clocked.\

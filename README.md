@@ -39,6 +39,8 @@ Both columns pass DRC, LVS, extraction and the LEF check. One switch bench (`ben
 | switch_active_vgnd (0.3 V) | tt / ss / sf | 0.170 / 0.148 / 0.213 | 0.167 / 0.145 / 0.210 |
 | switch_leak_ratio (10 %) | tt / ss / sf | 0.116 / 1.45 / 1.72 | 0.116 / 1.45 / 1.70 |
 
+The reference set's VGND and VNB share the chip ground of the switch, and its capacitance to VPWR lowers the bounce figures. A macro behind the switch has no such cells on its ground pin.
+
 In sleep both switches pass the same current, N1's off current, because the node below N1 sits only a few millivolts above VGND and neither diode is reverse biased. The paper's 70.4 % lower leakage for the ULP diode therefore does not appear in SKY130, as the sizing note explains. The columns are described in `doc/footer.md`, their sizing in `doc/sizing/sw_trimode.md` and `doc/sizing/sw_ulp.md`, and their figures in their datasheets. The generator also draws the other wait multiples (1, 3, 6, 9 and 13) of both kinds into `build/study/` for the study.
 
 ## Timing a design with the cells
