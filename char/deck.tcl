@@ -391,6 +391,43 @@ proc deck::closing {definition playVar inputs} {
     dict set play time [expr {$at - $phase}]
 }
 
+# HELD STATES
+# One clock block's evaluation from a settled precharge: the inputs hold
+# the block's state from the operating point on, and CLK rises after one
+# phase. An internal node that a high input joins to the dynamic node
+# creeps up long after a precharge phase of the sequence has ended, so the
+# sequence alone leaves less charge on it than a held input does. The
+# precharge after the evaluation is not run, because evaluate discharges
+# every node that it recharges.
+proc deck::held_timeline {definition block slew} {
+    if {[dict get $block kind] ne "clock"} {
+        error "only clock blocks are run from a held state"
+    }
+    set phase [phase $slew]
+    set state [dict get $block state]
+    set play [dict create edges [dict create CLK 0] events {} time 0.0 clock 0 phase $phase current $state]
+    foreach input [dict get $definition inputs] {
+        dict set play edges $input [dict get $state $input]
+    }
+    play $definition play [list $block]
+    set events [lmap event [dict get $play events] {
+        expr {[dict get $event kind] eq "clock_rise" ? [dict replace $event held 1] : [continue]}
+    }]
+    set timeline [dict create edges [dict get $play edges] events $events \
+        end [dict get $play time] slew $slew]
+    check_phases $timeline
+    return $timeline
+}
+
+# Clock blocks that also run from a held state: all but the sequence's
+# first, which starts from the operating point already
+proc deck::held_blocks {definition} {
+    set blocks [blocks $definition]
+    return [lmap block [lrange $blocks 1 end] {
+        expr {[dict get $block kind] eq "clock" ? $block : [continue]}
+    }]
+}
+
 # PWL of a source from its starting level and edges, a straight ramp of the
 # given 20 to 80 % slew
 proc deck::pwl {edges slew vdd} {
@@ -414,17 +451,29 @@ proc deck::pwl_points {edges slew} {
     return $points
 }
 
+# The same points as a vector for ngspice's alter, times in seconds
+proc deck::alter_points {edges slew vdd} {
+    return [join [lmap value [pwl_points $edges $slew] {
+        if {[string match *n $value]} {
+            format %.9ge-9 [string trimright $value n]
+        } else {
+            expr {$value * $vdd}
+        }
+    }]]
+}
+
 # MEASURES
 # Measure commands of one copy after one transient, as pairs of the command
-# and the name it prints. Names carry the event and the table point. Each
-# output's events probe that output and its own dynamic node.
-proc deck::measures {timeline nodes copy index vdd} {
+# and the name it prints. Names carry the event and the table point, events
+# being numbered from first. Each output's events probe that output and its
+# own dynamic node.
+proc deck::measures {timeline nodes copy index vdd {first 0}} {
     set half [expr {$vdd / 2.0}]
     set low [expr {0.2 * $vdd}]
     set high [expr {0.8 * $vdd}]
     set clk p${copy}_clk
     set result {}
-    set number 0
+    set number $first
     foreach event [dict get $timeline events] {
         set at [format %.9gn [dict get $event at]]
         set until [format %.9gn [dict get $event until]]
@@ -563,16 +612,20 @@ proc deck::write {cell definition drive corner netlist models path {size 5}} {
     }
 
     # TABLE POINTS
+    # A session a slew plays the sequence on one copy a load, then runs
+    # every held block on the same copies, each from its own operating
+    # point. The held events follow the sequence's in the slew's event list.
     set points {}
     set measures {}
     set parts {}
     set events [dict create]
+    set held_blocks [held_blocks $definition]
     foreach slew $slews {
+        set number [llength $parts]
         set timeline [timeline $definition $slew]
         set edges [dict get $timeline edges]
-        dict set events $slew [dict get $timeline events]
-        set number [llength $parts]
         set lines [linsert $head end-1 ".option trtol=[trtol $slew]"]
+        set base [llength $points]
         for {set copy 0} {$copy < [llength $copies]} {incr copy} {
             set connections [dict create VPWR p${copy}_vpwr VGND 0 VNB 0]
             foreach output $outputs {
@@ -589,18 +642,42 @@ proc deck::write {cell definition drive corner netlist models path {size 5}} {
                 set node p${copy}_[string tolower $output]
                 lappend lines "c$node $node 0 [lindex $copies $copy]p"
             }
+            lappend points [list index [expr {$base + $copy}] slew $slew load [lindex $copies $copy]]
         }
         lappend lines "" ".control" "option gmin=1e-12"
         lappend lines "tran 1p [format %.9gn [dict get $timeline end]] 0 [format %.6gn $max_step]"
         set part_measures {}
         for {set copy 0} {$copy < [llength $copies]} {incr copy} {
-            set index [llength $points]
-            lappend points [list index $index slew $slew load [lindex $copies $copy]]
-            foreach {line name} [measures $timeline $nodes $copy $index $vdd] {
+            foreach {line name} [measures $timeline $nodes $copy [expr {$base + $copy}] $vdd] {
                 lappend lines $line
                 lappend part_measures $name
             }
         }
+
+        # Held blocks, at gmin 1e-15 because their internal nodes are held
+        set slew_events [dict get $timeline events]
+        if {[llength $held_blocks]} {
+            lappend lines "option gmin=1e-15"
+        }
+        foreach block $held_blocks {
+            set held [held_timeline $definition $block $slew]
+            set first [llength $slew_events]
+            lappend slew_events {*}[dict get $held events]
+            lappend lines "destroy all"
+            for {set copy 0} {$copy < [llength $copies]} {incr copy} {
+                dict for {pin pin_edges} [dict get $held edges] {
+                    lappend lines "alter @vp${copy}_[string tolower $pin]\[pwl\] = \[ [alter_points $pin_edges $slew $vdd] \]"
+                }
+            }
+            lappend lines "tran 1p [format %.9gn [dict get $held end]] 0 [format %.6gn $max_step]"
+            for {set copy 0} {$copy < [llength $copies]} {incr copy} {
+                foreach {line name} [measures $held $nodes $copy [expr {$base + $copy}] $vdd $first] {
+                    lappend lines $line
+                    lappend part_measures $name
+                }
+            }
+        }
+        dict set events $slew $slew_events
         lappend lines "echo deck done" "quit" ".endc" ".end"
         lappend parts [list [file rootname $path].slew$number.sp $lines $part_measures]
         lappend measures {*}$part_measures

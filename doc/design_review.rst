@@ -180,3 +180,21 @@ Before the adder macros were built, one reviewer attacked the macros, restore_x1
      - high
      - Every bench that measures a sleep current (switch, standby and the study) runs with gmin at 1e-15 and shows that 1e-16 moves its figure by no more than a few percent.
      - The switch bench runs at gmin 1e-15, prints the gmin in force, and its post script fails a run above 1e-15 (``tests/switch_bench.test``). The 1e-16 comparison in the sw_trimode and sw_ulp sizing notes moved the sleep figures by 0.1 % or less at ss and sf and by 6.8 % at tt, all of it in the cells' substrate current, so the tt leak ratio at 1e-15 reads about 7 % high (0.116 % against 0.108 %), more than a few percent but far inside the 10 % limit. Not built yet: the standby bench and the study's leakage table (pending rows bench:standby, domino:spec:leak_ratio and study:sweeps).
+
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - dom_maj3_x4 at ss with state 101 held through precharge: Y rises in 48.0 ps against the table's 39.9 ps.
+     - medium
+     - Every clock block also evaluates from its own held operating point.
+     - ``tests/held_state.test``

@@ -21,7 +21,7 @@ module dom_ao21_x1 (
     // Entries of diode_domino__tt_025C_1v80.lib at input slew 0.122474 ns and load 0.0034085 pF.
     // A data input only raises Y during evaluate, so it has a rising arc alone.
     specify
-        (CLK => Y) = (0.1447383, 0.2766581);  // CLK cell_rise, cell_fall
+        (CLK => Y) = (0.1458033, 0.2766581);  // CLK cell_rise, cell_fall
         (posedge A1 => (Y +: A1)) = 0.1484876;  // A1 cell_rise
         (posedge A2 => (Y +: A2)) = 0.1457508;  // A2 cell_rise
         (posedge B1 => (Y +: B1)) = 0.1310098;  // B1 cell_rise

@@ -21,7 +21,7 @@ module dom_ao21_x2 (
     // Entries of diode_domino__tt_025C_1v80.lib at input slew 0.122474 ns and load 0.0034085 pF.
     // A data input only raises Y during evaluate, so it has a rising arc alone.
     specify
-        (CLK => Y) = (0.1354632, 0.287314);  // CLK cell_rise, cell_fall
+        (CLK => Y) = (0.1365452, 0.287314);  // CLK cell_rise, cell_fall
         (posedge A1 => (Y +: A1)) = 0.1388162;  // A1 cell_rise
         (posedge A2 => (Y +: A2)) = 0.136197;  // A2 cell_rise
         (posedge B1 => (Y +: B1)) = 0.1203282;  // B1 cell_rise

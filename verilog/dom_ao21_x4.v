@@ -21,7 +21,7 @@ module dom_ao21_x4 (
     // Entries of diode_domino__tt_025C_1v80.lib at input slew 0.122474 ns and load 0.0034085 pF.
     // A data input only raises Y during evaluate, so it has a rising arc alone.
     specify
-        (CLK => Y) = (0.119011, 0.4493409);  // CLK cell_rise, cell_fall
+        (CLK => Y) = (0.1198437, 0.4493409);  // CLK cell_rise, cell_fall
         (posedge A1 => (Y +: A1)) = 0.1214336;  // A1 cell_rise
         (posedge A2 => (Y +: A2)) = 0.1194885;  // A2 cell_rise
         (posedge B1 => (Y +: B1)) = 0.1063786;  // B1 cell_rise

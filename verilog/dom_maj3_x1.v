@@ -21,7 +21,7 @@ module dom_maj3_x1 (
     // Entries of diode_domino__tt_025C_1v80.lib at input slew 0.122474 ns and load 0.0034085 pF.
     // A data input only raises Y during evaluate, so it has a rising arc alone.
     specify
-        (CLK => Y) = (0.1700732, 0.240333);  // CLK cell_rise, cell_fall
+        (CLK => Y) = (0.1742958, 0.240333);  // CLK cell_rise, cell_fall
         (posedge A => (Y +: A)) = 0.1694725;  // A cell_rise
         (posedge B => (Y +: B)) = 0.1630922;  // B cell_rise
         (posedge C => (Y +: C)) = 0.1542624;  // C cell_rise

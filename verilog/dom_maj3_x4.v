@@ -21,7 +21,7 @@ module dom_maj3_x4 (
     // Entries of diode_domino__tt_025C_1v80.lib at input slew 0.122474 ns and load 0.0034085 pF.
     // A data input only raises Y during evaluate, so it has a rising arc alone.
     specify
-        (CLK => Y) = (0.1418154, 0.3475953);  // CLK cell_rise, cell_fall
+        (CLK => Y) = (0.1424146, 0.3475953);  // CLK cell_rise, cell_fall
         (posedge A => (Y +: A)) = 0.1368127;  // A cell_rise
         (posedge B => (Y +: B)) = 0.1320353;  // B cell_rise
         (posedge C => (Y +: C)) = 0.1277452;  // C cell_rise

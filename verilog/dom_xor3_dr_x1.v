@@ -26,14 +26,14 @@ module dom_xor3_dr_x1 (
     // Entries of diode_domino__tt_025C_1v80.lib at input slew 0.122474 ns and load 0.0034085 pF.
     // A data input only raises Y or Y_N during evaluate, so it has a rising arc alone.
     specify
-        (CLK => Y) = (0.209677, 0.2432238);  // CLK cell_rise, cell_fall
+        (CLK => Y) = (0.2107585, 0.2432238);  // CLK cell_rise, cell_fall
         (posedge A => (Y +: A)) = 0.2106086;  // A cell_rise
         (posedge A_N => (Y +: A_N)) = 0.2138881;  // A_N cell_rise
         (posedge B => (Y +: B)) = 0.2086934;  // B cell_rise
         (posedge B_N => (Y +: B_N)) = 0.2093109;  // B_N cell_rise
         (posedge C => (Y +: C)) = 0.1861398;  // C cell_rise
         (posedge C_N => (Y +: C_N)) = 0.1866452;  // C_N cell_rise
-        (CLK => Y_N) = (0.2083961, 0.2422751);  // CLK cell_rise, cell_fall
+        (CLK => Y_N) = (0.2102028, 0.2422751);  // CLK cell_rise, cell_fall
         (posedge A => (Y_N +: A)) = 0.2106502;  // A cell_rise
         (posedge A_N => (Y_N +: A_N)) = 0.2132036;  // A_N cell_rise
         (posedge B => (Y_N +: B)) = 0.2085891;  // B cell_rise

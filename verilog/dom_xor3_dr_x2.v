@@ -26,14 +26,14 @@ module dom_xor3_dr_x2 (
     // Entries of diode_domino__tt_025C_1v80.lib at input slew 0.122474 ns and load 0.0034085 pF.
     // A data input only raises Y or Y_N during evaluate, so it has a rising arc alone.
     specify
-        (CLK => Y) = (0.1948139, 0.2430286);  // CLK cell_rise, cell_fall
+        (CLK => Y) = (0.1960576, 0.2430286);  // CLK cell_rise, cell_fall
         (posedge A => (Y +: A)) = 0.1952868;  // A cell_rise
         (posedge A_N => (Y +: A_N)) = 0.198557;  // A_N cell_rise
         (posedge B => (Y +: B)) = 0.1931243;  // B cell_rise
         (posedge B_N => (Y +: B_N)) = 0.1937064;  // B_N cell_rise
         (posedge C => (Y +: C)) = 0.169749;  // C cell_rise
         (posedge C_N => (Y +: C_N)) = 0.170375;  // C_N cell_rise
-        (CLK => Y_N) = (0.1937888, 0.2421656);  // CLK cell_rise, cell_fall
+        (CLK => Y_N) = (0.1955817, 0.2421656);  // CLK cell_rise, cell_fall
         (posedge A => (Y_N +: A)) = 0.1954988;  // A cell_rise
         (posedge A_N => (Y_N +: A_N)) = 0.198033;  // A_N cell_rise
         (posedge B => (Y_N +: B)) = 0.1930478;  // B cell_rise

@@ -26,14 +26,14 @@ module dom_xor3_dr_x4 (
     // Entries of diode_domino__tt_025C_1v80.lib at input slew 0.122474 ns and load 0.0034085 pF.
     // A data input only raises Y or Y_N during evaluate, so it has a rising arc alone.
     specify
-        (CLK => Y) = (0.208526, 0.2696075);  // CLK cell_rise, cell_fall
+        (CLK => Y) = (0.2099784, 0.2696075);  // CLK cell_rise, cell_fall
         (posedge A => (Y +: A)) = 0.2083433;  // A cell_rise
         (posedge A_N => (Y +: A_N)) = 0.2116483;  // A_N cell_rise
         (posedge B => (Y +: B)) = 0.2052529;  // B cell_rise
         (posedge B_N => (Y +: B_N)) = 0.2061218;  // B_N cell_rise
         (posedge C => (Y +: C)) = 0.180826;  // C cell_rise
         (posedge C_N => (Y +: C_N)) = 0.1812951;  // C_N cell_rise
-        (CLK => Y_N) = (0.2080004, 0.2688286);  // CLK cell_rise, cell_fall
+        (CLK => Y_N) = (0.2094426, 0.2688286);  // CLK cell_rise, cell_fall
         (posedge A => (Y_N +: A)) = 0.2086442;  // A cell_rise
         (posedge A_N => (Y_N +: A_N)) = 0.2110061;  // A_N cell_rise
         (posedge B => (Y_N +: B)) = 0.2052311;  // B cell_rise

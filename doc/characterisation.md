@@ -10,7 +10,7 @@ We ran the dom_maj3_x1 session of the middle slew at tt once with these lines an
 
 ## Sessions
 
-A cell at a corner has one session for each slew of its table, one for the leakage and one for the fall constraints of its data inputs (see Input constraints). A slew session holds one copy of the cell for each load, each with its own sources and supply, and plays one transient. The leakage session holds one copy whose sources are set state by state for an operating point each, because in a table session it would add a sixth copy to every transient. The sessions with the most measures start first.
+A cell at a corner has one session for each slew of its table, one for the leakage and one for the fall constraints of its data inputs (see Input constraints). A slew session holds one copy of the cell for each load, each with its own sources and supply, and plays one transient of the sequence, then one short transient for each held state (see Held side states). The leakage session holds one copy whose sources are set state by state for an operating point each, because in a table session it would add a sixth copy to every transient. The sessions with the most measures start first.
 
 Tables are 5 slews by 5 loads, from the kit's slews (0.01 to 0.65 ns, 20 to 80 %), and every drive's loads include 3.4085 fF so that the datasheets quote table entries. dom_xor3_dr takes 4 by 4 tables (field `table 4` in `library.tcl`), because with 5 by 5 tables the twelve cells took about 21 core-minutes at the two corners, over the budget of 20. Its tables leave out the slew 0.0531 ns and one load of each drive (1.3 fF at x1, 8.9 fF at x2, 60.7 fF at x4), never the quoted point, and its datasheets say so.
 
@@ -31,7 +31,17 @@ Inputs change one at a time in pin order, and in a dual-rail cell every fall com
 
 A cell with two outputs (dom_xor3_dr) gets the clock and data blocks once for each output, each block measuring its own output and dynamic node, and one idle block. A dual-rail cell uses legal states only, in every block, every leakage state and every step of a precharge phase. Its every-input-high state is not legal, and the fullest legal state that makes an output true is one of its minimal vectors, so it adds no block. dom_xor3_dr thus has four clock blocks and twelve data blocks for each output, 33 blocks against dom_maj3's eleven. Before each closing phase of a dual-rail cell, quiet blocks (no output true) discharge every internal node through the foot, and the true rails close before the complement rails, because the pin energy of a rail next to a dynamic node depends on what the tree held. Nodes with a secondary precharge pfet (`odd` and `even`) are high after every precharge, so the quiet blocks leave them out and hold no input on them: otherwise the precharge after the last quiet block would recharge `n_a` and `n_an` through B or B_N, and B's own pin energy, which charges those nodes from `odd` and `even`, would read 0.1 to 0.4 fJ where signoff's arcs check found 5 to 15 fJ.
 
-The inputs start at the first block's state, so the first evaluation starts from a settled precharge. Where a function has several side states for one arc, the Liberty entry is the slowest of them at each point. Evaluation is slowest through a single path, but precharge is slowest with every input high, because every internal node then hangs on the dynamic node.
+The inputs start at the first block's state, so the first evaluation starts from a settled precharge. Where a function has several side states for one arc, the Liberty entry is the slowest of them at each point, and its transition and energy are those of the same evaluation. Evaluation is slowest through a single path, but precharge is slowest with every input high, because every internal node then hangs on the dynamic node.
+
+### Held side states
+
+An internal node that a high input joins to the dynamic node charges through that input during precharge, and near the end it creeps up on subthreshold current for far longer than a block's precharge phase lasts. In dom_maj3 with A and C high and B low (state 101), node n1 hangs on the dynamic node through A alone. With the inputs held through a long precharge, n1 starts evaluate higher than the sequence leaves it, drains only through A into the falling dynamic node, and slows the last part of the output's rise. The delay moves by 1 to 3 %, the transition by 10 to 20 %.
+
+Each slew session therefore runs every clock block but the first once more after the sequence. The block's inputs and CLK are set on the same copies with ngspice's `alter`, and a short transient starts from the operating point with CLK low and the inputs at the block's state, at gmin 1e-15, because the internal nodes are held. CLK rises after one phase, and the evaluation is measured as in the sequence. The first block needs no second run, because the sequence already starts from its operating point. The held evaluations join the sequence's as side states of their arc, and the slowest of all of them sets the entry. The precharge that follows is not run again, because evaluate has discharged every node that the precharge recharges. Data arcs are taken from the sequence alone.
+
+`tests/held_state.test` checks six entries of dom_maj3 against a deck of its own, one copy of the cell a side state with the inputs held from the operating point. At dom_maj3_x4, ss_100C_1v60, the fastest slew and 0.5 fF, state 101 held gives 171.9 ps and a 48.0 ps rise in that deck, and the table holds 171.9 ps and 48.0 ps.
+
+Where two side states are within a few ps of each other, the transition is that of the slower one, and a state that is a little faster can rise more slowly. At dom_maj3_x4, ss_100C_1v60, a slew of 0.122 ns and 0.5 fF, state 110 held gives 209.4 ps and 39.8 ps, which is the entry, and state 101 held gives 208.6 ps and 48.1 ps.
 
 ## Simulator settings
 

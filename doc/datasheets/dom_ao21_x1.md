@@ -28,8 +28,8 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_ao21_x1 tt | sky130_fd_sc_hd__a21o_1 tt (interpolated) | dom_ao21_x1 ss | sky130_fd_sc_hd__a21o_1 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 144.7 | no arc | 229.9 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 60.18 | no arc | 85.38 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 145.8 | no arc | 232.1 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 60.19 | no arc | 85.75 | no arc |
 | A1 rise, output rise | delay (ps) | 148.5 | 127.3 | 217.3 | 228.2 |
 | A1 rise, output rise | transition (ps) | 60.31 | 44.05 | 85.42 | 74.34 |
 | A2 rise, output rise | delay (ps) | 145.8 | 130.2 | 221.7 | 237.1 |
@@ -44,7 +44,7 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | A2 fall, output fall | transition (ps) | no arc | 36.92 | no arc | 67.32 |
 | B1 fall, output fall | delay (ps) | no arc | 181.5 | no arc | 301.5 |
 | B1 fall, output fall | transition (ps) | no arc | 36.79 | no arc | 67.09 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 18.51 | no arc | 15.87 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 18.48 | no arc | 15.86 | no arc |
 | A1 rise, output rise | energy (fJ) | 21.76 | 17.40 | 17.58 | 14.60 |
 | A2 rise, output rise | energy (fJ) | 20.96 | 17.82 | 17.38 | 14.87 |
 | B1 rise, output rise | energy (fJ) | 20.82 | 12.76 | 16.30 | 10.84 |
@@ -65,7 +65,7 @@ The dom_ao21_x1 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
 | precharge (CLK low) | 306.6 | 410.7 |
-| evaluate (CLK high) | 204.1 | 326.7 |
+| evaluate (CLK high) | 204.1 | 328.8 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

@@ -28,8 +28,8 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_ao21_x2 tt | sky130_fd_sc_hd__a21o_2 tt (interpolated) | dom_ao21_x2 ss | sky130_fd_sc_hd__a21o_2 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 135.5 | no arc | 216.3 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 41.67 | no arc | 61.78 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 136.5 | no arc | 218.4 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 41.59 | no arc | 61.83 | no arc |
 | A1 rise, output rise | delay (ps) | 138.8 | 134.3 | 202.5 | 246.7 |
 | A1 rise, output rise | transition (ps) | 41.67 | 33.52 | 61.80 | 59.95 |
 | A2 rise, output rise | delay (ps) | 136.2 | 136.9 | 207.2 | 256.3 |
@@ -44,7 +44,7 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | A2 fall, output fall | transition (ps) | no arc | 36.10 | no arc | 61.62 |
 | B1 fall, output fall | delay (ps) | no arc | 211.4 | no arc | 358.8 |
 | B1 fall, output fall | transition (ps) | no arc | 36.18 | no arc | 61.74 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 21.24 | no arc | 17.78 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 21.22 | no arc | 17.78 | no arc |
 | A1 rise, output rise | energy (fJ) | 24.22 | 22.13 | 19.33 | 18.39 |
 | A2 rise, output rise | energy (fJ) | 23.53 | 22.60 | 19.21 | 18.73 |
 | B1 rise, output rise | energy (fJ) | 23.25 | 17.81 | 18.12 | 15.11 |
@@ -65,7 +65,7 @@ The dom_ao21_x2 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
 | precharge (CLK low) | 369.4 | 494.5 |
-| evaluate (CLK high) | 219.5 | 371.2 |
+| evaluate (CLK high) | 220.6 | 373.3 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

@@ -28,8 +28,8 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_ao21_x4 tt | sky130_fd_sc_hd__a21o_4 tt (interpolated) | dom_ao21_x4 ss | sky130_fd_sc_hd__a21o_4 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 119.0 | no arc | 191.0 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 32.31 | no arc | 48.63 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 119.8 | no arc | 192.7 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 32.19 | no arc | 48.63 | no arc |
 | A1 rise, output rise | delay (ps) | 121.4 | 125.0 | 176.8 | 226.6 |
 | A1 rise, output rise | transition (ps) | 32.37 | 27.33 | 48.64 | 48.72 |
 | A2 rise, output rise | delay (ps) | 119.5 | 126.6 | 182.4 | 235.3 |
@@ -44,7 +44,7 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | A2 fall, output fall | transition (ps) | no arc | 31.65 | no arc | 53.57 |
 | B1 fall, output fall | delay (ps) | no arc | 203.2 | no arc | 344.7 |
 | B1 fall, output fall | transition (ps) | no arc | 31.60 | no arc | 53.35 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 37.51 | no arc | 31.70 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 37.51 | no arc | 31.69 | no arc |
 | A1 rise, output rise | energy (fJ) | 42.02 | 37.32 | 33.77 | 31.20 |
 | A2 rise, output rise | energy (fJ) | 40.59 | 38.53 | 33.43 | 32.10 |
 | B1 rise, output rise | energy (fJ) | 40.61 | 28.79 | 32.08 | 24.53 |
@@ -65,7 +65,7 @@ The dom_ao21_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
 | precharge (CLK low) | 636.9 | 880.6 |
-| evaluate (CLK high) | 209.6 | 375.6 |
+| evaluate (CLK high) | 210.4 | 377.2 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

@@ -28,8 +28,8 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_maj3_x1 tt | sky130_fd_sc_hd__maj3_1 tt (interpolated) | dom_maj3_x1 ss | sky130_fd_sc_hd__maj3_1 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 170.1 | no arc | 267.6 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 60.03 | no arc | 93.60 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 174.3 | no arc | 275.8 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 64.78 | no arc | 93.93 | no arc |
 | A rise, output rise | delay (ps) | 169.5 | 173.7 | 260.5 | 316.0 |
 | A rise, output rise | transition (ps) | 64.45 | 56.12 | 93.12 | 97.24 |
 | B rise, output rise | delay (ps) | 163.1 | 172.3 | 250.9 | 301.4 |
@@ -44,7 +44,7 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | B fall, output fall | transition (ps) | no arc | 70.32 | no arc | 143.0 |
 | C fall, output fall | delay (ps) | no arc | 374.2 | no arc | 788.0 |
 | C fall, output fall | transition (ps) | no arc | 66.28 | no arc | 130.0 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 16.75 | no arc | 14.89 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 17.46 | no arc | 15.07 | no arc |
 | A rise, output rise | energy (fJ) | 20.42 | 16.98 | 17.09 | 13.82 |
 | B rise, output rise | energy (fJ) | 19.89 | 16.92 | 16.67 | 13.27 |
 | C rise, output rise | energy (fJ) | 21.32 | 17.89 | 17.02 | 14.61 |
@@ -65,7 +65,7 @@ The dom_maj3_x1 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
 | precharge (CLK low) | 264.9 | 353.7 |
-| evaluate (CLK high) | 224.6 | 377.1 |
+| evaluate (CLK high) | 229.9 | 386.2 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

@@ -28,8 +28,8 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_maj3_x2 tt | sky130_fd_sc_hd__maj3_2 tt (interpolated) | dom_maj3_x2 ss | sky130_fd_sc_hd__maj3_2 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 163.1 | no arc | 256.2 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 42.00 | no arc | 63.84 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 164.6 | no arc | 261.8 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 47.06 | no arc | 72.57 | no arc |
 | A rise, output rise | delay (ps) | 160.1 | 194.0 | 247.3 | 368.1 |
 | A rise, output rise | transition (ps) | 46.27 | 43.01 | 69.89 | 78.79 |
 | B rise, output rise | delay (ps) | 155.7 | 188.0 | 242.0 | 330.4 |
@@ -44,7 +44,7 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | B fall, output fall | transition (ps) | no arc | 54.22 | no arc | 105.8 |
 | C fall, output fall | delay (ps) | no arc | 325.8 | no arc | 634.2 |
 | C fall, output fall | transition (ps) | no arc | 51.86 | no arc | 95.50 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 20.50 | no arc | 17.22 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 21.02 | no arc | 17.75 | no arc |
 | A rise, output rise | energy (fJ) | 23.97 | 23.20 | 19.83 | 19.01 |
 | B rise, output rise | energy (fJ) | 23.61 | 23.22 | 19.66 | 18.08 |
 | C rise, output rise | energy (fJ) | 24.78 | 25.12 | 19.63 | 20.57 |
@@ -65,7 +65,7 @@ The dom_maj3_x2 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
 | precharge (CLK low) | 312.6 | 423.1 |
-| evaluate (CLK high) | 262.9 | 443.4 |
+| evaluate (CLK high) | 268.3 | 452.7 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

@@ -28,8 +28,8 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_maj3_x4 tt | sky130_fd_sc_hd__maj3_4 tt (interpolated) | dom_maj3_x4 ss | sky130_fd_sc_hd__maj3_4 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, output rise (evaluate) | delay (ps) | 141.8 | no arc | 221.4 | no arc |
-| CLK rise, output rise (evaluate) | transition (ps) | 32.43 | no arc | 49.84 | no arc |
+| CLK rise, output rise (evaluate) | delay (ps) | 142.4 | no arc | 224.7 | no arc |
+| CLK rise, output rise (evaluate) | transition (ps) | 32.31 | no arc | 58.44 | no arc |
 | A rise, output rise | delay (ps) | 136.8 | 185.3 | 209.8 | 366.9 |
 | A rise, output rise | transition (ps) | 36.75 | 37.57 | 55.61 | 72.13 |
 | B rise, output rise | delay (ps) | 132.0 | 179.0 | 204.1 | 329.7 |
@@ -44,7 +44,7 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | B fall, output fall | transition (ps) | no arc | 56.44 | no arc | 100.1 |
 | C fall, output fall | delay (ps) | no arc | 347.6 | no arc | 632.2 |
 | C fall, output fall | transition (ps) | no arc | 55.24 | no arc | 92.98 |
-| CLK rise, output rise (evaluate) | energy (fJ) | 36.91 | no arc | 31.22 | no arc |
+| CLK rise, output rise (evaluate) | energy (fJ) | 36.78 | no arc | 31.87 | no arc |
 | A rise, output rise | energy (fJ) | 40.55 | 37.29 | 33.61 | 30.63 |
 | B rise, output rise | energy (fJ) | 39.95 | 37.27 | 33.34 | 29.23 |
 | C rise, output rise | energy (fJ) | 43.09 | 39.59 | 34.49 | 32.65 |
@@ -65,7 +65,7 @@ The dom_maj3_x4 columns are read from lib/diode_domino__tt_025C_1v80.lib and lib
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
 | precharge (CLK low) | 521.2 | 720.2 |
-| evaluate (CLK high) | 246.9 | 436.0 |
+| evaluate (CLK high) | 252.6 | 445.9 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

@@ -32,8 +32,8 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_xor3_dr_x1 tt | sky130_fd_sc_hd__xor3_1 tt (interpolated) | dom_xor3_dr_x1 ss | sky130_fd_sc_hd__xor3_1 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, Y rise (evaluate) | delay (ps) | 209.7 | no arc | 375.1 | no arc |
-| CLK rise, Y rise (evaluate) | transition (ps) | 74.61 | no arc | 113.4 | no arc |
+| CLK rise, Y rise (evaluate) | delay (ps) | 210.8 | no arc | 375.8 | no arc |
+| CLK rise, Y rise (evaluate) | transition (ps) | 74.39 | no arc | 112.8 | no arc |
 | A rise, Y rise | delay (ps) | 210.6 | 246.9 | 363.1 | 435.8 |
 | A rise, Y rise | transition (ps) | 74.65 | 63.87 | 113.3 | 106.0 |
 | A_N rise, Y rise | delay (ps) | 213.9 | 401.8 | 368.4 | 705.1 |
@@ -46,8 +46,8 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | C rise, Y rise | transition (ps) | 74.56 | 65.79 | 112.3 | 110.0 |
 | C_N rise, Y rise | delay (ps) | 186.6 | 222.7 | 297.8 | 364.1 |
 | C_N rise, Y rise | transition (ps) | 74.26 | 61.90 | 112.9 | 102.1 |
-| CLK rise, Y_N rise (evaluate) | delay (ps) | 208.4 | no arc | 372.1 | no arc |
-| CLK rise, Y_N rise (evaluate) | transition (ps) | 74.55 | no arc | 112.4 | no arc |
+| CLK rise, Y_N rise (evaluate) | delay (ps) | 210.2 | no arc | 375.2 | no arc |
+| CLK rise, Y_N rise (evaluate) | transition (ps) | 73.88 | no arc | 112.8 | no arc |
 | A rise, Y_N rise | delay (ps) | 210.7 | 420.2 | 363.6 | 827.4 |
 | A rise, Y_N rise | transition (ps) | 74.28 | 74.75 | 112.9 | 123.3 |
 | A_N rise, Y_N rise | delay (ps) | 213.2 | 391.2 | 367.4 | 734.0 |
@@ -64,14 +64,14 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | CLK fall, Y fall (precharge) | transition (ps) | 59.93 | no arc | 94.80 | no arc |
 | CLK fall, Y_N fall (precharge) | delay (ps) | 242.3 | no arc | 344.7 | no arc |
 | CLK fall, Y_N fall (precharge) | transition (ps) | 59.91 | no arc | 94.60 | no arc |
-| CLK rise, Y rise (evaluate) | energy (fJ) | 21.08 | no arc | 21.52 | no arc |
+| CLK rise, Y rise (evaluate) | energy (fJ) | 21.08 | no arc | 21.60 | no arc |
 | A rise, Y rise | energy (fJ) | 28.98 | 54.16 | 27.53 | 44.93 |
 | A_N rise, Y rise | energy (fJ) | 29.07 | 54.16 | 27.68 | 44.93 |
 | B rise, Y rise | energy (fJ) | 28.93 | 49.83 | 27.10 | 41.00 |
 | B_N rise, Y rise | energy (fJ) | 29.11 | 49.83 | 27.29 | 41.00 |
 | C rise, Y rise | energy (fJ) | 28.37 | 30.37 | 25.21 | 24.61 |
 | C_N rise, Y rise | energy (fJ) | 27.39 | 30.37 | 24.47 | 24.61 |
-| CLK rise, Y_N rise (evaluate) | energy (fJ) | 21.03 | no arc | 21.48 | no arc |
+| CLK rise, Y_N rise (evaluate) | energy (fJ) | 21.12 | no arc | 21.55 | no arc |
 | A rise, Y_N rise | energy (fJ) | 29.08 | 35.16 | 27.65 | 30.24 |
 | A_N rise, Y_N rise | energy (fJ) | 28.92 | 35.16 | 27.59 | 30.24 |
 | B rise, Y_N rise | energy (fJ) | 28.95 | 19.87 | 27.17 | 16.51 |
@@ -98,7 +98,7 @@ The Liberty tables of dom_xor3_dr_x1 hold 4 by 4 points, where the other cells h
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
 | precharge (CLK low) | 266.8 | 355.7 |
-| evaluate (CLK high) | 335.6 | 615.3 |
+| evaluate (CLK high) | 335.8 | 615.3 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

@@ -32,8 +32,8 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_xor3_dr_x2 tt | sky130_fd_sc_hd__xor3_2 tt (interpolated) | dom_xor3_dr_x2 ss | sky130_fd_sc_hd__xor3_2 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, Y rise (evaluate) | delay (ps) | 194.8 | no arc | 345.1 | no arc |
-| CLK rise, Y rise (evaluate) | transition (ps) | 53.07 | no arc | 82.95 | no arc |
+| CLK rise, Y rise (evaluate) | delay (ps) | 196.1 | no arc | 346.0 | no arc |
+| CLK rise, Y rise (evaluate) | transition (ps) | 52.88 | no arc | 82.82 | no arc |
 | A rise, Y rise | delay (ps) | 195.3 | 252.1 | 332.8 | 451.5 |
 | A rise, Y rise | transition (ps) | 53.05 | 49.52 | 83.08 | 84.19 |
 | A_N rise, Y rise | delay (ps) | 198.6 | 410.5 | 337.9 | 728.0 |
@@ -46,8 +46,8 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | C rise, Y rise | transition (ps) | 52.77 | 52.38 | 83.35 | 91.00 |
 | C_N rise, Y rise | delay (ps) | 170.4 | 226.8 | 267.8 | 376.2 |
 | C_N rise, Y rise | transition (ps) | 52.67 | 48.10 | 82.83 | 81.17 |
-| CLK rise, Y_N rise (evaluate) | delay (ps) | 193.8 | no arc | 341.9 | no arc |
-| CLK rise, Y_N rise (evaluate) | transition (ps) | 52.70 | no arc | 83.58 | no arc |
+| CLK rise, Y_N rise (evaluate) | delay (ps) | 195.6 | no arc | 345.3 | no arc |
+| CLK rise, Y_N rise (evaluate) | transition (ps) | 52.70 | no arc | 82.80 | no arc |
 | A rise, Y_N rise | delay (ps) | 195.5 | 435.7 | 333.2 | 877.0 |
 | A rise, Y_N rise | transition (ps) | 52.89 | 75.63 | 83.50 | 118.4 |
 | A_N rise, Y_N rise | delay (ps) | 198.0 | 403.2 | 336.9 | 774.4 |
@@ -64,14 +64,14 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | CLK fall, Y fall (precharge) | transition (ps) | 48.62 | no arc | 74.51 | no arc |
 | CLK fall, Y_N fall (precharge) | delay (ps) | 242.2 | no arc | 347.0 | no arc |
 | CLK fall, Y_N fall (precharge) | transition (ps) | 48.49 | no arc | 74.14 | no arc |
-| CLK rise, Y rise (evaluate) | energy (fJ) | 22.62 | no arc | 21.57 | no arc |
+| CLK rise, Y rise (evaluate) | energy (fJ) | 22.65 | no arc | 21.65 | no arc |
 | A rise, Y rise | energy (fJ) | 30.44 | 58.39 | 27.58 | 48.30 |
 | A_N rise, Y rise | energy (fJ) | 30.54 | 58.39 | 27.73 | 48.30 |
 | B rise, Y rise | energy (fJ) | 30.31 | 54.03 | 27.13 | 44.41 |
 | B_N rise, Y rise | energy (fJ) | 30.49 | 54.03 | 27.33 | 44.41 |
 | C rise, Y rise | energy (fJ) | 29.51 | 34.58 | 25.30 | 27.97 |
 | C_N rise, Y rise | energy (fJ) | 28.54 | 34.58 | 24.57 | 27.97 |
-| CLK rise, Y_N rise (evaluate) | energy (fJ) | 22.61 | no arc | 21.53 | no arc |
+| CLK rise, Y_N rise (evaluate) | energy (fJ) | 22.63 | no arc | 21.64 | no arc |
 | A rise, Y_N rise | energy (fJ) | 30.56 | 37.72 | 27.67 | 31.74 |
 | A_N rise, Y_N rise | energy (fJ) | 30.40 | 37.72 | 27.60 | 31.74 |
 | B rise, Y_N rise | energy (fJ) | 30.36 | 22.29 | 27.16 | 17.98 |
@@ -98,7 +98,7 @@ The Liberty tables of dom_xor3_dr_x2 hold 4 by 4 points, where the other cells h
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
 | precharge (CLK low) | 317.0 | 414.9 |
-| evaluate (CLK high) | 380.5 | 685.5 |
+| evaluate (CLK high) | 380.8 | 685.5 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 

@@ -32,8 +32,8 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 
 | arc | figure | dom_xor3_dr_x4 tt | sky130_fd_sc_hd__xor3_4 tt (interpolated) | dom_xor3_dr_x4 ss | sky130_fd_sc_hd__xor3_4 ss (interpolated) |
 |---|---|---|---|---|---|
-| CLK rise, Y rise (evaluate) | delay (ps) | 208.5 | no arc | 363.9 | no arc |
-| CLK rise, Y rise (evaluate) | transition (ps) | 47.60 | no arc | 78.20 | no arc |
+| CLK rise, Y rise (evaluate) | delay (ps) | 210.0 | no arc | 365.1 | no arc |
+| CLK rise, Y rise (evaluate) | transition (ps) | 47.47 | no arc | 77.85 | no arc |
 | A rise, Y rise | delay (ps) | 208.3 | 289.2 | 350.8 | 522.9 |
 | A rise, Y rise | transition (ps) | 47.68 | 50.45 | 77.53 | 88.71 |
 | A_N rise, Y rise | delay (ps) | 211.6 | 455.3 | 355.9 | 817.3 |
@@ -46,8 +46,8 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | C rise, Y rise | transition (ps) | 47.61 | 55.68 | 78.02 | 98.78 |
 | C_N rise, Y rise | delay (ps) | 181.3 | 258.9 | 286.4 | 438.4 |
 | C_N rise, Y rise | transition (ps) | 47.82 | 49.69 | 78.00 | 86.68 |
-| CLK rise, Y_N rise (evaluate) | delay (ps) | 208.0 | no arc | 361.3 | no arc |
-| CLK rise, Y_N rise (evaluate) | transition (ps) | 47.51 | no arc | 77.26 | no arc |
+| CLK rise, Y_N rise (evaluate) | delay (ps) | 209.4 | no arc | 364.3 | no arc |
+| CLK rise, Y_N rise (evaluate) | transition (ps) | 47.55 | no arc | 77.73 | no arc |
 | A rise, Y_N rise | delay (ps) | 208.6 | 496.9 | 351.3 | 1027 |
 | A rise, Y_N rise | transition (ps) | 47.70 | 90.86 | 78.15 | 146.8 |
 | A_N rise, Y_N rise | delay (ps) | 211.0 | 456.6 | 354.8 | 897.2 |
@@ -64,14 +64,14 @@ Figures are taken at an input slew of 0.122474 ns and a load of 0.0034085 pF (3.
 | CLK fall, Y fall (precharge) | transition (ps) | 50.27 | no arc | 77.94 | no arc |
 | CLK fall, Y_N fall (precharge) | delay (ps) | 268.8 | no arc | 395.1 | no arc |
 | CLK fall, Y_N fall (precharge) | transition (ps) | 50.12 | no arc | 78.00 | no arc |
-| CLK rise, Y rise (evaluate) | energy (fJ) | 33.58 | no arc | 29.74 | no arc |
+| CLK rise, Y rise (evaluate) | energy (fJ) | 33.53 | no arc | 29.79 | no arc |
 | A rise, Y rise | energy (fJ) | 41.19 | 68.03 | 35.61 | 55.94 |
 | A_N rise, Y rise | energy (fJ) | 41.35 | 68.03 | 35.76 | 55.94 |
 | B rise, Y rise | energy (fJ) | 40.69 | 63.70 | 35.01 | 51.97 |
 | B_N rise, Y rise | energy (fJ) | 41.09 | 63.70 | 35.32 | 51.97 |
 | C rise, Y rise | energy (fJ) | 39.78 | 43.78 | 33.51 | 35.20 |
 | C_N rise, Y rise | energy (fJ) | 38.64 | 43.78 | 32.60 | 35.20 |
-| CLK rise, Y_N rise (evaluate) | energy (fJ) | 33.60 | no arc | 29.75 | no arc |
+| CLK rise, Y_N rise (evaluate) | energy (fJ) | 33.61 | no arc | 29.78 | no arc |
 | A rise, Y_N rise | energy (fJ) | 41.33 | 47.05 | 35.71 | 36.97 |
 | A_N rise, Y_N rise | energy (fJ) | 41.21 | 47.05 | 35.66 | 36.97 |
 | B rise, Y_N rise | energy (fJ) | 40.77 | 31.44 | 35.04 | 23.24 |
@@ -98,7 +98,7 @@ The Liberty tables of dom_xor3_dr_x4 hold 4 by 4 points, where the other cells h
 | least pulse width of CLK (ps) | tt | ss |
 |---|---|---|
 | precharge (CLK low) | 400.6 | 560.9 |
-| evaluate (CLK high) | 445.8 | 794.0 |
+| evaluate (CLK high) | 446.1 | 794.0 |
 
 The widths are read at the same input slew as the timing table (0.122474 ns), and as in the kit a width is never less than the full swing time of the CLK ramp (slew / 0.6).
 
