@@ -10,6 +10,7 @@ namespace eval held_state {
     variable rise 0.5         ;# ns, start of the CLK ramp
     variable evaluate 2.0     ;# ns, from the start of the CLK ramp to the start of its fall
     variable tail 0.5         ;# ns after the end of the falling ramp
+    variable gap 2.5          ;# ns from the end of one ramp of a data arc deck to the next edge
     variable max_step 0.25    ;# ns
     variable trtol 0.15
     variable share 0.05       ;# of the table entry
@@ -96,9 +97,12 @@ proc held_state::figures {log messages} {
 }
 
 # JUDGING
-# The state of the greatest delay, with that delay and its own transition
-proc held_state::slowest {figures} {
-    variable states
+# The state of the greatest delay, with that delay and its own transition.
+# The states default to those of the maj3 clock arc.
+proc held_state::slowest {figures {states {}}} {
+    if {![llength $states]} {
+        set states $held_state::states
+    }
     set slowest {}
     foreach state $states {
         if {![dict exists $figures $state]} {
@@ -124,10 +128,10 @@ proc held_state::slowest {figures} {
 # Misses of the slowest state against the table's delay and transition
 # (ps). A figure passes within the share of its entry or the floor,
 # whichever is wider, on either side.
-proc held_state::judge {figures delay_entry transition_entry} {
+proc held_state::judge {figures delay_entry transition_entry {states {}}} {
     variable share
     variable floor
-    lassign [slowest $figures] state delay transition
+    lassign [slowest $figures $states] state delay transition
     set misses {}
     foreach what {delay transition} measured [list $delay $transition] entry [list $delay_entry $transition_entry] {
         if {![string is double -strict $entry]} {
@@ -143,12 +147,12 @@ proc held_state::judge {figures delay_entry transition_entry} {
 }
 
 # LIBERTY
-# The cell_rise and rise_transition entries (ps) of the CLK rising_edge arc
-# of Y at one grid point
-proc held_state::entries {liberty cell slew load} {
+# The cell_rise and rise_transition entries (ps) of an arc at one grid
+# point, by default the CLK rising_edge arc of Y
+proc held_state::entries {liberty cell slew load {output Y} {related CLK} {timing_type rising_edge}} {
     set entries {}
     foreach name {cell_rise rise_transition} {
-        set table [libread::timing_table $liberty $cell Y CLK $name rising_edge]
+        set table [libread::timing_table $liberty $cell $output $related $name $timing_type]
         set point [libread::point $table $slew $load]
         if {![dict get $point grid]} {
             error "$liberty: $cell $name has no grid point at $slew ns, $load pF"
@@ -192,6 +196,98 @@ proc held_state::check {cell corner_name slew load liberty netlist folder} {
     lassign [entries $liberty $cell $slew $load] delay_entry transition_entry
     set figures [run $cell $corner_name $slew $load $netlist $folder]
     return [judge $figures $delay_entry $transition_entry]
+}
+
+# DATA ARCS
+# One copy a side state of a data arc. The other inputs are DC at the side
+# state, CLK rises once, and the input rises after the settling gap, so
+# each copy has been in precharge for as long as it takes to settle. sides
+# is a dict of a label and the other inputs' levels.
+proc held_state::data_deck {cell corner slew load netlist models inputs outputs output input sides} {
+    variable rise
+    variable gap
+    variable max_step
+    variable trtol
+    set vdd [dict get $corner vdd]
+    set ports [deck::cell_ports $netlist $cell [concat $inputs CLK $outputs VPWR VGND VNB]]
+    set ramp [expr {$slew / 0.6}]
+    set edge [expr {$rise + $ramp + $gap}]
+    set stop [expr {$edge + $ramp + $gap}]
+    set half [format %.6g [expr {$vdd / 2.0}]]
+    set low [format %.6g [expr {0.2 * $vdd}]]
+    set high [format %.6g [expr {0.8 * $vdd}]]
+
+    set lines [list "$cell held side states of $input to $output at [dict get $corner name], slew $slew ns, load $load pF" ""]
+    lappend lines {*}$models
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".option method=trap reltol=1e-3 chgtol=1e-16" ".option trtol=$trtol"
+    lappend lines ".option gmin=1e-15" ".include [list $netlist]" ""
+
+    # CLOCK AND INPUT
+    set clock [list 0 0 [format %.9gn $rise] 0 [format %.9gn [expr {$rise + $ramp}]] $vdd]
+    set data [list 0 0 [format %.9gn $edge] 0 [format %.9gn [expr {$edge + $ramp}]] $vdd]
+    lappend lines "Vclk clk 0 pwl([join $clock { }])" "Vdata data 0 pwl([join $data { }])" ""
+
+    # ONE COPY A SIDE STATE
+    set measures {}
+    dict for {label side} $sides {
+        set connections [dict create CLK clk VGND 0 VNB 0 VPWR vpwr_$label]
+        lappend lines "Vvpwr_$label vpwr_$label 0 $vdd"
+        foreach pin $outputs {
+            set node [string tolower $pin]_$label
+            dict set connections $pin $node
+            lappend lines "C$node $node 0 ${load}p"
+        }
+        foreach pin $inputs {
+            if {$pin eq $input} {
+                dict set connections $pin data
+                continue
+            }
+            if {![dict exists $side $pin]} {
+                error "side state $label gives no level for $pin"
+            }
+            set node [string tolower $pin]_$label
+            dict set connections $pin $node
+            lappend lines "V$node $node 0 [expr {[dict get $side $pin] * $vdd}]"
+        }
+        lappend lines "Xcell_$label [join [lmap port $ports {dict get $connections $port}] { }] $cell" ""
+        set y [string tolower $output]_$label
+        lappend measures "meas tran d_$label trig v(data) val=$half rise=1 targ v($y) val=$half rise=1"
+        lappend measures "meas tran t_$label trig v($y) val=$low rise=1 targ v($y) val=$high rise=1"
+    }
+
+    lappend lines ".control" "tran 1p [format %.9gn $stop] 0 [format %.6gn $max_step]" {*}$measures
+    lappend lines "echo deck done" "quit" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Misses of one data arc at one table point against its held side states
+proc held_state::data_check {cell corner_name slew load liberty netlist folder output input sides} {
+    lassign [entries $liberty $cell $slew $load $output $input ""] delay_entry transition_entry
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set library [cells::load [file join $::root library.tcl]]
+    set definition [cells::definition [dict get $library $cell function]]
+    set corner [corner $corner_name]
+    set text [data_deck $cell $corner $slew $load $netlist [char::model_lines [dict get $corner process]] \
+        [dict get $definition inputs] [dict keys [dict get $definition outputs]] $output $input $sides]
+    file mkdir $folder
+    char::spiceinit $folder
+    set out [open [file join $folder data.sp] w]
+    puts -nonewline $out $text
+    close $out
+    if {[catch {exec env OMP_NUM_THREADS=1 sh -c "cd [list $folder] && ngspice -b data.sp > data.log 2> data.err"} message]} {
+        error "$cell $corner_name: ngspice failed: $message"
+    }
+    set labels [dict keys $sides]
+    set names [concat [lmap label $labels {string cat d_$label}] [lmap label $labels {string cat t_$label}]]
+    set values [results::parse [file join $folder data.log] $names [file join $folder data.err]]
+    set figures [dict create]
+    foreach label $labels {
+        dict set figures $label [list [expr {[dict get $values d_$label] * 1e12}] [expr {[dict get $values t_$label] * 1e12}]]
+    }
+    return [judge $figures $delay_entry $transition_entry $labels]
 }
 
 proc held_state::main {argv} {

@@ -61,6 +61,30 @@ test held-1.6 {dom_maj3_x1 tt_025C_1v80, CLK slew 0.122474 ns, load 3.4085 fF: s
     held dom_maj3_x1 tt_025C_1v80 0.122474 0.0034085
 } -result {}
 
+# DATA ARCS FROM HELD SIDE STATES
+proc held_data {cell corner slew load output input sides} {
+    held_state::data_check $cell $corner $slew $load [liberty $corner] [netlist $cell] [scratch] $output $input $sides
+}
+
+test held-2.1 {dom_ao21_x4 ss_100C_1v60, B1 to Y, slew 0.650743 ns, load 0.5 fF: slowest held side state within the table} -body {
+    held_data dom_ao21_x4 ss_100C_1v60 0.650743 0.0005 Y B1 {00 {A1 0 A2 0} 01 {A1 0 A2 1} 10 {A1 1 A2 0}}
+} -result {}
+
+test held-2.2 {dom_xor3_dr_x2 tt_025C_1v80, B_N to Y, slew 0.01 ns, load 0.5 fF: slowest held side state within the table} -body {
+    held_data dom_xor3_dr_x2 tt_025C_1v80 0.01 0.0005 Y B_N {a1c0 {A 1 A_N 0 B 0 C 0 C_N 1} a0c1 {A 0 A_N 1 B 0 C 1 C_N 0}}
+} -result {}
+
+test held-run-2.1 {a data deck holds the side states at DC and raises the input after CLK} -body {
+    set corner {name tt_025C_1v80 process tt vdd 1.8 temp 25}
+    set text [held_state::data_deck dom_ao21_x4 $corner 0.01 0.0005 [netlist dom_ao21_x4] {} {A1 A2 B1} Y Y B1 {01 {A1 0 A2 1}}]
+    lsearch -all -inline -regexp [split $text \n] {^(V|X|C|tran|meas)}
+} -result {{Vclk clk 0 pwl(0 0 0.5n 0 0.516666667n 1.8)} {Vdata data 0 pwl(0 0 3.01666667n 0 3.03333333n 1.8)} {Vvpwr_01 vpwr_01 0 1.8} {Cy_01 y_01 0 0.0005p} {Va1_01 a1_01 0 0.0} {Va2_01 a2_01 0 1.8} {Xcell_01 a1_01 a2_01 data clk y_01 vpwr_01 0 0 dom_ao21_x4} {tran 1p 5.53333333n 0 0.25n} {meas tran d_01 trig v(data) val=0.9 rise=1 targ v(y_01) val=0.9 rise=1} {meas tran t_01 trig v(y_01) val=0.36 rise=1 targ v(y_01) val=1.44 rise=1}}
+
+test held-run-2.2 {a side state with no level for an input fails} -body {
+    set corner {name tt_025C_1v80 process tt vdd 1.8 temp 25}
+    held_state::data_deck dom_ao21_x4 $corner 0.01 0.0005 [netlist dom_ao21_x4] {} {A1 A2 B1} Y Y B1 {01 {A1 0}}
+} -returnCodes error -result {side state 01 gives no level for A2}
+
 # LIMITS
 # 5 % of a 100 ps entry is 5 ps, wider than the 2 ps floor. 5 % of a 30 ps
 # entry is 1.5 ps, so the floor of 2 ps applies.

@@ -37,7 +37,7 @@ The inputs start at the first block's state, so the first evaluation starts from
 
 An internal node that a high input joins to the dynamic node charges through that input during precharge, and near the end it creeps up on subthreshold current for far longer than a block's precharge phase lasts. In dom_maj3 with A and C high and B low (state 101), node n1 hangs on the dynamic node through A alone. With the inputs held through a long precharge, n1 starts evaluate higher than the sequence leaves it, drains only through A into the falling dynamic node, and slows the last part of the output's rise. The delay moves by 1 to 3 %, the transition by 10 to 20 %.
 
-Each slew session therefore runs every clock block but the first once more after the sequence. The block's inputs and CLK are set on the same copies with ngspice's `alter`, and a short transient starts from the operating point with CLK low and the inputs at the block's state, at gmin 1e-15, because the internal nodes are held. CLK rises after one phase, and the evaluation is measured as in the sequence. The first block needs no second run, because the sequence already starts from its operating point. The held evaluations join the sequence's as side states of their arc, and the slowest of all of them sets the entry. The precharge that follows is not run again, because evaluate has discharged every node that the precharge recharges. Data arcs are taken from the sequence alone.
+Each slew session therefore runs every clock block but the first once more after the sequence. The block's inputs and CLK are set on the same copies with ngspice's `alter`, and a short transient starts from the operating point with CLK low and the inputs at the block's state, at gmin 1e-15, because the internal nodes are held. CLK rises after one phase, and the evaluation is measured as in the sequence. The first block needs no second run, because the sequence already starts from its operating point. The held evaluations join the sequence's as side states of their arc, and the slowest of all of them sets the entry. The precharge that follows is not run again, because evaluate has discharged every node that the precharge recharges. The held transients add 8.4 % to the transient time of the slew sessions at tt and ss (66.7 s of 795.6 s, from ngspice's rusage in every session of 6dc13d4). Data arcs are taken from the sequence alone, and one of their entries falls short of its held side state by more than 5 % or 2 ps (`signoff/pending`, char:data_arcs_held_state).
 
 `tests/held_state.test` checks six entries of dom_maj3 against a deck of its own, one copy of the cell a side state with the inputs held from the operating point. At dom_maj3_x4, ss_100C_1v60, the fastest slew and 0.5 fF, state 101 held gives 171.9 ps and a 48.0 ps rise in that deck, and the table holds 171.9 ps and 48.0 ps.
 
