@@ -18,27 +18,10 @@ namespace eval held_state {
 }
 
 # DECK
-# One copy of the cell a side state, the inputs DC at the state from the
-# operating point on, so each copy has been in precharge for as long as it
-# takes to settle before CLK rises once
-proc held_state::deck {cell corner slew load netlist models} {
-    variable states
-    variable inputs
-    variable rise
-    variable evaluate
-    variable tail
-    variable max_step
+# Title, models and options of a deck
+proc held_state::head {title corner netlist models} {
     variable trtol
-    set vdd [dict get $corner vdd]
-    set ports [deck::cell_ports $netlist $cell [concat $inputs CLK Y VPWR VGND VNB]]
-    set ramp [expr {$slew / 0.6}]
-    set fall [expr {$rise + $evaluate}]
-    set stop [expr {$fall + $ramp + $tail}]
-    set half [format %.6g [expr {$vdd / 2.0}]]
-    set low [format %.6g [expr {0.2 * $vdd}]]
-    set high [format %.6g [expr {0.8 * $vdd}]]
-
-    set lines [list "$cell held side states at [dict get $corner name], CLK slew $slew ns, load $load pF" ""]
+    set lines [list $title ""]
     lappend lines {*}$models
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".option method=trap reltol=1e-3 chgtol=1e-16"
@@ -49,6 +32,30 @@ proc held_state::deck {cell corner slew load netlist models} {
     # A held internal node settles on subthreshold currents, so gmin is set
     # well below them.
     lappend lines ".option gmin=1e-15" ".include [list $netlist]" ""
+    return $lines
+}
+
+# One copy of the cell a side state, the inputs DC at the state from the
+# operating point on, so each copy has been in precharge for as long as it
+# takes to settle before CLK rises once
+proc held_state::deck {cell corner slew load netlist models} {
+    variable states
+    variable inputs
+    variable rise
+    variable evaluate
+    variable tail
+    variable max_step
+    set vdd [dict get $corner vdd]
+    set ports [deck::cell_ports $netlist $cell [concat $inputs CLK Y VPWR VGND VNB]]
+    set ramp [expr {$slew / 0.6}]
+    set fall [expr {$rise + $evaluate}]
+    set stop [expr {$fall + $ramp + $tail}]
+    set half [format %.6g [expr {$vdd / 2.0}]]
+    set low [format %.6g [expr {0.2 * $vdd}]]
+    set high [format %.6g [expr {0.8 * $vdd}]]
+
+    set lines [head "$cell held side states at [dict get $corner name], CLK slew $slew ns, load $load pF" \
+        $corner $netlist $models]
 
     # CLOCK
     set points [list 0 0 [format %.9gn $rise] 0 [format %.9gn [expr {$rise + $ramp}]] $vdd \
@@ -172,22 +179,28 @@ proc held_state::corner {name} {
     error "no corner $name in the limits file"
 }
 
-# Figures of every state from one ngspice run in the given folder
-proc held_state::run {cell corner_name slew load netlist folder} {
+# One ngspice run of a deck in the given folder, as NAME.sp, with its log
+# and ngspice's own messages in files of their own
+proc held_state::simulate {what folder name text} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
-    set corner [corner $corner_name]
-    set text [deck $cell $corner $slew $load $netlist [char::model_lines [dict get $corner process]]]
     file mkdir $folder
     char::spiceinit $folder
-    set out [open [file join $folder held.sp] w]
+    set out [open [file join $folder $name.sp] w]
     puts -nonewline $out $text
     close $out
-    if {[catch {exec env OMP_NUM_THREADS=1 sh -c "cd [list $folder] && ngspice -b held.sp > held.log 2> held.err"} message]} {
-        error "$cell $corner_name: ngspice failed: $message"
+    if {[catch {exec env OMP_NUM_THREADS=1 sh -c "cd [list $folder] && ngspice -b $name.sp > $name.log 2> $name.err"} message]} {
+        error "$what: ngspice failed: $message"
     }
-    return [figures [file join $folder held.log] [file join $folder held.err]]
+    return [list [file join $folder $name.log] [file join $folder $name.err]]
+}
+
+# Figures of every state from one ngspice run in the given folder
+proc held_state::run {cell corner_name slew load netlist folder} {
+    set corner [corner $corner_name]
+    set text [deck $cell $corner $slew $load $netlist [char::model_lines [dict get $corner process]]]
+    return [figures {*}[simulate "$cell $corner_name" $folder held $text]]
 }
 
 # Misses of one cell, corner and table point. The Liberty table is read
@@ -207,7 +220,6 @@ proc held_state::data_deck {cell corner slew load netlist models inputs outputs 
     variable rise
     variable gap
     variable max_step
-    variable trtol
     set vdd [dict get $corner vdd]
     set ports [deck::cell_ports $netlist $cell [concat $inputs CLK $outputs VPWR VGND VNB]]
     set ramp [expr {$slew / 0.6}]
@@ -217,11 +229,8 @@ proc held_state::data_deck {cell corner slew load netlist models inputs outputs 
     set low [format %.6g [expr {0.2 * $vdd}]]
     set high [format %.6g [expr {0.8 * $vdd}]]
 
-    set lines [list "$cell held side states of $input to $output at [dict get $corner name], slew $slew ns, load $load pF" ""]
-    lappend lines {*}$models
-    lappend lines ".temp [dict get $corner temp]"
-    lappend lines ".option method=trap reltol=1e-3 chgtol=1e-16" ".option trtol=$trtol"
-    lappend lines ".option gmin=1e-15" ".include [list $netlist]" ""
+    set lines [head "$cell held side states of $input to $output at [dict get $corner name], slew $slew ns, load $load pF" \
+        $corner $netlist $models]
 
     # CLOCK AND INPUT
     set clock [list 0 0 [format %.9gn $rise] 0 [format %.9gn [expr {$rise + $ramp}]] $vdd]
@@ -264,25 +273,15 @@ proc held_state::data_deck {cell corner slew load netlist models inputs outputs 
 # Misses of one data arc at one table point against its held side states
 proc held_state::data_check {cell corner_name slew load liberty netlist folder output input sides} {
     lassign [entries $liberty $cell $slew $load $output $input ""] delay_entry transition_entry
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
     set library [cells::load [file join $::root library.tcl]]
     set definition [cells::definition [dict get $library $cell function]]
     set corner [corner $corner_name]
     set text [data_deck $cell $corner $slew $load $netlist [char::model_lines [dict get $corner process]] \
         [dict get $definition inputs] [dict keys [dict get $definition outputs]] $output $input $sides]
-    file mkdir $folder
-    char::spiceinit $folder
-    set out [open [file join $folder data.sp] w]
-    puts -nonewline $out $text
-    close $out
-    if {[catch {exec env OMP_NUM_THREADS=1 sh -c "cd [list $folder] && ngspice -b data.sp > data.log 2> data.err"} message]} {
-        error "$cell $corner_name: ngspice failed: $message"
-    }
+    lassign [simulate "$cell $corner_name" $folder data $text] log messages
     set labels [dict keys $sides]
     set names [concat [lmap label $labels {string cat d_$label}] [lmap label $labels {string cat t_$label}]]
-    set values [results::parse [file join $folder data.log] $names [file join $folder data.err]]
+    set values [results::parse $log $names $messages]
     set figures [dict create]
     foreach label $labels {
         dict set figures $label [list [expr {[dict get $values d_$label] * 1e12}] [expr {[dict get $values t_$label] * 1e12}]]
