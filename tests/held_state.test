@@ -85,6 +85,25 @@ test held-run-2.2 {a side state with no level for an input fails} -body {
     held_state::data_deck dom_ao21_x4 $corner 0.01 0.0005 [netlist dom_ao21_x4] {} {A1 A2 B1} Y Y B1 {01 {A1 0}}
 } -returnCodes error -result {side state 01 gives no level for A2}
 
+test held-run-2.3 {a data arc with no Liberty file fails before ngspice runs} -body {
+    held_state::data_check dom_ao21_x4 ss_100C_1v60 0.650743 0.0005 [file join [scratch] none.lib] \
+        [netlist dom_ao21_x4] [scratch] Y B1 {01 {A1 0 A2 1}}
+} -returnCodes error -match glob -result {*/none.lib: no such Liberty file}
+
+test held-run-2.4 {a data arc off the table grid fails} -body {
+    held_state::data_check dom_ao21_x4 ss_100C_1v60 0.6 0.0005 [liberty ss_100C_1v60] \
+        [netlist dom_ao21_x4] [scratch] Y B1 {01 {A1 0 A2 1}}
+} -returnCodes error -match glob -result {*: dom_ao21_x4 cell_rise has no grid point at 0.6 ns, 0.0005 pF}
+
+test held-run-2.5 {a data arc on a netlist that ngspice cannot read fails} -body {
+    set in [open [netlist dom_ao21_x4]]
+    set text [read $in]
+    close $in
+    set broken [scratch_file dom_ao21_x4.spice [string map {sky130_fd_pr__nfet_01v8_lvt no_such_model} $text]]
+    held_state::data_check dom_ao21_x4 ss_100C_1v60 0.650743 0.0005 [liberty ss_100C_1v60] \
+        $broken [scratch] Y B1 {01 {A1 0 A2 1}}
+} -returnCodes error -match glob -result {dom_ao21_x4 ss_100C_1v60: ngspice failed: *}
+
 # LIMITS
 # 5 % of a 100 ps entry is 5 ps, wider than the 2 ps floor. 5 % of a 30 ps
 # entry is 1.5 ps, so the floor of 2 ps applies.
